@@ -1,0 +1,26 @@
+# hodgmcsizer build and tests
+PYTHON ?= python3
+VENV := build/venv
+PY := $(VENV)/bin/python
+SPEC := specs/rxlpf.toml
+
+.PHONY: rxlpf test clean
+
+$(VENV)/installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
+	touch $@
+
+# Sizes, schematic, layout and the operating-point run of rxlpf_gm
+rxlpf: $(VENV)/installed
+	$(PY) -m hodgmcsizer build $(SPEC)
+	$(PY) -m hodgmcsizer op $(SPEC)
+
+# Tests, then the whole sign-off run; the pending list is printed either way
+test: rxlpf
+	$(PY) -m pytest -ra tests
+	status=0; signoff run signoff/rxlpf.toml || status=$$?; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""hodgmcsizer: fully differential gm-C filters on SKY130"""

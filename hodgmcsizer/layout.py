@@ -1,0 +1,374 @@
+"""Layout stage: Magic Tcl for rxlpf_gm"""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jinja2 import Environment, PackageLoader, StrictUndefined
+
+from . import kit
+from .sizes import GRID, NFET, RES_HIGH, RES_XHIGH, GmSizes, gm_from_dict
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str = ""
+
+    def __post_init__(self):
+        self.x0, self.x1 = sorted((snap(self.x0), snap(self.x1)))
+        self.y0, self.y1 = sorted((snap(self.y0), snap(self.y1)))
+
+    def overlaps(self, other):
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+    def near(self, other, gap):
+        return (self.x0 - gap < other.x1 and other.x0 - gap < self.x1
+                and self.y0 - gap < other.y1 and other.y0 - gap < self.y1)
+
+
+@dataclass
+class Instance:
+    name: str
+    device: str
+    x: float
+    y: float
+    params: dict
+
+
+@dataclass
+class Label:
+    name: str
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Drawing:
+    cell: str
+    instances: list = field(default_factory=list)
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1, net):
+        rect = Rect(layer, x0, y0, x1, y1, net)
+        self.rects.append(rect)
+        return rect
+
+    def label(self, name, rect):
+        self.labels.append(Label(name, rect.layer, rect))
+
+
+# Drawn geometry of the kit's Magic generators, measured from their output with guard 0
+MOS_CONTACT_PITCH = 0.29
+MOS_EDGE = 0.145
+MOS_POLY_END = 0.13
+MOS_GATE_CONTACT = 0.44
+MOS_COLUMN_HALF = 0.115
+RES_END = 2.08
+RES_PAD_TOP = 0.03
+RES_PAD_LENGTH = 2.105
+
+# Wiring rules used by the writer (met1.1, met1.2, met2.1, met2.2, via.1a with via.4a)
+WIRE = 0.32
+VIA1 = 0.26
+MCON = 0.17
+SPACE = 0.14
+
+
+@dataclass
+class Mos:
+    """One generator transistor: bounding box origin and fingers"""
+
+    x: float
+    y: float
+    w: float
+    l: float
+    nf: int
+    gate_top: bool
+
+    @property
+    def pitch(self):
+        return self.l + MOS_CONTACT_PITCH
+
+    @property
+    def width(self):
+        return self.nf * self.pitch + 2 * MOS_EDGE
+
+    @property
+    def height(self):
+        return self.w + MOS_POLY_END + MOS_GATE_CONTACT
+
+    @property
+    def diff_y(self):
+        bottom = self.y + (MOS_POLY_END if self.gate_top else MOS_GATE_CONTACT)
+        return bottom, bottom + self.w
+
+    def column_x(self, k):
+        return self.x + MOS_EDGE + k * self.pitch
+
+    def gate_pad(self, i):
+        x0 = self.x + 2 * MOS_EDGE + i * self.pitch + 0.02
+        x1 = x0 + self.l - 0.04
+        d0, d1 = self.diff_y
+        if self.gate_top:
+            return x0, d1 + 0.16, x1, d1 + 0.39
+        return x0, d0 - 0.39, x1, d0 - 0.16
+
+
+@dataclass
+class Res:
+    x: float
+    y: float
+    w: float
+    l: float
+
+    @property
+    def height(self):
+        return self.l + 2 * RES_END
+
+    def pad(self, top):
+        x0 = self.x + 0.05
+        x1 = self.x + self.w - 0.05
+        if top:
+            y1 = self.y + self.height - RES_PAD_TOP
+        else:
+            y1 = self.y + RES_PAD_LENGTH + RES_PAD_TOP
+        return x0, y1 - RES_PAD_LENGTH, x1, y1
+
+
+def via1(drawing, x, y, net):
+    h = VIA1 / 2
+    drawing.add("via1", x - h, y - h, x + h, y + h, net)
+    drawing.add("metal1", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
+    drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
+
+
+def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
+    """Place and wire one unit transconductor, mirrored about x = 0"""
+    kit.check_kit(kit_name)
+    sizes.check()
+    drawing = Drawing(cell)
+    unit_gap = 0.5
+    res_gap = 0.8
+    row_gap = 0.6
+    margin = 0.7
+
+    # Pair row order, left to right: dummy, then A and B units mirrored about the centre
+    half = ["A" if i % 2 == 0 else "B" for i in range(sizes.pair_units)]
+    order = ["D"] + half + half[::-1] + ["D"]
+    unit = Mos(0, 0, sizes.pair_w, sizes.pair_l, 1, True)
+    pair_width = len(order) * unit.width + (len(order) - 1) * unit_gap
+
+    # Bottom row: tail 1, resistor string, tail 2
+    tail = Mos(0, 0, sizes.tail_w, sizes.tail_l, sizes.tail_nf, False)
+    bars = [(RES_HIGH, 0.69, sizes.rhigh_l)] * 2 + [(RES_XHIGH, 1.41, sizes.rxhigh_l)] * 2 \
+        + [(RES_HIGH, 0.69, sizes.rhigh_l)] * 2
+    string_width = sum(bar[1] for bar in bars) + (len(bars) - 1) * res_gap
+    bottom_width = 2 * tail.width + 2 * res_gap + string_width
+    bar_height = max(Res(0, 0, bar[1], bar[2]).height for bar in bars)
+    bottom_height = max(bar_height, tail.height)
+
+    # Vertical plan, bottom up
+    ring = 0.5
+    y_ring = 0.0
+    y_vbn = y_ring + ring + margin + WIRE / 2
+    y_bottom_top = y_vbn + WIRE / 2 + row_gap + bottom_height
+    buses = ["avss", "sb", "sa", "outp", "outn"]
+    bus_pitch = WIRE + 0.3
+    y_bus = {net: y_bottom_top + row_gap + WIRE / 2 + i * bus_pitch for i, net in enumerate(buses)}
+    y_pair = y_bus["outn"] + WIRE / 2 + row_gap
+    y_inn = y_pair + unit.height + row_gap + WIRE / 2
+    y_inp = y_inn + bus_pitch
+    y_top = y_inp + WIRE / 2 + margin + ring
+
+    inner_width = max(pair_width, bottom_width) + 2 * margin
+    x_left = -inner_width / 2 - ring
+    x_right = inner_width / 2 + ring
+    x_bus0 = -inner_width / 2 + 0.2
+    x_bus1 = inner_width / 2 - 0.2
+
+    stubs = []
+
+    def stub(x, y_from, y_to, width, net):
+        rect = drawing.add("metal1", x - width / 2, y_from, x + width / 2, y_to, net)
+        stubs.append(rect)
+        via1(drawing, x, y_to if net not in y_bus else y_bus[net], net)
+        return rect
+
+    # Pair row
+    x = -pair_width / 2
+    units = []
+    for index, kind in enumerate(order):
+        mos = Mos(x, y_pair, sizes.pair_w, sizes.pair_l, 1, True)
+        units.append((kind, mos))
+        x += mos.width + unit_gap
+    count = {"A": 0, "B": 0, "D": 0}
+    for position, (kind, mos) in enumerate(units):
+        count[kind] += 1
+        name = {"A": "XM1", "B": "XM2", "D": "XMD"}[kind] + chr(ord("a") + count[kind] - 1)
+        drawing.instances.append(Instance(name, NFET, mos.x, mos.y, dict(
+            w=sizes.pair_w, l=sizes.pair_l, nf=1, topc=1, botc=0)))
+        d0, d1 = mos.diff_y
+        pad = mos.gate_pad(0)
+        if kind == "D":
+            drawing.add("metal1", mos.column_x(0) - MOS_COLUMN_HALF, d0, mos.column_x(1) + MOS_COLUMN_HALF,
+                        pad[3], "avss")
+            outer = 0 if position == 0 else 1
+            stub(mos.column_x(outer), y_bus["avss"], d0, 2 * MOS_COLUMN_HALF, "avss")
+            continue
+        gate_net, source, drain = ("inp", "sa", "outn") if kind == "A" else ("inn", "sb", "outp")
+        left_half = mos.x + mos.width / 2 < 0
+        columns = (source, drain) if left_half else (drain, source)
+        for k, net in enumerate(columns):
+            stub(mos.column_x(k), y_bus[net] - WIRE / 2, d0, 2 * MOS_COLUMN_HALF, net)
+        gate_x = (pad[0] + pad[2]) / 2
+        y_gate = y_inp if gate_net == "inp" else y_inn
+        rect = drawing.add("metal1", pad[0], pad[1], pad[2], y_gate + WIRE / 2, gate_net)
+        stubs.append(rect)
+        via1(drawing, gate_x, y_gate, gate_net)
+
+    # Tails and resistor string
+    y_row_top = y_bottom_top
+    tail_y = y_row_top - tail.height
+    t1 = Mos(-bottom_width / 2, tail_y, sizes.tail_w, sizes.tail_l, sizes.tail_nf, False)
+    t2 = Mos(bottom_width / 2 - tail.width, tail_y, sizes.tail_w, sizes.tail_l, sizes.tail_nf, False)
+    for name, mos, drain in (("XT1", t1, "sa"), ("XT2", t2, "sb")):
+        drawing.instances.append(Instance(name, NFET, mos.x, mos.y, dict(
+            w=sizes.tail_w, l=sizes.tail_l, nf=sizes.tail_nf, topc=0, botc=1)))
+        d0, d1 = mos.diff_y
+        for k in range(sizes.tail_nf + 1):
+            net = "avss" if k % 2 == 0 else drain
+            stub(mos.column_x(k), d1, y_bus[net] + WIRE / 2, 2 * MOS_COLUMN_HALF, net)
+        first = mos.gate_pad(0)
+        last = mos.gate_pad(sizes.tail_nf - 1)
+        drawing.add("metal1", first[0], first[1], last[2], first[3], "vbn")
+        gate_x = (first[0] + first[2]) / 2
+        rect = drawing.add("metal1", first[0], y_vbn - WIRE / 2, first[2], first[3], "vbn")
+        stubs.append(rect)
+        via1(drawing, gate_x, y_vbn, "vbn")
+
+    x = t1.x + t1.width + res_gap
+    resistors = []
+    for index, (model, width, length) in enumerate(bars):
+        res = Res(x, y_row_top - Res(0, 0, width, length).height, width, length)
+        resistors.append(res)
+        drawing.instances.append(Instance(f"XR{index + 1}", model, res.x, res.y, dict(w=width, l=length)))
+        x += width + res_gap
+
+    # Series links: bottom, top, bottom, top, bottom; the outer ends reach sa and sb
+    for index in range(len(resistors) - 1):
+        top = index % 2 == 1
+        a = resistors[index].pad(top)
+        b = resistors[index + 1].pad(top)
+        net = f"r{index + 1}"
+        y0, y1 = (a[3] - WIRE, a[3]) if top else (a[1], a[1] + WIRE)
+        drawing.add("metal1", a[0], y0, b[2], y1, net)
+    for res, net in ((resistors[0], "sa"), (resistors[-1], "sb")):
+        pad = res.pad(True)
+        xc = (pad[0] + pad[2]) / 2
+        stub(xc, pad[1], y_bus[net] + WIRE / 2, pad[2] - pad[0], net)
+
+    # Buses on met2
+    for net, y in y_bus.items():
+        x0, x1 = (x_left + 0.05, x_right - 0.05) if net == "avss" else (x_bus0, x_bus1)
+        rect = drawing.add("metal2", x0, y - WIRE / 2, x1, y + WIRE / 2, net)
+        if net in ("outp", "outn"):
+            drawing.label(net, rect)
+    for net, y in (("inp", y_inp), ("inn", y_inn), ("vbn", y_vbn)):
+        rect = drawing.add("metal2", x_bus0, y - WIRE / 2, x_bus1, y + WIRE / 2, net)
+        drawing.label(net, rect)
+    for x_end in (x_left + ring / 2, x_right - ring / 2):
+        via1(drawing, x_end, y_bus["avss"], "avss")
+
+    # Substrate tap ring
+    sides = [
+        (x_left, y_ring, x_right, y_ring + ring),
+        (x_left, y_top - ring, x_right, y_top),
+        (x_left, y_ring, x_left + ring, y_top),
+        (x_right - ring, y_ring, x_right, y_top),
+    ]
+    inset = (ring - MCON) / 2
+    li = (ring - 0.34) / 2
+    for x0, y0, x1, y1 in sides:
+        drawing.add("psd", x0, y0, x1, y1, "avss")
+        drawing.add("psc", x0 + inset, y0 + inset, x1 - inset, y1 - inset, "avss")
+        drawing.add("locali", x0 + li, y0 + li, x1 - li, y1 - li, "avss")
+        drawing.add("mcon", x0 + inset, y0 + inset, x1 - inset, y1 - inset, "avss")
+        drawing.add("metal1", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, "avss")
+    drawing.label("avss", Rect("metal1", x_left + 0.05, y_ring + 0.05, x_right - 0.05, y_ring + ring - 0.05))
+
+    check_wires(drawing, stubs)
+    return drawing
+
+
+def check_wires(drawing, stubs):
+    """Refuse two nets whose drawn metal overlaps or comes closer than the spacing rule"""
+    by_layer = {}
+    for rect in drawing.rects:
+        if rect.layer in ("metal1", "metal2"):
+            by_layer.setdefault(rect.layer, []).append(rect)
+    for layer, rects in by_layer.items():
+        for i, a in enumerate(rects):
+            for b in rects[i + 1:]:
+                if a.net != b.net and a.near(b, SPACE - 1e-6):
+                    raise LayoutError(f"{drawing.cell}: {layer} of {a.net} and {b.net} closer than "
+                                      f"{SPACE} um near ({a.x0:.3f}, {a.y0:.3f})")
+
+
+def environment():
+    return Environment(loader=PackageLoader("hodgmcsizer", "templates"), undefined=StrictUndefined,
+                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+
+
+def write(sizes, kit_name, out_dir, cell="rxlpf_gm", run=True):
+    """Write the cell's Magic Tcl and, with run, its GDS"""
+    if isinstance(sizes, dict):
+        sizes = gm_from_dict(sizes)
+    drawing = gm_cell(sizes, kit_name, cell)
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    gds = out_dir / f"{cell}.gds"
+    script = out_dir / f"{cell}.tcl"
+    script.write_text(tcl(drawing, gds.resolve()))
+    if run:
+        run_magic(script, out_dir)
+        if not gds.is_file():
+            raise LayoutError(f"magic wrote no {gds}")
+    return script, gds
+
+
+def tcl(drawing, gds_path):
+    template = environment().get_template("layout.tcl.j2")
+    return template.render(drawing=drawing, gds=str(gds_path))
+
+
+def run_magic(script_path, work, timeout=300):
+    rc = kit.magicrc()
+    env = dict(os.environ)
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(Path(script_path).resolve())],
+                                cwd=work, env=env, capture_output=True, text=True, timeout=timeout,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise LayoutError("magic is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise LayoutError(f"magic did not finish {script_path.name} in {timeout} s") from error
+    log = Path(work) / (Path(script_path).stem + ".magic.log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "LAYOUT DONE" not in result.stdout:
+        raise LayoutError(f"magic failed on {script_path} (see {log})")
+    return log

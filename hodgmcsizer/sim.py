@@ -1,0 +1,85 @@
+"""ngspice runs of the project's own benches"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+from . import kit
+from .layout import environment
+from .sizes import GmSizes
+
+LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def run_deck(deck, work, timeout=300):
+    work = Path(work)
+    try:
+        result = subprocess.run(["ngspice", "-b", str(Path(deck).name)], cwd=work, capture_output=True,
+                                text=True, timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise SimError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"ngspice did not finish {deck} in {timeout} s") from error
+    (work / (Path(deck).stem + ".log")).write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise SimError(f"ngspice exited {result.returncode} on {deck}")
+    return result.stdout
+
+
+def parse_figures(text, names, done):
+    """Read 'name = number' lines; every name exactly once, and the end marker present"""
+    if done not in text:
+        raise SimError(f"the run did not reach '{done}'")
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        if name in found:
+            raise SimError(f"{name} printed twice")
+        try:
+            number = float(value)
+        except ValueError as error:
+            raise SimError(f"{name}: '{value}' is not a number") from error
+        if not math.isfinite(number):
+            raise SimError(f"{name}: {value} is not finite")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimError(f"missing from the output: {', '.join(missing)}")
+    return found
+
+
+OP_FIGURES = ("gm_pair", "gmb_pair", "id_pair", "vgs_pair", "vds_tail", "gm_cell")
+
+
+def gm_op(sizes: GmSizes, netlist, work, iref, vcm=0.8, corner="tt", temp=27):
+    """Operating point of rxlpf_gm with a 1:1 tail reference"""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    deck = work / "gm_op.sp"
+    deck.write_text(environment().get_template("gm_op.sp.j2").render(
+        s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp, netlist=Path(netlist).resolve(),
+        vcm=vcm, iref=iref))
+    return parse_figures(run_deck(deck, work), OP_FIGURES, "GM_OP DONE")
+
+
+def describe_op(figures):
+    f = figures
+    lines = [
+        "rxlpf_gm operating point at tt (ngspice, schematic, 1:1 tail reference)",
+        f"pair gm              {f['gm_pair'] * 1e6:.2f} uS",
+        f"pair gmb             {f['gmb_pair'] * 1e6:.2f} uS",
+        f"pair ID              {f['id_pair'] * 1e6:.3f} uA",
+        f"pair gm/ID           {f['gm_pair'] / f['id_pair']:.2f} /V",
+        f"pair Vgs             {f['vgs_pair']:.4f} V",
+        f"tail VDS             {f['vds_tail']:.4f} V",
+        f"unit Gm              {f['gm_cell'] * 1e6:.2f} uS",
+    ]
+    return "\n".join(lines)

@@ -1,0 +1,82 @@
+"""Filter specification files"""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from . import kit
+
+
+class SpecError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Spec:
+    name: str
+    kit: str
+    order: int
+    cutoff_hz: float
+    supply_v: float
+    load_f: float
+    trim_bits: int
+    trim_span: tuple
+    node_c_f: tuple
+    gm_over_id: float
+    gm_r: float
+    pair_units: int
+    tail_nf: int
+    input_cm_v: float
+
+    @property
+    def unit_gm(self):
+        """Gm of one unit from node 1: C1 = g1 Gm / wc with g1 = 1"""
+        return self.node_c_f[0] * 2 * math.pi * self.cutoff_hz
+
+
+def _get(table, key, kind, where):
+    if key not in table:
+        raise SpecError(f"{where}: missing '{key}'")
+    value = table[key]
+    if kind is float and isinstance(value, int) and not isinstance(value, bool):
+        value = float(value)
+    if not isinstance(value, kind) or isinstance(value, bool):
+        raise SpecError(f"{where}: '{key}' must be {kind.__name__}, not {value!r}")
+    return value
+
+
+def load(path):
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except OSError as error:
+        raise SpecError(f"cannot read {path}: {error}") from error
+    except tomllib.TOMLDecodeError as error:
+        raise SpecError(f"{path}: not valid TOML ({error})") from error
+    where = str(path)
+    filt = _get(data, "filter", dict, where)
+    trim = _get(data, "trim", dict, where)
+    ladder = _get(data, "ladder", dict, where)
+    unit = _get(data, "unit", dict, where)
+    spec = Spec(
+        name=_get(data, "name", str, where),
+        kit=kit.check_kit(_get(data, "kit", str, where)),
+        order=_get(filt, "order", int, where + " [filter]"),
+        cutoff_hz=_get(filt, "cutoff_hz", float, where + " [filter]"),
+        supply_v=_get(filt, "supply_v", float, where + " [filter]"),
+        load_f=_get(filt, "load_f", float, where + " [filter]"),
+        trim_bits=_get(trim, "bits", int, where + " [trim]"),
+        trim_span=tuple(_get(trim, "span", list, where + " [trim]")),
+        node_c_f=tuple(_get(ladder, "node_c_f", list, where + " [ladder]")),
+        gm_over_id=_get(unit, "gm_over_id", float, where + " [unit]"),
+        gm_r=_get(unit, "gm_r", float, where + " [unit]"),
+        pair_units=_get(unit, "pair_units", int, where + " [unit]"),
+        tail_nf=_get(unit, "tail_nf", int, where + " [unit]"),
+        input_cm_v=_get(unit, "input_cm_v", float, where + " [unit]"),
+    )
+    if spec.order != 3 or len(spec.node_c_f) != spec.order:
+        raise SpecError(f"{where}: hodgmcsizer builds third-order ladders with one capacitance a node")
+    if any(not isinstance(c, (int, float)) or c <= 0 for c in spec.node_c_f):
+        raise SpecError(f"{where}: node capacitances must be positive numbers")
+    return spec

@@ -1,0 +1,43 @@
+* rxlpf_gm operating point and short-circuit transconductance at {{ corner }}
+.lib {{ lib }} {{ corner }}
+.include {{ netlist }}
+.option temp={{ temp }}
+
+* Differential drive about the common mode, outputs held at the common mode
+vcm cm 0 {{ vcm }}
+vdiff dp 0 dc 0
+eip inp cm dp 0 0.5
+ein inn cm dp 0 -0.5
+voutp outp 0 {{ vcm }}
+voutn outn 0 {{ vcm }}
+
+* Tail reference, one finger for each tail finger
+iref 0 vbn {{ iref }}
+{% for i in range(s.tail_nf) %}
+xref{{ i }} vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={{ s.tail_w }} l={{ s.tail_l }} nf=1
+{% endfor %}
+
+xdut inp inn outp outn vbn 0 rxlpf_gm
+
+.control
+set num_threads=1
+op
+let gm_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[gm]{% endfor %}
+
+let gmb_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[gmbs]{% endfor %}
+
+let id_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[id]{% endfor %}
+
+let vgs_pair = v(inp) - v(xdut.sa)
+let vds_tail = v(xdut.sa)
+echo "gm_pair = $&gm_pair"
+echo "gmb_pair = $&gmb_pair"
+echo "id_pair = $&id_pair"
+echo "vgs_pair = $&vgs_pair"
+echo "vds_tail = $&vds_tail"
+dc vdiff -0.002 0.002 0.002
+let gm_cell = (i(voutp)[2] - i(voutp)[0]) / 0.004
+echo "gm_cell = $&gm_cell"
+echo "GM_OP DONE"
+.endc
+.end

@@ -1,0 +1,38 @@
+# {{ drawing.cell }} layout, written by hodgmcsizer
+drc off
+snap internal
+cellname create {{ drawing.cell }}
+load {{ drawing.cell }}
+
+# Devices from the kit's generators
+{% for inst in drawing.instances %}
+box {{ "%.3f" % inst.x }}um {{ "%.3f" % inst.y }}um {{ "%.3f" % inst.x }}um {{ "%.3f" % inst.y }}um
+magic::gencell sky130::{{ inst.device }} {{ inst.name }} {% for key, value in inst.params.items() %}{{ key }} {{ value }} {% endfor %}guard 0 full_metal 1
+load {{ drawing.cell }}
+{% endfor %}
+
+# Wiring
+{% for rect in drawing.rects %}
+box {{ "%.3f" % rect.x0 }}um {{ "%.3f" % rect.y0 }}um {{ "%.3f" % rect.x1 }}um {{ "%.3f" % rect.y1 }}um
+paint {{ rect.layer }}
+{% endfor %}
+
+# Ports
+{% for label in drawing.labels %}
+box {{ "%.3f" % label.rect.x0 }}um {{ "%.3f" % label.rect.y0 }}um {{ "%.3f" % label.rect.x1 }}um {{ "%.3f" % label.rect.y1 }}um
+label {{ label.name }} c {{ label.layer }}
+port make {{ loop.index }}
+{% endfor %}
+
+select top cell
+expand
+save {{ drawing.cell }}
+writeall force
+gds write {{ gds }}
+drc on
+drc catchup
+drc check
+set count [drc list count total]
+puts "DRC COUNT $count"
+puts "LAYOUT DONE"
+quit -noprompt
