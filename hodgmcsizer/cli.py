@@ -45,10 +45,14 @@ def cmd_op(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
     extra = sizes.load_extra(out / "sizing.json")
-    print("running ngspice: rxlpf_gm operating point at tt")
-    figures = sim.gm_op(gm, out / "rxlpf_gm.spice", out / "gm_op", iref=extra["tail_current_a"],
-                        vcm=extra["input_cm_v"])
-    report = sim.describe_op(figures)
+    bias = dict(iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
+    print("running ngspice: rxlpf_gm operating point at tt, schematic")
+    figures = sim.gm_op(gm, out / "rxlpf_gm.spice", out / "gm_op", **bias)
+    print("running signoff extract on rxlpf_gm")
+    netlist = sim.extract(f"signoff/{design.name}.toml", "rxlpf_gm")
+    print("running ngspice: rxlpf_gm operating point at tt, extracted")
+    extracted = sim.gm_op(gm, netlist, out / "gm_op_extracted", probes=False, **bias)
+    report = sim.describe_op(figures, extracted)
     (out / "gm_op.txt").write_text(report + "\n")
     print(report)
 

@@ -9,7 +9,7 @@ PAIR_ID_PER_W = 2.10e-6     # A/um, nfet_01v8_lvt, L 1 um, gm/ID 14, VDS 0.6 V, 
 PAIR_GMB_OVER_GM = 0.162    # same point; the split-tail sources move with the signal
 TAIL_ID_PER_W = 0.393e-6    # A/um, nfet_01v8_lvt, L 2 um, gm/ID 18, VDS 0.15 V
 RHIGH_PER_UM = 471.0        # ohm/um, res_high_po_0p69
-RHIGH_ENDS = 525.0          # ohm, both contacts of one res_high_po_0p69 bar
+RHIGH_ENDS = 526.0          # ohm, both contacts of one res_high_po_0p69 bar
 RXHIGH_PER_UM = 1482.0      # ohm/um, res_xhigh_po_1p41, contacts included
 TC1_XHIGH = -2.47e-3        # model card tc1 of res_xhigh_po
 TC1_HIGH = 0.51e-3          # model card tc1 of res_high_po
@@ -38,6 +38,8 @@ def first_cut(gm_target=19e-6, gm_over_id=14.0, gm_r=2.0, pair_units=2, tail_nf=
     """Size the unit for Gm = gm/(2 + n gm R) at the chosen gm/ID and gm R, with n = 1 + gmb/gm"""
     if gm_target <= 0 or gm_over_id <= 0 or gm_r <= 0:
         raise ValueError("the target Gm, gm/ID and gm R must be positive")
+    if pair_units < 1 or tail_nf < 1:
+        raise ValueError("pair_units and tail_nf must be at least 1")
     gm = gm_target * (2 + (1 + PAIR_GMB_OVER_GM) * gm_r)
     drain_current = gm / gm_over_id
     r_total = gm_r / gm

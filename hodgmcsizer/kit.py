@@ -15,7 +15,7 @@ class DeviceLimits:
     lmin: float
 
 
-# The pfet length floor is the project's, above the kit's 0.35 um model floor only by coincidence
+# pfet_01v8_lvt has no model below L = 0.35 um
 DEVICES = {
     "sky130_fd_pr__nfet_01v8_lvt": DeviceLimits(wmin=0.42, lmin=0.15),
     "sky130_fd_pr__pfet_01v8_lvt": DeviceLimits(wmin=0.42, lmin=0.35),

@@ -11,6 +11,9 @@ from . import kit
 from .sizes import GRID, NFET, RES_HIGH, RES_XHIGH, GmSizes, gm_from_dict
 
 
+PORTS = ("inp", "inn", "outp", "outn", "vbn", "avss")
+
+
 class LayoutError(RuntimeError):
     pass
 
@@ -201,18 +204,15 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
     x_bus0 = -inner_width / 2 + 0.2
     x_bus1 = inner_width / 2 - 0.2
 
-    stubs = []
-
     def stub(x, y_from, y_to, width, net):
         rect = drawing.add("metal1", x - width / 2, y_from, x + width / 2, y_to, net)
-        stubs.append(rect)
         via1(drawing, x, y_to if net not in y_bus else y_bus[net], net)
         return rect
 
     # Pair row
     x = -pair_width / 2
     units = []
-    for index, kind in enumerate(order):
+    for kind in order:
         mos = Mos(x, y_pair, sizes.pair_w, sizes.pair_l, 1, True)
         units.append((kind, mos))
         x += mos.width + unit_gap
@@ -222,7 +222,7 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
         name = {"A": "XM1", "B": "XM2", "D": "XMD"}[kind] + chr(ord("a") + count[kind] - 1)
         drawing.instances.append(Instance(name, NFET, mos.x, mos.y, dict(
             w=sizes.pair_w, l=sizes.pair_l, nf=1, topc=1, botc=0)))
-        d0, d1 = mos.diff_y
+        d0 = mos.diff_y[0]
         pad = mos.gate_pad(0)
         if kind == "D":
             drawing.add("metal1", mos.column_x(0) - MOS_COLUMN_HALF, d0, mos.column_x(1) + MOS_COLUMN_HALF,
@@ -237,8 +237,7 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
             stub(mos.column_x(k), y_bus[net] - WIRE / 2, d0, 2 * MOS_COLUMN_HALF, net)
         gate_x = (pad[0] + pad[2]) / 2
         y_gate = y_inp if gate_net == "inp" else y_inn
-        rect = drawing.add("metal1", pad[0], pad[1], pad[2], y_gate + WIRE / 2, gate_net)
-        stubs.append(rect)
+        drawing.add("metal1", pad[0], pad[1], pad[2], y_gate + WIRE / 2, gate_net)
         via1(drawing, gate_x, y_gate, gate_net)
 
     # Tails and resistor string
@@ -257,8 +256,7 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
         last = mos.gate_pad(sizes.tail_nf - 1)
         drawing.add("metal1", first[0], first[1], last[2], first[3], "vbn")
         gate_x = (first[0] + first[2]) / 2
-        rect = drawing.add("metal1", first[0], y_vbn - WIRE / 2, first[2], first[3], "vbn")
-        stubs.append(rect)
+        drawing.add("metal1", first[0], y_vbn - WIRE / 2, first[2], first[3], "vbn")
         via1(drawing, gate_x, y_vbn, "vbn")
 
     x = t1.x + t1.width + res_gap
@@ -311,11 +309,12 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
         drawing.add("metal1", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, "avss")
     drawing.label("avss", Rect("metal1", x_left + 0.05, y_ring + 0.05, x_right - 0.05, y_ring + ring - 0.05))
 
-    check_wires(drawing, stubs)
+    drawing.labels.sort(key=lambda label: PORTS.index(label.name))
+    check_wires(drawing)
     return drawing
 
 
-def check_wires(drawing, stubs):
+def check_wires(drawing):
     """Refuse two nets whose drawn metal overlaps or comes closer than the spacing rule"""
     by_layer = {}
     for rect in drawing.rects:

@@ -31,6 +31,21 @@ def run_deck(deck, work, timeout=300):
     return result.stdout
 
 
+def extract(config, cell, timeout=300):
+    """Magic's extracted netlist of one cell, written by signoff extract"""
+    try:
+        result = subprocess.run(["signoff", "extract", config, cell], capture_output=True, text=True,
+                                timeout=timeout, stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise SimError("signoff is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"signoff extract did not finish {cell} in {timeout} s") from error
+    netlist = Path("build/extracted") / f"{cell}.spice"
+    if result.returncode != 0 or not netlist.is_file():
+        raise SimError(f"signoff extract failed on {cell}: {(result.stdout + result.stderr).strip()[-400:]}")
+    return netlist
+
+
 def parse_figures(text, names, done):
     """Read 'name = number' lines; every name exactly once, and the end marker present"""
     if done not in text:
@@ -57,23 +72,32 @@ def parse_figures(text, names, done):
 
 
 OP_FIGURES = ("gm_pair", "gmb_pair", "id_pair", "vgs_pair", "vds_tail", "gm_cell")
+TERMINAL_FIGURES = ("vds_tail", "gm_cell")
 
 
-def gm_op(sizes: GmSizes, netlist, work, iref, vcm=0.8, corner="tt", temp=27):
-    """Operating point of rxlpf_gm with a 1:1 tail reference"""
+def gm_op(sizes: GmSizes, netlist, work, iref, vcm=0.8, corner="tt", temp=27, probes=True):
+    """Operating point of rxlpf_gm with a 1:1 tail reference
+
+    Device probes need the schematic's instance names, so an extracted netlist runs with
+    probes off and gives only the terminal figures.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise SimError(f"no netlist at {netlist}")
     deck = work / "gm_op.sp"
     deck.write_text(environment().get_template("gm_op.sp.j2").render(
-        s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp, netlist=Path(netlist).resolve(),
-        vcm=vcm, iref=iref))
-    return parse_figures(run_deck(deck, work), OP_FIGURES, "GM_OP DONE")
+        s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp, netlist=netlist.resolve(),
+        vcm=vcm, iref=iref, probes=probes))
+    names = OP_FIGURES if probes else TERMINAL_FIGURES
+    return parse_figures(run_deck(deck, work), names, "GM_OP DONE")
 
 
-def describe_op(figures):
+def describe_op(figures, extracted):
     f = figures
     lines = [
-        "rxlpf_gm operating point at tt (ngspice, schematic, 1:1 tail reference)",
+        "rxlpf_gm operating point at tt, schematic (ngspice, 1:1 tail reference)",
         f"pair gm              {f['gm_pair'] * 1e6:.2f} uS",
         f"pair gmb             {f['gmb_pair'] * 1e6:.2f} uS",
         f"pair ID              {f['id_pair'] * 1e6:.3f} uA",
@@ -81,5 +105,9 @@ def describe_op(figures):
         f"pair Vgs             {f['vgs_pair']:.4f} V",
         f"tail VDS             {f['vds_tail']:.4f} V",
         f"unit Gm              {f['gm_cell'] * 1e6:.2f} uS",
+        "",
+        "extracted by signoff extract, same bench",
+        f"tail VDS             {extracted['vds_tail']:.4f} V",
+        f"unit Gm              {extracted['gm_cell'] * 1e6:.2f} uS",
     ]
     return "\n".join(lines)

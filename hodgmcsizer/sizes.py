@@ -10,6 +10,7 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 RES_HIGH = "sky130_fd_pr__res_high_po_0p69"
 RES_XHIGH = "sky130_fd_pr__res_xhigh_po_1p41"
 GRID = 0.005
+MAX_COUNT = 8
 
 
 class SizeError(ValueError):
@@ -44,8 +45,14 @@ class GmSizes:
                     raise SizeError(f"{field.name} must be a positive length in um, not {value!r}")
                 if abs(round(value / GRID) * GRID - value) > 1e-9:
                     raise SizeError(f"{field.name} = {value} um is off the {GRID} um grid")
+        if self.pair_units % 2:
+            raise SizeError(f"pair_units must be even, so that each half of the pair row holds as many M1 as M2 "
+                            f"units, not {self.pair_units}")
         if self.tail_nf % 2:
             raise SizeError(f"tail_nf must be even so that both ends of a tail are sources, not {self.tail_nf}")
+        for name in ("pair_units", "tail_nf"):
+            if getattr(self, name) > MAX_COUNT:
+                raise SizeError(f"{name} = {getattr(self, name)} is more than the {MAX_COUNT} that the netlist names")
         kit.check_device(NFET, self.pair_w, self.pair_l)
         kit.check_device(NFET, self.tail_w, self.tail_l)
         kit.check_device(RES_HIGH, 0.69, self.rhigh_l)

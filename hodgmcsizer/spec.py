@@ -59,9 +59,13 @@ def load(path):
     trim = _get(data, "trim", dict, where)
     ladder = _get(data, "ladder", dict, where)
     unit = _get(data, "unit", dict, where)
+    try:
+        kit_name = kit.check_kit(_get(data, "kit", str, where))
+    except kit.KitError as error:
+        raise SpecError(f"{where}: {error}") from error
     spec = Spec(
         name=_get(data, "name", str, where),
-        kit=kit.check_kit(_get(data, "kit", str, where)),
+        kit=kit_name,
         order=_get(filt, "order", int, where + " [filter]"),
         cutoff_hz=_get(filt, "cutoff_hz", float, where + " [filter]"),
         supply_v=_get(filt, "supply_v", float, where + " [filter]"),
@@ -77,6 +81,18 @@ def load(path):
     )
     if spec.order != 3 or len(spec.node_c_f) != spec.order:
         raise SpecError(f"{where}: hodgmcsizer builds third-order ladders with one capacitance a node")
-    if any(not isinstance(c, (int, float)) or c <= 0 for c in spec.node_c_f):
+    if any(not isinstance(c, (int, float)) or isinstance(c, bool) or c <= 0 for c in spec.node_c_f):
         raise SpecError(f"{where}: node capacitances must be positive numbers")
+    for name in ("cutoff_hz", "supply_v", "load_f", "gm_over_id", "gm_r", "input_cm_v"):
+        value = getattr(spec, name)
+        if not math.isfinite(value) or value <= 0:
+            raise SpecError(f"{where}: {name} must be positive, not {value}")
+    if spec.input_cm_v >= spec.supply_v:
+        raise SpecError(f"{where}: input_cm_v {spec.input_cm_v} V is not below the supply {spec.supply_v} V")
+    if spec.trim_bits < 1:
+        raise SpecError(f"{where}: the trim needs at least one bit")
+    span = spec.trim_span
+    if (len(span) != 2 or any(not isinstance(v, (int, float)) or isinstance(v, bool) for v in span)
+            or not 0 < span[0] < 1 < span[1]):
+        raise SpecError(f"{where}: trim span must be [low, high] around 1, not {list(span)}")
     return spec

@@ -22,6 +22,7 @@ xdut inp inn outp outn vbn 0 rxlpf_gm
 .control
 set num_threads=1
 op
+{% if probes %}
 let gm_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[gm]{% endfor %}
 
 let gmb_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[gmbs]{% endfor %}
@@ -35,6 +36,10 @@ echo "gmb_pair = $&gmb_pair"
 echo "id_pair = $&id_pair"
 echo "vgs_pair = $&vgs_pair"
 echo "vds_tail = $&vds_tail"
+{% else %}
+let vds_tail = v(xdut.sa)
+echo "vds_tail = $&vds_tail"
+{% endif %}
 dc vdiff -0.002 0.002 0.002
 let gm_cell = (i(voutp)[2] - i(voutp)[0]) / 0.004
 echo "gm_cell = $&gm_cell"

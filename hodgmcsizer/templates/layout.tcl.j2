@@ -29,10 +29,5 @@ expand
 save {{ drawing.cell }}
 writeall force
 gds write {{ gds }}
-drc on
-drc catchup
-drc check
-set count [drc list count total]
-puts "DRC COUNT $count"
 puts "LAYOUT DONE"
 quit -noprompt

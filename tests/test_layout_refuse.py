@@ -1,0 +1,47 @@
+"""Refusals of the layout Tcl writer"""
+
+from dataclasses import asdict
+
+import pytest
+
+from hodgmcsizer import firstcut, layout
+from hodgmcsizer.kit import KitError
+from hodgmcsizer.sizes import SizeError
+
+SIZES = firstcut.first_cut().sizes
+
+
+def test_writes_tcl_without_magic(tmp_path):
+    script, gds = layout.write(asdict(SIZES), "sky130", tmp_path, run=False)
+    assert script.read_text() == layout.tcl(layout.gm_cell(SIZES), gds.resolve())
+    assert not gds.exists()
+
+
+def test_missing_parameter(tmp_path):
+    data = asdict(SIZES)
+    del data["pair_w"]
+    with pytest.raises(SizeError, match="pair_w"):
+        layout.write(data, "sky130", tmp_path / "out", run=False)
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("key, value, message", [
+    ("pair_w", "1.4", "pair_w"),
+    ("pair_w", -1.4, "pair_w"),
+    ("pair_w", 1.402, "grid"),
+    ("tail_nf", 3, "tail_nf"),
+    ("pair_m", 2, "pair_m"),
+], ids=["string", "negative", "off_grid", "odd_tail_nf", "unknown_key"])
+def test_garbled_parameter(tmp_path, key, value, message):
+    data = {**asdict(SIZES), key: value}
+    with pytest.raises(SizeError, match=message):
+        layout.write(data, "sky130", tmp_path / "out", run=False)
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_kit(tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        layout.write(SIZES, "nokit", tmp_path / "out", run=False)
+    with pytest.raises(KitError, match="nokit"):
+        layout.gm_cell(SIZES, "nokit")
+    assert not (tmp_path / "out").exists()

@@ -1,0 +1,52 @@
+# hodgmcsizer
+
+hodgmcsizer takes a low-pass filter specification and returns a fully differential gm-C filter on SKY130. It sizes the filter from gm/ID tables measured in the kit's ngspice models, writes its netlists and testbenches from Jinja2 templates, draws its layout with Magic Tcl through the kit's device generators, and hands the result to `signoff` for DRC, LVS, extraction and the specification table over corners and mismatch. Every block uses nfet_01v8_lvt and pfet_01v8_lvt (pfet L of at least 0.35 um), cap_mim_m3_1 and poly resistors, at a 1.2 V supply.
+
+The first block is `rxlpf`, the receiver's 1.5 MHz third-order Butterworth channel-select filter. Today the repository builds its unit transconductor, `rxlpf_gm`, from first-cut sizes through schematic, layout and sign-off (see `doc/rxlpf_gm.rst`). Everything of the filter that is not built yet, and every specification row that is not met yet, stands in `signoff/pending`.
+
+## Commands
+
+You need the machine's tools and the SKY130 PDK under `PDK_ROOT`. Two commands set up a fresh checkout.
+
+| command | what it does |
+|---|---|
+| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: first-cut sizes, schematic, Magic layout and GDS of `rxlpf_gm`, and its operating-point run on the schematic and on the extracted netlist |
+| `make test` | runs `make rxlpf`, the pytest tests, and `signoff run signoff/rxlpf.toml` whole, then prints `signoff/pending`; it fails when pytest or signoff fails |
+
+`.ci/run` installs what the build uses and calls `make test`.
+
+The stages can also be run one at a time, each reading the files of the one before under `build/rxlpf/`:
+
+```
+python3 -m hodgmcsizer firstcut specs/rxlpf.toml
+python3 -m hodgmcsizer netlist specs/rxlpf.toml
+python3 -m hodgmcsizer layout specs/rxlpf.toml
+python3 -m hodgmcsizer op specs/rxlpf.toml
+```
+
+## Sign-off
+
+The project needs `signoff`, the machine's sign-off command. It judges what hodgmcsizer builds against `signoff/rxlpf.toml`, which includes the specification's limits in `signoff/rxlpf.limits.toml` (a copy of the project's lock, never edited). Its last line decides: only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice | hand-calculation decks, operating-point and characterisation runs |
+| Magic | layout through the kit's device generators, GDS, extraction (through signoff) |
+| netgen | LVS (through signoff) |
+| KLayout | the kit's DRC deck (through signoff) |
+| OpenVAF | the Verilog-A model, once it is built |
+| signoff | DRC, LVS, extraction and the specification table |
+
+## Layout of the repository
+
+| path | contents |
+|---|---|
+| `hodgmcsizer/` | the Python package, one module for each flow stage |
+| `hodgmcsizer/templates/` | Jinja2 templates for netlists, testbenches and Magic Tcl |
+| `specs/` | filter specifications, the tool's input |
+| `signoff/` | sign-off configuration, the copied limits and `pending` |
+| `tests/` | pytest tests, with `tests/cases/` for inputs the project writes |
+| `doc/` | cell descriptions, `design_review.rst` and the hand-calculation decks |
+| `build/` | everything generated, never committed |
