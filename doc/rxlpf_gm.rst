@@ -111,6 +111,9 @@ decks are in ``doc/handcalc/``, and they include the models from
      - 1482 ohm/um
      - ``resistors.sp``
 
+The test ``tests/test_handcalc.py`` runs both decks and holds the constants
+of ``firstcut.py`` within 1% of what they print.
+
 Note that gm in ``pair_density.sp`` is the model's own gm. The ngspice
 ``deriv`` of the drain current against the swept gate voltage returned a
 complex vector in that run and gave gm/ID about 15% high, so it is not used.

@@ -25,5 +25,6 @@ let pair_ua_per_um = id_pair / 10 * 1e6
 let tail_ua_per_um = id_tail / 10 * 1e6
 let pair_vgs = vg_pair - 0.15
 print pair_ua_per_um pair_vgs tail_ua_per_um
+echo "HANDCALC DONE"
 .endc
 .end

@@ -17,5 +17,6 @@ let high_ends = 1 / -i(v1) - 10 * high_per_um
 let xhigh_per_um = (1 / -i(v4) - 1 / -i(v3)) / 3
 let xhigh_ends = 1 / -i(v3) - 3 * xhigh_per_um
 print high_per_um high_ends xhigh_per_um xhigh_ends
+echo "HANDCALC DONE"
 .endc
 .end
