@@ -200,7 +200,7 @@ current from the beta multiplier, and the sizing stage will size against the
 tables at every corner. At tt the pair's gm/ID agrees with the hand
 calculation within 1%, and Gm = gm/(2 + (gm + gmb) R) with the run's gm and
 gmb and the fitted R of 24.55 kOhm gives 18.2 uS, which agrees with the swept
-Gm. The test ``tests/test_gm_op.py`` repeats this comparison in every CI run.
+Gm. The tests in ``tests/test_gm_op.py`` repeat this comparison, and the one of the extracted Gm with the schematic Gm (within 2%), in every CI run.
 
 Layout
 ------

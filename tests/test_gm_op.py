@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from hodgmcsizer import firstcut, kit, netlist, sim, spec
+from hodgmcsizer import firstcut, kit, netlist, sim, sizes, spec
 
 
 @pytest.mark.tool
@@ -37,3 +37,26 @@ def test_op_matches_hand_calculation(tmp_path, spec_path, say):
     assert gm == pytest.approx(calc.gm, rel=0.12)
     assert f["gm_cell"] == pytest.approx(design.unit_gm, rel=0.10)
     assert estimate == pytest.approx(f["gm_cell"], rel=0.03)
+
+
+@pytest.mark.tool
+def test_extracted_gm_matches_schematic(tmp_path, spec_path, say):
+    # Reads the layout that 'make rxlpf' built under build/rxlpf
+    root = spec_path.parents[1]
+    sizes_path = root / "build" / "rxlpf" / "sizing.json"
+    assert sizes_path.is_file(), "run 'make rxlpf' first"
+    gm = sizes.load(sizes_path)
+    extra = sizes.load_extra(sizes_path)
+    bias = dict(iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
+
+    say("running signoff extract on rxlpf_gm")
+    extracted = sim.extract(str(root / "signoff" / "rxlpf.toml"), "rxlpf_gm")
+    schematic = tmp_path / "rxlpf_gm.spice"
+    schematic.write_text(netlist.gm_schematic(gm))
+
+    say("running ngspice gm_op on the schematic and on the extracted netlist")
+    plain = sim.gm_op(gm, schematic, tmp_path / "schematic", **bias)
+    laid = sim.gm_op(gm, extracted, tmp_path / "extracted", probes=False, **bias)
+    say(f"unit Gm {plain['gm_cell'] * 1e6:.2f} uS schematic, {laid['gm_cell'] * 1e6:.2f} uS extracted")
+    assert laid["gm_cell"] == pytest.approx(plain["gm_cell"], rel=0.02)
+    assert laid["vds_tail"] == pytest.approx(plain["vds_tail"], abs=0.005)

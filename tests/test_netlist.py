@@ -30,25 +30,19 @@ def test_devices_and_sizes(sizes):
     found = instances(text)
     print(f"{len(found)} instances for {sizes}")
 
-    # Pair
-    for side in ("XM1", "XM2"):
-        names = [name for name in found if name.startswith(side)]
-        assert names == [side + "abcdefgh"[i] for i in range(sizes.pair_units)]
+    # Pair and tails
+    groups = [("XM1", sizes.pair_units, sizes.pair_w, sizes.pair_l),
+              ("XM2", sizes.pair_units, sizes.pair_w, sizes.pair_l),
+              ("XT1", sizes.tail_nf, sizes.tail_w, sizes.tail_l),
+              ("XT2", sizes.tail_nf, sizes.tail_w, sizes.tail_l)]
+    for prefix, count, w, l in groups:
+        names = [name for name in found if name.startswith(prefix)]
+        assert names == [prefix + "abcdefgh"[i] for i in range(count)]
         for name in names:
             model, params = found[name]
             assert model == NFET
-            assert params["w"] == pytest.approx(sizes.pair_w)
-            assert params["l"] == pytest.approx(sizes.pair_l)
-
-    # Tails
-    for side in ("XT1", "XT2"):
-        names = [name for name in found if name.startswith(side)]
-        assert names == [side + "abcdefgh"[i] for i in range(sizes.tail_nf)]
-        for name in names:
-            model, params = found[name]
-            assert model == NFET
-            assert params["w"] == pytest.approx(sizes.tail_w)
-            assert params["l"] == pytest.approx(sizes.tail_l)
+            assert params["w"] == pytest.approx(w)
+            assert params["l"] == pytest.approx(l)
 
     # Resistor string
     bars = {name: value for name, value in found.items() if name.startswith("XR")}
