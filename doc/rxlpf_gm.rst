@@ -85,7 +85,7 @@ First-cut sizes
 ---------------
 
 The first cut comes from a hand calculation in ``hodgmcsizer/firstcut.py``
-with four numbers read off single ngspice runs of the kit's tt models. The
+with the numbers below, read off single ngspice runs of the kit's tt models. The
 decks are in ``doc/handcalc/``, and they include the models from
 ``/opt/pdk``.
 
