@@ -17,7 +17,7 @@ def build_dir(design):
 
 
 def cmd_firstcut(design):
-    calc = firstcut.first_cut(design.unit_gm, design.gm_over_id, design.gm_r, design.pair_units, design.tail_nf)
+    calc = firstcut.from_spec(design)
     out = build_dir(design)
     sizes.dump(out / "sizing.json", calc.sizes, {"tail_current_a": calc.id, "input_cm_v": design.input_cm_v})
     (out / "handcalc.txt").write_text(firstcut.describe(calc) + "\n")
@@ -45,13 +45,8 @@ def cmd_op(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
     extra = sizes.load_extra(out / "sizing.json")
-    bias = dict(iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
-    print("running ngspice: rxlpf_gm operating point at tt, schematic")
-    figures = sim.gm_op(gm, out / "rxlpf_gm.spice", out / "gm_op", **bias)
-    print("running signoff extract on rxlpf_gm")
-    netlist = sim.extract(f"signoff/{design.name}.toml", "rxlpf_gm")
-    print("running ngspice: rxlpf_gm operating point at tt, extracted")
-    extracted = sim.gm_op(gm, netlist, out / "gm_op_extracted", probes=False, **bias)
+    figures, extracted = sim.gm_op_both(gm, out / "rxlpf_gm.spice", f"signoff/{design.name}.toml", out,
+                                        iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
     report = sim.describe_op(figures, extracted)
     (out / "gm_op.txt").write_text(report + "\n")
     print(report)

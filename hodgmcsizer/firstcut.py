@@ -67,6 +67,10 @@ def first_cut(gm_target=19e-6, gm_over_id=14.0, gm_r=2.0, pair_units=2, tail_nf=
                     pair_w_total, tail_w_total, sizes)
 
 
+def from_spec(design):
+    return first_cut(design.unit_gm, design.gm_over_id, design.gm_r, design.pair_units, design.tail_nf)
+
+
 def resistance(sizes: GmSizes):
     """Degeneration resistance predicted by the same fits"""
     return 4 * (RHIGH_ENDS + RHIGH_PER_UM * sizes.rhigh_l) + 2 * RXHIGH_PER_UM * sizes.rxhigh_l

@@ -8,7 +8,7 @@ from pathlib import Path
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
 from . import kit
-from .sizes import GRID, NFET, RES_HIGH, RES_XHIGH, GmSizes, gm_from_dict
+from .sizes import GRID, NFET, RES_HIGH, RES_XHIGH, SUFFIXES, GmSizes, gm_from_dict
 
 
 PORTS = ("inp", "inn", "outp", "outn", "vbn", "avss")
@@ -205,9 +205,8 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
     x_bus1 = inner_width / 2 - 0.2
 
     def stub(x, y_from, y_to, width, net):
-        rect = drawing.add("metal1", x - width / 2, y_from, x + width / 2, y_to, net)
-        via1(drawing, x, y_to if net not in y_bus else y_bus[net], net)
-        return rect
+        drawing.add("metal1", x - width / 2, y_from, x + width / 2, y_to, net)
+        via1(drawing, x, y_bus[net], net)
 
     # Pair row
     x = -pair_width / 2
@@ -219,7 +218,7 @@ def gm_cell(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
     count = {"A": 0, "B": 0, "D": 0}
     for position, (kind, mos) in enumerate(units):
         count[kind] += 1
-        name = {"A": "XM1", "B": "XM2", "D": "XMD"}[kind] + chr(ord("a") + count[kind] - 1)
+        name = {"A": "XM1", "B": "XM2", "D": "XMD"}[kind] + SUFFIXES[count[kind] - 1]
         drawing.instances.append(Instance(name, NFET, mos.x, mos.y, dict(
             w=sizes.pair_w, l=sizes.pair_l, nf=1, topc=1, botc=0)))
         d0 = mos.diff_y[0]
@@ -329,8 +328,10 @@ def check_wires(drawing):
 
 
 def environment():
-    return Environment(loader=PackageLoader("hodgmcsizer", "templates"), undefined=StrictUndefined,
-                       keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    env = Environment(loader=PackageLoader("hodgmcsizer", "templates"), undefined=StrictUndefined,
+                      keep_trailing_newline=True, trim_blocks=True, lstrip_blocks=True)
+    env.globals["suffix"] = SUFFIXES
+    return env
 
 
 def write(sizes, kit_name, out_dir, cell="rxlpf_gm", run=True):

@@ -16,15 +16,19 @@ class SimError(RuntimeError):
     pass
 
 
+def run(command, what, cwd=None, timeout=300):
+    try:
+        return subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=timeout,
+                              stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise SimError(f"{command[0]} is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise SimError(f"{command[0]} did not finish {what} in {timeout} s") from error
+
+
 def run_deck(deck, work, timeout=300):
     work = Path(work)
-    try:
-        result = subprocess.run(["ngspice", "-b", str(Path(deck).name)], cwd=work, capture_output=True,
-                                text=True, timeout=timeout, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise SimError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimError(f"ngspice did not finish {deck} in {timeout} s") from error
+    result = run(["ngspice", "-b", Path(deck).name], deck, cwd=work, timeout=timeout)
     (work / (Path(deck).stem + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise SimError(f"ngspice exited {result.returncode} on {deck}")
@@ -33,13 +37,7 @@ def run_deck(deck, work, timeout=300):
 
 def extract(config, cell, timeout=300):
     """Magic's extracted netlist of one cell, written by signoff extract"""
-    try:
-        result = subprocess.run(["signoff", "extract", config, cell], capture_output=True, text=True,
-                                timeout=timeout, stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise SimError("signoff is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimError(f"signoff extract did not finish {cell} in {timeout} s") from error
+    result = run(["signoff", "extract", config, cell], cell, timeout=timeout)
     netlist = Path("build/extracted") / f"{cell}.spice"
     if result.returncode != 0 or not netlist.is_file():
         raise SimError(f"signoff extract failed on {cell}: {(result.stdout + result.stderr).strip()[-400:]}")
@@ -92,6 +90,18 @@ def gm_op(sizes: GmSizes, netlist, work, iref, vcm=0.8, corner="tt", temp=27, pr
         vcm=vcm, iref=iref, probes=probes))
     names = OP_FIGURES if probes else TERMINAL_FIGURES
     return parse_figures(run_deck(deck, work), names, "GM_OP DONE")
+
+
+def gm_op_both(sizes: GmSizes, schematic, config, work, **bias):
+    """The operating-point bench on the schematic and on the netlist extracted from the layout"""
+    work = Path(work)
+    print("running ngspice: rxlpf_gm operating point at tt, schematic", flush=True)
+    figures = gm_op(sizes, schematic, work / "gm_op", **bias)
+    print("running signoff extract on rxlpf_gm", flush=True)
+    netlist = extract(config, "rxlpf_gm")
+    print("running ngspice: rxlpf_gm operating point at tt, extracted", flush=True)
+    extracted = gm_op(sizes, netlist, work / "gm_op_extracted", probes=False, **bias)
+    return figures, extracted
 
 
 def describe_op(figures, extracted):

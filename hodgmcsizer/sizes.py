@@ -10,7 +10,8 @@ NFET = "sky130_fd_pr__nfet_01v8_lvt"
 RES_HIGH = "sky130_fd_pr__res_high_po_0p69"
 RES_XHIGH = "sky130_fd_pr__res_xhigh_po_1p41"
 GRID = 0.005
-MAX_COUNT = 8
+SUFFIXES = "abcdefgh"
+MAX_COUNT = len(SUFFIXES)
 
 
 class SizeError(ValueError):

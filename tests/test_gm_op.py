@@ -14,7 +14,7 @@ def test_op_matches_hand_calculation(tmp_path, spec_path, say):
 
     # First cut from the spec
     design = spec.load(spec_path)
-    calc = firstcut.first_cut(design.unit_gm, design.gm_over_id, design.gm_r, design.pair_units, design.tail_nf)
+    calc = firstcut.from_spec(design)
     schematic = tmp_path / "rxlpf_gm.spice"
     schematic.write_text(netlist.gm_schematic(calc.sizes))
 
@@ -47,16 +47,12 @@ def test_extracted_gm_matches_schematic(tmp_path, spec_path, say):
     assert sizes_path.is_file(), "run 'make rxlpf' first"
     gm = sizes.load(sizes_path)
     extra = sizes.load_extra(sizes_path)
-    bias = dict(iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
-
-    say("running signoff extract on rxlpf_gm")
-    extracted = sim.extract(str(root / "signoff" / "rxlpf.toml"), "rxlpf_gm")
     schematic = tmp_path / "rxlpf_gm.spice"
     schematic.write_text(netlist.gm_schematic(gm))
 
-    say("running ngspice gm_op on the schematic and on the extracted netlist")
-    plain = sim.gm_op(gm, schematic, tmp_path / "schematic", **bias)
-    laid = sim.gm_op(gm, extracted, tmp_path / "extracted", probes=False, **bias)
+    say("running gm_op on the schematic and on the extracted netlist")
+    plain, laid = sim.gm_op_both(gm, schematic, str(root / "signoff" / "rxlpf.toml"), tmp_path,
+                                 iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
     say(f"unit Gm {plain['gm_cell'] * 1e6:.2f} uS schematic, {laid['gm_cell'] * 1e6:.2f} uS extracted")
     assert laid["gm_cell"] == pytest.approx(plain["gm_cell"], rel=0.02)
     assert laid["vds_tail"] == pytest.approx(plain["vds_tail"], abs=0.005)

@@ -23,23 +23,20 @@ xdut inp inn outp outn vbn 0 rxlpf_gm
 set num_threads=1
 op
 {% if probes %}
-let gm_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[gm]{% endfor %}
+let gm_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ suffix[i] }}.msky130_fd_pr__nfet_01v8_lvt[gm]{% endfor %}
 
-let gmb_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[gmbs]{% endfor %}
+let gmb_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ suffix[i] }}.msky130_fd_pr__nfet_01v8_lvt[gmbs]{% endfor %}
 
-let id_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ "abcdefgh"[i] }}.msky130_fd_pr__nfet_01v8_lvt[id]{% endfor %}
+let id_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ suffix[i] }}.msky130_fd_pr__nfet_01v8_lvt[id]{% endfor %}
 
 let vgs_pair = v(inp) - v(xdut.sa)
-let vds_tail = v(xdut.sa)
 echo "gm_pair = $&gm_pair"
 echo "gmb_pair = $&gmb_pair"
 echo "id_pair = $&id_pair"
 echo "vgs_pair = $&vgs_pair"
-echo "vds_tail = $&vds_tail"
-{% else %}
+{% endif %}
 let vds_tail = v(xdut.sa)
 echo "vds_tail = $&vds_tail"
-{% endif %}
 dc vdiff -0.002 0.002 0.002
 let gm_cell = (i(voutp)[2] - i(voutp)[0]) / 0.004
 echo "gm_cell = $&gm_cell"
