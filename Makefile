@@ -11,7 +11,7 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# Sizes, schematic, layout and the operating-point run of rxlpf_gm
+# Tables, sizing, schematic, layout and the checking runs of rxlpf_gm
 rxlpf: $(VENV)/installed
 	$(PY) -m hodgmcsizer build $(SPEC)
 	$(PY) -m hodgmcsizer op $(SPEC)

@@ -1,6 +1,7 @@
 """Process kit and device limits"""
 
 import os
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -66,3 +67,56 @@ def spice_lib():
     if not path.is_file():
         raise KitError(f"missing model library {path}")
     return path
+
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVE_CORNERS = ("typ", "low", "high")
+
+# Same start-up lines as the sign-off runs: hsa compatibility for the kit's cards, one thread
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
+
+
+def _section(path, name):
+    """Cards of one section of a model library, with whole paths and called sections written out"""
+    text = path.read_text()
+    start = re.search(rf"^\.lib {name}[ \t]*$", text, re.M)
+    if not start:
+        raise KitError(f"{path} has no section '{name}'")
+    end = re.search(rf"^\.endl", text[start.end():], re.M)
+    if not end:
+        raise KitError(f"{path}: section '{name}' has no .endl")
+    for line in text[start.end():start.end() + end.start()].splitlines():
+        words = [word.strip("\"'") for word in line.split()]
+        if line.startswith(".lib "):
+            yield from _section(path.parent / words[1], words[2])
+        elif line.startswith(".include "):
+            yield f".include {path.parent / words[1]}"
+        elif line.startswith("."):
+            yield line
+
+
+def model_lines(process, res="typ", cap="typ"):
+    """Model cards for a corner, in the section of sky130.lib.spice that the sign-off runs load
+
+    The kit pairs its passive corners with typical transistors only, so a passive corner is
+    swapped into the process section, as the sign-off runs do.
+    """
+    if process not in PROCESSES:
+        raise KitError(f"unknown process corner '{process}'")
+    for part, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVE_CORNERS:
+            raise KitError(f"{part} corner must be one of {', '.join(PASSIVE_CORNERS)}, not '{value}'")
+    if (res == "typ") != (cap == "typ"):
+        raise KitError("the kit moves resistors and capacitors together, so give both as typ or both as low or high")
+    text = "\n".join(_section(spice_lib(), process))
+    if res != "typ":
+        if "res_nom" not in text:
+            raise KitError(f"section {process} names no passive corner to replace")
+        text = text.replace("res_nom", f"res_{res}").replace("cap_nom", f"cap_{cap}")
+        text = text.replace("res_typical__cap_typical", f"res_{res}__cap_{cap}")
+    return text.splitlines()
+
+
+def model_files(lines):
+    """Files that a set of model lines includes, for keys of cached results"""
+    return [Path(line.split(None, 1)[1]) for line in lines if line.startswith(".include ")]

@@ -9,6 +9,7 @@ from . import kit
 from .layout import environment
 from .sizes import GmSizes
 
+BENCH_DONE = "GM_BENCH DONE"
 LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
@@ -79,17 +80,61 @@ def gm_op(sizes: GmSizes, netlist, work, iref, vcm=0.8, corner="tt", temp=27, pr
     Device probes need the schematic's instance names, so an extracted netlist runs with
     probes off and gives only the terminal figures.
     """
+    names = OP_FIGURES if probes else TERMINAL_FIGURES
+    text = gm_bench("op", sizes, netlist, work, iref, vcm, corner, temp, probes=probes)
+    return parse_figures(text, names, BENCH_DONE)
+
+
+def gm_bench(analysis, sizes, netlist, work, iref, vcm, corner="tt", temp=27, **options):
+    """Write and run one analysis of the unit's bench; the output of ngspice"""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     netlist = Path(netlist)
     if not netlist.is_file():
         raise SimError(f"no netlist at {netlist}")
-    deck = work / "gm_op.sp"
-    deck.write_text(environment().get_template("gm_op.sp.j2").render(
-        s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp, netlist=netlist.resolve(),
-        vcm=vcm, iref=iref, probes=probes))
-    names = OP_FIGURES if probes else TERMINAL_FIGURES
-    return parse_figures(run_deck(deck, work), names, "GM_OP DONE")
+    deck = work / f"gm_{analysis}.sp"
+    deck.write_text(environment().get_template("gm_bench.sp.j2").render(
+        analysis=analysis, s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp, netlist=netlist.resolve(),
+        vcm=vcm, iref=iref, **options))
+    return run_deck(deck, work)
+
+
+def gm_transfer(sizes, netlist, work, iref, vcm, span=0.2, step=0.005):
+    """Output currents of both sides against the differential input, by a DC sweep"""
+    text = gm_bench("transfer", sizes, netlist, work, iref, vcm, span=span, step=step)
+    if BENCH_DONE not in text:
+        raise SimError(f"the transfer run did not reach '{BENCH_DONE}'")
+    points = round(2 * span / step) + 1
+    return read_columns(Path(work) / "transfer.txt", points, 4)
+
+
+def read_columns(path, rows, columns):
+    """A wrdata file of exactly the expected rows and columns of numbers"""
+    try:
+        lines = [line for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise SimError(f"cannot read {path}: {error}") from error
+    if len(lines) != rows:
+        raise SimError(f"{path}: {len(lines)} rows, expected {rows}")
+    table = []
+    for number, line in enumerate(lines, 1):
+        words = line.split()
+        if len(words) != columns:
+            raise SimError(f"{path} line {number}: {len(words)} columns, expected {columns}")
+        try:
+            values = [float(word) for word in words]
+        except ValueError as error:
+            raise SimError(f"{path} line {number}: not a number ({error})") from error
+        if not all(math.isfinite(value) for value in values):
+            raise SimError(f"{path} line {number}: a value is not finite")
+        table.append(values)
+    return table
+
+
+def gm_noise(sizes, netlist, work, iref, vcm, white_hz=1e7, low_hz=1e4):
+    """Input-referred differential noise density at a white-noise frequency and a low one"""
+    text = gm_bench("noise", sizes, netlist, work, iref, vcm, white_hz=white_hz, low_hz=low_hz)
+    return parse_figures(text, ("noise_white", "noise_low"), BENCH_DONE)
 
 
 def gm_op_both(sizes: GmSizes, schematic, config, work, **bias):
@@ -121,3 +166,20 @@ def describe_op(figures, extracted):
         f"unit Gm              {extracted['gm_cell'] * 1e6:.2f} uS",
     ]
     return "\n".join(lines)
+
+
+def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.1):
+    """Transistor-level figures of the unit to hold against the sizing stage's predictions"""
+    from .sizing import hd3_from_transfer
+
+    rows = gm_transfer(sizes, netlist, work, iref, vcm)
+    vd = [row[0] for row in rows]
+    side = [(row[3] - row[1]) / 2 for row in rows]
+    noise = gm_noise(sizes, netlist, work, iref, vcm)
+    return {
+        "transconductance": op_figures["gm_cell"],
+        "drain_current": op_figures["id_pair"],
+        "noise_density": noise["noise_white"],
+        "noise_density_10k": noise["noise_low"],
+        "hd3_dbc": hd3_from_transfer(vd, side, amplitude)[0],
+    }

@@ -2,6 +2,7 @@
 
 import json
 import math
+from pathlib import Path
 from dataclasses import asdict, dataclass, fields
 
 from . import kit
@@ -96,7 +97,7 @@ def dump(path, gm, extra=None):
     path.write_text(json.dumps(data, indent=2) + "\n")
 
 
-def load_extra(path, names=("tail_current_a", "input_cm_v")):
+def load_extra(path, names=("tail_reference_a", "input_cm_v")):
     """Bias figures that travel with the sizes"""
     data = json.loads(path.read_text())
     extra = {}
@@ -106,3 +107,18 @@ def load_extra(path, names=("tail_current_a", "input_cm_v")):
             raise SizeError(f"{path}: {name} must be a positive number, not {value!r}")
         extra[name] = float(value)
     return extra
+
+
+def load_prediction(path):
+    """The sizing stage's predicted figures of the unit"""
+    try:
+        data = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise SizeError(f"cannot read {path}: {error}") from error
+    prediction = data.get("prediction") if isinstance(data, dict) else None
+    if not isinstance(prediction, dict):
+        raise SizeError(f"{path}: no prediction")
+    for name, value in prediction.items():
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise SizeError(f"{path}: prediction {name} is not a number")
+    return prediction

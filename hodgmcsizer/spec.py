@@ -28,6 +28,7 @@ class Spec:
     pair_units: int
     tail_nf: int
     input_cm_v: float
+    path: str = ""
 
     @property
     def unit_gm(self):
@@ -78,6 +79,7 @@ def load(path):
         pair_units=_get(unit, "pair_units", int, where + " [unit]"),
         tail_nf=_get(unit, "tail_nf", int, where + " [unit]"),
         input_cm_v=_get(unit, "input_cm_v", float, where + " [unit]"),
+        path=str(path),
     )
     if spec.order != 3 or len(spec.node_c_f) != spec.order:
         raise SpecError(f"{where}: hodgmcsizer builds third-order ladders with one capacitance a node")

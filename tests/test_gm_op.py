@@ -52,7 +52,7 @@ def test_extracted_gm_matches_schematic(tmp_path, spec_path, say):
 
     say("running gm_op on the schematic and on the extracted netlist")
     plain, laid = sim.gm_op_both(gm, schematic, str(root / "signoff" / "rxlpf.toml"), tmp_path,
-                                 iref=extra["tail_current_a"], vcm=extra["input_cm_v"])
+                                 iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
     say(f"unit Gm {plain['gm_cell'] * 1e6:.2f} uS schematic, {laid['gm_cell'] * 1e6:.2f} uS extracted")
     assert laid["gm_cell"] == pytest.approx(plain["gm_cell"], rel=0.02)
     assert laid["vds_tail"] == pytest.approx(plain["vds_tail"], abs=0.005)

@@ -1,11 +1,11 @@
-* rxlpf_gm operating point and short-circuit transconductance at {{ corner }}
+* rxlpf_gm {{ analysis }} bench at {{ corner }}
 .lib {{ lib }} {{ corner }}
 .include {{ netlist }}
 .option temp={{ temp }}
 
 * Differential drive about the common mode, outputs held at the common mode
 vcm cm 0 {{ vcm }}
-vdiff dp 0 dc 0
+vdiff dp 0 dc 0 ac 1
 eip inp cm dp 0 0.5
 ein inn cm dp 0 -0.5
 voutp outp 0 {{ vcm }}
@@ -18,9 +18,16 @@ xref{{ i }} vbn vbn 0 0 sky130_fd_pr__nfet_01v8_lvt w={{ s.tail_w }} l={{ s.tail
 {% endfor %}
 
 xdut inp inn outp outn vbn 0 rxlpf_gm
+{% if analysis == "noise" %}
+
+* Differential output current as a voltage, 1 ohm a side
+hn od mid voutn 1
+hp mid 0 voutp -1
+{% endif %}
 
 .control
 set num_threads=1
+{% if analysis == "op" %}
 op
 {% if probes %}
 let gm_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ suffix[i] }}.msky130_fd_pr__nfet_01v8_lvt[gm]{% endfor %}
@@ -40,6 +47,21 @@ echo "vds_tail = $&vds_tail"
 dc vdiff -0.002 0.002 0.002
 let gm_cell = (i(voutp)[2] - i(voutp)[0]) / 0.004
 echo "gm_cell = $&gm_cell"
-echo "GM_OP DONE"
+{% elif analysis == "transfer" %}
+dc vdiff {{ -span }} {{ span }} {{ step }}
+let voutp_current = i(voutp)
+let voutn_current = i(voutn)
+wrdata transfer.txt voutp_current voutn_current
+{% elif analysis == "noise" %}
+noise v(od) vdiff lin 2 {{ white_hz * 0.999 }} {{ white_hz * 1.001 }} 1
+setplot noise2
+let white = inoise_total / sqrt({{ white_hz * 0.002 }})
+echo "noise_white = $&white"
+noise v(od) vdiff lin 2 {{ low_hz - 10 }} {{ low_hz + 10 }} 1
+setplot noise4
+let low = inoise_total / sqrt(20)
+echo "noise_low = $&low"
+{% endif %}
+echo "GM_BENCH DONE"
 .endc
 .end

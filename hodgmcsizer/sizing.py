@@ -1,0 +1,473 @@
+"""Sizing of the unit transconductor from the gm/ID tables"""
+
+import math
+import tomllib
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import fsolve
+
+from . import passives
+from .firstcut import TC1_HIGH, TC1_XHIGH
+from .sizes import GmSizes, snap_size
+from .tables import NOISE_HZ, TableError
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+
+class SizingError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Targets:
+    """The [unit] section of a specification"""
+
+    gm_over_id: float
+    gm_r: float
+    pair_units: int
+    pair_l: float
+    tail_nf: int
+    tail_l: float
+    tail_gm_over_id: float
+    tail_gds_id_max: float
+    input_cm_v: float
+    load_vsd_min: float
+    signal_peak_v: float
+    units_in_block: int
+
+
+def load_targets(path):
+    path = Path(path)
+    try:
+        unit = tomllib.loads(path.read_text())["unit"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise SizingError(f"{path}: cannot read [unit] ({error})") from error
+    values = {}
+    for name, kind in Targets.__annotations__.items():
+        if name not in unit:
+            raise SizingError(f"{path} [unit]: missing '{name}'")
+        value = unit[name]
+        if kind == "int":
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise SizingError(f"{path} [unit]: '{name}' must be a whole number of at least 1, not {value!r}")
+        elif (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
+              or value <= 0):
+            raise SizingError(f"{path} [unit]: '{name}' must be a positive number, not {value!r}")
+        values[name] = value
+    return Targets(**values)
+
+
+@dataclass(frozen=True)
+class Resistors:
+    """Measured bars at tt: ohm per um of body and ohm of both contacts"""
+
+    high_per_um: float
+    high_ends: float
+    xhigh_per_um: float
+    xhigh_ends: float
+
+    def lengths(self, total):
+        """Four high_po and two xhigh_po bars in series, proportioned for zero tc1 by the model cards"""
+        ratio = -TC1_XHIGH / TC1_HIGH
+        r_xhigh = total / (1 + ratio)
+        r_high = total - r_xhigh
+        rhigh_l = (r_high / 4 - self.high_ends) / self.high_per_um
+        rxhigh_l = (r_xhigh / 2 - self.xhigh_ends) / self.xhigh_per_um
+        return snap_size(rhigh_l, 0.01), snap_size(rxhigh_l, 0.01)
+
+    def string(self, rhigh_l, rxhigh_l):
+        return 4 * (self.high_ends + self.high_per_um * rhigh_l) + 2 * (self.xhigh_ends + self.xhigh_per_um * rxhigh_l)
+
+
+@dataclass(frozen=True)
+class SmallSignal:
+    """The unit's half-circuit elements at one bias point, per side"""
+
+    gm: float
+    gmb: float
+    gds: float
+    gds_tail: float
+    gm_tail: float
+    r: float
+    temp: float
+
+    @property
+    def n(self):
+        return 1 + (self.gmb + self.gds) / self.gm
+
+    @property
+    def r_eff(self):
+        """Degeneration with the two tails' output conductance across it"""
+        return 1 / (1 / self.r + self.gds_tail / 2)
+
+    @property
+    def transconductance(self):
+        return self.gm / (2 + self.n * self.gm * self.r_eff)
+
+    def source_gain(self):
+        """Swing of one source for a gate swing of the same side, differential drive"""
+        half = self.gm * self.r_eff / 2
+        return half / (1 + self.n * half)
+
+
+def noise_density(point: SmallSignal, pair_noise, tail_noise):
+    """Input-referred differential noise in V/sqrt(Hz), by nodal analysis of the two sources
+
+    pair_noise and tail_noise are the drain noise current densities of one side's pair and
+    one side's tail, in A^2/Hz.
+    """
+    four_kt = 4 * BOLTZMANN * (point.temp + 273.15)
+    g = point.gm + point.gmb + point.gds + point.gds_tail
+    y = np.array([[g + 1 / point.r, -1 / point.r], [-1 / point.r, g + 1 / point.r]])
+
+    def output(inject_a, inject_b, drain_a=0.0, drain_b=0.0):
+        """Differential drain current for currents injected into the two source nodes"""
+        va, vb = np.linalg.solve(y, [inject_a, inject_b])
+        ia = -(point.gm + point.gmb + point.gds) * va + drain_a
+        ib = -(point.gm + point.gmb + point.gds) * vb + drain_b
+        return ia - ib
+
+    power = 2 * pair_noise * output(1, 0, 1, 0) ** 2
+    power += 2 * tail_noise * output(-1, 0) ** 2
+    power += four_kt / point.r * output(-1, 1) ** 2
+    gain = 2 * point.transconductance
+    return math.sqrt(power) / gain
+
+
+def hd3_from_transfer(vd, current, amplitude):
+    """HD3 in dBc of an odd polynomial fit of a DC transfer, driven by a sine of the given peak"""
+    coefficients = np.polynomial.polynomial.polyfit(vd, current, 7)
+    theta = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    wave = np.polynomial.polynomial.polyval(amplitude * np.cos(theta), coefficients)
+    spectrum = np.abs(np.fft.rfft(wave))
+    return 20 * math.log10(spectrum[3] / spectrum[1]), coefficients
+
+
+def pair_point(table, w, targets, gm_needed=None, gm_fixed=None, vs_guess=0.17, vout=None):
+    """Pair VGS at a table width, for a Gm target (gm follows n) or a fixed gm
+
+    The drains sit at the input common mode, as the nodes of the ladder do.
+    """
+    vcm = targets.input_cm_v if vout is None else vout
+    vs = vs_guess
+    units, length = targets.pair_units, targets.pair_l
+    n = 1.2
+    for _ in range(8):
+        vsb = min(max(vs, table.axes["vsb"][0]), table.axes["vsb"][-1])
+        gm = gm_fixed if gm_fixed else gm_needed * (2 + n * targets.gm_r)
+        vgs = table.vgs_where("gm", gm / units, w, length, vds=vcm - vs, vsb=vsb)
+        vs = vcm - vgs
+        vds = vcm - vs
+        gmb = units * table.at("gmbs", w, length, vgs, vds, vsb)
+        gds = units * table.at("gds", w, length, vgs, vds, vsb)
+        n = 1 + (gmb + gds) / gm
+    vsb = min(max(vs, table.axes["vsb"][0]), table.axes["vsb"][-1])
+    current = units * table.at("id", w, length, vgs, vds, vsb)
+    return {"w": w, "vgs": vgs, "vs": vs, "vds": vds, "vsb": vsb, "gm": gm, "gmb": gmb, "gds": gds,
+            "id": current, "gm_id": gm / current, "vdsat": table.at("vdsat", w, length, vgs, vds, vsb),
+            "gm_id_peak": float(np.max(table.at("gm_id", w, length, table.axes["vgs"][1:], vds, vsb)))}
+
+
+def tail_point(table, w, targets, current, vds):
+    nf, length = targets.tail_nf, targets.tail_l
+    vgs = table.vgs_where("id", current / nf, w, length, vds=vds)
+    gm = nf * table.at("gm", w, length, vgs, vds)
+    gds = nf * table.at("gds", w, length, vgs, vds)
+    reference = nf * table.at("id", w, length, vgs, vgs)
+    return {"w": w, "vgs": vgs, "vds": vds, "gm": gm, "gds": gds, "gm_id": gm / current,
+            "reference": reference, "gm_id_peak": float(np.max(table.at("gm_id", w, length, table.axes["vgs"][1:], vds)))}
+
+
+def drain_noise(table, w, l, count, current, vds, frequency=None):
+    """Noise of count fingers sharing a current, read at the VGS that carries it with VSB = 0"""
+    vgs = table.vgs_where("id", current / count, w, l, vds=vds)
+    return count * table.drain_noise(w, l, vgs, vds, frequency)
+
+
+def tail_vds_min(table, w, targets, vgs):
+    """Lowest VDS at which the tail's gds/ID falls to the limit, so that it still acts as a source"""
+    vds = table.axes["vds"]
+    ratio = np.asarray(table.at("gds_id", w, targets.tail_l, vgs, vds))
+    good = np.flatnonzero(ratio <= targets.tail_gds_id_max)
+    if not len(good) or good[0] == 0:
+        raise SizingError(f"tail gds/ID never crosses {targets.tail_gds_id_max} /V inside the table")
+    k = int(good[0])
+    return float(np.interp(targets.tail_gds_id_max, [ratio[k], ratio[k - 1]], [vds[k], vds[k - 1]]))
+
+
+def closest(options, key, target):
+    return min(options, key=lambda option: (abs(option[key] - target), option["w"]))
+
+
+def size(spec, targets, tables_tt, resistors):
+    """Sizes of rxlpf_gm at tt, with the pair and tail widths chosen from the table widths"""
+    nfet = tables_tt
+    gm_target = spec.unit_gm
+    pairs = []
+    for w in nfet.widths:
+        try:
+            pairs.append(pair_point(nfet, float(w), targets, gm_needed=gm_target))
+        except TableError:
+            continue
+    if not pairs:
+        raise SizingError("no table width reaches the pair's gm")
+    pair = closest(pairs, "gm_id", targets.gm_over_id)
+
+    tails = []
+    for w in nfet.widths:
+        try:
+            tails.append(tail_point(nfet, float(w), targets, pair["id"], pair["vs"]))
+        except TableError:
+            continue
+    if not tails:
+        raise SizingError("no table width carries the tail current")
+    tail = closest(tails, "gm_id", targets.tail_gm_over_id)
+
+    # Degeneration for the target Gm with the tails' conductance across it
+    r_eff = (pair["gm"] / gm_target - 2) / ((pair["gm"] + pair["gmb"] + pair["gds"]))
+    r_total = 1 / (1 / r_eff - tail["gds"] / 2)
+    rhigh_l, rxhigh_l = resistors.lengths(r_total)
+    sizes = GmSizes(pair_w=pair["w"], pair_l=targets.pair_l, pair_units=targets.pair_units,
+                    tail_w=tail["w"], tail_l=targets.tail_l, tail_nf=targets.tail_nf,
+                    rhigh_l=rhigh_l, rxhigh_l=rxhigh_l).check()
+    r_drawn = resistors.string(rhigh_l, rxhigh_l)
+    point = SmallSignal(pair["gm"], pair["gmb"], pair["gds"], tail["gds"], tail["gm"], r_drawn, 27.0)
+    return sizes, pair, tail, point
+
+
+def transfer(table, sizes, tail_vgs, r, vcm, span=0.2, points=81):
+    """Short-circuit output currents of both sides against the differential input, from the tables
+
+    The outputs are held at the common mode; the degeneration is taken as linear.
+    """
+    pair = table.smooth_id(sizes.pair_w, sizes.pair_l)
+    tail = table.smooth_id(sizes.tail_w, sizes.tail_l)
+    vd = np.linspace(-span, span, points)
+    order = np.argsort(np.abs(vd), kind="stable")
+    sides = np.zeros((points, 2))
+    solved = {}
+
+    def balance(x, drive):
+        va, vb = x
+        ia = sizes.pair_units * pair(vcm + drive / 2 - va, vcm - va, va)
+        ib = sizes.pair_units * pair(vcm - drive / 2 - vb, vcm - vb, vb)
+        ta = sizes.tail_nf * tail(tail_vgs, va, 0.0)
+        tb = sizes.tail_nf * tail(tail_vgs, vb, 0.0)
+        return [(ia - ta - (va - vb) / r) * 1e6, (ib - tb - (vb - va) / r) * 1e6], (ia, ib)
+
+    for k in order:
+        nearest = min(solved, key=lambda j: abs(vd[j] - vd[k]), default=None)
+        guess = solved[nearest] if nearest is not None else (vcm - 0.6, vcm - 0.6)
+        try:
+            x, info, status, message = fsolve(lambda x: balance(x, vd[k])[0], guess, full_output=True, xtol=1e-12)
+        except TableError as error:
+            raise SizingError(f"the transfer at {vd[k]:+.3f} V leaves the tables: {error}") from error
+        if status != 1 or max(abs(v) for v in balance(x, vd[k])[0]) > 1e-6:
+            raise SizingError(f"the transfer did not converge at {vd[k]:+.3f} V: {message}")
+        solved[k] = tuple(x)
+        sides[k] = balance(x, vd[k])[1]
+    return vd, sides
+
+
+def unit_noise(table, sizes, pair, point, frequency=None):
+    """Input-referred noise of the unit from the noise tables: white, or with flicker at a frequency"""
+    current = pair["id"]
+    pair_noise = drain_noise(table, sizes.pair_w, sizes.pair_l, sizes.pair_units, current, pair["vds"], frequency)
+    tail_noise = drain_noise(table, sizes.tail_w, sizes.tail_l, sizes.tail_nf, current, pair["vs"], frequency)
+    return noise_density(point, pair_noise, tail_noise)
+
+
+def predict_hd3(vd, sides, amplitude):
+    """HD3 of the output current of one side for a differential sine of the given peak"""
+    return hd3_from_transfer(vd, (sides[:, 0] - sides[:, 1]) / 2, amplitude)[0]
+
+
+def corner_window(table, sizes, targets, gm, vdd, temp, r):
+    """Common-mode window at one corner for a pair gm set by the bias
+
+    The pair's drains sit at the common mode, so its VDS equals its VGS. The lowest common mode
+    puts the tail at its least VDS at the bottom of the source swing; the highest leaves the
+    load its least VSD at the top of the node swing.
+    """
+    units = sizes.pair_units
+    vsb = 0.15
+    for _ in range(10):
+        vgs = table.vgs_where("gm", gm / units, sizes.pair_w, sizes.pair_l, vds=0.6, vsb=vsb)
+        vgs = table.vgs_where("gm", gm / units, sizes.pair_w, sizes.pair_l, vds=vgs, vsb=vsb)
+        current = units * table.at("id", sizes.pair_w, sizes.pair_l, vgs, vgs, vsb)
+        gmb = units * table.at("gmbs", sizes.pair_w, sizes.pair_l, vgs, vgs, vsb)
+        gds = units * table.at("gds", sizes.pair_w, sizes.pair_l, vgs, vgs, vsb)
+        tail_vgs = table.vgs_where("id", current / sizes.tail_nf, sizes.tail_w, sizes.tail_l, vds=max(vsb, 0.05))
+        tail_gds = sizes.tail_nf * table.at("gds", sizes.tail_w, sizes.tail_l, tail_vgs, max(vsb, 0.05))
+        tail_gm = sizes.tail_nf * table.at("gm", sizes.tail_w, sizes.tail_l, tail_vgs, max(vsb, 0.05))
+        floor = tail_vds_min(table, sizes.tail_w, targets, tail_vgs)
+        point = SmallSignal(gm, gmb, gds, tail_gds, tail_gm, r, temp)
+        swing = point.source_gain() * targets.signal_peak_v
+        new = floor + swing
+        if abs(new - vsb) < 1e-5:
+            break
+        vsb = new
+    low = vgs + floor + swing
+    high = vdd - targets.load_vsd_min - targets.signal_peak_v
+    return {"gm": gm, "id": current, "gm_id": gm / current, "vgs": vgs, "tail_vgs": tail_vgs,
+            "tail_floor": floor, "source_swing": swing, "low": low, "high": high, "width": high - low,
+            "transconductance": point.transconductance, "vdd": vdd}
+
+
+def resistors_from(results):
+    tt = results["tt"]
+    return Resistors(tt["high_per_um"], tt["high_ends"], tt["xhigh_per_um"], tt["xhigh_ends"])
+
+
+def study(spec, targets, corner_list, tables, passive_results):
+    """Sizes at tt, predictions, and the window and current at every corner and crossing"""
+    resistors = resistors_from(passive_results)
+    sizes, pair, tail, point = size(spec, targets, tables[("nfet", "tt")], resistors)
+    vd, sides = transfer(tables[("nfet", "tt")], sizes, tail["vgs"], point.r, targets.input_cm_v)
+    amplitude = 2 * targets.signal_peak_v
+    prediction = {
+        "transconductance": point.transconductance,
+        "drain_current": pair["id"],
+        "unit_current": 2 * pair["id"],
+        "tail_reference": tail["reference"],
+        "tail_vgs": tail["vgs"],
+        "tail_vds": pair["vs"],
+        "pair_vgs": pair["vgs"],
+        "pair_gm": pair["gm"],
+        "pair_gmb": pair["gmb"],
+        "pair_gm_id": pair["gm_id"],
+        "tail_gm_id": tail["gm_id"],
+        "r": point.r,
+        "gm_r": pair["gm"] * point.r,
+        "noise_density": unit_noise(tables[("nfet", "tt")], sizes, pair, point),
+        "noise_density_10k": unit_noise(tables[("nfet", "tt")], sizes, pair, point, NOISE_HZ),
+        "hd3_dbc": predict_hd3(vd, sides, amplitude),
+        "dc_transconductance": float(np.polyfit(vd[np.abs(vd) < 0.011], (sides[np.abs(vd) < 0.011, 0]
+                                                                         - sides[np.abs(vd) < 0.011, 1]) / 2, 1)[0]),
+    }
+    ratios = passives.spread(passive_results)
+    windows = {}
+    for corner in corner_list:
+        gm = pair["gm"] / ratios[corner.name]["pair"]
+        r = point.r * ratios[corner.name]["pair"]
+        windows[corner.name] = corner_window(tables[("nfet", corner.name)], sizes, targets, gm, corner.vdd,
+                                             corner.temp, r)
+    return sizes, prediction, windows, ratios
+
+
+def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passive_text, idd_limit):
+    """The sizing report, plain text"""
+    p = prediction
+    lines = [
+        f"rxlpf sizing report",
+        f"Generated by 'python -m hodgmcsizer sizing {spec.path}' (hodgmcsizer/sizing.py) from the gm/ID",
+        f"tables and the passive runs of the tables stage. Nothing here is a transistor-level run of the cell.",
+        "",
+        "Unit transconductor rxlpf_gm at tt",
+        f"  target Gm            {spec.unit_gm * 1e6:8.2f} uS (C1 wc of the ladder)",
+        f"  pair                 {sizes.pair_units} x w {sizes.pair_w:g} / l {sizes.pair_l:g} um, gm/ID {p['pair_gm_id']:.2f} /V"
+        f" (target {targets.gm_over_id:g}), VGS {p['pair_vgs']:.3f} V",
+        f"  tails                2 x {sizes.tail_nf} x w {sizes.tail_w:g} / l {sizes.tail_l:g} um, gm/ID {p['tail_gm_id']:.2f} /V"
+        f" (target {targets.tail_gm_over_id:g}), VDS {p['tail_vds']:.3f} V",
+        f"  degeneration         4 x high_po l {sizes.rhigh_l:g} um + 2 x xhigh_po l {sizes.rxhigh_l:g} um,"
+        f" {p['r'] / 1e3:.2f} kOhm, gm R {p['gm_r']:.2f}",
+        f"  tail reference       {p['tail_reference'] * 1e6:8.3f} uA into a 1:1 diode of the tail's fingers, vbn {p['tail_vgs']:.3f} V",
+        "",
+        "Predicted at tt, input common mode {:.2f} V".format(targets.input_cm_v),
+        f"  Gm                   {p['transconductance'] * 1e6:8.2f} uS small-signal, {p['dc_transconductance'] * 1e6:.2f} uS from the DC transfer",
+        f"  drain current        {p['drain_current'] * 1e6:8.3f} uA a side, {p['unit_current'] * 1e6:.2f} uA a unit",
+        f"  pair gm, gmb         {p['pair_gm'] * 1e6:8.2f} uS, {p['pair_gmb'] * 1e6:.2f} uS",
+        f"  input noise          {p['noise_density'] * 1e9:8.2f} nV/sqrt(Hz) white, {p['noise_density_10k'] * 1e9:.2f} nV/sqrt(Hz)"
+        f" at {NOISE_HZ / 1e3:g} kHz, differential",
+        f"  HD3                  {p['hd3_dbc']:8.1f} dBc of one unit at {2 * targets.signal_peak_v * 1e3:.0f} mV differential peak,"
+        " from a 7th-order fit of the DC transfer",
+        "",
+        "Passive spread (ngspice, tables stage)",
+        *("  " + line for line in passive_text.splitlines()),
+        "",
+        "Common-mode window at every corner and crossing",
+        "The pair's gm follows 1/R of the measured resistor pair, as a constant-gm bias sets it.",
+        f"Lowest: pair VGS + the tail's least VDS (gds/ID at most {targets.tail_gds_id_max:g} /V) + the source swing.",
+        f"Highest: avdd - {targets.load_vsd_min:g} V of load VSD - {targets.signal_peak_v * 1e3:.0f} mV of node swing.",
+        "gm, ID, gm/ID and VGS are the pair's at the lowest common mode; tail is the tail's least VDS.",
+        "",
+        f"{'corner':10} {'avdd':>5} {'temp':>5} {'R':>6} {'gm':>6} {'ID':>6} {'gm/ID':>6} {'VGS':>6} {'tail':>6} "
+        f"{'swing':>6} {'lowest':>7} {'highest':>7} {'width':>6} {'Gm':>6}",
+        f"{'':10} {'V':>5} {'C':>5} {'':>6} {'uS':>6} {'uA':>6} {'/V':>6} {'V':>6} {'V':>6} {'mV':>6} {'V':>7} {'V':>7} "
+        f"{'mV':>6} {'uS':>6}",
+    ]
+    empty = []
+    for corner in corner_list:
+        w = windows[corner.name]
+        lines.append(
+            f"{corner.name:10} {corner.vdd:5.2f} {corner.temp:5.0f} {ratios[corner.name]['pair']:6.3f} "
+            f"{w['gm'] * 1e6:6.2f} {w['id'] * 1e6:6.3f} {w['gm_id']:6.2f} {w['vgs']:6.3f} {w['tail_floor']:6.3f} "
+            f"{w['source_swing'] * 1e3:6.1f} {w['low']:7.3f} {w['high']:7.3f} {w['width'] * 1e3:6.1f} "
+            f"{w['transconductance'] * 1e6:6.2f}")
+        if w["width"] <= 0:
+            empty.append(corner.name)
+    lines.append("")
+    lines += [f"The window is EMPTY at {name}." for name in empty] or ["The window is open at every corner and crossing."]
+    outside = [corner.name for corner in corner_list
+               if not windows[corner.name]["low"] <= targets.input_cm_v <= windows[corner.name]["high"]]
+    if outside:
+        lines.append(f"The fixed input common mode of {targets.input_cm_v:.2f} V that the unit's benches use lies outside "
+                     f"the window at {', '.join(outside)}.")
+    else:
+        lines.append(f"The fixed input common mode of {targets.input_cm_v:.2f} V lies inside every window.")
+    lines += [
+        "",
+        "Current budget of the block at every corner and crossing",
+        f"Built: {targets.units_in_block} units. Not built and taken from the budget of the architecture: one replica",
+        "unit and three load cells' common-mode amplifiers (about 34 uA). The bias cell is not counted.",
+        "",
+        f"{'corner':10} {'units':>8} {'replica':>8} {'cmfb':>8} {'total':>8} {'limit':>8}",
+        f"{'':10} {'uA':>8} {'uA':>8} {'uA':>8} {'uA':>8} {'uA':>8}",
+    ]
+    for corner in corner_list:
+        unit = 2 * windows[corner.name]["id"]
+        total = (targets.units_in_block + 1) * unit + CMFB_BUDGET
+        lines.append(f"{corner.name:10} {targets.units_in_block * unit * 1e6:8.1f} {unit * 1e6:8.1f} "
+                     f"{CMFB_BUDGET * 1e6:8.1f} {total * 1e6:8.1f} {idd_limit:8.0f}")
+    return "\n".join(lines) + "\n", empty
+
+
+CMFB_BUDGET = 34e-6
+
+
+CHECKS = (
+    ("transconductance", "Gm", 1e6, "uS"),
+    ("drain_current", "drain current", 1e6, "uA"),
+    ("noise_density", "noise, white", 1e9, "nV/sqrt(Hz)"),
+    ("noise_density_10k", f"noise at {NOISE_HZ / 1e3:g} kHz", 1e9, "nV/sqrt(Hz)"),
+    ("hd3_dbc", "HD3", 1, "dBc"),
+)
+
+
+def compare(prediction, measured):
+    """Rows of figure, predicted, simulated and the difference (dB for HD3, percent otherwise)"""
+    rows = []
+    for key, label, scale, unit in CHECKS:
+        if key not in prediction or key not in measured:
+            raise SizingError(f"no {key} to compare")
+        predicted, simulated = prediction[key], measured[key]
+        if key == "hd3_dbc":
+            difference = predicted - simulated
+        else:
+            if simulated == 0:
+                raise SizingError(f"the simulated {key} is zero")
+            difference = 100 * (predicted / simulated - 1)
+        rows.append((key, label, predicted * scale, simulated * scale, difference, unit))
+    return rows
+
+
+def describe_check(prediction, measured):
+    lines = ["sizing prediction against ngspice on the schematic at tt",
+             f"{'figure':20} {'predicted':>10} {'ngspice':>10} {'difference':>11}"]
+    for key, label, predicted, simulated, difference, unit in compare(prediction, measured):
+        mark = "dB" if key == "hd3_dbc" else "%"
+        lines.append(f"{label:20} {predicted:10.3f} {simulated:10.3f} {difference:+10.2f} {mark}  {unit}")
+    return "\n".join(lines)

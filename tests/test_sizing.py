@@ -1,0 +1,201 @@
+"""Sizing of rxlpf_gm from the tables: predictions against ngspice and hand calculations"""
+
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from hodgmcsizer import firstcut, sim, sizes, sizing, spec
+from hodgmcsizer.sizing import SizingError, SmallSignal
+
+ROOT = Path(__file__).resolve().parents[1]
+BUILT = ROOT / "build" / "rxlpf"
+FOUR_KT = 4 * 1.380649e-23 * 300.15
+
+
+def built():
+    path = BUILT / "sizing.json"
+    assert path.is_file(), "run 'make rxlpf' first"
+    return sizes.load(path), sizes.load_extra(path), sizes.load_prediction(path)
+
+
+# Predictions against a transistor-level run of the cell
+
+@pytest.mark.tool
+def test_prediction_matches_ngspice(tmp_path, say):
+    gm, extra, prediction = built()
+    schematic = BUILT / "rxlpf_gm.spice"
+    say(f"running the operating point, DC transfer and noise of {schematic} at tt")
+    figures = sim.gm_op(gm, schematic, tmp_path / "op", iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
+    measured = sim.gm_checks(gm, schematic, tmp_path / "checks", extra["tail_reference_a"], extra["input_cm_v"],
+                             figures)
+    for line in sizing.describe_check(prediction, measured).splitlines():
+        say(line)
+    assert prediction["transconductance"] == pytest.approx(measured["transconductance"], rel=0.10)
+    assert prediction["drain_current"] == pytest.approx(measured["drain_current"], rel=0.10)
+    assert prediction["noise_density"] == pytest.approx(measured["noise_density"], rel=0.10)
+    assert prediction["noise_density_10k"] == pytest.approx(measured["noise_density_10k"], rel=0.10)
+    assert prediction["hd3_dbc"] == pytest.approx(measured["hd3_dbc"], abs=2.0)
+
+
+def test_prediction_against_hand_calculation(spec_path):
+    # The first cut uses six numbers read off single ngspice runs and the same Gm formula
+    gm, extra, prediction = built()
+    calc = firstcut.from_spec(spec.load(spec_path))
+    print(f"pair ID {prediction['drain_current'] * 1e6:.3f} uA, hand {calc.id * 1e6:.3f} uA; "
+          f"gm {prediction['pair_gm'] * 1e6:.2f} uS, hand {calc.gm * 1e6:.2f} uS; "
+          f"R {prediction['r'] / 1e3:.2f} kOhm, hand {calc.r_total / 1e3:.2f} kOhm")
+    assert prediction["drain_current"] == pytest.approx(calc.id, rel=0.10)
+    assert prediction["pair_gm"] == pytest.approx(calc.gm, rel=0.10)
+    assert prediction["r"] == pytest.approx(calc.r_total, rel=0.10)
+    assert prediction["transconductance"] == pytest.approx(spec.load(spec_path).unit_gm, rel=0.01)
+
+
+def test_committed_report_is_current():
+    built_report = BUILT / "sizing_report.txt"
+    assert built_report.is_file(), "run 'make rxlpf' first"
+    committed = ROOT / "doc" / "reports" / "rxlpf_sizing.txt"
+    assert committed.read_text() == built_report.read_text(), (
+        "doc/reports/rxlpf_sizing.txt differs from the one the sizing stage wrote; copy it over")
+
+
+# Small-signal model against hand formulas
+
+def point(**values):
+    base = dict(gm=80e-6, gmb=0.0, gds=0.0, gds_tail=0.0, gm_tail=0.0, r=25e3, temp=27.0)
+    base.update(values)
+    return SmallSignal(**base)
+
+
+def test_transconductance_formula():
+    p = point()
+    assert p.transconductance == pytest.approx(80e-6 / (2 + 80e-6 * 25e3))
+    p = point(gmb=12e-6, gds=1e-6, gds_tail=2e-6)
+    r_eff = 1 / (1 / 25e3 + 1e-6)
+    assert p.transconductance == pytest.approx(80e-6 / (2 + 93e-6 * r_eff))
+
+
+def test_source_follows_half_the_gate_at_gm_r_two():
+    # gm R = 2 with n = 1: each source moves gm R/2 / (1 + gm R/2) = 1/2 of its gate
+    assert point(r=2 / 80e-6).source_gain() == pytest.approx(0.5)
+
+
+def test_resistor_noise_refers_to_the_input_unchanged():
+    # The degeneration sits in the gate-to-gate loop, so its noise is an input source of 4kTR
+    assert sizing.noise_density(point(), 0.0, 0.0) == pytest.approx(math.sqrt(FOUR_KT * 25e3), rel=1e-6)
+
+
+def test_pair_noise_refers_to_its_gates():
+    # Each device's drain noise S refers to its gate as S/gm^2, two devices in a differential pair
+    s = 1e-24
+    expected = math.sqrt(FOUR_KT * 25e3 + 2 * s / 80e-6 ** 2)
+    assert sizing.noise_density(point(), s, 0.0) == pytest.approx(expected, rel=1e-6)
+
+
+def test_tail_noise_grows_with_the_tail():
+    quiet = sizing.noise_density(point(), 0.0, 1e-24)
+    loud = sizing.noise_density(point(), 0.0, 4e-24)
+    assert quiet < loud
+
+
+def test_hd3_of_a_known_cubic():
+    # i = v - c v^3 at peak A: HD3 = (c A^3 / 4) / (A - 3 c A^3 / 4)
+    c, amplitude = 2.0, 0.1
+    vd = np.linspace(-0.2, 0.2, 81)
+    expected = 20 * math.log10((c * amplitude ** 3 / 4) / (amplitude - 3 * c * amplitude ** 3 / 4))
+    assert sizing.hd3_from_transfer(vd, vd - c * vd ** 3, amplitude)[0] == pytest.approx(expected, abs=0.01)
+
+
+# Choices and limits
+
+def test_closest_picks_either_order():
+    a, b = {"w": 1.0, "gm_id": 13.0}, {"w": 2.0, "gm_id": 14.5}
+    assert sizing.closest([a, b], "gm_id", 14.0) is b
+    assert sizing.closest([b, a], "gm_id", 14.0) is b
+    assert sizing.closest([a, b], "gm_id", 13.4) is a
+    assert sizing.closest([b, a], "gm_id", 13.4) is a
+
+
+class RatioTable:
+    """A tail whose gds/ID falls as 1/VDS"""
+
+    def __init__(self, scale):
+        self.axes = {"vds": np.array([0.05, 0.1, 0.15, 0.2])}
+        self.scale = scale
+
+    def at(self, quantity, w, l, vgs, vds, vsb=0.0):
+        return self.scale / np.asarray(vds)
+
+
+def targets(**values):
+    base = dict(gm_over_id=14.0, gm_r=2.0, pair_units=2, pair_l=1.0, tail_nf=2, tail_l=2.0, tail_gm_over_id=18.0,
+                tail_gds_id_max=1.0, input_cm_v=0.8, load_vsd_min=0.22, signal_peak_v=0.05, units_in_block=8)
+    base.update(values)
+    return sizing.Targets(**base)
+
+
+def test_tail_floor_between_grid_points():
+    # gds/ID = 0.12/VDS crosses 1 between 0.1 and 0.15 V
+    floor = sizing.tail_vds_min(RatioTable(0.12), 1.0, targets(), 0.5)
+    assert 0.1 < floor < 0.15
+
+
+def test_tail_floor_never_reached_fails():
+    with pytest.raises(SizingError, match="never crosses"):
+        sizing.tail_vds_min(RatioTable(1.0), 1.0, targets(), 0.5)
+
+
+def window(width):
+    return {"gm": 80e-6, "id": 6e-6, "gm_id": 13.3, "vgs": 0.62, "tail_vgs": 0.5, "tail_floor": 0.1,
+            "source_swing": 0.023, "low": 0.8, "high": 0.8 + width, "width": width, "transconductance": 19e-6,
+            "vdd": 1.2}
+
+
+@pytest.mark.parametrize("width, empty", [(0.001, False), (-0.001, True), (0.0, True)], ids=["open", "shut", "zero"])
+def test_report_names_an_empty_window(spec_path, width, empty):
+    from hodgmcsizer import corners
+    design = spec.load(spec_path)
+    tt = corners.Corner("tt", "tt", 1.2, 27.0)
+    gm = sizes.GmSizes(1.5, 1.0, 2, 8.0, 2.0, 2, 9.91, 1.42)
+    prediction = {key: 1.0 for key in ("transconductance", "drain_current", "unit_current", "tail_reference",
+                                        "tail_vgs", "tail_vds", "pair_vgs", "pair_gm", "pair_gmb", "pair_gm_id",
+                                        "tail_gm_id", "r", "gm_r", "noise_density", "noise_density_10k",
+                                        "hd3_dbc", "dc_transconductance")}
+    text, names = sizing.report(design, targets(), [tt], gm, prediction, {"tt": window(width)},
+                                {"tt": {"pair": 1.0}}, "", 300.0)
+    assert names == (["tt"] if empty else [])
+    assert ("The window is EMPTY at tt." in text) == empty
+
+
+def test_targets_missing_key_fails(tmp_path, spec_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(spec_path.read_text().replace("load_vsd_min = 0.22\n", ""))
+    with pytest.raises(SizingError, match="load_vsd_min"):
+        sizing.load_targets(bad)
+
+
+def test_targets_garbled_value_fails(tmp_path, spec_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(spec_path.read_text().replace("tail_nf = 2\n", 'tail_nf = "two"\n'))
+    with pytest.raises(SizingError, match="tail_nf"):
+        sizing.load_targets(bad)
+
+
+def test_compare_signs_and_missing():
+    rows = sizing.compare({key: 2.0 for key, *_ in sizing.CHECKS}, {key: 1.0 for key, *_ in sizing.CHECKS})
+    assert all(row[4] > 0 for row in rows)
+    rows = sizing.compare({key: 1.0 for key, *_ in sizing.CHECKS}, {key: 2.0 for key, *_ in sizing.CHECKS})
+    assert all(row[4] < 0 for row in rows)
+    with pytest.raises(SizingError, match="no hd3_dbc"):
+        sizing.compare({key: 1.0 for key, *_ in sizing.CHECKS[:-1]}, {key: 1.0 for key, *_ in sizing.CHECKS})
+    with pytest.raises(SizingError, match="zero"):
+        sizing.compare({key: 1.0 for key, *_ in sizing.CHECKS}, {key: 0.0 for key, *_ in sizing.CHECKS})
+
+
+def test_prediction_garbled_fails(tmp_path):
+    bad = tmp_path / "sizing.json"
+    bad.write_text(json.dumps({"prediction": {"transconductance": "high"}}))
+    with pytest.raises(sizes.SizeError, match="not a number"):
+        sizes.load_prediction(bad)
