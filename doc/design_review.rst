@@ -7,8 +7,8 @@ For each finding you can read its failing case in one line, its severity, the
 fix that the design carries, and what covers it in this repository today. That
 is a test or a run that exists, or else the row of ``signoff/pending`` that
 stands for the finding until its part is built. Only the unit transconductor
-``rxlpf_gm`` is built so far, so almost every finding is covered only by a
-pending row.
+``rxlpf_gm`` and the tables and sizing stages are built so far, so most
+findings are covered only by a pending row.
 
 Findings
 --------
@@ -31,8 +31,10 @@ Findings
      - serious
      - Three bits spanning 0.75 to 1.30 C0, passive spread measured in ngspice,
        re-centring after extraction, large plates for the fixed part.
-     - ``hodgmcsizer:tables``, ``hodgmcsizer:trim``, ``rxlpf:spec:f3db``,
-       ``rxlpf:spec:f3db_mc``
+     - ``tests/test_passives.py`` measures the spread at every corner and
+       crossing and holds it to the review's numbers (``doc/tables.rst``).
+       The trim itself is pending as ``hodgmcsizer:trim``, with
+       ``rxlpf:spec:f3db`` and ``rxlpf:spec:f3db_mc``.
    * - DR-2
      - Binding rows with samples ran at tt only.
      - The binding rows had ``samples = 30`` and no corner list, so signoff
@@ -60,8 +62,11 @@ Findings
      - serious
      - Window judged by load linearity, pair near gm/ID 14, tail in weak
        inversion, window printed at every corner and crossing.
-     - ``hodgmcsizer:sizing``, ``hodgmcsizer:crossings``,
-       ``rxlpf:spec:hd3``
+     - The sizing report (``doc/reports/rxlpf_sizing.txt``) prints the window
+       at every corner and crossing with the 0.22 V load bound, and the test
+       ``tests/test_sizing.py`` holds its flag of an empty window. The
+       crossing runs are pending as ``hodgmcsizer:crossings``, with
+       ``rxlpf:spec:hd3``.
    * - DR-5
      - The quarter-width reference fault may void the run instead of failing
        the row.
@@ -95,10 +100,11 @@ Findings
        6.3 uA per side at tt and 8.7 uA at ff, 85 C, 1.14 V.
      - minor
      - Budget from Gm = gm/(2 + gm R), worst case at ff, 85 C, 1.14 V.
-     - In part the operating-point run of ``rxlpf_gm`` at tt
-       (``hodgmcsizer op``, in ``doc/rxlpf_gm.rst``), which gives about
-       5.4 uA per side at gm R = 2. Rows
-       ``rxlpf:spec:idd`` and ``rxlpf:spec:idd_mc`` are pending.
+     - In part the sizing report, which gives the current budget of the
+       block at every corner and crossing from the tables (5.95 uA per side
+       at tt, 9.22 uA at ss_rclow), and the operating-point run of
+       ``rxlpf_gm`` at tt, which agrees with it. Rows ``rxlpf:spec:idd`` and
+       ``rxlpf:spec:idd_mc`` are pending.
    * - DR-9
      - Capacitor area left out dummies and spacing.
      - Six arrays with a dummy ring each need 324 units, or 42000 to

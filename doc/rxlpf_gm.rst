@@ -78,14 +78,29 @@ res_high_po bars, two res_xhigh_po bars, two res_high_po bars) so that both
 ends land on the same side of the resistor row.
 
 Every size is a field of ``GmSizes`` in ``hodgmcsizer/sizes.py``. The stages
-read them from ``build/rxlpf/sizing.json``, which the first-cut stage writes
-today and the sizing stage will write once the gm/ID tables exist.
+read them from ``build/rxlpf/sizing.json``, which the sizing stage writes from
+the gm/ID tables (``doc/tables.rst``).
 
-First-cut sizes
----------------
+.. list-table:: Sizes from the sizing stage
+   :header-rows: 1
 
-The first cut comes from a hand calculation in ``hodgmcsizer/firstcut.py``
-with the numbers below, read off single ngspice runs of the kit's tt models. The
+   * - devices
+     - size
+   * - XM1a, XM1b, XM2a, XM2b
+     - w 1.5 um, l 1 um
+   * - XT1a, XT1b, XT2a, XT2b
+     - w 8 um, l 2 um
+   * - XR1, XR2, XR5, XR6
+     - l 9.91 um
+   * - XR3, XR4
+     - l 1.42 um
+
+Hand calculation
+----------------
+
+A hand calculation in ``hodgmcsizer/firstcut.py`` sizes the same cell from six
+numbers read off single ngspice runs of the kit's tt models, and the tests
+hold the sizing stage's current, gm and resistance within 10% of it. The
 decks are in ``doc/handcalc/``, and they include the models from
 ``/opt/pdk``.
 
@@ -143,64 +158,64 @@ Gm = 18.85 uS. The steps are:
      - l = 1.42 um
 
 ``python3 -m hodgmcsizer firstcut`` prints these steps and writes them to
-``build/rxlpf/handcalc.txt``.
+``build/rxlpf/handcalc.txt``. The hand calculation's own sizes differ from the
+sizing stage's, because the stage draws only table widths (1.5 um pair
+fingers and 8 um tail fingers) and sets the tail reference for the tails'
+real VDS.
 
 Operating point at tt
 ---------------------
 
-The bench ``hodgmcsizer/templates/gm_op.sp.j2`` holds both inputs and both
+The bench ``hodgmcsizer/templates/gm_bench.sp.j2`` holds both inputs and both
 outputs at a common mode of 0.8 V, feeds the tails from a 1:1 diode-connected
-reference driven by the hand calculation's 5.82 uA, and sweeps the
-differential input over +/-2 mV to find Gm. The same bench runs on the
+reference driven by the sizing stage's tail reference of 6.361 uA, and sweeps
+the differential input over +/-2 mV to find Gm. The same bench runs on the
 schematic and on the netlist that ``signoff extract`` writes from the layout.
 The table below was printed by ``make rxlpf`` (stage
-``python3 -m hodgmcsizer op``) on this repository's first-cut sizes, with
-ngspice 45 and the kit's tt section at 27 C.
+``python3 -m hodgmcsizer op``) on this revision's sizes, with ngspice 45 and
+the kit's tt section at 27 C.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - hand calculation
+     - sizing stage
      - schematic
      - extracted
    * - pair gm
-     - 81.5 uS
-     - 75.7 uS
+     - 82.03 uS
+     - 82.26 uS
      -
    * - pair gmb
-     - 13.2 uS
-     - 12.4 uS
+     - 13.39 uS
+     - 13.40 uS
      -
    * - pair ID
-     - 5.82 uA
-     - 5.45 uA
+     - 5.953 uA
+     - 5.953 uA
      -
    * - pair gm/ID
-     - 14.0 /V
-     - 13.9 /V
+     - 13.78 /V
+     - 13.82 /V
      -
    * - pair Vgs
-     - 0.616 V (at VSB 0.15 V)
-     - 0.627 V (at VSB 0.173 V)
+     - 0.627 V
+     - 0.628 V
      -
    * - tail VDS
-     -
+     - 0.173 V
      - 0.173 V
      - 0.173 V
    * - unit Gm
      - 18.85 uS
-     - 18.26 uS
-     - 18.26 uS
+     - 18.85 uS
+     - 18.84 uS
 
-The pair carries 6.4% less than the reference current because the tails sit
-at 0.17 V of VDS while the reference diode sits at its own Vgs. Gm is 3.1%
-under the target for the same reason. The bias cell will set the tail
-current from the beta multiplier, and the sizing stage will size against the
-tables at every corner. At tt the pair's gm/ID agrees with the hand
-calculation within 1%, and Gm = gm/(2 + (gm + gmb) R) with the run's gm and
-gmb and the fitted R of 24.55 kOhm gives 18.2 uS, which agrees with the swept
-Gm. The tests in ``tests/test_gm_op.py`` repeat this comparison, and the one of the extracted Gm with the schematic Gm (within 2%), in every CI run.
+The same stage also runs the DC transfer and the noise of the schematic and
+compares them with the sizing stage's HD3 and noise (``doc/tables.rst``). The
+tests in ``tests/test_gm_op.py`` hold the first cut's own operating point to
+the hand calculation, and the extracted Gm to the schematic Gm within 2%, in
+every CI run.
 
 Layout
 ------
@@ -234,6 +249,6 @@ Sign-off
 
 ``signoff run signoff/rxlpf.toml`` holds ``rxlpf_gm`` to DRC (the kit's
 KLayout deck and Magic's full rules), LVS (Magic extraction and netgen) and
-extraction. In the run of this revision the cell measured 587 um2 with
-38.7 fF of extracted wiring capacitance, and LVS matched 14 devices and
+extraction. In the run of this revision the cell measured 595 um2 with
+39.1 fF of extracted wiring capacitance, and LVS matched 14 devices and
 6 ports.
