@@ -4,8 +4,6 @@ import argparse
 import sys
 from pathlib import Path
 
-import tomllib
-
 from . import corners, firstcut, layout, netlist, passives, runner, sim, sizes, sizing, spec, tables
 from .corners import CornerError
 from .kit import KitError
@@ -33,7 +31,7 @@ def design_corners(design):
 
 
 def limit(design, row, bound):
-    for entry in tomllib.loads(limits_path(design).read_text()).get("spec", []):
+    for entry in spec.read_toml(limits_path(design)).get("spec", []):
         if entry.get("name") == row and bound in entry:
             return float(entry[bound])
     raise SpecError(f"{limits_path(design)}: no {bound} in row {row}")

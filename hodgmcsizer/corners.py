@@ -1,11 +1,11 @@
 """Corners and crossings of a design"""
 
 import math
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from . import kit
+from .spec import read_toml
 
 
 class CornerError(ValueError):
@@ -61,12 +61,7 @@ def load(limits, spec):
     """The sign-off corners from the copied limits, then the crossings from the specification"""
     found = []
     for path, key, crossing in ((Path(limits), "corner", False), (Path(spec), "crossing", True)):
-        try:
-            data = tomllib.loads(path.read_text())
-        except OSError as error:
-            raise CornerError(f"cannot read {path}: {error}") from error
-        except tomllib.TOMLDecodeError as error:
-            raise CornerError(f"{path}: not valid TOML ({error})") from error
+        data = read_toml(path, CornerError)
         entries = data.get(key, [])
         if not isinstance(entries, list) or not entries:
             raise CornerError(f"{path}: no [[{key}]] entries")

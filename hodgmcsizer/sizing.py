@@ -1,8 +1,7 @@
 """Sizing of the unit transconductor from the gm/ID tables"""
 
 import math
-import tomllib
-from dataclasses import asdict, dataclass
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +10,7 @@ from scipy.optimize import fsolve
 from . import passives
 from .firstcut import TC1_HIGH, TC1_XHIGH
 from .sizes import GmSizes, snap_size
+from .spec import read_toml
 from .tables import NOISE_HZ, TableError
 
 BOLTZMANN = 1.380649e-23
@@ -41,10 +41,9 @@ class Targets:
 
 def load_targets(path):
     path = Path(path)
-    try:
-        unit = tomllib.loads(path.read_text())["unit"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise SizingError(f"{path}: cannot read [unit] ({error})") from error
+    unit = read_toml(path, SizingError).get("unit")
+    if not isinstance(unit, dict):
+        raise SizingError(f"{path}: no [unit] section")
     values = {}
     for name, kind in Targets.__annotations__.items():
         if name not in unit:

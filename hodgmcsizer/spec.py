@@ -47,14 +47,20 @@ def _get(table, key, kind, where):
     return value
 
 
-def load(path):
+def read_toml(path, error=SpecError):
+    """A TOML file as a table; a missing or garbled file raises the given error"""
     path = Path(path)
     try:
-        data = tomllib.loads(path.read_text())
-    except OSError as error:
-        raise SpecError(f"cannot read {path}: {error}") from error
-    except tomllib.TOMLDecodeError as error:
-        raise SpecError(f"{path}: not valid TOML ({error})") from error
+        return tomllib.loads(path.read_text())
+    except OSError as problem:
+        raise error(f"cannot read {path}: {problem}") from problem
+    except tomllib.TOMLDecodeError as problem:
+        raise error(f"{path}: not valid TOML ({problem})") from problem
+
+
+def load(path):
+    path = Path(path)
+    data = read_toml(path)
     where = str(path)
     filt = _get(data, "filter", dict, where)
     trim = _get(data, "trim", dict, where)

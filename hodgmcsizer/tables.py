@@ -2,7 +2,6 @@
 
 import math
 import re
-import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -12,6 +11,7 @@ from scipy.interpolate import RegularGridInterpolator
 from . import kit, runner
 from .layout import environment
 from .sim import SimError
+from .spec import read_toml
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
 SIGNS = {"nfet": 1, "pfet": -1}
@@ -79,10 +79,7 @@ class Device:
 
 def load_grid(path):
     path = Path(path)
-    try:
-        data = tomllib.loads(path.read_text()).get("tables")
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise TableError(f"cannot read {path}: {error}") from error
+    data = read_toml(path, TableError).get("tables")
     where = f"{path} [tables]"
     if not isinstance(data, dict):
         raise TableError(f"{path}: no [tables] section")

@@ -11,24 +11,41 @@ from hodgmcsizer.sim import SimError, parse_figures, run_deck
 from hodgmcsizer.tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
-TINY = ROOT / "tests" / "cases" / "tables_tiny"
 BUILT = ROOT / "build" / "rxlpf" / "tables"
 THERMAL_VOLTAGE = 0.025865  # kT/q at 27 C
 TT = corners.Corner("tt", "tt", 1.2, 27.0)
+GRID = tables.Grid(vgs=(0.0, 0.1, 0.2), vgs_step=0.1, vds=(0.05, 0.1, 0.15), vds_step=0.05, vsb=(0.0, 0.2),
+                   widths={"nfet": (1.0,), "pfet": (1.0,)}, lengths={"nfet": (1.0,), "pfet": (1.0,)},
+                   noise_vgs=(0.1, 0.2), noise_vds=(0.05, 0.15))
 
 
 def tiny_grid():
-    import importlib.util
-    spec = importlib.util.spec_from_file_location("make_tables_tiny", ROOT / "tests" / "cases" / "make_tables_tiny.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module.GRID
+    return GRID
 
 
-def copy_case(tmp_path, name):
-    target = tmp_path / name
-    shutil.copytree(TINY / name, target)
-    return target
+@pytest.fixture(scope="module")
+def tiny(tmp_path_factory):
+    """ngspice output of both tables decks of nfet_01v8_lvt on a tiny grid at tt, raw files kept"""
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    out = tmp_path_factory.mktemp("tables_tiny")
+    for job in (tables.job("nfet", TT, GRID, "nfet"), tables.noise_job("nfet", TT, GRID, "nfet_noise")):
+        folder = out / job.folder
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(kit.SPICEINIT)
+        (folder / "run.sp").write_text(job.deck)
+        print(f"\n  running ngspice in {folder}", end="", flush=True)
+        run_deck(folder / "run.sp", folder)
+        (folder / runner.OUTPUT_FILE).write_text((folder / "run.log").read_text())
+    return out
+
+
+@pytest.fixture
+def copy_case(tiny, tmp_path):
+    def copy(name):
+        target = tmp_path / name
+        shutil.copytree(tiny / name, target)
+        return target
+    return copy
 
 
 def built_table(kind="nfet"):
@@ -39,34 +56,34 @@ def built_table(kind="nfet"):
 
 # Parsing the stored ngspice output
 
-def test_tiny_case_parses():
+def test_tiny_case_parses(tiny):
     grid = tiny_grid()
-    data = tables.parse_run(TINY / "nfet", "nfet", grid)
+    data = tables.parse_run(tiny / "nfet", "nfet", grid)
     assert data["id"].shape == (1, 1, 2, 3, 3)
     assert np.all(np.diff(data["id"][0, 0, 0, 0]) > 0), "ID must rise with VGS"
-    noise = tables.parse_noise(TINY / "nfet_noise", "nfet", grid)
+    noise = tables.parse_noise(tiny / "nfet_noise", "nfet", grid)
     assert noise["thermal"].shape == (1, 1, 2, 2)
     assert np.all(noise["thermal"] > 0)
 
 
-def test_truncated_raw_fails(tmp_path):
-    folder = copy_case(tmp_path, "nfet")
+def test_truncated_raw_fails(copy_case):
+    folder = copy_case("nfet")
     raw = folder / "vsb1.raw"
     raw.write_bytes(raw.read_bytes()[:-8])
     with pytest.raises(SimError, match="cut short"):
         tables.parse_run(folder, "nfet", tiny_grid())
 
 
-def test_garbled_header_fails(tmp_path):
-    folder = copy_case(tmp_path, "nfet")
+def test_garbled_header_fails(copy_case):
+    folder = copy_case("nfet")
     raw = folder / "vsb0.raw"
     raw.write_bytes(raw.read_bytes().replace(b"No. Points: 9", b"No. Points: x"))
     with pytest.raises(SimError, match="count"):
         tables.parse_run(folder, "nfet", tiny_grid())
 
 
-def test_value_not_finite_fails(tmp_path):
-    folder = copy_case(tmp_path, "nfet")
+def test_value_not_finite_fails(copy_case):
+    folder = copy_case("nfet")
     raw = folder / "vsb0.raw"
     data = bytearray(raw.read_bytes())
     data[-8:] = np.array([np.nan]).tobytes()
@@ -75,27 +92,27 @@ def test_value_not_finite_fails(tmp_path):
         tables.parse_run(folder, "nfet", tiny_grid())
 
 
-def test_missing_done_marker_fails(tmp_path):
-    folder = copy_case(tmp_path, "nfet")
+def test_missing_done_marker_fails(copy_case):
+    folder = copy_case("nfet")
     output = folder / runner.OUTPUT_FILE
     output.write_text(output.read_text().replace(tables.DONE, ""))
     with pytest.raises(SimError, match="did not reach"):
         tables.parse_run(folder, "nfet", tiny_grid())
 
 
-def test_missing_raw_fails(tmp_path):
-    folder = copy_case(tmp_path, "nfet_noise")
+def test_missing_raw_fails(copy_case):
+    folder = copy_case("nfet_noise")
     (folder / "noise1.raw").unlink()
     with pytest.raises(SimError, match="cannot read"):
         tables.parse_noise(folder, "nfet", tiny_grid())
 
 
-def test_other_grid_fails():
+def test_other_grid_fails(tiny):
     grid = tiny_grid()
     wider = tables.Grid(grid.vgs, grid.vgs_step, (0.05, 0.1, 0.15, 0.2), grid.vds_step, grid.vsb, grid.widths,
                         grid.lengths, grid.noise_vgs, grid.noise_vds)
     with pytest.raises(SimError, match="points"):
-        tables.parse_run(TINY / "nfet", "nfet", wider)
+        tables.parse_run(tiny / "nfet", "nfet", wider)
 
 
 # Grid of the specification
