@@ -1,6 +1,7 @@
 """Corners and crossings of a design"""
 
 import math
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -54,6 +55,12 @@ def _corner(entry, where, crossing):
         raise CornerError(f"{where}: the kit moves resistors and capacitors together, so give both as low or high")
     if not 0.5 <= corner.vdd <= 2.0:
         raise CornerError(f"{where}: vdd {corner.vdd} V is outside 0.5 to 2 V")
+    if not -60 <= corner.temp <= 175:
+        raise CornerError(f"{where}: temp {corner.temp} C is outside -60 to 175 C")
+    if not re.fullmatch(r"[A-Za-z][A-Za-z0-9_]*", corner.name):
+        raise CornerError(f"{where}: '{corner.name}' is not a corner name (a letter, then letters, digits or _)")
+    if corner.name == "tt" and (corner.process, corner.res, corner.cap) != ("tt", "typ", "typ"):
+        raise CornerError(f"{where}: the corner named tt must have tt transistors and typical passives")
     return corner
 
 
@@ -70,7 +77,7 @@ def load(limits, spec):
     names = [corner.name for corner in found]
     twice = sorted({name for name in names if names.count(name) > 1})
     if twice:
-        raise CornerError(f"corner names given twice: {', '.join(twice)}")
+        raise CornerError(f"corner names given twice in {limits} and {spec}: {', '.join(twice)}")
     if "tt" not in names:
-        raise CornerError("no corner named tt")
+        raise CornerError(f"{limits}: no corner named tt")
     return found

@@ -37,7 +37,10 @@ class Job:
         digest.update(kit.SPICEINIT.encode())
         for path in sorted(set(map(str, self.inputs))):
             digest.update(path.encode())
-            digest.update(Path(path).read_bytes())
+            try:
+                digest.update(Path(path).read_bytes())
+            except OSError as error:
+                raise SimError(f"{self.name}: cannot read input {path}: {error}") from error
         return digest.hexdigest()
 
 
@@ -48,7 +51,7 @@ def cached(job, folder):
         return None
     try:
         return job.load(folder) if job.load else job.parse(folder)
-    except (SimError, OSError, ValueError):
+    except (SimError, OSError, ValueError, KeyError):
         return None
 
 
@@ -64,8 +67,11 @@ def simulate(job, folder):
     value = job.parse(folder)
     if job.store:
         # Read back what was stored, so that a fresh run and a cached one give the same numbers
-        job.store(value, folder)
-        value = job.load(folder)
+        try:
+            job.store(value, folder)
+            value = job.load(folder)
+        except (OSError, ValueError, KeyError) as error:
+            raise SimError(f"cannot keep the result of {job.name} in {folder}: {error}") from error
     (folder / KEY_FILE).write_text(job.key() + "\n")
     return value
 
@@ -74,7 +80,8 @@ def run_all(jobs, work, workers=None, say=print):
     """Results of every job by name; one ngspice process a job, each on one thread"""
     work = Path(work)
     names = [job.name for job in jobs]
-    if len(set(names)) != len(names) or len({job.folder for job in jobs}) != len(jobs):
+    folders = {os.path.normpath(job.folder) for job in jobs}
+    if len(set(names)) != len(names) or len(folders) != len(jobs):
         raise SimError("two jobs share a name or a run folder")
     workers = workers or os.cpu_count() or 1
     results, pending = {}, []

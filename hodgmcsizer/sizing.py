@@ -17,6 +17,11 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 
 
+# Fixed-point solves of a source voltage stop when a pass moves it less than this
+SETTLED_V = 1e-5
+PASSES = 20
+
+
 class SizingError(ValueError):
     pass
 
@@ -145,29 +150,29 @@ def hd3_from_transfer(vd, current, amplitude):
     return 20 * math.log10(spectrum[3] / spectrum[1]), coefficients
 
 
-def pair_point(table, w, targets, gm_needed=None, gm_fixed=None, vs_guess=0.17, vout=None):
-    """Pair VGS at a table width, for a Gm target (gm follows n) or a fixed gm
+def pair_point(table, w, targets, transconductance):
+    """Pair VGS at a table width for a unit Gm, with n read at the pair's own VDS and VSB
 
-    The drains sit at the input common mode, as the nodes of the ladder do.
+    The drains and gates sit at the input common mode, as the nodes of the ladder do, so the
+    source is at the common mode less VGS.
     """
-    vcm = targets.input_cm_v if vout is None else vout
-    vs = vs_guess
+    vcm = targets.input_cm_v
     units, length = targets.pair_units, targets.pair_l
-    n = 1.2
-    for _ in range(8):
-        vsb = min(max(vs, table.axes["vsb"][0]), table.axes["vsb"][-1])
-        gm = gm_fixed if gm_fixed else gm_needed * (2 + n * targets.gm_r)
-        vgs = table.vgs_where("gm", gm / units, w, length, vds=vcm - vs, vsb=vsb)
-        vs = vcm - vgs
-        vds = vcm - vs
-        gmb = units * table.at("gmbs", w, length, vgs, vds, vsb)
-        gds = units * table.at("gds", w, length, vgs, vds, vsb)
+    vs, n = 0.17, 1.2
+    for _ in range(PASSES):
+        gm = transconductance * (2 + n * targets.gm_r)
+        vgs = table.vgs_where("gm", gm / units, w, length, vds=vcm - vs, vsb=vs)
+        step, vs = vcm - vgs - vs, vcm - vgs
+        gmb = units * table.at("gmbs", w, length, vgs, vgs, vs)
+        gds = units * table.at("gds", w, length, vgs, vgs, vs)
         n = 1 + (gmb + gds) / gm
-    vsb = min(max(vs, table.axes["vsb"][0]), table.axes["vsb"][-1])
-    current = units * table.at("id", w, length, vgs, vds, vsb)
-    return {"w": w, "vgs": vgs, "vs": vs, "vds": vds, "vsb": vsb, "gm": gm, "gmb": gmb, "gds": gds,
-            "id": current, "gm_id": gm / current, "vdsat": table.at("vdsat", w, length, vgs, vds, vsb),
-            "gm_id_peak": float(np.max(table.at("gm_id", w, length, table.axes["vgs"][1:], vds, vsb)))}
+        if abs(step) < SETTLED_V:
+            break
+    else:
+        raise SizingError(f"the pair's source voltage at w {w:g} um did not settle in {PASSES} passes")
+    current = units * table.at("id", w, length, vgs, vgs, vs)
+    return {"w": w, "vgs": vgs, "vs": vs, "vds": vgs, "gm": gm, "gmb": gmb, "gds": gds, "id": current,
+            "gm_id": gm / current}
 
 
 def tail_point(table, w, targets, current, vds):
@@ -176,8 +181,7 @@ def tail_point(table, w, targets, current, vds):
     gm = nf * table.at("gm", w, length, vgs, vds)
     gds = nf * table.at("gds", w, length, vgs, vds)
     reference = nf * table.at("id", w, length, vgs, vgs)
-    return {"w": w, "vgs": vgs, "vds": vds, "gm": gm, "gds": gds, "gm_id": gm / current,
-            "reference": reference, "gm_id_peak": float(np.max(table.at("gm_id", w, length, table.axes["vgs"][1:], vds)))}
+    return {"w": w, "vgs": vgs, "vds": vds, "gm": gm, "gds": gds, "gm_id": gm / current, "reference": reference}
 
 
 def drain_noise(table, w, l, count, current, vds, frequency=None):
@@ -187,43 +191,46 @@ def drain_noise(table, w, l, count, current, vds, frequency=None):
 
 
 def tail_vds_min(table, w, targets, vgs):
-    """Lowest VDS at which the tail's gds/ID falls to the limit, so that it still acts as a source"""
+    """Lowest VDS at which the tail's gds/ID falls to the limit, so that it still acts as a source
+
+    A tail that is a source at the table's lowest VDS gets that VDS, the bound the table can show.
+    """
     vds = table.axes["vds"]
     ratio = np.asarray(table.at("gds_id", w, targets.tail_l, vgs, vds))
     good = np.flatnonzero(ratio <= targets.tail_gds_id_max)
-    if not len(good) or good[0] == 0:
-        raise SizingError(f"tail gds/ID never crosses {targets.tail_gds_id_max} /V inside the table")
+    if not len(good):
+        raise SizingError(f"tail gds/ID never falls to {targets.tail_gds_id_max} /V inside the table")
     k = int(good[0])
+    if k == 0:
+        return float(vds[0])
     return float(np.interp(targets.tail_gds_id_max, [ratio[k], ratio[k - 1]], [vds[k], vds[k - 1]]))
+
+
+def candidates(what, widths, point):
+    """Operating points at every table width that can carry them; none at all fails"""
+    found, reasons = [], []
+    for w in widths:
+        try:
+            found.append(point(float(w)))
+        except TableError as error:
+            reasons.append(str(error))
+    if not found:
+        raise SizingError(f"no table width serves the {what}: {reasons[0]}")
+    return found
 
 
 def closest(options, key, target):
     return min(options, key=lambda option: (abs(option[key] - target), option["w"]))
 
 
-def size(spec, targets, tables_tt, resistors):
+def size(spec, targets, tables_tt, resistors, temp):
     """Sizes of rxlpf_gm at tt, with the pair and tail widths chosen from the table widths"""
     nfet = tables_tt
     gm_target = spec.unit_gm
-    pairs = []
-    for w in nfet.widths:
-        try:
-            pairs.append(pair_point(nfet, float(w), targets, gm_needed=gm_target))
-        except TableError:
-            continue
-    if not pairs:
-        raise SizingError("no table width reaches the pair's gm")
-    pair = closest(pairs, "gm_id", targets.gm_over_id)
-
-    tails = []
-    for w in nfet.widths:
-        try:
-            tails.append(tail_point(nfet, float(w), targets, pair["id"], pair["vs"]))
-        except TableError:
-            continue
-    if not tails:
-        raise SizingError("no table width carries the tail current")
-    tail = closest(tails, "gm_id", targets.tail_gm_over_id)
+    pair = closest(candidates("pair", nfet.widths, lambda w: pair_point(nfet, w, targets, gm_target)),
+                   "gm_id", targets.gm_over_id)
+    tail = closest(candidates("tail", nfet.widths, lambda w: tail_point(nfet, w, targets, pair["id"], pair["vs"])),
+                   "gm_id", targets.tail_gm_over_id)
 
     # Degeneration for the target Gm with the tails' conductance across it
     r_eff = (pair["gm"] / gm_target - 2) / ((pair["gm"] + pair["gmb"] + pair["gds"]))
@@ -233,7 +240,7 @@ def size(spec, targets, tables_tt, resistors):
                     tail_w=tail["w"], tail_l=targets.tail_l, tail_nf=targets.tail_nf,
                     rhigh_l=rhigh_l, rxhigh_l=rxhigh_l).check()
     r_drawn = resistors.string(rhigh_l, rxhigh_l)
-    point = SmallSignal(pair["gm"], pair["gmb"], pair["gds"], tail["gds"], tail["gm"], r_drawn, 27.0)
+    point = SmallSignal(pair["gm"], pair["gmb"], pair["gds"], tail["gds"], tail["gm"], r_drawn, temp)
     return sizes, pair, tail, point
 
 
@@ -293,7 +300,7 @@ def corner_window(table, sizes, targets, gm, vdd, temp, r):
     """
     units = sizes.pair_units
     vsb = 0.15
-    for _ in range(10):
+    for _ in range(PASSES):
         vgs = table.vgs_where("gm", gm / units, sizes.pair_w, sizes.pair_l, vds=0.6, vsb=vsb)
         vgs = table.vgs_where("gm", gm / units, sizes.pair_w, sizes.pair_l, vds=vgs, vsb=vsb)
         current = units * table.at("id", sizes.pair_w, sizes.pair_l, vgs, vgs, vsb)
@@ -306,9 +313,11 @@ def corner_window(table, sizes, targets, gm, vdd, temp, r):
         point = SmallSignal(gm, gmb, gds, tail_gds, tail_gm, r, temp)
         swing = point.source_gain() * targets.signal_peak_v
         new = floor + swing
-        if abs(new - vsb) < 1e-5:
+        if abs(new - vsb) < SETTLED_V:
             break
         vsb = new
+    else:
+        raise SizingError(f"the window's source voltage did not settle in {PASSES} passes")
     low = vgs + floor + swing
     high = vdd - targets.load_vsd_min - targets.signal_peak_v
     return {"gm": gm, "id": current, "gm_id": gm / current, "vgs": vgs, "tail_vgs": tail_vgs,
@@ -324,7 +333,8 @@ def resistors_from(results):
 def study(spec, targets, corner_list, tables, passive_results):
     """Sizes at tt, predictions, and the window and current at every corner and crossing"""
     resistors = resistors_from(passive_results)
-    sizes, pair, tail, point = size(spec, targets, tables[("nfet", "tt")], resistors)
+    tt = next(corner for corner in corner_list if corner.name == "tt")
+    sizes, pair, tail, point = size(spec, targets, tables[("nfet", "tt")], resistors, tt.temp)
     vd, sides = transfer(tables[("nfet", "tt")], sizes, tail["vgs"], point.r, targets.input_cm_v)
     amplitude = 2 * targets.signal_peak_v
     prediction = {

@@ -2,6 +2,7 @@
 
 import math
 import re
+import zipfile
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -20,6 +21,8 @@ DONE = "TABLES DONE"
 NOISE_DONE = "NOISE TABLE DONE"
 TABLE_FILE = "table.npz"
 NOISE_FILE = "noise.npz"
+# A lookup this close to a grid end is rounding, and is read at the end
+SLACK = 1e-9
 # Drain noise is read in a band this narrow about this frequency
 NOISE_HZ = 1e4
 NOISE_BAND_HZ = 20.0
@@ -131,11 +134,15 @@ def read_raw(path, names, points):
         raise SimError(f"{path}: expected real data, flags are '{fields.get('Flags')}'")
     if "\nVariables:\n" not in header:
         raise SimError(f"{path}: no list of variables")
-    variables = header.split("\nVariables:\n", 1)[1].split("\n")[:count]
+    variables = [line for line in header.split("\nVariables:\n", 1)[1].split("\n") if line.strip()]
+    if len(variables) != count:
+        raise SimError(f"{path}: the header counts {count} variables and lists {len(variables)}")
     # ngspice wraps device probes as i(@m...) or v(@m...) by their unit
     found = [re.sub(r"^[iv]\((@.*)\)$", r"\1", line.split()[1].lower()) if len(line.split()) >= 2 else ""
              for line in variables]
-    if rows != points:
+    if len(set(found)) != len(found):
+        raise SimError(f"{path}: a variable is listed twice")
+    if rows != points or rows < 1:
         raise SimError(f"{path}: {rows} points, expected {points}")
     body = data[marker + len(b"Binary:\n"):]
     if len(body) != count * rows * 8:
@@ -143,6 +150,8 @@ def read_raw(path, names, points):
     values = np.frombuffer(body, dtype="<f8").reshape(rows, count)
     if not np.all(np.isfinite(values)):
         raise SimError(f"{path}: holds values that are not finite")
+    if points < 1:
+        raise SimError(f"{path}: holds no points")
     columns = {}
     for name in names:
         if name.lower() not in found:
@@ -173,7 +182,10 @@ def job(kind, corner, grid, folder):
             raw.unlink()
 
     def load(path):
-        return Table.load(path / TABLE_FILE).data
+        data = Table.load(path / TABLE_FILE).data
+        shape = (len(grid.widths[kind]), len(grid.lengths[kind]), len(grid.vsb), len(grid.vds), len(grid.vgs))
+        check_stored(path / TABLE_FILE, data, shape)
+        return data
 
     return runner.Job(f"{model} {corner.name}", folder, deck, parse, tuple(kit.model_files(models)),
                       store=store, load=load)
@@ -196,11 +208,30 @@ def noise_job(kind, corner, grid, folder):
             raw.unlink()
 
     def load(path):
-        with np.load(path / NOISE_FILE) as stored:
-            return {name: stored[name] for name in ("thermal", "flicker")}
+        data = read_npz(path / NOISE_FILE, ("thermal", "flicker"))
+        shape = (len(grid.widths[kind]), len(grid.lengths[kind]), len(grid.noise_vds), len(grid.noise_vgs))
+        check_stored(path / NOISE_FILE, data, shape)
+        return data
 
     return runner.Job(f"{model} noise {corner.name}", folder, deck, parse, tuple(kit.model_files(models)),
                       store=store, load=load)
+
+
+def read_npz(path, names):
+    """Named arrays of a stored result; a missing, cut-short or incomplete file raises TableError"""
+    try:
+        with np.load(path) as stored:
+            return {name: stored[name] for name in names}
+    except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile) as error:
+        raise TableError(f"cannot read {path}: {error}") from error
+
+
+def check_stored(path, data, shape):
+    for name, values in data.items():
+        if values.shape != shape:
+            raise TableError(f"{path}: {name} has shape {values.shape}, the grid needs {shape}")
+        if not np.all(np.isfinite(values)):
+            raise TableError(f"{path}: {name} holds values that are not finite")
 
 
 def parse_noise(path, kind, grid):
@@ -275,7 +306,7 @@ class Table:
         try:
             with np.load(path) as stored:
                 values = {name: stored[name] for name in stored.files}
-        except (OSError, ValueError) as error:
+        except (OSError, ValueError, EOFError, zipfile.BadZipFile) as error:
             raise TableError(f"cannot read table {path}: {error}") from error
         try:
             data = {q: values[q].astype(float) for q in QUANTITIES}
@@ -297,18 +328,22 @@ class Table:
         return int(found[0])
 
     def _check(self, **point):
+        """The point with values within rounding of a grid end moved onto it; a value outside fails"""
+        inside = {}
         for name, value in point.items():
-            axis = self.axes[name]
-            low, high = axis[0], axis[-1]
-            if not np.all((np.asarray(value) >= low - 1e-9) & (np.asarray(value) <= high + 1e-9)):
+            low, high = self.axes[name][0], self.axes[name][-1]
+            if not np.all((np.asarray(value) >= low - SLACK) & (np.asarray(value) <= high + SLACK)):
                 raise TableError(f"{self.kind} at {self.corner}: {name} = {value} is outside the table's "
                                  f"{low:g} to {high:g}")
+            inside[name] = np.clip(value, low, high)
+        return inside
 
     def raw(self, quantity, w, l, vgs, vds, vsb):
         """A measured quantity (magnitude) by linear interpolation in l, vsb, vds and vgs"""
         if quantity not in QUANTITIES:
             raise TableError(f"unknown quantity '{quantity}'")
-        self._check(l=l, vsb=vsb, vds=vds, vgs=vgs)
+        inside = self._check(l=l, vsb=vsb, vds=vds, vgs=vgs)
+        l, vsb, vds, vgs = (inside[name] for name in self.AXES)
         key = (quantity, self.width_index(w))
         if key not in self._interpolators:
             grid = tuple(self.axes[name] for name in self.AXES)
@@ -364,11 +399,15 @@ class Table:
         j = np.flatnonzero(np.abs(self.axes["l"] - l) < 1e-6)
         if not len(j):
             raise TableError(f"{self.kind} l = {l:g} um is not a table length")
+        if np.ndim(vgs) or np.ndim(vds):
+            raise TableError("the noise lookup takes one point at a time")
         for name, value in (("vgs", vgs), ("vds", vds)):
             axis = self.noise[name]
-            if not axis[0] - 1e-9 <= value <= axis[-1] + 1e-9:
+            if not axis[0] - SLACK <= value <= axis[-1] + SLACK:
                 raise TableError(f"{self.kind} at {self.corner}: {name} = {value:g} is outside the noise table's "
                                  f"{axis[0]:g} to {axis[-1]:g}")
+        vgs = float(np.clip(vgs, self.noise["vgs"][0], self.noise["vgs"][-1]))
+        vds = float(np.clip(vds, self.noise["vds"][0], self.noise["vds"][-1]))
         grid = (self.noise["vds"], self.noise["vgs"])
         i = self.width_index(w)
         thermal = RegularGridInterpolator(grid, self.noise["thermal"][i, int(j[0])])([[vds, vgs]])[0]
@@ -392,8 +431,8 @@ class Table:
         interpolator = RegularGridInterpolator(grid, values, method=method)
 
         def current(vgs, vds, vsb):
-            self._check(vsb=vsb, vds=vds, vgs=vgs)
-            return float(np.exp(interpolator([[vsb, vds, vgs]])[0]))
+            inside = self._check(vsb=vsb, vds=vds, vgs=vgs)
+            return float(np.exp(interpolator([[inside["vsb"], inside["vds"], inside["vgs"]]])[0]))
 
         return current
 

@@ -1,5 +1,6 @@
 """Shared set-up of the tests"""
 
+import shutil
 import sys
 from pathlib import Path
 
@@ -26,3 +27,32 @@ def say(capsys):
         with capsys.disabled():
             print(f"\n  {text}", end="", flush=True)
     return say
+
+
+@pytest.fixture(scope="session")
+def tiny_grid():
+    """Three VGS, three VDS and two VSB points of one finger, and a two-by-two noise grid"""
+    from hodgmcsizer import tables
+
+    return tables.Grid(vgs=(0.0, 0.1, 0.2), vgs_step=0.1, vds=(0.05, 0.1, 0.15), vds_step=0.05, vsb=(0.0, 0.2),
+                       widths={"nfet": (1.0,), "pfet": (1.0,)}, lengths={"nfet": (1.0,), "pfet": (1.0,)},
+                       noise_vgs=(0.1, 0.2), noise_vds=(0.05, 0.15))
+
+
+@pytest.fixture(scope="session")
+def tiny_tables(tiny_grid, tmp_path_factory):
+    """Both tables decks of nfet_01v8_lvt on the tiny grid at tt, run by ngspice with their raw files kept"""
+    from hodgmcsizer import corners, kit, runner, sim, tables
+
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    out = tmp_path_factory.mktemp("tables_tiny")
+    tt = corners.Corner("tt", "tt", 1.2, 27.0)
+    for job in (tables.job("nfet", tt, tiny_grid, "nfet"), tables.noise_job("nfet", tt, tiny_grid, "nfet_noise")):
+        folder = out / job.folder
+        folder.mkdir()
+        (folder / ".spiceinit").write_text(kit.SPICEINIT)
+        (folder / "run.sp").write_text(job.deck)
+        print(f"\n  running ngspice in {folder}", end="", flush=True)
+        sim.run_deck(folder / "run.sp", folder)
+        (folder / runner.OUTPUT_FILE).write_text((folder / "run.log").read_text())
+    return out

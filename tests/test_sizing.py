@@ -9,6 +9,7 @@ import pytest
 
 from hodgmcsizer import firstcut, sim, sizes, sizing, spec
 from hodgmcsizer.sizing import SizingError, SmallSignal
+from hodgmcsizer.tables import TableError
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
@@ -110,6 +111,16 @@ def test_hd3_of_a_known_cubic():
 
 # Choices and limits
 
+def test_candidates_keep_the_widths_that_serve():
+    def point(w):
+        if w > 1.5:
+            raise TableError(f"w {w} is out of reach")
+        return {"w": w}
+    assert sizing.candidates("pair", [1.0, 2.0], point) == [{"w": 1.0}]
+    with pytest.raises(SizingError, match="no table width serves the tail: w 2.0 is out of reach"):
+        sizing.candidates("tail", [2.0, 3.0], point)
+
+
 def test_closest_picks_either_order():
     a, b = {"w": 1.0, "gm_id": 13.0}, {"w": 2.0, "gm_id": 14.5}
     assert sizing.closest([a, b], "gm_id", 14.0) is b
@@ -143,7 +154,7 @@ def test_tail_floor_between_grid_points():
 
 
 def test_tail_floor_never_reached_fails():
-    with pytest.raises(SizingError, match="never crosses"):
+    with pytest.raises(SizingError, match="never falls"):
         sizing.tail_vds_min(RatioTable(1.0), 1.0, targets(), 0.5)
 
 

@@ -14,29 +14,11 @@ ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf" / "tables"
 THERMAL_VOLTAGE = 0.025865  # kT/q at 27 C
 TT = corners.Corner("tt", "tt", 1.2, 27.0)
-GRID = tables.Grid(vgs=(0.0, 0.1, 0.2), vgs_step=0.1, vds=(0.05, 0.1, 0.15), vds_step=0.05, vsb=(0.0, 0.2),
-                   widths={"nfet": (1.0,), "pfet": (1.0,)}, lengths={"nfet": (1.0,), "pfet": (1.0,)},
-                   noise_vgs=(0.1, 0.2), noise_vds=(0.05, 0.15))
 
 
-def tiny_grid():
-    return GRID
-
-
-@pytest.fixture(scope="module")
-def tiny(tmp_path_factory):
-    """ngspice output of both tables decks of nfet_01v8_lvt on a tiny grid at tt, raw files kept"""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    out = tmp_path_factory.mktemp("tables_tiny")
-    for job in (tables.job("nfet", TT, GRID, "nfet"), tables.noise_job("nfet", TT, GRID, "nfet_noise")):
-        folder = out / job.folder
-        folder.mkdir()
-        (folder / ".spiceinit").write_text(kit.SPICEINIT)
-        (folder / "run.sp").write_text(job.deck)
-        print(f"\n  running ngspice in {folder}", end="", flush=True)
-        run_deck(folder / "run.sp", folder)
-        (folder / runner.OUTPUT_FILE).write_text((folder / "run.log").read_text())
-    return out
+@pytest.fixture
+def tiny(tiny_tables):
+    return tiny_tables
 
 
 @pytest.fixture
@@ -56,8 +38,8 @@ def built_table(kind="nfet"):
 
 # Parsing the stored ngspice output
 
-def test_tiny_case_parses(tiny):
-    grid = tiny_grid()
+def test_tiny_case_parses(tiny, tiny_grid):
+    grid = tiny_grid
     data = tables.parse_run(tiny / "nfet", "nfet", grid)
     assert data["id"].shape == (1, 1, 2, 3, 3)
     assert np.all(np.diff(data["id"][0, 0, 0, 0]) > 0), "ID must rise with VGS"
@@ -66,49 +48,49 @@ def test_tiny_case_parses(tiny):
     assert np.all(noise["thermal"] > 0)
 
 
-def test_truncated_raw_fails(copy_case):
+def test_truncated_raw_fails(copy_case, tiny_grid):
     folder = copy_case("nfet")
     raw = folder / "vsb1.raw"
     raw.write_bytes(raw.read_bytes()[:-8])
     with pytest.raises(SimError, match="cut short"):
-        tables.parse_run(folder, "nfet", tiny_grid())
+        tables.parse_run(folder, "nfet", tiny_grid)
 
 
-def test_garbled_header_fails(copy_case):
+def test_garbled_header_fails(copy_case, tiny_grid):
     folder = copy_case("nfet")
     raw = folder / "vsb0.raw"
     raw.write_bytes(raw.read_bytes().replace(b"No. Points: 9", b"No. Points: x"))
     with pytest.raises(SimError, match="count"):
-        tables.parse_run(folder, "nfet", tiny_grid())
+        tables.parse_run(folder, "nfet", tiny_grid)
 
 
-def test_value_not_finite_fails(copy_case):
+def test_value_not_finite_fails(copy_case, tiny_grid):
     folder = copy_case("nfet")
     raw = folder / "vsb0.raw"
     data = bytearray(raw.read_bytes())
     data[-8:] = np.array([np.nan]).tobytes()
     raw.write_bytes(bytes(data))
     with pytest.raises(SimError, match="not finite"):
-        tables.parse_run(folder, "nfet", tiny_grid())
+        tables.parse_run(folder, "nfet", tiny_grid)
 
 
-def test_missing_done_marker_fails(copy_case):
+def test_missing_done_marker_fails(copy_case, tiny_grid):
     folder = copy_case("nfet")
     output = folder / runner.OUTPUT_FILE
     output.write_text(output.read_text().replace(tables.DONE, ""))
     with pytest.raises(SimError, match="did not reach"):
-        tables.parse_run(folder, "nfet", tiny_grid())
+        tables.parse_run(folder, "nfet", tiny_grid)
 
 
-def test_missing_raw_fails(copy_case):
+def test_missing_raw_fails(copy_case, tiny_grid):
     folder = copy_case("nfet_noise")
     (folder / "noise1.raw").unlink()
     with pytest.raises(SimError, match="cannot read"):
-        tables.parse_noise(folder, "nfet", tiny_grid())
+        tables.parse_noise(folder, "nfet", tiny_grid)
 
 
-def test_other_grid_fails(tiny):
-    grid = tiny_grid()
+def test_other_grid_fails(tiny, tiny_grid):
+    grid = tiny_grid
     wider = tables.Grid(grid.vgs, grid.vgs_step, (0.05, 0.1, 0.15, 0.2), grid.vds_step, grid.vsb, grid.widths,
                         grid.lengths, grid.noise_vgs, grid.noise_vds)
     with pytest.raises(SimError, match="points"):
@@ -216,8 +198,8 @@ def test_load_garbled_table_fails(tmp_path):
 # Cache
 
 @pytest.mark.tool
-def test_second_run_does_no_simulation(tmp_path, monkeypatch, say):
-    grid = tiny_grid()
+def test_second_run_does_no_simulation(tmp_path, monkeypatch, say, tiny_grid):
+    grid = tiny_grid
     calls = []
     original = runner.simulate
 
