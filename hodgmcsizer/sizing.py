@@ -10,7 +10,7 @@ from scipy.optimize import fsolve
 from . import passives
 from .firstcut import TC1_HIGH, TC1_XHIGH
 from .sizes import GmSizes, snap_size
-from .spec import read_toml
+from .spec import read_section
 from .tables import NOISE_HZ, TableError
 
 BOLTZMANN = 1.380649e-23
@@ -46,9 +46,7 @@ class Targets:
 
 def load_targets(path):
     path = Path(path)
-    unit = read_toml(path, SizingError).get("unit")
-    if not isinstance(unit, dict):
-        raise SizingError(f"{path}: no [unit] section")
+    unit = read_section(path, "unit", SizingError)
     values = {}
     for name, kind in Targets.__annotations__.items():
         if name not in unit:

@@ -58,6 +58,14 @@ def read_toml(path, error=SpecError):
         raise error(f"{path}: not valid TOML ({problem})") from problem
 
 
+def read_section(path, name, error=SpecError):
+    """One table of a TOML file; a missing section raises the given error"""
+    section = read_toml(path, error).get(name)
+    if not isinstance(section, dict):
+        raise error(f"{path}: no [{name}] section")
+    return section
+
+
 def load(path):
     path = Path(path)
     data = read_toml(path)

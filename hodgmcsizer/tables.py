@@ -12,7 +12,7 @@ from scipy.interpolate import RegularGridInterpolator
 from . import kit, runner
 from .layout import environment
 from .sim import SimError
-from .spec import read_toml
+from .spec import read_section
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
 SIGNS = {"nfet": 1, "pfet": -1}
@@ -82,10 +82,8 @@ class Device:
 
 def load_grid(path):
     path = Path(path)
-    data = read_toml(path, TableError).get("tables")
+    data = read_section(path, "tables", TableError)
     where = f"{path} [tables]"
-    if not isinstance(data, dict):
-        raise TableError(f"{path}: no [tables] section")
     known = {"vgs", "vds", "vsb", "noise_vgs", "noise_vds"} | {f"{kind}_{axis}" for kind in MODELS
                                                               for axis in ("w", "l")}
     unknown = sorted(set(data) - known)

@@ -56,3 +56,20 @@ def tiny_tables(tiny_grid, tmp_path_factory):
         sim.run_deck(folder / "run.sp", folder)
         (folder / runner.OUTPUT_FILE).write_text((folder / "run.log").read_text())
     return out
+
+
+@pytest.fixture
+def counted(monkeypatch):
+    """Names of the jobs that the runner sends to ngspice"""
+    from hodgmcsizer import runner
+
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
+    calls = []
+    original = runner.simulate
+
+    def counting(job, folder):
+        calls.append(job.name)
+        return original(job, folder)
+
+    monkeypatch.setattr(runner, "simulate", counting)
+    return calls

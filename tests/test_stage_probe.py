@@ -378,19 +378,6 @@ def divider(r1="1k", name="divider", folder="divider", done=True, inputs=(), sto
     return runner.Job(name, folder, deck, read_divider, tuple(inputs), timeout=60, **extra)
 
 
-@pytest.fixture
-def counted(monkeypatch):
-    """Names of the jobs that run_all sends to ngspice"""
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    calls = []
-    original = runner.simulate
-
-    def counting(job, folder):
-        calls.append(job.name)
-        return original(job, folder)
-
-    monkeypatch.setattr(runner, "simulate", counting)
-    return calls
 
 
 @pytest.mark.tool

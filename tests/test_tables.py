@@ -198,16 +198,8 @@ def test_load_garbled_table_fails(tmp_path):
 # Cache
 
 @pytest.mark.tool
-def test_second_run_does_no_simulation(tmp_path, monkeypatch, say, tiny_grid):
-    grid = tiny_grid
-    calls = []
-    original = runner.simulate
-
-    def counting(job, folder):
-        calls.append(job.name)
-        return original(job, folder)
-
-    monkeypatch.setattr(runner, "simulate", counting)
+def test_second_run_does_no_simulation(tmp_path, counted, say, tiny_grid):
+    grid, calls = tiny_grid, counted
     say("first run of the tiny grid at tt")
     first = tables.build([TT], grid, tmp_path, workers=2, say=say)
     assert len(calls) == 4
