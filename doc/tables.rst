@@ -290,6 +290,12 @@ ladder's nodes do, so its VDS equals its VGS.
 * The highest common mode is avdd less 0.22 V of load VSD and 50 mV of node
   swing.
 
+The test ``test_window_floor_matches_ngspice`` runs the DC transfer of the
+schematic at tt with the common mode at the window's lowest value. At 100 mV
+of differential drive the low side's source sat at 0.1245 V against the
+predicted floor of 0.1214 V, and it had moved 20.3 mV against the predicted
+22.8 mV. The test holds the floor within 10 mV and the swing within 15%.
+
 In the run of this revision the window is open at every corner and crossing.
 It is narrowest at ss_rclow (ss transistors with low passives), 0.834 to
 0.870 V, where the low resistance raises the pair's gm and current and the

@@ -69,7 +69,7 @@ def cmd_sizing(design):
                                 limit(design, "idd", "max"))
     sizes.dump(out / "sizing.json", gm, {"tail_reference_a": prediction["tail_reference"],
                                          "input_cm_v": design.input_cm_v,
-                                         "prediction": prediction})
+                                         "prediction": prediction, "windows": windows})
     (out / "sizing_report.txt").write_text(text)
     print(text, end="")
     print(f"wrote {out / 'sizing.json'} and {out / 'sizing_report.txt'}")

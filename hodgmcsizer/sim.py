@@ -100,12 +100,15 @@ def gm_bench(analysis, sizes, netlist, work, iref, vcm, corner="tt", temp=27, **
 
 
 def gm_transfer(sizes, netlist, work, iref, vcm, span=0.2, step=0.005):
-    """Output currents of both sides against the differential input, by a DC sweep"""
+    """Rows of differential input, both outputs' currents and both source voltages, by a DC sweep"""
     text = gm_bench("transfer", sizes, netlist, work, iref, vcm, span=span, step=step)
     if BENCH_DONE not in text:
         raise SimError(f"the transfer run did not reach '{BENCH_DONE}'")
     points = round(2 * span / step) + 1
-    return read_columns(Path(work) / "transfer.txt", points, 4)
+    rows = read_columns(Path(work) / "transfer.txt", points, 8)
+    if any(abs(row[0] - row[k]) > 1e-9 for row in rows for k in (2, 4, 6)):
+        raise SimError(f"{work}/transfer.txt: the sweep columns disagree")
+    return [[row[0], row[1], row[3], row[5], row[7]] for row in rows]
 
 
 def read_columns(path, rows, columns):
@@ -174,7 +177,7 @@ def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.
 
     rows = gm_transfer(sizes, netlist, work, iref, vcm)
     vd = [row[0] for row in rows]
-    side = [(row[3] - row[1]) / 2 for row in rows]
+    side = [(row[2] - row[1]) / 2 for row in rows]
     noise = gm_noise(sizes, netlist, work, iref, vcm)
     return {
         "transconductance": op_figures["gm_cell"],

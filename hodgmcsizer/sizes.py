@@ -109,16 +109,23 @@ def load_extra(path, names=("tail_reference_a", "input_cm_v")):
     return extra
 
 
-def load_prediction(path):
-    """The sizing stage's predicted figures of the unit"""
+def load_figures(path, key="prediction"):
+    """A table of figures that the sizing stage wrote, such as its prediction or one corner's window"""
     try:
         data = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise SizeError(f"cannot read {path}: {error}") from error
-    prediction = data.get("prediction") if isinstance(data, dict) else None
-    if not isinstance(prediction, dict):
-        raise SizeError(f"{path}: no prediction")
-    for name, value in prediction.items():
+    table = data
+    for part in key.split("."):
+        table = table.get(part) if isinstance(table, dict) else None
+    if not isinstance(table, dict):
+        raise SizeError(f"{path}: no {key}")
+    for name, value in table.items():
         if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
-            raise SizeError(f"{path}: prediction {name} is not a number")
-    return prediction
+            raise SizeError(f"{path}: {key} {name} is not a number")
+    return table
+
+
+def load_prediction(path):
+    """The sizing stage's predicted figures of the unit"""
+    return load_figures(path, "prediction")

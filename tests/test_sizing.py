@@ -210,3 +210,20 @@ def test_prediction_garbled_fails(tmp_path):
     bad.write_text(json.dumps({"prediction": {"transconductance": "high"}}))
     with pytest.raises(sizes.SizeError, match="not a number"):
         sizes.load_prediction(bad)
+
+
+@pytest.mark.tool
+def test_window_floor_matches_ngspice(tmp_path, say):
+    # At the lowest common mode of tt, the source of the side whose gate sits 50 mV low
+    # should land on the tail's least VDS
+    gm, extra, _ = built()
+    window = sizes.load_figures(BUILT / "sizing.json", "windows.tt")
+    say(f"running the DC transfer of the schematic at the window's lowest common mode, {window['low']:.3f} V")
+    rows = sim.gm_transfer(gm, BUILT / "rxlpf_gm.spice", tmp_path, extra["tail_reference_a"], window["low"])
+    at = {round(row[0], 4): row for row in rows}
+    drive = -2 * sizing.load_targets(ROOT / "specs" / "rxlpf.toml").signal_peak_v
+    rest, low = at[0.0][3], at[round(drive, 4)][3]
+    say(f"source at rest {rest:.4f} V, at the bottom of the swing {low:.4f} V; predicted floor "
+        f"{window['tail_floor']:.4f} V and swing {window['source_swing'] * 1e3:.1f} mV")
+    assert low == pytest.approx(window["tail_floor"], abs=0.010)
+    assert rest - low == pytest.approx(window["source_swing"], rel=0.15)

@@ -51,7 +51,7 @@ echo "gm_cell = $&gm_cell"
 dc vdiff {{ -span }} {{ span }} {{ step }}
 let voutp_current = i(voutp)
 let voutn_current = i(voutn)
-wrdata transfer.txt voutp_current voutn_current
+wrdata transfer.txt voutp_current voutn_current v(xdut.sa) v(xdut.sb)
 {% elif analysis == "noise" %}
 noise v(od) vdiff lin 2 {{ white_hz * 0.999 }} {{ white_hz * 1.001 }} 1
 setplot noise2
