@@ -101,8 +101,8 @@ Findings
      - minor
      - Budget from Gm = gm/(2 + gm R), worst case at ff, 85 C, 1.14 V.
      - In part the sizing report, which gives the current budget of the
-       block at every corner and crossing from the tables (5.95 uA per side
-       at tt, 9.22 uA at ss_rclow), and the operating-point run of
+       block at every corner and crossing from the tables (5.85 uA per side
+       at tt, 9.03 uA at ss_rclow), and the operating-point run of
        ``rxlpf_gm`` at tt, which agrees with it. Rows ``rxlpf:spec:idd`` and
        ``rxlpf:spec:idd_mc`` are pending.
    * - DR-9

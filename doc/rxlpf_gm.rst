@@ -87,13 +87,13 @@ the gm/ID tables (``doc/tables.rst``).
    * - devices
      - size
    * - XM1a, XM1b, XM2a, XM2b
-     - w 1.5 um, l 1 um
+     - w 3 um, l 2 um
    * - XT1a, XT1b, XT2a, XT2b
      - w 8 um, l 2 um
    * - XR1, XR2, XR5, XR6
-     - l 9.91 um
+     - l 9.85 um
    * - XR3, XR4
-     - l 1.42 um
+     - l 1.41 um
 
 Hand calculation
 ----------------
@@ -159,16 +159,16 @@ Gm = 18.85 uS. The steps are:
 
 ``python3 -m hodgmcsizer firstcut`` prints these steps and writes them to
 ``build/rxlpf/handcalc.txt``. The hand calculation's own sizes differ from the
-sizing stage's, because the stage draws only table widths (1.5 um pair
-fingers and 8 um tail fingers) and sets the tail reference for the tails'
-real VDS.
+sizing stage's, because the stage draws only table widths and lengths (3 / 2 um
+pair units, chosen for the unit's output conductance, and 8 / 2 um tail
+fingers) and sets the tail reference for the tails' real VDS.
 
 Operating point at tt
 ---------------------
 
 The bench ``hodgmcsizer/templates/gm_bench.sp.j2`` holds both inputs and both
 outputs at a common mode of 0.8 V, feeds the tails from a 1:1 diode-connected
-reference driven by the sizing stage's tail reference of 6.361 uA, and sweeps
+reference driven by the sizing stage's tail reference of 6.202 uA, and sweeps
 the differential input over +/-2 mV to find Gm. The same bench runs on the
 schematic and on the netlist that ``signoff extract`` writes from the layout.
 The table below was printed by ``make rxlpf`` (stage
@@ -183,33 +183,33 @@ the kit's tt section at 27 C.
      - schematic
      - extracted
    * - pair gm
-     - 82.03 uS
-     - 82.26 uS
+     - 81.98 uS
+     - 82.08 uS
      -
    * - pair gmb
-     - 13.39 uS
-     - 13.40 uS
+     - 13.69 uS
+     - 13.70 uS
      -
    * - pair ID
-     - 5.953 uA
-     - 5.953 uA
+     - 5.850 uA
+     - 5.850 uA
      -
    * - pair gm/ID
-     - 13.78 /V
-     - 13.82 /V
+     - 14.02 /V
+     - 14.03 /V
      -
    * - pair Vgs
-     - 0.627 V
-     - 0.628 V
+     - 0.603 V
+     - 0.603 V
      -
    * - tail VDS
-     - 0.173 V
-     - 0.173 V
-     - 0.173 V
+     - 0.197 V
+     - 0.197 V
+     - 0.197 V
    * - unit Gm
      - 18.85 uS
      - 18.85 uS
-     - 18.84 uS
+     - 18.85 uS
 
 The same stage also runs the DC transfer and the noise of the schematic and
 compares them with the sizing stage's HD3 and noise (``doc/tables.rst``). The
@@ -249,6 +249,6 @@ Sign-off
 
 ``signoff run signoff/rxlpf.toml`` holds ``rxlpf_gm`` to DRC (the kit's
 KLayout deck and Magic's full rules), LVS (Magic extraction and netgen) and
-extraction. In the run of this revision the cell measured 595 um2 with
-39.1 fF of extracted wiring capacitance, and LVS matched 14 devices and
-6 ports.
+extraction. In the run of this revision the cell measured 629 um2 with
+42.4 fF of extracted wiring capacitance, and LVS matched 14 devices and
+6 ports in the configured port order.

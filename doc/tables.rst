@@ -204,10 +204,10 @@ the ``input_cm_v`` of the specification, 0.8 V.
 
 #. The Gm of one unit comes from node 1 of the ladder, C1 = g1 Gm / wc, so
    18.85 uS with 2 pF and 1.5 MHz.
-#. For each table width, the pair's VGS is found where its gm equals
-   Gm (2 + n gm R) with gm R = 2, where n = 1 + (gmb + gds)/gm is read at the
-   pair's own VDS and VSB. The width whose gm/ID lies closest to the target
-   of 14 is kept.
+#. For each table length and width, the pair's VGS is found where its gm
+   equals Gm (2 + n gm R) with gm R = 2, where n = 1 + (gmb + gds)/gm is read
+   at the pair's own VDS and VSB. At each length the width whose gm/ID lies
+   closest to the target of 14 is kept.
 #. For each table width, the tail's VGS is found where it carries the pair's
    current at the source voltage, and the width whose gm/ID lies closest to
    the target of 18 is kept. The current into a 1:1 diode of the tail's
@@ -216,6 +216,10 @@ the ``input_cm_v`` of the specification, 0.8 V.
    with R' the resistor in parallel with twice the tail's output resistance.
    It is split into four res_high_po bars and two res_xhigh_po bars in the
    tc1 ratio, with lengths from the measured per-um and contact resistances.
+#. The pair's length is the shortest table length whose unit adds at most
+   0.8% of loss to the node it drives. The loss is the output conductance of
+   one side, with the drains driven apart and the inputs at rest, over 2 Gm.
+   Node 1 carries four units, so their pairs add about 3% there.
 #. The prediction repeats the small-signal formula with the drawn resistance.
    The noise comes from a nodal analysis of the two source nodes with the
    noise tables' drain noise of the pair and the tails and the resistor's
@@ -223,20 +227,25 @@ the ``input_cm_v`` of the specification, 0.8 V.
    from ``smooth_id`` with the outputs held and the degeneration taken as
    linear.
 
-.. list-table:: Sizes and predictions of ``make rxlpf`` on this revision
+The report lists every length that the stage tried. In the run of this
+revision L = 1 um gave 1.27% of loss a unit, L = 2 um gave 0.77% with 59 fF
+of gate capacitance a side, and L = 4 um gave 0.52% with 245 fF, so the stage
+chose 2 um.
+
+.. list-table:: Sizes of ``make rxlpf`` on this revision
    :header-rows: 1
 
    * - item
      - value
    * - pair
-     - 2 x 1.5 / 1 um, gm/ID 13.78 /V, VGS 0.627 V
+     - 2 x 3 / 2 um, gm/ID 14.02 /V, VGS 0.603 V
    * - tails
-     - 2 x 2 x 8 / 2 um, gm/ID 18.30 /V, VDS 0.173 V
+     - 2 x 2 x 8 / 2 um, gm/ID 18.43 /V, VDS 0.197 V
    * - degeneration
-     - 4 x l 9.91 um res_high_po_0p69, 2 x l 1.42 um res_xhigh_po_1p41,
-       25.06 kOhm, gm R 2.06
+     - 4 x l 9.85 um res_high_po_0p69, 2 x l 1.41 um res_xhigh_po_1p41,
+       24.92 kOhm, gm R 2.04
    * - tail reference
-     - 6.361 uA, vbn 0.504 V
+     - 6.202 uA, vbn 0.503 V
 
 The ``op`` stage (``python3 -m hodgmcsizer op``) runs the cell itself in
 ngspice with the same tail reference and holds the predictions against it.
@@ -250,30 +259,34 @@ Its comparison from the same run:
      - ngspice
      - difference
    * - Gm
+     - 18.848 uS
      - 18.847 uS
-     - 18.851 uS
-     - -0.02%
-   * - drain current
-     - 5.953 uA
-     - 5.953 uA
      - 0.00%
+   * - drain current
+     - 5.850 uA
+     - 5.850 uA
+     - 0.00%
+   * - loss of one unit
+     - 0.766%
+     - 0.766%
+     - +0.05%
    * - input noise, white (at 10 MHz)
-     - 48.89 nV/sqrt(Hz)
-     - 48.14 nV/sqrt(Hz)
-     - +1.6%
+     - 48.71 nV/sqrt(Hz)
+     - 48.18 nV/sqrt(Hz)
+     - +1.1%
    * - input noise at 10 kHz
-     - 86.95 nV/sqrt(Hz)
-     - 85.37 nV/sqrt(Hz)
-     - +1.9%
+     - 67.75 nV/sqrt(Hz)
+     - 64.97 nV/sqrt(Hz)
+     - +4.3%
    * - HD3 at 100 mV differential peak
-     - -52.20 dBc
-     - -52.19 dBc
-     - -0.01 dB
+     - -51.96 dBc
+     - -52.00 dBc
+     - +0.04 dB
 
-``tests/test_sizing.py`` holds Gm, current and both noise figures within 10%
-and HD3 within 2 dB. The tails, at 4 x 8 / 2 um and gm/ID 18.3, carry more
-gm than the pair, and in the noise run they give the largest share of the
-white noise (about 34 nV/sqrt(Hz) of the 48).
+``tests/test_sizing.py`` holds Gm, current, loss and both noise figures within
+10% and HD3 within 2 dB. The tails, at 4 x 8 / 2 um and gm/ID 18.4, carry more
+gm than the pair, and in a noise run of the cell at 10 MHz they gave the
+largest share of the white noise (about 33 nV/sqrt(Hz) of the 48).
 
 Common-mode window
 ------------------
@@ -292,18 +305,17 @@ ladder's nodes do, so its VDS equals its VGS.
 
 The test ``test_window_floor_matches_ngspice`` runs the DC transfer of the
 schematic at tt with the common mode at the window's lowest value. At 100 mV
-of differential drive the low side's source sat at 0.1245 V against the
-predicted floor of 0.1214 V, and it had moved 20.3 mV against the predicted
-22.8 mV. The test holds the floor within 10 mV and the swing within 15%.
+of differential drive the low side's source sat at 0.1255 V against the
+predicted floor of 0.1213 V, and it had moved 20.0 mV against the predicted
+22.7 mV. The test holds the floor within 10 mV and the swing within 15%.
 
 In the run of this revision the window is open at every corner and crossing.
-It is narrowest at ss_rclow (ss transistors with low passives), 0.834 to
+It is narrowest at ss_rclow (ss transistors with low passives), 0.799 to
 0.870 V, where the low resistance raises the pair's gm and current and the
-pair's gm/ID falls to 10.3. The fixed 0.8 V of the unit's benches lies below
-that window, so the ``vcm`` replica, which is not built yet, must set it
-there. At ss, -40 C and 1.14 V the window is 0.785 to 0.870 V. The report's
-table and the current budget of the block at every corner are in
-``doc/reports/rxlpf_sizing.txt``.
+pair's gm/ID falls to 10.5. The fixed 0.8 V of the unit's benches lies inside
+every window, with 1 mV to spare at ss_rclow. At ss, -40 C and 1.14 V the
+window is 0.752 to 0.870 V. The report's table and the current budget of the
+block at every corner are in ``doc/reports/rxlpf_sizing.txt``.
 
 What the stages leave out
 -------------------------

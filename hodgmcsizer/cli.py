@@ -63,10 +63,10 @@ def cmd_sizing(design):
     targets = sizing.load_targets(design.path)
     found = tables.load_all(corner_list, tables.load_grid(design.path), out / "tables")
     results = runner.run_all(passives.jobs(corner_list), out / "tables")
-    gm, prediction, windows, ratios = sizing.study(design, targets, corner_list, found, results)
+    gm, prediction, windows, ratios, lengths = sizing.study(design, targets, corner_list, found, results)
     text, empty = sizing.report(design, targets, corner_list, gm, prediction, windows, ratios,
                                 passives.describe(results, order=[c.name for c in corner_list]),
-                                limit(design, "idd", "max"))
+                                limit(design, "idd", "max"), lengths)
     sizes.dump(out / "sizing.json", gm, {"tail_reference_a": prediction["tail_reference"],
                                          "input_cm_v": design.input_cm_v,
                                          "prediction": prediction, "windows": windows})

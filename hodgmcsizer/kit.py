@@ -73,7 +73,7 @@ PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVE_CORNERS = ("typ", "low", "high")
 
 # Same start-up lines as the sign-off runs: hsa compatibility for the kit's cards, one thread
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\n"
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset norefvalue\nset numdgt=10\n"
 
 
 def _section(path, name):

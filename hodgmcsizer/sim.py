@@ -29,6 +29,7 @@ def run(command, what, cwd=None, timeout=300):
 
 def run_deck(deck, work, timeout=300):
     work = Path(work)
+    (work / ".spiceinit").write_text(kit.SPICEINIT)
     result = run(["ngspice", "-b", Path(deck).name], deck, cwd=work, timeout=timeout)
     (work / (Path(deck).stem + ".log")).write_text(result.stdout + result.stderr)
     if result.returncode != 0:
@@ -70,8 +71,8 @@ def parse_figures(text, names, done):
     return found
 
 
-OP_FIGURES = ("gm_pair", "gmb_pair", "id_pair", "vgs_pair", "vds_tail", "gm_cell")
-TERMINAL_FIGURES = ("vds_tail", "gm_cell")
+OP_FIGURES = ("gm_pair", "gmb_pair", "id_pair", "vgs_pair", "vds_tail", "gm_cell", "iout_high", "iout_low")
+TERMINAL_FIGURES = ("vds_tail", "gm_cell", "iout_high", "iout_low")
 
 
 def gm_op(sizes: GmSizes, netlist, work, iref, vcm=0.8, corner="tt", temp=27, probes=True):
@@ -171,6 +172,11 @@ def describe_op(figures, extracted):
     return "\n".join(lines)
 
 
+def output_conductance(figures, step=0.004):
+    """Conductance of one output from the bench's two runs with the outputs moved apart"""
+    return abs(figures["iout_high"] - figures["iout_low"]) / step
+
+
 def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.1):
     """Transistor-level figures of the unit to hold against the sizing stage's predictions"""
     from .sizing import hd3_from_transfer
@@ -182,6 +188,7 @@ def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.
     return {
         "transconductance": op_figures["gm_cell"],
         "drain_current": op_figures["id_pair"],
+        "pair_loss": output_conductance(op_figures) / (2 * abs(op_figures["gm_cell"])),
         "noise_density": noise["noise_white"],
         "noise_density_10k": noise["noise_low"],
         "hd3_dbc": hd3_from_transfer(vd, side, amplitude)[0],

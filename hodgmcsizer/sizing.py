@@ -33,7 +33,7 @@ class Targets:
     gm_over_id: float
     gm_r: float
     pair_units: int
-    pair_l: float
+    pair_loss_max: float
     tail_nf: int
     tail_l: float
     tail_gm_over_id: float
@@ -105,6 +105,12 @@ class SmallSignal:
         """Degeneration with the two tails' output conductance across it"""
         return 1 / (1 / self.r + self.gds_tail / 2)
 
+    def output_conductance(self):
+        """Conductance of one output for a differential drive of the drains, inputs at rest"""
+        g = self.gm + self.gmb + self.gds + self.gds_tail + 2 / self.r
+        source = self.gds / g
+        return self.gds * (1 - source) - (self.gm + self.gmb) * source
+
     @property
     def transconductance(self):
         return self.gm / (2 + self.n * self.gm * self.r_eff)
@@ -148,14 +154,14 @@ def hd3_from_transfer(vd, current, amplitude):
     return 20 * math.log10(spectrum[3] / spectrum[1]), coefficients
 
 
-def pair_point(table, w, targets, transconductance):
+def pair_point(table, w, length, targets, transconductance):
     """Pair VGS at a table width for a unit Gm, with n read at the pair's own VDS and VSB
 
     The drains and gates sit at the input common mode, as the nodes of the ladder do, so the
     source is at the common mode less VGS.
     """
     vcm = targets.input_cm_v
-    units, length = targets.pair_units, targets.pair_l
+    units = targets.pair_units
     vs, n = 0.17, 1.2
     for _ in range(PASSES):
         gm = transconductance * (2 + n * targets.gm_r)
@@ -221,11 +227,9 @@ def closest(options, key, target):
     return min(options, key=lambda option: (abs(option[key] - target), option["w"]))
 
 
-def size(spec, targets, tables_tt, resistors, temp):
-    """Sizes of rxlpf_gm at tt, with the pair and tail widths chosen from the table widths"""
-    nfet = tables_tt
-    gm_target = spec.unit_gm
-    pair = closest(candidates("pair", nfet.widths, lambda w: pair_point(nfet, w, targets, gm_target)),
+def unit_at(nfet, length, targets, gm_target, resistors, temp):
+    """The unit with its pair at one table length, widths chosen from the table widths"""
+    pair = closest(candidates("pair", nfet.widths, lambda w: pair_point(nfet, w, length, targets, gm_target)),
                    "gm_id", targets.gm_over_id)
     tail = closest(candidates("tail", nfet.widths, lambda w: tail_point(nfet, w, targets, pair["id"], pair["vs"])),
                    "gm_id", targets.tail_gm_over_id)
@@ -234,12 +238,38 @@ def size(spec, targets, tables_tt, resistors, temp):
     r_eff = (pair["gm"] / gm_target - 2) / ((pair["gm"] + pair["gmb"] + pair["gds"]))
     r_total = 1 / (1 / r_eff - tail["gds"] / 2)
     rhigh_l, rxhigh_l = resistors.lengths(r_total)
-    sizes = GmSizes(pair_w=pair["w"], pair_l=targets.pair_l, pair_units=targets.pair_units,
+    sizes = GmSizes(pair_w=pair["w"], pair_l=length, pair_units=targets.pair_units,
                     tail_w=tail["w"], tail_l=targets.tail_l, tail_nf=targets.tail_nf,
                     rhigh_l=rhigh_l, rxhigh_l=rxhigh_l).check()
     r_drawn = resistors.string(rhigh_l, rxhigh_l)
     point = SmallSignal(pair["gm"], pair["gmb"], pair["gds"], tail["gds"], tail["gm"], r_drawn, temp)
+    pair["loss"] = point.output_conductance() / (2 * gm_target)
+    pair["cgg"] = targets.pair_units * nfet.at("cgg", pair["w"], length, pair["vgs"], pair["vds"], pair["vs"])
     return sizes, pair, tail, point
+
+
+def size(spec, targets, tables_tt, resistors, temp):
+    """Sizes of rxlpf_gm at tt: the shortest table length whose unit keeps its loss within the limit
+
+    The loss of a unit is the output conductance of one side over 2 Gm, the share it adds to
+    the loss of the node it drives. Every length tried goes into the study that is returned.
+    """
+    nfet = tables_tt
+    found, study, reasons = None, [], []
+    for length in nfet.axes["l"]:
+        try:
+            unit = unit_at(nfet, float(length), targets, spec.unit_gm, resistors, temp)
+        except (SizingError, TableError) as error:
+            reasons.append(f"l {length:g} um: {error}")
+            continue
+        study.append((float(length), unit[1]))
+        if found is None and unit[1]["loss"] <= targets.pair_loss_max:
+            found = unit
+    if found is None:
+        best = min((pair["loss"] for _, pair in study), default=None)
+        raise SizingError(f"no table length keeps the unit's loss within {targets.pair_loss_max:g}"
+                          + (f"; the least is {best:.4f}" if best is not None else f": {'; '.join(reasons)}"))
+    return found + (study,)
 
 
 def transfer(table, sizes, tail_vgs, r, vcm, span=0.2, points=81):
@@ -332,7 +362,7 @@ def study(spec, targets, corner_list, tables, passive_results):
     """Sizes at tt, predictions, and the window and current at every corner and crossing"""
     resistors = resistors_from(passive_results)
     tt = next(corner for corner in corner_list if corner.name == "tt")
-    sizes, pair, tail, point = size(spec, targets, tables[("nfet", "tt")], resistors, tt.temp)
+    sizes, pair, tail, point, lengths = size(spec, targets, tables[("nfet", "tt")], resistors, tt.temp)
     vd, sides = transfer(tables[("nfet", "tt")], sizes, tail["vgs"], point.r, targets.input_cm_v)
     amplitude = 2 * targets.signal_peak_v
     prediction = {
@@ -347,6 +377,8 @@ def study(spec, targets, corner_list, tables, passive_results):
         "pair_gmb": pair["gmb"],
         "pair_gm_id": pair["gm_id"],
         "tail_gm_id": tail["gm_id"],
+        "pair_loss": pair["loss"],
+        "pair_cgg": pair["cgg"],
         "r": point.r,
         "gm_r": pair["gm"] * point.r,
         "noise_density": unit_noise(tables[("nfet", "tt")], sizes, pair, point),
@@ -362,10 +394,10 @@ def study(spec, targets, corner_list, tables, passive_results):
         r = point.r * ratios[corner.name]["pair"]
         windows[corner.name] = corner_window(tables[("nfet", corner.name)], sizes, targets, gm, corner.vdd,
                                              corner.temp, r)
-    return sizes, prediction, windows, ratios
+    return sizes, prediction, windows, ratios, lengths
 
 
-def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passive_text, idd_limit):
+def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passive_text, idd_limit, lengths):
     """The sizing report, plain text"""
     p = prediction
     lines = [
@@ -382,6 +414,14 @@ def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passi
         f"  degeneration         4 x high_po l {sizes.rhigh_l:g} um + 2 x xhigh_po l {sizes.rxhigh_l:g} um,"
         f" {p['r'] / 1e3:.2f} kOhm, gm R {p['gm_r']:.2f}",
         f"  tail reference       {p['tail_reference'] * 1e6:8.3f} uA into a 1:1 diode of the tail's fingers, vbn {p['tail_vgs']:.3f} V",
+        "",
+        "Pair length: the shortest table length whose unit adds at most "
+        f"{targets.pair_loss_max * 100:g}% of loss to its node",
+        "(output conductance of one side over 2 Gm; Cgg is the gates of one side).",
+        f"  {'L um':>6} {'W um':>6} {'gm/ID':>6} {'VGS V':>6} {'loss %':>7} {'Cgg fF':>7}",
+        *(f"  {length:6g} {pair['w']:6g} {pair['gm_id']:6.2f} {pair['vgs']:6.3f} {pair['loss'] * 100:7.2f} "
+          f"{pair['cgg'] * 1e15:7.1f}{'  chosen' if abs(length - sizes.pair_l) < 1e-9 else ''}"
+          for length, pair in lengths),
         "",
         "Predicted at tt, input common mode {:.2f} V".format(targets.input_cm_v),
         f"  Gm                   {p['transconductance'] * 1e6:8.2f} uS small-signal, {p['dc_transconductance'] * 1e6:.2f} uS from the DC transfer",
@@ -448,6 +488,7 @@ CMFB_BUDGET = 34e-6
 CHECKS = (
     ("transconductance", "Gm", 1e6, "uS"),
     ("drain_current", "drain current", 1e6, "uA"),
+    ("pair_loss", "loss of one unit", 100, "%"),
     ("noise_density", "noise, white", 1e9, "nV/sqrt(Hz)"),
     ("noise_density_10k", f"noise at {NOISE_HZ / 1e3:g} kHz", 1e9, "nV/sqrt(Hz)"),
     ("hd3_dbc", "HD3", 1, "dBc"),

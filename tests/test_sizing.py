@@ -36,6 +36,7 @@ def test_prediction_matches_ngspice(tmp_path, say):
         say(line)
     assert prediction["transconductance"] == pytest.approx(measured["transconductance"], rel=0.10)
     assert prediction["drain_current"] == pytest.approx(measured["drain_current"], rel=0.10)
+    assert prediction["pair_loss"] == pytest.approx(measured["pair_loss"], rel=0.10)
     assert prediction["noise_density"] == pytest.approx(measured["noise_density"], rel=0.10)
     assert prediction["noise_density_10k"] == pytest.approx(measured["noise_density_10k"], rel=0.10)
     assert prediction["hd3_dbc"] == pytest.approx(measured["hd3_dbc"], abs=2.0)
@@ -141,7 +142,7 @@ class RatioTable:
 
 
 def targets(**values):
-    base = dict(gm_over_id=14.0, gm_r=2.0, pair_units=2, pair_l=1.0, tail_nf=2, tail_l=2.0, tail_gm_over_id=18.0,
+    base = dict(gm_over_id=14.0, gm_r=2.0, pair_units=2, pair_loss_max=0.008, tail_nf=2, tail_l=2.0, tail_gm_over_id=18.0,
                 tail_gds_id_max=1.0, input_cm_v=0.8, load_vsd_min=0.22, signal_peak_v=0.05, units_in_block=8)
     base.update(values)
     return sizing.Targets(**base)
@@ -174,8 +175,9 @@ def test_report_names_an_empty_window(spec_path, width, empty):
                                         "tail_vgs", "tail_vds", "pair_vgs", "pair_gm", "pair_gmb", "pair_gm_id",
                                         "tail_gm_id", "r", "gm_r", "noise_density", "noise_density_10k",
                                         "hd3_dbc", "dc_transconductance")}
+    lengths = [(1.0, {"w": 1.5, "gm_id": 14.0, "vgs": 0.6, "loss": 0.007, "cgg": 1e-14})]
     text, names = sizing.report(design, targets(), [tt], gm, prediction, {"tt": window(width)},
-                                {"tt": {"pair": 1.0}}, "", 300.0)
+                                {"tt": {"pair": 1.0}}, "", 300.0, lengths)
     assert names == (["tt"] if empty else [])
     assert ("The window is EMPTY at tt." in text) == empty
 
@@ -227,3 +229,37 @@ def test_window_floor_matches_ngspice(tmp_path, say):
         f"{window['tail_floor']:.4f} V and swing {window['source_swing'] * 1e3:.1f} mV")
     assert low == pytest.approx(window["tail_floor"], abs=0.010)
     assert rest - low == pytest.approx(window["source_swing"], rel=0.15)
+
+
+class Lengths:
+    """A table of four lengths, for the choice of the pair's length"""
+
+    axes = {"l": np.array([0.5, 1.0, 2.0, 4.0])}
+
+
+@pytest.mark.parametrize("losses, chosen", [
+    ((0.010, 0.009, 0.007, 0.005), 2.0),
+    ((0.010, 0.008, 0.007, 0.005), 1.0),
+    ((0.010, 0.0081, 0.007, 0.005), 2.0),
+    ((0.005, 0.009, 0.007, 0.010), 0.5),
+    ((0.009, 0.010, 0.012, 0.007), 4.0),
+], ids=["third", "at_the_limit", "just_past", "first", "last"])
+def test_pair_length_is_the_shortest_within_the_loss(monkeypatch, spec_path, losses, chosen):
+    loss = dict(zip(Lengths.axes["l"], losses))
+    monkeypatch.setattr(sizing, "unit_at", lambda table, length, *rest: ("sizes", {"loss": loss[length], "l": length},
+                                                                         "tail", "point"))
+    found = sizing.size(spec.load(spec_path), targets(), Lengths(), None, 27.0)
+    assert found[1]["l"] == chosen
+    assert [length for length, _ in found[4]] == list(Lengths.axes["l"])
+
+
+def test_pair_length_out_of_reach_fails(monkeypatch, spec_path):
+    monkeypatch.setattr(sizing, "unit_at", lambda table, length, *rest: ("sizes", {"loss": 0.02}, "tail", "point"))
+    with pytest.raises(SizingError, match="the least is 0.0200"):
+        sizing.size(spec.load(spec_path), targets(), Lengths(), None, 27.0)
+
+
+def test_output_conductance_formula():
+    # With the drains driven apart the midpoint of R is at rest: gds / (1 + (gm + gmb + gds) R/2)
+    p = point(gmb=10e-6, gds=1e-6)
+    assert p.output_conductance() == pytest.approx(1e-6 / (1 + 91e-6 * 25e3 / 2), rel=1e-9)

@@ -640,7 +640,7 @@ class OscillatingTable:
 
 
 def test_corner_window_that_does_not_settle_fails():
-    targets = sizing.Targets(gm_over_id=14.0, gm_r=2.0, pair_units=2, pair_l=1.0, tail_nf=2, tail_l=2.0,
+    targets = sizing.Targets(gm_over_id=14.0, gm_r=2.0, pair_units=2, pair_loss_max=0.008, tail_nf=2, tail_l=2.0,
                              tail_gm_over_id=18.0, tail_gds_id_max=1.0, input_cm_v=0.8, load_vsd_min=0.22,
                              signal_peak_v=0.05, units_in_block=8)
     gm = sizes.GmSizes(1.5, 1.0, 2, 8.0, 2.0, 2, 9.91, 1.42)

@@ -37,16 +37,28 @@ let gmb_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut
 let id_pair = {% for i in range(s.pair_units) %}{{ " + " if i else "" }}@m.xdut.xm1{{ suffix[i] }}.msky130_fd_pr__nfet_01v8_lvt[id]{% endfor %}
 
 let vgs_pair = v(inp) - v(xdut.sa)
-echo "gm_pair = $&gm_pair"
-echo "gmb_pair = $&gmb_pair"
-echo "id_pair = $&id_pair"
-echo "vgs_pair = $&vgs_pair"
+print gm_pair
+print gmb_pair
+print id_pair
+print vgs_pair
 {% endif %}
 let vds_tail = v(xdut.sa)
-echo "vds_tail = $&vds_tail"
+print vds_tail
 dc vdiff -0.002 0.002 0.002
 let gm_cell = (i(voutp)[2] - i(voutp)[0]) / 0.004
-echo "gm_cell = $&gm_cell"
+print gm_cell
+
+* Outputs moved apart by 4 mV, inputs at rest
+alter voutp dc = {{ vcm + 0.002 }}
+alter voutn dc = {{ vcm - 0.002 }}
+op
+let iout_high = i(voutp)
+print iout_high
+alter voutp dc = {{ vcm - 0.002 }}
+alter voutn dc = {{ vcm + 0.002 }}
+op
+let iout_low = i(voutp)
+print iout_low
 {% elif analysis == "transfer" %}
 dc vdiff {{ -span }} {{ span }} {{ step }}
 let voutp_current = i(voutp)
@@ -55,12 +67,12 @@ wrdata transfer.txt voutp_current voutn_current v(xdut.sa) v(xdut.sb)
 {% elif analysis == "noise" %}
 noise v(od) vdiff lin 2 {{ white_hz * 0.999 }} {{ white_hz * 1.001 }} 1
 setplot noise2
-let white = inoise_total / sqrt({{ white_hz * 0.002 }})
-echo "noise_white = $&white"
+let noise_white = inoise_total / sqrt({{ white_hz * 0.002 }})
+print noise_white
 noise v(od) vdiff lin 2 {{ low_hz - 10 }} {{ low_hz + 10 }} 1
 setplot noise4
-let low = inoise_total / sqrt(20)
-echo "noise_low = $&low"
+let noise_low = inoise_total / sqrt(20)
+print noise_low
 {% endif %}
 echo "GM_BENCH DONE"
 .endc
