@@ -152,9 +152,10 @@ the contents of every model file the deck includes, next to its parsed
 result. A run whose folder holds the same key is not simulated again.
 
 ``scripts/bench_tables.py`` times the whole set (28 device decks and 7 passive
-decks) from an empty folder and then again. On this machine it printed
-46.6 s and then 0.9 s with 8 workers, and 115.5 s and then 1.9 s with
-2 workers. The second figure was taken while a test run shared the cores.
+decks) from an empty folder and then again. On this machine, with nothing
+else running, it printed 53.8 s and then 1.0 s with 8 workers, and 116.5 s
+and then 1.8 s with 2 workers. The longest decks, the pfet_01v8_lvt noise
+decks, take about 30 s each, so more workers gain less than their count.
 
 Passive spread
 --------------
