@@ -15,8 +15,6 @@ from .sizing import SizingError
 from .spec import SpecError
 from .tables import TableError
 
-REPORT = Path("doc/reports")
-
 
 def build_dir(design):
     return Path("build") / design.name
@@ -100,7 +98,7 @@ def cmd_op(design):
     figures, extracted = sim.gm_op_both(gm, out / "rxlpf_gm.spice", f"signoff/{design.name}.toml", out,
                                         iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
     print("running ngspice: rxlpf_gm DC transfer and noise at tt, schematic", flush=True)
-    measured = sim.gm_checks(gm, out / "rxlpf_gm.spice", out / "gm_checks", extra["tail_reference_a"],
+    measured = sizing.gm_checks(gm, out / "rxlpf_gm.spice", out / "gm_checks", extra["tail_reference_a"],
                              extra["input_cm_v"], figures)
     report = sim.describe_op(figures, extracted) + "\n\n" + sizing.describe_check(
         sizes.load_prediction(out / "sizing.json"), measured)

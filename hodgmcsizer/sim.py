@@ -175,21 +175,3 @@ def describe_op(figures, extracted):
 def output_conductance(figures, step=0.004):
     """Conductance of one output from the bench's two runs with the outputs moved apart"""
     return abs(figures["iout_high"] - figures["iout_low"]) / step
-
-
-def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.1):
-    """Transistor-level figures of the unit to hold against the sizing stage's predictions"""
-    from .sizing import hd3_from_transfer
-
-    rows = gm_transfer(sizes, netlist, work, iref, vcm)
-    vd = [row[0] for row in rows]
-    side = [(row[2] - row[1]) / 2 for row in rows]
-    noise = gm_noise(sizes, netlist, work, iref, vcm)
-    return {
-        "transconductance": op_figures["gm_cell"],
-        "drain_current": op_figures["id_pair"],
-        "pair_loss": output_conductance(op_figures) / (2 * abs(op_figures["gm_cell"])),
-        "noise_density": noise["noise_white"],
-        "noise_density_10k": noise["noise_low"],
-        "hd3_dbc": hd3_from_transfer(vd, side, amplitude)[0],
-    }

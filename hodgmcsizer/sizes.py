@@ -2,8 +2,8 @@
 
 import json
 import math
-from pathlib import Path
 from dataclasses import asdict, dataclass, fields
+from pathlib import Path
 
 from . import kit
 
@@ -75,15 +75,19 @@ def gm_from_dict(data, where="sizes"):
     return GmSizes(**{name: data[name] for name in names}).check()
 
 
-def load(path):
+def read_json(path):
     try:
-        text = path.read_text()
+        text = Path(path).read_text()
     except OSError as error:
         raise SizeError(f"cannot read sizes: {error}") from error
     try:
-        data = json.loads(text)
+        return json.loads(text)
     except json.JSONDecodeError as error:
         raise SizeError(f"{path}: not valid JSON ({error})") from error
+
+
+def load(path):
+    data = read_json(path)
     if not isinstance(data, dict) or "rxlpf_gm" not in data:
         raise SizeError(f"{path}: no rxlpf_gm entry")
     return gm_from_dict(data["rxlpf_gm"], f"{path}: rxlpf_gm")
@@ -99,7 +103,9 @@ def dump(path, gm, extra=None):
 
 def load_extra(path, names=("tail_reference_a", "input_cm_v")):
     """Bias figures that travel with the sizes"""
-    data = json.loads(path.read_text())
+    data = read_json(path)
+    if not isinstance(data, dict):
+        raise SizeError(f"{path}: expected a table")
     extra = {}
     for name in names:
         value = data.get(name)
@@ -111,11 +117,7 @@ def load_extra(path, names=("tail_reference_a", "input_cm_v")):
 
 def load_figures(path, key="prediction"):
     """A table of figures that the sizing stage wrote, such as its prediction or one corner's window"""
-    try:
-        data = json.loads(Path(path).read_text())
-    except (OSError, json.JSONDecodeError) as error:
-        raise SizeError(f"cannot read {path}: {error}") from error
-    table = data
+    table = read_json(path)
     for part in key.split("."):
         table = table.get(part) if isinstance(table, dict) else None
     if not isinstance(table, dict):

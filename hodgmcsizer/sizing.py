@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import fsolve
 
-from . import passives
+from . import passives, sim
 from .firstcut import TC1_HIGH, TC1_XHIGH
 from .sizes import GmSizes, snap_size
 from .spec import read_section
@@ -484,6 +484,22 @@ def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passi
 
 CMFB_BUDGET = 34e-6
 
+
+
+def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.1):
+    """Transistor-level figures of the unit to hold against the sizing stage's predictions"""
+    rows = sim.gm_transfer(sizes, netlist, work, iref, vcm)
+    vd = [row[0] for row in rows]
+    side = [(row[2] - row[1]) / 2 for row in rows]
+    noise = sim.gm_noise(sizes, netlist, work, iref, vcm)
+    return {
+        "transconductance": op_figures["gm_cell"],
+        "drain_current": op_figures["id_pair"],
+        "pair_loss": sim.output_conductance(op_figures) / (2 * abs(op_figures["gm_cell"])),
+        "noise_density": noise["noise_white"],
+        "noise_density_10k": noise["noise_low"],
+        "hd3_dbc": hd3_from_transfer(vd, side, amplitude)[0],
+    }
 
 CHECKS = (
     ("transconductance", "Gm", 1e6, "uS"),

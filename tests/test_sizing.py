@@ -30,7 +30,7 @@ def test_prediction_matches_ngspice(tmp_path, say):
     schematic = BUILT / "rxlpf_gm.spice"
     say(f"running the operating point, DC transfer and noise of {schematic} at tt")
     figures = sim.gm_op(gm, schematic, tmp_path / "op", iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
-    measured = sim.gm_checks(gm, schematic, tmp_path / "checks", extra["tail_reference_a"], extra["input_cm_v"],
+    measured = sizing.gm_checks(gm, schematic, tmp_path / "checks", extra["tail_reference_a"], extra["input_cm_v"],
                              figures)
     for line in sizing.describe_check(prediction, measured).splitlines():
         say(line)
