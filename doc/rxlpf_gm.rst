@@ -101,8 +101,8 @@ Hand calculation
 A hand calculation in ``hodgmcsizer/firstcut.py`` sizes the same cell from six
 numbers read off single ngspice runs of the kit's tt models, and the tests
 hold the sizing stage's current, gm and resistance within 10% of it. The
-decks are in ``doc/handcalc/``, and they include the models from
-``/opt/pdk``.
+decks are in ``doc/handcalc/``, and they load the models from
+``$PDK_ROOT/sky130A``, which ngspice expands from the environment.
 
 .. list-table::
    :header-rows: 1

@@ -1,9 +1,9 @@
 """Netlist stage: schematic SPICE from templates"""
 
-from .layout import environment
+from .render import render
 from .sizes import GmSizes
 
 
 def gm_schematic(sizes: GmSizes):
     sizes.check()
-    return environment().get_template("rxlpf_gm.spice.j2").render(s=sizes)
+    return render("rxlpf_gm.spice.j2", s=sizes)

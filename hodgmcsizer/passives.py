@@ -3,7 +3,7 @@
 from pathlib import Path
 
 from . import kit
-from .layout import environment
+from .render import render
 from .runner import OUTPUT_FILE, Job
 from .sim import SimError, parse_figures
 
@@ -80,8 +80,8 @@ def settings(params=None):
 
 def deck(corner, params=None):
     models = corner.models()
-    text = environment().get_template("passives.sp.j2").render(
-        corner=corner, models=models, p=settings(params), temps=TEMPS, tag=tag, done=DONE)
+    text = render("passives.sp.j2", corner=corner, models=models, p=settings(params), temps=TEMPS, tag=tag,
+                  done=DONE)
     return text, models
 
 

@@ -6,7 +6,7 @@ import subprocess
 from pathlib import Path
 
 from . import kit
-from .layout import environment
+from .render import render
 from .sizes import GmSizes
 
 BENCH_DONE = "GM_BENCH DONE"
@@ -94,9 +94,9 @@ def gm_bench(analysis, sizes, netlist, work, iref, vcm, corner="tt", temp=27, **
     if not netlist.is_file():
         raise SimError(f"no netlist at {netlist}")
     deck = work / f"gm_{analysis}.sp"
-    deck.write_text(environment().get_template("gm_bench.sp.j2").render(
-        analysis=analysis, s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp, netlist=netlist.resolve(),
-        vcm=vcm, iref=iref, **options))
+    deck.write_text(render(
+        "gm_bench.sp.j2", analysis=analysis, s=sizes, lib=kit.spice_lib(), corner=corner, temp=temp,
+        netlist=netlist.resolve(), vcm=vcm, iref=iref, **options))
     return run_deck(deck, work)
 
 

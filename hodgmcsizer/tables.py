@@ -10,7 +10,7 @@ import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
 from . import kit, runner
-from .layout import environment
+from .render import render
 from .sim import SimError
 from .spec import read_section
 
@@ -166,9 +166,9 @@ def job(kind, corner, grid, folder):
     model = MODELS[kind]
     devices = grid.devices(kind)
     models = corner.models()
-    deck = environment().get_template("tables.sp.j2").render(
-        model=model, corner=corner, models=models, grid=grid, devices=devices, quantities=QUANTITIES,
-        sign=SIGNS[kind])
+    deck = render(
+        "tables.sp.j2", model=model, corner=corner, models=models, grid=grid, devices=devices,
+        quantities=QUANTITIES, sign=SIGNS[kind])
 
     def parse(path):
         return parse_run(path, kind, grid)
@@ -193,9 +193,9 @@ def noise_job(kind, corner, grid, folder):
     model = MODELS[kind]
     devices = grid.devices(kind)
     models = corner.models()
-    deck = environment().get_template("noise_table.sp.j2").render(
-        model=model, corner=corner, models=models, devices=devices, gates=grid.noise_vgs, vds=grid.noise_vds,
-        sign=SIGNS[kind], low=NOISE_HZ - NOISE_BAND_HZ / 2, high=NOISE_HZ + NOISE_BAND_HZ / 2)
+    deck = render(
+        "noise_table.sp.j2", model=model, corner=corner, models=models, devices=devices, gates=grid.noise_vgs,
+        vds=grid.noise_vds, sign=SIGNS[kind], low=NOISE_HZ - NOISE_BAND_HZ / 2, high=NOISE_HZ + NOISE_BAND_HZ / 2)
 
     def parse(path):
         return parse_noise(path, kind, grid)

@@ -4,8 +4,8 @@ from dataclasses import replace
 
 import pytest
 
-from hodgmcsizer import firstcut, layout
-from hodgmcsizer.layout import Drawing, LayoutError, Mos, Res
+from hodgmcsizer import firstcut, place_gm
+from hodgmcsizer.drawing import Drawing, LayoutError, Mos, Res, check_wires, tcl
 from hodgmcsizer.sizes import NFET, RES_HIGH, RES_XHIGH
 
 DEVICES = {
@@ -24,7 +24,7 @@ def width(inst):
 
 @pytest.fixture(scope="module")
 def drawing():
-    return layout.gm_cell(firstcut.first_cut().sizes)
+    return place_gm.place(firstcut.first_cut().sizes)
 
 
 def test_mirrored_about_axis(drawing):
@@ -39,7 +39,7 @@ def test_mirrored_about_axis(drawing):
 
 
 def test_one_gencell_per_instance(drawing, tmp_path):
-    text = layout.tcl(drawing, tmp_path / "rxlpf_gm.gds")
+    text = tcl(drawing, tmp_path / "rxlpf_gm.gds")
     lines = [line.split() for line in text.splitlines() if line.startswith("magic::gencell")]
     assert len(lines) == len(drawing.instances)
 
@@ -61,21 +61,21 @@ def test_wire_spacing(gap, clash):
     sketch.add("metal1", 1.0 + gap, 0.0, 2.0, 1.0, "sb")
     if clash:
         with pytest.raises(LayoutError, match="sa and sb"):
-            layout.check_wires(sketch)
+            check_wires(sketch)
     else:
-        layout.check_wires(sketch)
+        check_wires(sketch)
 
 
 @pytest.mark.parametrize("units", [1, 3])
 def test_odd_unit_count_refused(units):
     sizes = replace(firstcut.first_cut().sizes, pair_units=units)
     with pytest.raises(ValueError, match="pair_units must be even"):
-        layout.gm_cell(sizes)
+        place_gm.place(sizes)
 
 
 @pytest.mark.parametrize("units", [2, 4])
 def test_units_each_side(units):
     sizes = replace(firstcut.first_cut().sizes, pair_units=units)
-    names = [inst.name for inst in layout.gm_cell(sizes).instances]
+    names = [inst.name for inst in place_gm.place(sizes).instances]
     assert len([name for name in names if name.startswith("XM1")]) == units
     assert len([name for name in names if name.startswith("XM2")]) == units

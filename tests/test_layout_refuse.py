@@ -4,7 +4,8 @@ from dataclasses import asdict
 
 import pytest
 
-from hodgmcsizer import firstcut, layout
+from hodgmcsizer import firstcut, layout, place_gm
+from hodgmcsizer.drawing import tcl
 from hodgmcsizer.kit import KitError
 from hodgmcsizer.sizes import SizeError
 
@@ -13,7 +14,7 @@ SIZES = firstcut.first_cut().sizes
 
 def test_writes_tcl_without_magic(tmp_path):
     script, gds = layout.write(asdict(SIZES), "sky130", tmp_path, run=False)
-    assert script.read_text() == layout.tcl(layout.gm_cell(SIZES), gds.resolve())
+    assert script.read_text() == tcl(place_gm.place(SIZES), gds.resolve())
     assert not gds.exists()
 
 
@@ -43,5 +44,11 @@ def test_unknown_kit(tmp_path):
     with pytest.raises(KitError, match="nokit"):
         layout.write(SIZES, "nokit", tmp_path / "out", run=False)
     with pytest.raises(KitError, match="nokit"):
-        layout.gm_cell(SIZES, "nokit")
+        place_gm.place(SIZES, "nokit")
+    assert not (tmp_path / "out").exists()
+
+
+def test_unknown_cell(tmp_path):
+    with pytest.raises(layout.LayoutError, match="no placer for cell rxlpf_nocell"):
+        layout.write(SIZES, "sky130", tmp_path / "out", cell="rxlpf_nocell", run=False)
     assert not (tmp_path / "out").exists()

@@ -1,5 +1,5 @@
 * nfet_01v8_lvt current density against gm/ID at L = 1 um and 2 um, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .option temp=27
 vd1 d1 0 0.6
 vs1 s1 0 0.15

@@ -1,5 +1,5 @@
 * res_high_po_0p69 and res_xhigh_po_1p41 against length, tt
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .option temp=27
 v1 a 0 1
 v2 b 0 1

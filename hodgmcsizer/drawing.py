@@ -1,0 +1,192 @@
+"""Layout primitives: geometry, wiring checks and the Magic Tcl writer"""
+
+import os
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from . import kit
+from .render import render
+from .sizes import GRID
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+@dataclass
+class Rect:
+    layer: str
+    x0: float
+    y0: float
+    x1: float
+    y1: float
+    net: str = ""
+
+    def __post_init__(self):
+        self.x0, self.x1 = sorted((snap(self.x0), snap(self.x1)))
+        self.y0, self.y1 = sorted((snap(self.y0), snap(self.y1)))
+
+    def overlaps(self, other):
+        return self.x0 < other.x1 and other.x0 < self.x1 and self.y0 < other.y1 and other.y0 < self.y1
+
+    def near(self, other, gap):
+        return (self.x0 - gap < other.x1 and other.x0 - gap < self.x1
+                and self.y0 - gap < other.y1 and other.y0 - gap < self.y1)
+
+
+@dataclass
+class Instance:
+    name: str
+    device: str
+    x: float
+    y: float
+    params: dict
+
+
+@dataclass
+class Label:
+    name: str
+    layer: str
+    rect: Rect
+
+
+@dataclass
+class Drawing:
+    cell: str
+    instances: list = field(default_factory=list)
+    rects: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+
+    def add(self, layer, x0, y0, x1, y1, net):
+        rect = Rect(layer, x0, y0, x1, y1, net)
+        self.rects.append(rect)
+        return rect
+
+    def label(self, name, rect):
+        self.labels.append(Label(name, rect.layer, rect))
+
+
+# Drawn geometry of the kit's Magic generators, measured from their output with guard 0
+MOS_CONTACT_PITCH = 0.29
+MOS_EDGE = 0.145
+MOS_POLY_END = 0.13
+MOS_GATE_CONTACT = 0.44
+MOS_COLUMN_HALF = 0.115
+RES_END = 2.08
+RES_PAD_TOP = 0.03
+RES_PAD_LENGTH = 2.105
+
+# Wiring rules used by the writer (met1.1, met1.2, met2.1, met2.2, via.1a with via.4a)
+WIRE = 0.32
+VIA1 = 0.26
+MCON = 0.17
+SPACE = 0.14
+
+
+@dataclass
+class Mos:
+    """One generator transistor: bounding box origin and fingers"""
+
+    x: float
+    y: float
+    w: float
+    l: float
+    nf: int
+    gate_top: bool
+
+    @property
+    def pitch(self):
+        return self.l + MOS_CONTACT_PITCH
+
+    @property
+    def width(self):
+        return self.nf * self.pitch + 2 * MOS_EDGE
+
+    @property
+    def height(self):
+        return self.w + MOS_POLY_END + MOS_GATE_CONTACT
+
+    @property
+    def diff_y(self):
+        bottom = self.y + (MOS_POLY_END if self.gate_top else MOS_GATE_CONTACT)
+        return bottom, bottom + self.w
+
+    def column_x(self, k):
+        return self.x + MOS_EDGE + k * self.pitch
+
+    def gate_pad(self, i):
+        x0 = self.x + 2 * MOS_EDGE + i * self.pitch + 0.02
+        x1 = x0 + self.l - 0.04
+        d0, d1 = self.diff_y
+        if self.gate_top:
+            return x0, d1 + 0.16, x1, d1 + 0.39
+        return x0, d0 - 0.39, x1, d0 - 0.16
+
+
+@dataclass
+class Res:
+    x: float
+    y: float
+    w: float
+    l: float
+
+    @property
+    def height(self):
+        return self.l + 2 * RES_END
+
+    def pad(self, top):
+        x0 = self.x + 0.05
+        x1 = self.x + self.w - 0.05
+        if top:
+            y1 = self.y + self.height - RES_PAD_TOP
+        else:
+            y1 = self.y + RES_PAD_LENGTH + RES_PAD_TOP
+        return x0, y1 - RES_PAD_LENGTH, x1, y1
+
+
+def via1(drawing, x, y, net):
+    h = VIA1 / 2
+    drawing.add("via1", x - h, y - h, x + h, y + h, net)
+    drawing.add("metal1", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
+    drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
+
+
+def check_wires(drawing):
+    """Refuse two nets whose drawn metal overlaps or comes closer than the spacing rule"""
+    by_layer = {}
+    for rect in drawing.rects:
+        if rect.layer in ("metal1", "metal2"):
+            by_layer.setdefault(rect.layer, []).append(rect)
+    for layer, rects in by_layer.items():
+        for i, a in enumerate(rects):
+            for b in rects[i + 1:]:
+                if a.net != b.net and a.near(b, SPACE - 1e-6):
+                    raise LayoutError(f"{drawing.cell}: {layer} of {a.net} and {b.net} closer than "
+                                      f"{SPACE} um near ({a.x0:.3f}, {a.y0:.3f})")
+
+
+def tcl(drawing, gds_path):
+    return render("layout.tcl.j2", drawing=drawing, gds=str(gds_path))
+
+
+def run_magic(script_path, work, timeout=300):
+    rc = kit.magicrc()
+    env = dict(os.environ)
+    try:
+        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(Path(script_path).resolve())],
+                                cwd=work, env=env, capture_output=True, text=True, timeout=timeout,
+                                stdin=subprocess.DEVNULL)
+    except FileNotFoundError as error:
+        raise LayoutError("magic is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise LayoutError(f"magic did not finish {script_path.name} in {timeout} s") from error
+    log = Path(work) / (Path(script_path).stem + ".magic.log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or "LAYOUT DONE" not in result.stdout:
+        raise LayoutError(f"magic failed on {script_path} (see {log})")
+    return log
