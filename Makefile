@@ -11,10 +11,11 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# Tables, sizing, schematic, layout and the checking runs of rxlpf_gm
+# Tables, prototype, sizing, ladder, schematics, layouts, the checking runs of rxlpf_gm and the core AC runs
 rxlpf: $(VENV)/installed
 	$(PY) -m hodgmcsizer build $(SPEC)
 	$(PY) -m hodgmcsizer op $(SPEC)
+	$(PY) -m hodgmcsizer core $(SPEC)
 
 # Tests, then the whole sign-off run; the pending list is printed either way
 test: rxlpf

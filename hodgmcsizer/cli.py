@@ -4,10 +4,17 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import corners, firstcut, layout, netlist, passives, runner, sim, sizes, sizing, spec, tables
+from . import (core, corners, firstcut, layout, loads, netlist, nodes, passives, prototype, runner, sim, sizes,
+               sizing, spec, tables)
+from .core import CoreError
 from .corners import CornerError
 from .kit import KitError
+from .ladder import LadderError
 from .layout import LayoutError
+from .loads import LoadError
+from .measure import MeasureError
+from .nodes import NodeError
+from .prototype import PrototypeError
 from .passives import SpreadError
 from .sim import SimError
 from .sizes import SizeError
@@ -75,20 +82,76 @@ def cmd_sizing(design):
         print(f"the common-mode window is empty at {', '.join(empty)}")
 
 
+def cmd_prototype(design):
+    record = prototype.build(design.path, build_dir(design))
+    print(prototype.describe(record))
+    print(f"wrote {build_dir(design) / 'prototype.json'}")
+
+
+def cmd_ladder(design):
+    out = build_dir(design)
+    corner_list = design_corners(design)
+    record_g = prototype.load(out / "prototype.json")
+    found = tables.load_all(corner_list, tables.load_grid(design.path), out / "tables")
+    results = runner.run_all(passives.jobs(corner_list), out / "tables")
+    limits = nodes.load_limits(design.path)
+    print(f"ladder: {len(loads.load_targets(design.path).fixed_l)} lengths of the fixed loads at "
+          f"{len(corner_list)} corners and crossings", flush=True)
+    result = nodes.study(design, corner_list, found, results, sizes.load(out / "sizing.json"),
+                         sizes.load_prediction(out / "sizing.json"), loads.load_targets(design.path), limits,
+                         record_g)
+    text, past = nodes.report(design, record_g, result, limits, corner_list)
+    record = nodes.record_of(result, design)
+    nodes.write(out / "ladder.json", record)
+    (out / "ladder_report.txt").write_text(text)
+    print(text, end="")
+    print("running ngspice: the linear gm-C network of the mapping at tt", flush=True)
+    check = core.linear_check(record, record_g["g"], out / "ladder_linear")
+    (out / "ladder_check.txt").write_text(core.describe_linear(check) + "\n")
+    print(core.describe_linear(check))
+    print(f"wrote {out / 'ladder.json'}, {out / 'ladder_report.txt'} and {out / 'ladder_check.txt'}")
+    if past:
+        print(f"nodes past the loss limits: {', '.join(str(node) for node in past)}")
+    if not check["passed"]:
+        raise CoreError("the lcapy model and the linear network disagree")
+
+
 def cmd_netlist(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
     path = out / "rxlpf_gm.spice"
     path.write_text(netlist.gm_schematic(gm))
     print(f"wrote {path}")
+    for path in core.schematics(nodes.read(out / "ladder.json"), out):
+        print(f"wrote {path}")
 
 
 def cmd_layout(design):
     out = build_dir(design)
+    cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
+             "rxlpf_gmt": sizes.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
+    for cell, cell_sizes in cells.items():
+        print(f"running magic on {cell}", flush=True)
+        script, gds = layout.write(cell_sizes, design.kit, out, cell=cell)
+        print(f"wrote {script} and {gds}")
+
+
+def cmd_core(design):
+    out = build_dir(design)
+    record = nodes.read(out / "ladder.json")
+    record_g = prototype.load(out / "prototype.json")
     gm = sizes.load(out / "sizing.json")
-    print("running magic on rxlpf_gm")
-    script, gds = layout.write(gm, design.kit, out)
-    print(f"wrote {script} and {gds}")
+    rows = []
+    for corner in design_corners(design):
+        if corner.crossing:
+            continue
+        print(f"running ngspice: rxlpf_core AC at {corner.name}", flush=True)
+        rows.append((corner.name, core.core_bench(corner, record, gm, out, out / f"core_{corner.name}")))
+    comparison = core.compare_core(record_g["g"], record, dict(rows)["tt"])
+    text = core.describe_core(rows, comparison, (limit(design, "f3db", "min"), limit(design, "f3db", "max")))
+    (out / "core_ac.txt").write_text(text + "\n")
+    print(text)
+    print(f"wrote {out / 'core_ac.txt'}")
 
 
 def cmd_op(design):
@@ -106,9 +169,9 @@ def cmd_op(design):
     print(report)
 
 
-STAGES = {"tables": cmd_tables, "sizing": cmd_sizing, "firstcut": cmd_firstcut, "netlist": cmd_netlist,
-          "layout": cmd_layout, "op": cmd_op}
-BUILD = ("tables", "sizing", "netlist", "layout")
+STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder,
+          "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core}
+BUILD = ("tables", "prototype", "sizing", "ladder", "netlist", "layout")
 
 
 def main(argv=None):
@@ -122,7 +185,7 @@ def main(argv=None):
         for stage in stages:
             STAGES[stage](design)
     except (SpecError, SizeError, KitError, LayoutError, SimError, CornerError, TableError, SizingError,
-            SpreadError) as error:
+            SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError) as error:
         print(f"hodgmcsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -9,6 +9,7 @@ from .sizes import gm_from_dict
 # Reader of the sizes and placer of each cell
 PLACERS = {
     "rxlpf_gm": (gm_from_dict, place_gm.place),
+    "rxlpf_gmt": (gm_from_dict, place_gm.place),
 }
 
 

@@ -179,6 +179,31 @@ def pair_point(table, w, length, targets, transconductance):
             "gm_id": gm / current}
 
 
+def unit_bias(table, sizes: GmSizes, pair_gm, r, vcm, temp):
+    """The drawn unit at one corner, its pair gm set by the bias, gates and drains at vcm"""
+    units, vs = sizes.pair_units, 0.2
+    for _ in range(PASSES):
+        vgs = table.vgs_where("gm", pair_gm / units, sizes.pair_w, sizes.pair_l, vds=vcm - vs, vsb=vs)
+        step, vs = vcm - vgs - vs, vcm - vgs
+        if abs(step) < SETTLED_V:
+            break
+    else:
+        raise SizingError(f"the pair's source voltage at {table.corner} did not settle in {PASSES} passes")
+
+    def pair(quantity):
+        return units * table.at(quantity, sizes.pair_w, sizes.pair_l, vgs, vgs, vs)
+
+    current = pair("id")
+    tail_vgs = table.vgs_where("id", current / sizes.tail_nf, sizes.tail_w, sizes.tail_l, vds=vs)
+    tail_gds = sizes.tail_nf * table.at("gds", sizes.tail_w, sizes.tail_l, tail_vgs, vs)
+    tail_gm = sizes.tail_nf * table.at("gm", sizes.tail_w, sizes.tail_l, tail_vgs, vs)
+    reference = sizes.tail_nf * table.at("id", sizes.tail_w, sizes.tail_l, tail_vgs, tail_vgs)
+    point = SmallSignal(pair_gm, pair("gmbs"), pair("gds"), tail_gds, tail_gm, r, temp)
+    return {"id": current, "vgs": vgs, "vs": vs, "tail_vgs": tail_vgs, "reference": reference,
+            "transconductance": point.transconductance, "output_conductance": point.output_conductance(),
+            "cgg": pair("cgg"), "drain_c": pair("cgd") + pair("capbd"), "point": point}
+
+
 def tail_point(table, w, targets, current, vds):
     nf, length = targets.tail_nf, targets.tail_l
     vgs = table.vgs_where("id", current / nf, w, length, vds=vds)

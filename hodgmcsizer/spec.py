@@ -95,8 +95,8 @@ def load(path):
         input_cm_v=_get(unit, "input_cm_v", float, where + " [unit]"),
         path=str(path),
     )
-    if spec.order != 3 or len(spec.node_c_f) != spec.order:
-        raise SpecError(f"{where}: hodgmcsizer builds third-order ladders with one capacitance a node")
+    if len(spec.node_c_f) != spec.order:
+        raise SpecError(f"{where}: [ladder] node_c_f needs one capacitance for each of the {spec.order} nodes")
     if any(not isinstance(c, (int, float)) or isinstance(c, bool) or c <= 0 for c in spec.node_c_f):
         raise SpecError(f"{where}: node capacitances must be positive numbers")
     for name in ("cutoff_hz", "supply_v", "load_f", "gm_over_id", "gm_r", "input_cm_v"):

@@ -16,7 +16,7 @@ from .spec import read_section
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8_lvt", "pfet": "sky130_fd_pr__pfet_01v8_lvt"}
 SIGNS = {"nfet": 1, "pfet": -1}
-QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "vth", "vdsat")
+QUANTITIES = ("id", "gm", "gds", "gmbs", "cgg", "cgd", "capbd", "vth", "vdsat")
 DONE = "TABLES DONE"
 NOISE_DONE = "NOISE TABLE DONE"
 TABLE_FILE = "table.npz"

@@ -42,14 +42,16 @@ def built_noise_table():
 
 # Raw files
 
+VECTORS = len(tables.QUANTITIES) + 3
+
 @pytest.fixture
 def raw_parts(tiny):
-    """Header and values of the tiny grid's first sweep: 11 vectors of 9 points"""
+    """Header and values of the tiny grid's first sweep: the sweep, v(g), v(d) and each quantity, 9 points"""
     data = (tiny / "nfet" / "vsb0.raw").read_bytes()
     marker = data.index(b"Binary:\n") + len(b"Binary:\n")
     head = data[:marker]
-    assert b"No. Variables: 11\n" in head and b"No. Points: 9\n" in head
-    values = np.frombuffer(data[marker:], "<f8").reshape(9, 11)
+    assert f"No. Variables: {VECTORS}\n".encode() in head and b"No. Points: 9\n" in head
+    values = np.frombuffer(data[marker:], "<f8").reshape(9, VECTORS)
     return head, values
 
 
@@ -88,19 +90,21 @@ def test_raw_without_points_fails(tmp_path, raw_parts):
 
 
 def test_raw_count_under_the_list_fails(tmp_path, raw_parts):
-    # Eleven names listed, ten columns stored without v(v-sweep)
+    # Every name listed, one column fewer stored, without v(v-sweep)
     head, values = raw_parts
-    assert b"\t9\tv(d)\t" in head and b"\t10\tv(g)\t" in head
-    path = write_raw(tmp_path, head.replace(b"No. Variables: 11", b"No. Variables: 10"), values[:, 1:].tobytes())
+    last = VECTORS - 1
+    assert f"\t{last - 1}\tv(d)\t".encode() in head and f"\t{last}\tv(g)\t".encode() in head
+    path = write_raw(tmp_path, head.replace(f"No. Variables: {VECTORS}".encode(),
+                                            f"No. Variables: {VECTORS - 1}".encode()), values[:, 1:].tobytes())
     with pytest.raises(SimError):
         columns = tables.read_raw(path, ["v(d)"], 9)
-        print(f"v(d) read as {columns['v(d)']}, stored {values[:, 9]}")
+        print(f"v(d) read as {columns['v(d)']}, stored {values[:, last - 1]}")
 
 
 def test_raw_count_over_the_list_fails(tmp_path, raw_parts):
     head, values = raw_parts
     body = np.hstack([values, values[:, :1]]).tobytes()
-    path = write_raw(tmp_path, head.replace(b"No. Variables: 11", b"No. Variables: 12"), body)
+    path = write_raw(tmp_path, head.replace(f"No. Variables: {VECTORS}".encode(), f"No. Variables: {VECTORS + 1}".encode()), body)
     with pytest.raises(SimError):
         tables.read_raw(path, ["v(g)", "v(d)"], 9)
 

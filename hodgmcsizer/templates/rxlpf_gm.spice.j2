@@ -1,6 +1,6 @@
-* rxlpf_gm: degenerated nfet pair with split tails, written by hodgmcsizer
+* {{ cell }}: degenerated nfet pair with split tails, written by hodgmcsizer
 * Sizes in um. The pair's A units are M1 (gate inp), its B units M2 (gate inn).
-.subckt rxlpf_gm inp inn outp outn vbn avss
+.subckt {{ cell }} inp inn outp outn vbn avss
 {% for i in range(s.pair_units) %}
 XM1{{ suffix[i] }} outn inp sa avss sky130_fd_pr__nfet_01v8_lvt w={{ s.pair_w }} l={{ s.pair_l }} nf=1
 {% endfor %}

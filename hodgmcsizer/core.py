@@ -1,0 +1,166 @@
+"""rxlpf_core: its schematics, the linear check of the ladder model and the core testbench"""
+
+import math
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+
+from . import ladder, loads, measure, netlist, nodes, sim
+from .render import render
+from .sizes import gm_from_dict
+
+LINEAR_DONE = "LINEAR DONE"
+CORE_DONE = "CORE AC DONE"
+CELLS = ("rxlpf_gm", "rxlpf_gmt")
+
+# Agreement that the lcapy model must reach
+LINEAR_DB = 0.05
+LINEAR_CUTOFF = 0.005
+CORE_CUTOFF = 0.03
+CORE_DB = 0.5
+
+
+class CoreError(ValueError):
+    pass
+
+
+def load_sizes(record):
+    return {int(node): loads.load_from_dict(data, f"load of node {node}") for node, data in record["loads"].items()}
+
+
+def schematics(record, out):
+    """rxlpf_gmt, the load cells and rxlpf_core from the ladder record"""
+    out = Path(out)
+    written = []
+    path = out / "rxlpf_gmt.spice"
+    path.write_text(netlist.gm_schematic(gm_from_dict(record["rxlpf_gmt"], "rxlpf_gmt"), "rxlpf_gmt"))
+    written.append(path)
+    for node, load in sorted(load_sizes(record).items()):
+        path = out / f"{load.cell}.spice"
+        path.write_text(loads.schematic(load))
+        written.append(path)
+    path = out / "rxlpf_core.spice"
+    path.write_text(netlist.core_schematic(nodes.units_of(record), record["order"]))
+    written.append(path)
+    return written
+
+
+def frequencies():
+    return dict(points=ladder.CHECK_POINTS_PER_DECADE, start=f"{ladder.CHECK_START:g}", stop=f"{ladder.CHECK_STOP:g}")
+
+
+def model_at(record, corner="tt"):
+    """Differential C and G, and both Gm, of one corner of the ladder record"""
+    values = record["corners"][corner]
+    return (np.array(values["c_side"]) / 2, np.array(values["g_side"]) / 2, values["gm"], values["gmt"])
+
+
+def linear_deck(units, order, record):
+    c_diff, g_diff, gm, gmt = model_at(record)
+    wired = [(unit, ladder.wires(unit), gmt if unit.cell == ladder.TERMINATION else gm) for unit in units]
+    node_rows = [(k, *ladder.nets(k), 2 * c_diff[k - 1], 2 * g_diff[k - 1]) for k in range(1, order + 1)]
+    return render("ladder_linear.sp.j2", wired=wired, nodes=node_rows, out=ladder.nets(order),
+                  data="linear.txt", done=LINEAR_DONE, **frequencies())
+
+
+def run_response(deck, work, done, name):
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    (work / f"{name}.sp").write_text(deck)
+    data = work / f"{name}.txt"
+    data.unlink(missing_ok=True)
+    text = sim.run_deck(work / f"{name}.sp", work)
+    if done not in text:
+        raise CoreError(f"ngspice did not reach '{done}' in {work / (name + '.sp')}")
+    freq, gain_db = measure.read_wrdata(data)
+    return text, freq, gain_db
+
+
+def compare_linear(g_values, record, freq, gain_db):
+    """lcapy's RLC ladder against ngspice's gm-C network, up to 4.5 MHz and in f3db"""
+    c_diff, g_diff, gm, gmt = model_at(record)
+    model = ladder.lcapy_response(g_values, c_diff, g_diff, gm, gmt)
+    band = freq <= measure.STOPBAND_HZ * (1 + 1e-9)
+    predicted = 20 * np.log10(np.abs(model(freq[band])))
+    worst = float(np.max(np.abs(predicted - gain_db[band])))
+    simulated = measure.cutoff(freq, gain_db)
+    modelled = ladder.model_figures(lambda f: complex(model(f)))["f3db_hz"]
+    return {"worst_db": worst, "f3db_ngspice": simulated, "f3db_lcapy": modelled,
+            "f3db_error": simulated / modelled - 1,
+            "passed": worst <= LINEAR_DB and abs(simulated / modelled - 1) <= LINEAR_CUTOFF}
+
+
+def linear_check(record, g_values, work, units=None):
+    """Run the linear gm-C network of the mapping and hold lcapy's ladder to it"""
+    units = nodes.units_of(record) if units is None else units
+    _, freq, gain_db = run_response(linear_deck(units, record["order"], record), work, LINEAR_DONE, "linear")
+    return compare_linear(g_values, record, freq, gain_db)
+
+
+def describe_linear(result):
+    verdict = "within" if result["passed"] else "PAST"
+    return (f"lcapy ladder against ngspice AC of the linear gm-C network at tt: worst {result['worst_db']:.4f} dB "
+            f"up to 4.5 MHz (limit {LINEAR_DB} dB), f3db {result['f3db_ngspice'] / 1e6:.5f} MHz in ngspice and "
+            f"{result['f3db_lcapy'] / 1e6:.5f} MHz in lcapy ({result['f3db_error'] * 100:+.3f}%, limit "
+            f"{LINEAR_CUTOFF * 100:g}%): {verdict} the limits")
+
+
+def core_deck(corner, record, gm, includes):
+    order = record["order"]
+    values = record["corners"][corner.name]
+    plates = [SimpleNamespace(**p) for p in record["plates"]]
+    nodes_list = [(k, *ladder.nets(k)) for k in range(1, order + 1)]
+    return render("core_ac.sp.j2", corner=corner, models=corner.models(), includes=includes,
+                  vcm=record["input_cm_v"], tail_reference=values["tail_reference"],
+                  fixed_current=values["fixed_current"], gm=gm, load=load_sizes(record)[1],
+                  nodes=nodes_list, plates=plates, out=ladder.nets(order), load_f=f"{record['load_f']:.6e}",
+                  data="core_ac.txt", done=CORE_DONE, **frequencies())
+
+
+def core_bench(corner, record, gm, build, work):
+    """f3db, gain at 100 kHz, attenuation at 4.5 MHz and supply current at one corner"""
+    build = Path(build).resolve()
+    includes = [build / f"{cell}.spice" for cell in CELLS]
+    includes += [build / f"rxlpf_load{k}.spice" for k in range(1, record["order"] + 1)]
+    includes.append(build / "rxlpf_core.spice")
+    for path in includes:
+        if not path.is_file():
+            raise CoreError(f"no {path}; run the netlist stage first")
+    deck = core_deck(corner, record, gm, includes)
+    text, freq, gain_db = run_response(deck, work, CORE_DONE, "core_ac")
+    figures = sim.parse_figures(text, ("idd",), CORE_DONE)
+    figures.update(measure.figures(freq, gain_db))
+    return figures
+
+
+def compare_core(g_values, record, figures):
+    """lcapy's ladder at tt against the transistor-level core at tt"""
+    c_diff, g_diff, gm, gmt = model_at(record)
+    model = ladder.lcapy_response(g_values, c_diff, g_diff, gm, gmt)
+    predicted = ladder.model_figures(lambda f: complex(model(f)))
+    cutoff = figures["f3db_hz"] / predicted["f3db_hz"] - 1
+    att = figures["att_db"] - predicted["att_db"]
+    return {"lcapy": predicted, "cutoff_error": cutoff, "att_error": att,
+            "passed": abs(cutoff) <= CORE_CUTOFF and abs(att) <= CORE_DB}
+
+
+def describe_core(rows, comparison, window):
+    low, high = window
+    lines = ["rxlpf_core AC on the schematic, untrimmed, the fixed capacitance at C0 as cap_mim_m3_1 plates",
+             "(testbench bias reference; idd counts the core and the bench's pfet diode)",
+             f"{'corner':8} {'f3db MHz':>9} {'gain dB':>8} {'att dB':>7} {'idd uA':>7}"]
+    for name, f in rows:
+        lines.append(f"{name:8} {f['f3db_hz'] / 1e6:9.4f} {f['gain_db']:+8.3f} {f['att_db']:7.2f} "
+                     f"{f['idd'] * 1e6:7.1f}")
+    outside = [name for name, f in rows if not low <= f["f3db_hz"] / 1e6 <= high]
+    if outside:
+        lines.append(f"f3db lies outside {low:g} to {high:g} MHz at {', '.join(outside)}: no trim is built, so "
+                     "the passive spread of DR-1 is not corrected.")
+    c = comparison
+    lines += ["",
+              f"lcapy ladder against the core at tt: f3db {c['lcapy']['f3db_hz'] / 1e6:.4f} MHz by the model, "
+              f"{c['cutoff_error'] * 100:+.2f}% (limit {CORE_CUTOFF * 100:g}%); attenuation at 4.5 MHz "
+              f"{c['lcapy']['att_db']:.2f} dB by the model, {c['att_error']:+.2f} dB (limit {CORE_DB:g} dB): "
+              + ("within the limits" if c["passed"] else "PAST the limits")]
+    return "\n".join(lines)

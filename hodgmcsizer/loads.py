@@ -1,0 +1,204 @@
+"""Load cells: pfet_01v8_lvt sources of one node and its common-mode amplifier"""
+
+import math
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+from .render import render
+from .spec import read_section
+from .tables import TableError
+
+MAX_FINGERS = 16
+MAX_DIODE = 12
+
+
+class LoadError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class LoadTargets:
+    """The [load] section of a specification"""
+
+    fixed_share: float
+    fixed_w: float
+    fixed_l: tuple
+    fixed_gm_over_id: float
+    steered_l: float
+    steered_gm_over_id: float
+    sense_l: float
+    sense_gm_over_id: float
+    wiring_f: float
+
+
+def load_targets(path):
+    path = Path(path)
+    section = read_section(path, "load", LoadError)
+    values = {}
+    for item in fields(LoadTargets):
+        if item.name not in section:
+            raise LoadError(f"{path} [load]: missing '{item.name}'")
+        value = section[item.name]
+        if item.name == "fixed_l":
+            if (not isinstance(value, list) or not value
+                    or any(not isinstance(v, (int, float)) or isinstance(v, bool) or v <= 0 for v in value)):
+                raise LoadError(f"{path} [load]: 'fixed_l' must be a list of positive lengths, not {value!r}")
+            value = tuple(float(v) for v in value)
+        elif not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise LoadError(f"{path} [load]: '{item.name}' must be a positive number, not {value!r}")
+        values[item.name] = value
+    if not 0.5 < values["fixed_share"] < 1:
+        raise LoadError(f"{path} [load]: 'fixed_share' must lie between 0.5 and 1, not {values['fixed_share']}")
+    return LoadTargets(**values)
+
+
+@dataclass(frozen=True)
+class LoadSizes:
+    """One node's load cell; counts are fingers of one side unless named otherwise"""
+
+    node: int
+    units: int
+    fixed_w: float
+    fixed_l: float
+    fixed_fingers: int
+    steered_w: float
+    steered_l: float
+    steered_fingers: int
+    diode_fingers: int
+    sense_w: float
+    sense_l: float
+    tail_w: float
+    tail_l: float
+
+    @property
+    def cell(self):
+        return f"rxlpf_load{self.node}"
+
+    def check(self):
+        for name in ("fixed_fingers", "steered_fingers", "diode_fingers", "units"):
+            value = getattr(self, name)
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise LoadError(f"{self.cell}: {name} must be a whole number of at least 1, not {value!r}")
+        for name in ("fixed_w", "fixed_l", "steered_w", "steered_l", "sense_w", "sense_l", "tail_w", "tail_l"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise LoadError(f"{self.cell}: {name} must be a positive size, not {value!r}")
+        if self.fixed_l < 0.35 or self.steered_l < 0.35:
+            raise LoadError(f"{self.cell}: pfet_01v8_lvt needs l of at least 0.35 um")
+        return self
+
+
+def load_from_dict(data, where="loads"):
+    try:
+        sizes = LoadSizes(**{item.name: data[item.name] for item in fields(LoadSizes)})
+    except (KeyError, TypeError) as error:
+        raise LoadError(f"{where}: a load cell lacks {error}") from error
+    return sizes.check()
+
+
+def as_dict(sizes):
+    return asdict(sizes)
+
+
+def fingers_for(table, w, l, current, vsd, gm_over_id):
+    """Least finger count whose fingers run at the gm/ID target or above"""
+    for count in range(1, MAX_FINGERS + 1):
+        try:
+            vsg = table.vgs_where("id", current / count, w, l, vds=vsd)
+        except TableError:
+            continue
+        if table.at("gm_id", w, l, vsg, vsd) >= gm_over_id:
+            return count
+    raise LoadError(f"no count up to {MAX_FINGERS} of pfet w {w:g} l {l:g} reaches gm/ID {gm_over_id:g} at "
+                    f"{current * 1e6:.3f} uA")
+
+
+def nearest_width(table, l, current, vds, gm_over_id, vsb=0.0):
+    """Table width whose single finger runs nearest the gm/ID target"""
+    found = []
+    for w in table.widths:
+        try:
+            vgs = table.vgs_where("id", current, float(w), l, vds=vds, vsb=vsb)
+        except TableError:
+            continue
+        found.append((abs(table.at("gm_id", float(w), l, vgs, vds, vsb) - gm_over_id), float(w)))
+    if not found:
+        raise LoadError(f"no {table.kind} width at l {l:g} carries {current * 1e6:.3f} uA")
+    return min(found)[1]
+
+
+def diode_count(units, steered_share, tail_nf):
+    """Least count of diode fingers that makes every node's steered part whole fingers
+
+    A sense pair's tail is one finger of the unit's tail, so the diode carries ID / tail_nf and
+    each side of a node needs steered_share x units x ID.
+    """
+    for count in range(1, MAX_DIODE + 1):
+        needed = [steered_share * u * tail_nf * count for u in units]
+        if all(abs(n - round(n)) < 0.01 * n and round(n) >= 1 for n in needed):
+            return count
+    raise LoadError(f"no diode count up to {MAX_DIODE} makes the steered parts whole fingers")
+
+
+def size(targets: LoadTargets, pfet, nfet, gm, units_by_node, drain_current, fixed_l, vdd, vcm):
+    """Load cells of every node at tt for one fixed length
+
+    units_by_node maps node to the number of units that land on it; drain_current is one side
+    of one unit.
+    """
+    steered_share = 1 - targets.fixed_share
+    vsd = vdd - vcm
+    per_unit = fingers_for(pfet, targets.fixed_w, fixed_l, targets.fixed_share * drain_current, vsd,
+                           targets.fixed_gm_over_id)
+    diode = diode_count(list(units_by_node.values()), steered_share, gm.tail_nf)
+    sense_tail = drain_current / gm.tail_nf
+    steered_finger = sense_tail / diode
+    steered_w = nearest_width(pfet, targets.steered_l, steered_finger, vsd, targets.steered_gm_over_id)
+    # Sense devices: drains taken at their own VGS, sources settled in a few passes
+    sense_vs = 0.3
+    for _ in range(4):
+        sense_vds = vcm - sense_vs
+        sense_w = nearest_width(nfet, targets.sense_l, sense_tail / 2, sense_vds, targets.sense_gm_over_id,
+                                vsb=sense_vs)
+        vgs = nfet.vgs_where("id", sense_tail / 2, sense_w, targets.sense_l, vds=sense_vds, vsb=sense_vs)
+        sense_vs = min(max(vcm - vgs, 0.0), float(nfet.axes["vsb"][-1]))
+    loads = {}
+    for node, count in units_by_node.items():
+        loads[node] = LoadSizes(
+            node=node, units=count, fixed_w=targets.fixed_w, fixed_l=fixed_l, fixed_fingers=per_unit * count,
+            steered_w=steered_w, steered_l=targets.steered_l,
+            steered_fingers=round(steered_share * count * gm.tail_nf * diode), diode_fingers=diode,
+            sense_w=sense_w, sense_l=targets.sense_l, tail_w=gm.tail_w, tail_l=gm.tail_l).check()
+    return loads, per_unit
+
+
+def load_point(pfet, nfet, load: LoadSizes, drain_current, fixed_share, sense_current, vdd, vcm):
+    """Conductance and capacitance that one side of the load cell puts on its node
+
+    The loop holds the node at vcm and the steered part carries the rest of the node's current.
+    """
+    vsd = vdd - vcm
+    node_current = load.units * drain_current
+
+    def part(current, w, l, count):
+        vsg = pfet.vgs_where("id", current / count, w, l, vds=vsd)
+        return {"current": current / count, "vsg": vsg,
+                "gds": count * pfet.at("gds", w, l, vsg, vsd),
+                "drain_c": count * (pfet.at("cgd", w, l, vsg, vsd) + pfet.at("capbd", w, l, vsg, vsd))}
+
+    fixed = part(fixed_share * node_current, load.fixed_w, load.fixed_l, load.fixed_fingers)
+    steered = part((1 - fixed_share) * node_current, load.steered_w, load.steered_l, load.steered_fingers)
+
+    # Sense device on the node side, its source settled in a few passes
+    vs = 0.3
+    for _ in range(4):
+        vgs = nfet.vgs_where("id", sense_current, load.sense_w, load.sense_l, vds=vdd - vs, vsb=vs)
+        vs = min(max(vcm - vgs, 0.0), float(nfet.axes["vsb"][-1]))
+    gate_c = nfet.at("cgg", load.sense_w, load.sense_l, vgs, vdd - vs, vs)
+    return {"gds": fixed["gds"] + steered["gds"], "drain_c": fixed["drain_c"] + steered["drain_c"],
+            "gate_c": gate_c, "fixed_current": fixed["current"], "fixed_vsg": fixed["vsg"],
+            "steered_current": steered["current"], "steered_vsg": steered["vsg"]}
+
+
+def schematic(load: LoadSizes):
+    return render("rxlpf_load.spice.j2", s=load.check())

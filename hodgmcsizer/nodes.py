@@ -1,0 +1,366 @@
+"""Ladder stage: node values at every corner, the load length and the loss report"""
+
+import json
+import math
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import brentq
+
+from . import ladder, loads, passives, prototype, sizing
+from .sizes import GmSizes, snap_size
+from .spec import read_section
+
+PLATE_GRID = 0.01
+
+
+class NodeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class CostLimits:
+    """What the spread of the node losses may cost, from the [ladder] section"""
+
+    cutoff_cost_max: float
+    gain_cost_max_db: float
+    attenuation_cost_max_db: float
+
+
+def load_limits(path):
+    section = read_section(Path(path), "ladder", NodeError)
+    values = {}
+    for name in CostLimits.__annotations__:
+        value = section.get(name)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+            raise NodeError(f"{path} [ladder]: '{name}' must be a positive number, not {value!r}")
+        values[name] = float(value)
+    return CostLimits(**values)
+
+
+def plate_capacitance(side, figures):
+    """A square cap_mim_m3_1 plate from the measured area and edge terms"""
+    return figures["c_per_um2"] * side ** 2 + 4 * figures["c_per_um"] * side
+
+
+def plates(capacitance, figures):
+    """Fewest equal square plates of at most the generator's side that make the capacitance"""
+    if capacitance <= plate_capacitance(passives.MIM_MIN_UM, figures):
+        raise NodeError(f"{capacitance * 1e15:.1f} fF is less than the smallest plate")
+    count = math.ceil(capacitance / plate_capacitance(passives.MIM_MAX_UM, figures))
+    side = brentq(lambda s: plate_capacitance(s, figures) - capacitance / count, passives.MIM_MIN_UM,
+                  passives.MIM_MAX_UM)
+    return count, snap_size(side, PLATE_GRID)
+
+
+def termination_sizes(gm: GmSizes, point, share, resistors):
+    """rxlpf_gmt: the unit with a longer degeneration string for a share of the unit's Gm"""
+    target = share * point.transconductance
+    r = brentq(lambda r: replace(point, r=r).transconductance - target, 0.2 * point.r, 10 * point.r)
+    rhigh_l, rxhigh_l = resistors.lengths(r)
+    sizes = replace(gm, rhigh_l=rhigh_l, rxhigh_l=rxhigh_l).check()
+    return sizes, resistors.string(rhigh_l, rxhigh_l)
+
+
+def corner_nodes(units, order, bias, termination_r, load_points, mim, load_f, wiring_f):
+    """Capacitance and conductance of one side of every node at one corner, and the Gm of both cells"""
+    point = bias["point"]
+    terminal = replace(point, r=termination_r)
+    out = {"gm": point.transconductance, "gmt": terminal.transconductance, "c_side": [], "g_side": [],
+           "parasitic": []}
+    for node in range(1, order + 1):
+        gates = sum(bias["cgg"] for _ in ladder.reading(units, node))
+        drains = sum(bias["drain_c"] for _ in ladder.landing(units, node))
+        conductance = sum(terminal.output_conductance() if u.cell == ladder.TERMINATION
+                          else point.output_conductance() for u in ladder.landing(units, node))
+        load = load_points[node]
+        parasitic = gates + drains + load["drain_c"] + load["gate_c"] + wiring_f
+        out["parasitic"].append(parasitic)
+        out["c_side"].append(mim[node - 1] + parasitic + (load_f if node == order else 0.0))
+        out["g_side"].append(conductance + load["gds"])
+    out["loss"] = [g / (2 * out["gm"]) for g in out["g_side"]]
+    return out
+
+
+def figures_of(units, order, values, loss=None):
+    """Untrimmed model figures at one corner; with loss given, the losses are those shares of Gm"""
+    c_diff = np.array(values["c_side"]) / 2
+    g_diff = (np.array(values["g_side"]) / 2 if loss is None else np.array(loss) * values["gm"])
+    return ladder.model_figures(
+        lambda f: ladder.response(units, order, c_diff, g_diff, values["gm"], f, values["gmt"])[0])
+
+
+def attenuation_at(units, order, values, f3db, loss=None):
+    """Attenuation at three times the cutoff, where 4.5 MHz lies once the trim centres the cutoff"""
+    c_diff = np.array(values["c_side"]) / 2
+    g_diff = (np.array(values["g_side"]) / 2 if loss is None else np.array(loss) * values["gm"])
+
+    def db(f):
+        return 20 * math.log10(abs(ladder.response(units, order, c_diff, g_diff, values["gm"], f, values["gmt"])[0]))
+
+    return db(f3db / 15) - db(3 * f3db)
+
+
+def costs(units, order, values, reference_loss, loss=None):
+    """What the losses cost against the same corner with the tt shares of loss"""
+    actual_loss = values["loss"] if loss is None else loss
+    actual = figures_of(units, order, values, actual_loss)
+    base = figures_of(units, order, values, reference_loss)
+    return {
+        "cutoff": actual["f3db_hz"] / base["f3db_hz"] - 1,
+        "gain_db": actual["gain_db"] - base["gain_db"],
+        "attenuation_db": (attenuation_at(units, order, values, actual["f3db_hz"], actual_loss)
+                           - attenuation_at(units, order, values, base["f3db_hz"], reference_loss)),
+    }
+
+
+def over(cost, limits: CostLimits):
+    return [name for name, value, limit in (("cutoff", abs(cost["cutoff"]), limits.cutoff_cost_max),
+                                            ("gain", abs(cost["gain_db"]), limits.gain_cost_max_db),
+                                            ("attenuation", abs(cost["attenuation_db"]),
+                                             limits.attenuation_cost_max_db)) if value > limit]
+
+
+def design(spec, context, fixed_l):
+    """The ladder at one length of the fixed loads: sizes at tt, values and costs at every corner"""
+    c = context
+    units, order = c["units"], c["order"]
+    tt = c["tt"]
+    bias_tt = c["biases"]["tt"]
+    load_sizes, per_unit = loads.size(c["load_targets"], c["tables"][("pfet", "tt")], c["tables"][("nfet", "tt")],
+                                      c["gm"], c["counts"], bias_tt["id"], fixed_l, tt.vdd, spec.input_cm_v)
+    points = {}
+    for corner in c["corners"]:
+        bias = c["biases"][corner.name]
+        sense = bias["id"] / c["gm"].tail_nf / 2
+        points[corner.name] = {node: loads.load_point(c["tables"][("pfet", corner.name)],
+                                                      c["tables"][("nfet", corner.name)], load,
+                                                      bias["id"], c["load_targets"].fixed_share, sense,
+                                                      corner.vdd, spec.input_cm_v)
+                               for node, load in load_sizes.items()}
+
+    # Predistortion at tt: solve the share, draw it, then solve the capacitances for the drawn one
+    zero = [0.0] * order
+    point = bias_tt["point"]
+    values = corner_nodes(units, order, bias_tt, point.r, points["tt"], zero, spec.load_f, c["load_targets"].wiring_f)
+    c_norm, share = ladder.predistort(units, order, values["loss"])
+    for _ in range(3):
+        gmt, gmt_r = termination_sizes(c["gm"], point, share, c["resistors"])
+        values = corner_nodes(units, order, bias_tt, gmt_r, points["tt"], zero, spec.load_f,
+                              c["load_targets"].wiring_f)
+        drawn = values["gmt"] / values["gm"]
+        c_norm, _ = ladder.predistort(units, order, values["loss"], share=drawn, near=c_norm)
+    wc = 2 * math.pi * spec.cutoff_hz
+    required = 2 * c_norm * values["gm"] / wc
+    mim_needed = [required[k] - values["c_side"][k] for k in range(order)]
+    arrays = [plates(needed, c["passives"]["tt"]) for needed in mim_needed]
+
+    # Every corner with the drawn plates
+    result = {"fixed_l": fixed_l, "loads": load_sizes, "fingers_per_unit": per_unit, "gmt": gmt, "share": drawn,
+              "share_solved": share, "c_norm": list(c_norm), "required": list(required), "plates": arrays,
+              "corners": {}}
+    reference_loss = None
+    for corner in c["corners"]:
+        mim = [count * plate_capacitance(side, c["passives"][corner.name]) for count, side in arrays]
+        ratio = c["ratios"][corner.name]["pair"]
+        values = corner_nodes(units, order, c["biases"][corner.name], gmt_r * ratio, points[corner.name], mim,
+                              spec.load_f, c["load_targets"].wiring_f)
+        if corner.name == "tt":
+            reference_loss = values["loss"]
+        values["mim"] = mim
+        values["figures"] = figures_of(units, order, values)
+        values["points"] = points[corner.name]
+        result["corners"][corner.name] = values
+    for corner in c["corners"]:
+        values = result["corners"][corner.name]
+        values["cost"] = costs(units, order, values, reference_loss)
+        values["node_cost"] = []
+        for k in range(order):
+            mixed = list(reference_loss)
+            mixed[k] = values["loss"][k]
+            values["node_cost"].append(costs(units, order, values, reference_loss, mixed))
+    return result
+
+
+def study(spec, corner_list, found_tables, passive_results, gm: GmSizes, prediction, load_targets, limits, record):
+    """Every fixed length of the loads, and the shortest whose loss spread stays within the limits"""
+    order = record["order"]
+    units = ladder.mapping(order)
+    ratios = passives.spread(passive_results)
+    tt = next(corner for corner in corner_list if corner.name == "tt")
+    biases = {}
+    for corner in corner_list:
+        ratio = ratios[corner.name]["pair"]
+        biases[corner.name] = sizing.unit_bias(found_tables[("nfet", corner.name)], gm, prediction["pair_gm"] / ratio,
+                                               prediction["r"] * ratio, spec.input_cm_v, corner.temp)
+    context = {"units": units, "order": order, "tt": tt, "corners": corner_list, "tables": found_tables,
+               "gm": gm, "biases": biases, "counts": {k: len(ladder.landing(units, k)) for k in range(1, order + 1)},
+               "load_targets": load_targets, "resistors": sizing.resistors_from(passive_results),
+               "passives": passive_results, "ratios": ratios}
+    options = []
+    for fixed_l in load_targets.fixed_l:
+        option = design(spec, context, fixed_l)
+        option["failures"] = {name: over(values["cost"], limits) for name, values in option["corners"].items()
+                              if over(values["cost"], limits)}
+        options.append(option)
+    chosen = next((option for option in options if not option["failures"]), None)
+    if chosen is None:
+        chosen = min(options, key=lambda option: max(
+            max(abs(v["cost"]["cutoff"]) / limits.cutoff_cost_max, abs(v["cost"]["gain_db"]) / limits.gain_cost_max_db,
+                abs(v["cost"]["attenuation_db"]) / limits.attenuation_cost_max_db)
+            for v in option["corners"].values()))
+    return {"units": units, "order": order, "biases": biases, "options": options, "chosen": chosen}
+
+
+def nodes_past(chosen, limits, order):
+    """Nodes whose own loss spread costs more than a limit at some corner"""
+    past = {}
+    for name, values in chosen["corners"].items():
+        for k in range(order):
+            for item in over(values["node_cost"][k], limits):
+                past.setdefault(k + 1, set()).add(f"{item} at {name}")
+    return {node: sorted(items) for node, items in past.items()}
+
+
+def record_of(result, spec):
+    """What later stages read, as plain numbers"""
+    chosen = result["chosen"]
+    corners = {}
+    for name, values in chosen["corners"].items():
+        bias = result["biases"][name]
+        corners[name] = {
+            "drain_current": bias["id"], "tail_reference": bias["reference"],
+            "fixed_current": values["points"][1]["fixed_current"],
+            "gm": values["gm"], "gmt": values["gmt"], "c_side": values["c_side"], "g_side": values["g_side"],
+            "loss": values["loss"], "mim": values["mim"], "figures": values["figures"], "cost": values["cost"],
+        }
+    return {
+        "order": result["order"],
+        "units": [{"name": u.name, "source": u.source, "node": u.node, "crossed": u.crossed, "cell": u.cell}
+                  for u in result["units"]],
+        "fixed_l": chosen["fixed_l"],
+        "loads": {str(node): loads.as_dict(load) for node, load in chosen["loads"].items()},
+        "rxlpf_gmt": chosen["gmt"].__dict__,
+        "termination_share": chosen["share"],
+        "c_norm": chosen["c_norm"],
+        "plates": [{"count": count, "side": side} for count, side in chosen["plates"]],
+        "input_cm_v": spec.input_cm_v,
+        "load_f": spec.load_f,
+        "corners": corners,
+    }
+
+
+def write(path, record):
+    Path(path).write_text(json.dumps(record, indent=1) + "\n")
+
+
+def read(path):
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, json.JSONDecodeError) as error:
+        raise NodeError(f"cannot read {path}: {error}; run the ladder stage first") from error
+    for key in ("order", "units", "loads", "rxlpf_gmt", "plates", "corners", "fixed_l", "input_cm_v", "load_f"):
+        if not isinstance(record, dict) or key not in record:
+            raise NodeError(f"{path}: no '{key}'")
+    return record
+
+
+def units_of(record):
+    return [ladder.Unit(u["name"], u["source"], u["node"], u["crossed"], u["cell"]) for u in record["units"]]
+
+
+def report(spec, record_g, result, limits, corner_list):
+    """The ladder report, plain text"""
+    chosen, units, order = result["chosen"], result["units"], result["order"]
+    tt = chosen["corners"]["tt"]
+    lines = [
+        "rxlpf ladder report",
+        f"Generated by 'python -m hodgmcsizer ladder {spec.path}' (hodgmcsizer/nodes.py) from the prototype, the",
+        "sizing, the gm/ID tables and the passive runs. Nothing here is a transistor-level run.",
+        "",
+        f"Prototype: {prototype.describe(record_g)}",
+        "",
+        "Leapfrog mapping. A unit sinks current from its outn in proportion to inp - inn, so it is",
+        "non-inverting when wired straight; crossed output wires invert it.",
+        f"  {'unit':6} {'cell':10} {'from':>6} {'to':>6}  wiring",
+    ]
+    for unit in units:
+        source = "input" if unit.source == 0 else f"node {unit.source}"
+        lines.append(f"  {unit.name:6} {unit.cell:10} {source:>6} {'node ' + str(unit.node):>6}  "
+                     f"{'crossed' if unit.crossed else 'straight'}")
+    gmt = chosen["gmt"]
+    lines += [
+        "",
+        "Load cells at tt: fixed part pfet w {:g} / l {:g} um on the gate line, steered part w {:g} / l {:g} um,".format(
+            chosen["loads"][1].fixed_w, chosen["fixed_l"], chosen["loads"][1].steered_w, chosen["loads"][1].steered_l),
+        f"{chosen['fingers_per_unit']} fixed fingers for each unit that lands on the node; the amplifier's diode has "
+        f"{chosen['loads'][1].diode_fingers} fingers of the steered size.",
+        f"  {'node':>4} {'units':>5} {'fixed':>6} {'steered':>7} {'sense w/l um':>13}",
+    ]
+    for node, load in chosen["loads"].items():
+        lines.append(f"  {node:4d} {load.units:5d} {load.fixed_fingers:6d} {load.steered_fingers:7d} "
+                     f"{load.sense_w:>8g}/{load.sense_l:g}")
+    lines += [
+        "",
+        "Predistortion at tt. Loss is the conductance of one side over 2 Gm. The last node's termination is",
+        f"rxlpf_gmt, the unit with a longer degeneration string: the solve asks for {chosen['share_solved']:.4f} of the",
+        f"unit's Gm, the drawn string (4 x high_po l {gmt.rhigh_l:g} um + 2 x xhigh_po l {gmt.rxhigh_l:g} um) gives "
+        f"{chosen['share']:.4f}, and",
+        "the capacitances are solved again for the drawn share. Parasitic is gates, drains and wiring.",
+        f"  {'node':>4} {'loss %':>7} {'C wc/Gm':>8} {'g':>6} {'C side pF':>10} {'parasitic fF':>13} {'MIM pF':>7} "
+        f"{'plates':>12}",
+    ]
+    for k in range(order):
+        count, side = chosen["plates"][k]
+        lines.append(f"  {k + 1:4d} {tt['loss'][k] * 100:7.2f} {chosen['c_norm'][k]:8.4f} {record_g['g'][k]:6.3f} "
+                     f"{chosen['required'][k] * 1e12:10.4f} {tt['parasitic'][k] * 1e15:13.1f} "
+                     f"{tt['mim'][k] * 1e12:7.4f} {count:3d} x {side:5.2f} um")
+    if spec.load_f:
+        lines.append(f"  node {order} also carries the {spec.load_f * 1e12:g} pF output load of each side.")
+    lines += [
+        "",
+        "Length of the fixed loads: the shortest whose loss spread stays within the limits at every corner",
+        f"and crossing (cutoff {limits.cutoff_cost_max * 100:g}%, passband gain {limits.gain_cost_max_db:g} dB, "
+        f"attenuation {limits.attenuation_cost_max_db:g} dB).",
+        f"  {'l um':>5} {'fingers':>7} {'share':>6} {'worst cutoff %':>15} {'gain dB':>8} {'att dB':>7}  verdict",
+    ]
+    for option in result["options"]:
+        worst = {key: max((v["cost"][key] for v in option["corners"].values()), key=abs)
+                 for key in ("cutoff", "gain_db", "attenuation_db")}
+        verdict = ("chosen" if option is chosen else "") if not option["failures"] else (
+            "past the limits at " + ", ".join(option["failures"]) + (", kept as the best" if option is chosen else ""))
+        lines.append(f"  {option['fixed_l']:5g} {option['fingers_per_unit']:7d} {option['share']:6.4f} "
+                     f"{worst['cutoff'] * 100:+15.2f} {worst['gain_db']:+8.3f} {worst['attenuation_db']:+7.3f}  {verdict}")
+    lines += [
+        "",
+        "Every corner and crossing, untrimmed, with the plates as drawn. Gm is the unit's, t the termination's",
+        "share. Cost is against the same corner with the losses of tt, attenuation at three times the cutoff.",
+        f"  {'corner':10} {'Gm':>6} {'t':>6} " + " ".join(f"{'C' + str(k + 1):>6}" for k in range(order)) + " "
+        + " ".join(f"{'loss' + str(k + 1):>6}" for k in range(order))
+        + f" {'f3db':>7} {'gain':>6} {'att':>6} {'cost':>6} {'gain':>6} {'att':>6}",
+        f"  {'':10} {'uS':>6} {'':>6} " + " ".join(f"{'pF':>6}" for _ in range(order)) + " "
+        + " ".join(f"{'%':>6}" for _ in range(order)) + f" {'MHz':>7} {'dB':>6} {'dB':>6} {'%':>6} {'dB':>6} {'dB':>6}",
+    ]
+    for corner in corner_list:
+        v = chosen["corners"][corner.name]
+        f, cost = v["figures"], v["cost"]
+        lines.append(f"  {corner.name:10} {v['gm'] * 1e6:6.2f} {v['gmt'] / v['gm']:6.4f} "
+                     + " ".join(f"{c * 1e12:6.3f}" for c in v["c_side"]) + " "
+                     + " ".join(f"{x * 100:6.2f}" for x in v["loss"])
+                     + f" {f['f3db_hz'] / 1e6:7.4f} {f['gain_db']:+6.3f} {f['att_db']:6.2f} {cost['cutoff'] * 100:+6.2f} "
+                     f"{cost['gain_db']:+6.3f} {cost['attenuation_db']:+6.3f}")
+    lines.append("  f3db, gain and att are the untrimmed figures at 100 kHz and 4.5 MHz; the trim is not built.")
+    past = nodes_past(chosen, limits, order)
+    lines.append("")
+    if chosen["failures"]:
+        lines.append("The loss spread is PAST the limits at " + ", ".join(
+            f"{name} ({', '.join(items)})" for name, items in chosen["failures"].items()) + ".")
+    else:
+        lines.append("The loss spread stays within the limits at every corner and crossing.")
+    if past:
+        for node, items in past.items():
+            lines.append(f"Node {node} alone is PAST a limit: {'; '.join(items)}.")
+    else:
+        lines.append("No node alone is past a limit at any corner or crossing.")
+    return "\n".join(lines) + "\n", past
