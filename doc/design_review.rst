@@ -6,9 +6,11 @@ This page is the project's table of the findings of the architecture review of
 For each finding you can read its failing case in one line, its severity, the
 fix that the design carries, and what covers it in this repository today. That
 is a test or a run that exists, or else the row of ``signoff/pending`` that
-stands for the finding until its part is built. Only the unit transconductor
-``rxlpf_gm`` and the tables and sizing stages are built so far, so most
-findings are covered only by a pending row.
+stands for the finding until its part is built. Built so far are the tables,
+sizing, prototype and ladder stages, the unit transconductor ``rxlpf_gm`` and
+its termination variant ``rxlpf_gmt`` with their layouts, and the schematics of
+the load cells and of ``rxlpf_core``, so many findings are still covered only
+by a pending row.
 
 Findings
 --------
@@ -53,8 +55,16 @@ Findings
      - serious
      - Loads with L of at least 2 um and at most 5% loss, conductances in the
        ladder and lcapy models, predistortion.
-     - ``hodgmcsizer:load``, ``hodgmcsizer:ladder``,
-       ``rxlpf:spec:stopband``, ``hodgmcsizer:row:gain``
+     - The ladder stage takes every node's conductance from the tables at
+       every corner and crossing, predistorts the node capacitances and the
+       termination (``rxlpf_gmt``) at tt, and costs the losses' spread in
+       ``doc/reports/rxlpf_ladder.txt`` (``doc/ladder.rst``). R3-1 replaced
+       the 5% rule by these costs. ``tests/test_ladder.py`` holds the
+       predistortion to the Butterworth poles and the lcapy model to ngspice
+       on the linear network, and ``tests/test_core.py`` holds the model to
+       the transistor-level core at tt (f3db within 3%, attenuation at
+       4.5 MHz within 0.5 dB) and node 1's conductance to an AC run.
+       ``rxlpf:spec:stopband`` and ``hodgmcsizer:row:gain`` are pending.
    * - DR-4
      - Common-mode window at ss, -40 C, 1.14 V judged by Vdsat.
      - A load at 0.15 V of VSD gives about -41 dBc of HD3 by itself, and a
@@ -145,3 +155,87 @@ start-up bench must follow.
        supply dip, and starts once at full supply from the multiplier forced
        into its zero-current state, at every corner and crossing.
      - ``hodgmcsizer:startup``
+
+Review of the load cells, common-mode loops and hierarchy
+---------------------------------------------------------
+
+A later review of the load cells, the common-mode loops and the hierarchy gave
+seven findings. Their fixes are in the architecture. R3-1 replaces the 5% loss
+rule of DR-3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 28 7 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R3-1
+     - Node-1 loss, the loop's second pole and area cannot all be met with
+       one kind of load.
+     - L = 2 um loads give node 1 a loss of 10.6 to 15.8% at ss, -40 C,
+       while L = 8 um loads put the loop's second pole near 0.67 MHz and take
+       20000 to 23000 um2.
+     - serious
+     - Long fixed loads outside the loop and a short steered part inside it,
+       loss limits from the ladder model's costs.
+     - The load cells (``tests/test_loads.py``) and the loss report
+       ``doc/reports/rxlpf_ladder.txt``, whose fixed length of 8 um keeps
+       the costs within 2%, 0.3 dB and 1 dB at every corner and crossing
+       (``tests/test_nodes.py``). The loop rows are pending as
+       ``hodgmcsizer:cmloop``, and the area as ``hodgmcsizer:row:area``.
+   * - R3-2
+     - Tails and loads do not scale together.
+     - Loads fed through an nfet to pfet-diode chain carry 1.08 to 1.28 times
+       a tail's current, so node 1 sat 66 mV under ``vcm`` at ss, -40 C.
+     - serious
+     - Fixed gate line from a replica held at ``vcm``, tails with L of at
+       least 4 um, static error within 20 mV.
+     - ``hodgmcsizer:replica``, ``hodgmcsizer:tails``,
+       ``hodgmcsizer:cmloop``. The core testbench sets the fixed line from a
+       testbench reference at each corner.
+   * - R3-3
+     - The hierarchy gives the loop-break bench no point to break the loop.
+     - The loop passes through one net inside the load cell, so a bench on the
+       extracted cell has nowhere to insert its probe.
+     - serious
+     - The amplifier output and the steered gates are two ports, joined in
+       ``rxlpf_core``.
+     - ``cmo`` and ``vsteer`` are ports of every load cell
+       (``tests/test_loads.py``), and ``rxlpf_core`` joins them through
+       ``cm1`` to ``cm3`` (``tests/test_core.py``). The bench is pending as
+       ``hodgmcsizer:cmloop``.
+   * - R3-4
+     - The source swing is 25 mV, not 17 mV.
+     - With gm R = 2 the sources follow half of the gate swing.
+     - minor
+     - Lower end of the window raised to about 0.815 V.
+     - The sizing report's window takes the source swing from the unit's
+       small-signal model (22.7 mV at tt), and ``tests/test_sizing.py`` holds
+       it to a DC sweep of the cell (20.0 mV).
+   * - R3-5
+     - Node 1 peaks at 1.58 times the input near the cutoff.
+     - A full-scale tone swings 79 mV a side at node 1, not 50 mV.
+     - minor
+     - The window uses each node's peak swing, and the datasheet states the
+       linear range near the cutoff.
+     - ``hodgmcsizer:peakswing`` (the window still uses 50 mV at every node)
+       and ``hodgmcsizer:datasheet``.
+   * - R3-6
+     - One load cell name stood for three sizings.
+     - Node 1 carries four units' current and node 2 twice the capacitance.
+     - minor
+     - ``rxlpf_load1`` to ``rxlpf_load3`` from one template.
+     - ``signoff/rxlpf.toml`` lists the three cells, and
+       ``tests/test_core.py`` checks each built schematic.
+   * - R3-7
+     - The noise remainder subtracted rms values.
+     - 200 less 115 uVrms is not what is left for flicker noise and the loads.
+     - minor
+     - 164 uVrms left, the root of 200 squared less 115 squared.
+     - No noise bench exists yet, so ``rxlpf:spec:noise`` and
+       ``rxlpf:spec:noise_mc`` stand for it.
+

@@ -1,11 +1,10 @@
 """Load cells: pfet_01v8_lvt sources of one node and its common-mode amplifier"""
 
-import math
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 
 from .render import render
-from .spec import read_section
+from .spec import is_positive, read_numbers
 from .tables import TableError
 
 MAX_FINGERS = 16
@@ -33,20 +32,11 @@ class LoadTargets:
 
 def load_targets(path):
     path = Path(path)
-    section = read_section(path, "load", LoadError)
-    values = {}
-    for item in fields(LoadTargets):
-        if item.name not in section:
-            raise LoadError(f"{path} [load]: missing '{item.name}'")
-        value = section[item.name]
-        if item.name == "fixed_l":
-            if (not isinstance(value, list) or not value
-                    or any(not isinstance(v, (int, float)) or isinstance(v, bool) or v <= 0 for v in value)):
-                raise LoadError(f"{path} [load]: 'fixed_l' must be a list of positive lengths, not {value!r}")
-            value = tuple(float(v) for v in value)
-        elif not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-            raise LoadError(f"{path} [load]: '{item.name}' must be a positive number, not {value!r}")
-        values[item.name] = value
+    values = read_numbers(path, "load", [item.name for item in fields(LoadTargets)], LoadError, skip=("fixed_l",))
+    lengths = values["fixed_l"]
+    if not isinstance(lengths, list) or not lengths or not all(is_positive(v) for v in lengths):
+        raise LoadError(f"{path} [load]: 'fixed_l' must be a list of positive lengths, not {lengths!r}")
+    values["fixed_l"] = tuple(float(v) for v in lengths)
     if not 0.5 < values["fixed_share"] < 1:
         raise LoadError(f"{path} [load]: 'fixed_share' must lie between 0.5 and 1, not {values['fixed_share']}")
     return LoadTargets(**values)

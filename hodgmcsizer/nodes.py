@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 
 from . import ladder, loads, passives, prototype, sizing
 from .sizes import GmSizes, snap_size
-from .spec import read_section
+from .spec import read_numbers
 
 PLATE_GRID = 0.01
 
@@ -29,14 +29,8 @@ class CostLimits:
 
 
 def load_limits(path):
-    section = read_section(Path(path), "ladder", NodeError)
-    values = {}
-    for name in CostLimits.__annotations__:
-        value = section.get(name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
-            raise NodeError(f"{path} [ladder]: '{name}' must be a positive number, not {value!r}")
-        values[name] = float(value)
-    return CostLimits(**values)
+    values = read_numbers(Path(path), "ladder", list(CostLimits.__annotations__), NodeError)
+    return CostLimits(**{name: float(value) for name, value in values.items()})
 
 
 def plate_capacitance(side, figures):

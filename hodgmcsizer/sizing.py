@@ -10,7 +10,7 @@ from scipy.optimize import fsolve
 from . import passives, sim
 from .firstcut import TC1_HIGH, TC1_XHIGH
 from .sizes import GmSizes, snap_size
-from .spec import read_section
+from .spec import read_numbers
 from .tables import NOISE_HZ, TableError
 
 BOLTZMANN = 1.380649e-23
@@ -45,21 +45,8 @@ class Targets:
 
 
 def load_targets(path):
-    path = Path(path)
-    unit = read_section(path, "unit", SizingError)
-    values = {}
-    for name, kind in Targets.__annotations__.items():
-        if name not in unit:
-            raise SizingError(f"{path} [unit]: missing '{name}'")
-        value = unit[name]
-        if kind == "int":
-            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                raise SizingError(f"{path} [unit]: '{name}' must be a whole number of at least 1, not {value!r}")
-        elif (not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value)
-              or value <= 0):
-            raise SizingError(f"{path} [unit]: '{name}' must be a positive number, not {value!r}")
-        values[name] = value
-    return Targets(**values)
+    whole = [name for name, kind in Targets.__annotations__.items() if kind == "int"]
+    return Targets(**read_numbers(Path(path), "unit", list(Targets.__annotations__), SizingError, whole=whole))
 
 
 @dataclass(frozen=True)

@@ -66,6 +66,31 @@ def read_section(path, name, error=SpecError):
     return section
 
 
+def is_positive(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+            and value > 0)
+
+
+def read_numbers(path, name, keys, error=SpecError, whole=(), skip=()):
+    """Keys of one section as positive numbers, those in whole as whole numbers of at least 1
+
+    Keys in skip are returned as they stand, for the caller to check.
+    """
+    section = read_section(path, name, error)
+    values = {}
+    for key in keys:
+        if key not in section:
+            raise error(f"{path} [{name}]: missing '{key}'")
+        value = section[key]
+        if key in whole:
+            if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                raise error(f"{path} [{name}]: '{key}' must be a whole number of at least 1, not {value!r}")
+        elif key not in skip and not is_positive(value):
+            raise error(f"{path} [{name}]: '{key}' must be a positive number, not {value!r}")
+        values[key] = value
+    return values
+
+
 def load(path):
     path = Path(path)
     data = read_toml(path)

@@ -15,6 +15,15 @@ def pytest_configure(config):
     config.addinivalue_line("markers", "tool: runs ngspice or Magic from PATH and prints each step")
 
 
+def assert_committed(built_name, committed_name, stage):
+    """A generated report in doc/reports/ must equal the one its stage wrote last"""
+    built = ROOT / "build" / "rxlpf" / built_name
+    assert built.is_file(), "run 'make rxlpf' first"
+    committed = ROOT / "doc" / "reports" / committed_name
+    assert committed.read_text() == built.read_text(), (
+        f"doc/reports/{committed_name} differs from the one the {stage} stage wrote; copy it over")
+
+
 @pytest.fixture
 def spec_path():
     return ROOT / "specs" / "rxlpf.toml"

@@ -8,7 +8,7 @@ from hodgmcsizer import nodes, passives, sizing
 from hodgmcsizer.nodes import CostLimits, NodeError
 from hodgmcsizer.sizes import GmSizes
 
-from conftest import ROOT
+from conftest import ROOT, assert_committed
 
 BUILT = ROOT / "build" / "rxlpf"
 MIM = {"c_per_um2": 2.0e-15, "c_per_um": 0.15e-15}
@@ -83,11 +83,7 @@ def test_garbled_ladder_record_fails(tmp_path, text):
 
 
 def test_committed_report_is_current():
-    built_report = BUILT / "ladder_report.txt"
-    assert built_report.is_file(), "run 'make rxlpf' first"
-    committed = ROOT / "doc" / "reports" / "rxlpf_ladder.txt"
-    assert committed.read_text() == built_report.read_text(), (
-        "doc/reports/rxlpf_ladder.txt differs from the one the ladder stage wrote; copy it over")
+    assert_committed("ladder_report.txt", "rxlpf_ladder.txt", "ladder")
 
 
 def test_built_ladder_keeps_its_limits_and_poles(spec_path):

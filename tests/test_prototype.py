@@ -56,28 +56,14 @@ def test_specification_is_read(tmp_path):
     assert prototype.read(spec_file(tmp_path)) == (3, "butterworth")
 
 
-@pytest.mark.parametrize("order", ["1", "8", "0", "-3"])
-def test_order_that_cannot_be_built_fails(tmp_path, order):
-    with pytest.raises(PrototypeError, match="'order'"):
-        prototype.read(spec_file(tmp_path, order=order))
-
-
-@pytest.mark.parametrize("kind", ['"chebyshev"', '"bessel"', '"Butterworth"'])
-def test_type_that_cannot_be_built_fails(tmp_path, kind):
-    with pytest.raises(PrototypeError, match="'type'"):
-        prototype.read(spec_file(tmp_path, kind=kind))
-
-
-@pytest.mark.parametrize("order", ['"three"', "3.0", "true", "[3]"])
-def test_garbled_order_fails(tmp_path, order):
-    with pytest.raises(PrototypeError, match="'order'"):
-        prototype.read(spec_file(tmp_path, order=order))
-
-
-@pytest.mark.parametrize("kind", ["3", "true", "[\"butterworth\"]"])
-def test_garbled_type_fails(tmp_path, kind):
-    with pytest.raises(PrototypeError, match="'type'"):
-        prototype.read(spec_file(tmp_path, kind=kind))
+@pytest.mark.parametrize("order, kind, key", [
+    *(((order, '"butterworth"', "'order'") for order in ("1", "8", "0", "-3", '"three"', "3.0", "true", "[3]"))),
+    *((("3", kind, "'type'") for kind in ('"chebyshev"', '"bessel"', '"Butterworth"', "3", "true",
+                                          '["butterworth"]'))),
+])
+def test_order_or_type_that_cannot_be_built_fails(tmp_path, order, kind, key):
+    with pytest.raises(PrototypeError, match=key):
+        prototype.read(spec_file(tmp_path, order=order, kind=kind))
 
 
 def test_missing_keys_fail(tmp_path):

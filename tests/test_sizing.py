@@ -2,7 +2,6 @@
 
 import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -11,7 +10,8 @@ from hodgmcsizer import firstcut, sim, sizes, sizing, spec
 from hodgmcsizer.sizing import SizingError, SmallSignal
 from hodgmcsizer.tables import TableError
 
-ROOT = Path(__file__).resolve().parents[1]
+from conftest import ROOT, assert_committed
+
 BUILT = ROOT / "build" / "rxlpf"
 FOUR_KT = 4 * 1.380649e-23 * 300.15
 
@@ -56,11 +56,7 @@ def test_prediction_against_hand_calculation(spec_path):
 
 
 def test_committed_report_is_current():
-    built_report = BUILT / "sizing_report.txt"
-    assert built_report.is_file(), "run 'make rxlpf' first"
-    committed = ROOT / "doc" / "reports" / "rxlpf_sizing.txt"
-    assert committed.read_text() == built_report.read_text(), (
-        "doc/reports/rxlpf_sizing.txt differs from the one the sizing stage wrote; copy it over")
+    assert_committed("sizing_report.txt", "rxlpf_sizing.txt", "sizing")
 
 
 # Small-signal model against hand formulas
