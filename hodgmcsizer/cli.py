@@ -95,11 +95,11 @@ def cmd_ladder(design):
     found = tables.load_all(corner_list, tables.load_grid(design.path), out / "tables")
     results = runner.run_all(passives.jobs(corner_list), out / "tables")
     limits = nodes.load_limits(design.path)
-    print(f"ladder: {len(loads.load_targets(design.path).fixed_l)} lengths of the fixed loads at "
-          f"{len(corner_list)} corners and crossings", flush=True)
+    load_targets = loads.load_targets(design.path)
+    print(f"ladder: {len(load_targets.fixed_l)} lengths of the fixed loads at {len(corner_list)} corners and "
+          "crossings", flush=True)
     result = nodes.study(design, corner_list, found, results, sizes.load(out / "sizing.json"),
-                         sizes.load_prediction(out / "sizing.json"), loads.load_targets(design.path), limits,
-                         record_g)
+                         sizes.load_prediction(out / "sizing.json"), load_targets, limits, record_g)
     text, past = nodes.report(design, record_g, result, limits, corner_list)
     record = nodes.record_of(result, design)
     nodes.write(out / "ladder.json", record)
@@ -152,6 +152,8 @@ def cmd_core(design):
     (out / "core_ac.txt").write_text(text + "\n")
     print(text)
     print(f"wrote {out / 'core_ac.txt'}")
+    if not comparison["passed"]:
+        raise CoreError("the lcapy model and the core at tt disagree")
 
 
 def cmd_op(design):

@@ -111,7 +111,10 @@ def dc_gain(units, order, c_diff, g_diff, gm, termination=None):
 def model_figures(gain):
     """Cutoff, 100 kHz gain and 4.5 MHz attenuation of a response given as a function of frequency"""
     def db(f):
-        return 20 * math.log10(abs(gain(f)))
+        value = abs(gain(f))
+        if not math.isfinite(value) or value <= 0:
+            raise LadderError(f"the model's gain at {f:g} Hz is {value}")
+        return 20 * math.log10(value)
 
     passband = db(measure.PASSBAND_HZ)
     level = passband - 3
@@ -147,6 +150,8 @@ def predistort(units, order, loss, share=None, near=None, kind="butterworth"):
     """
     target = np.real(np.poly(prototype.reference_poles(order, kind)))[1:]
     loss = np.asarray(loss, float)
+    if loss.shape != (order,) or not np.all(np.isfinite(loss)) or np.any(loss < 0):
+        raise LadderError(f"the losses must be {order} numbers of at least 0, not {list(loss)}")
     start = np.asarray(prototype.values(order, kind))
 
     def gain_error(t):
@@ -190,6 +195,7 @@ def lcapy_netlist(g_values, c_diff, g_diff, gm, termination):
     inductors C R0^2 with their loss as a series resistance G R0^2. The source is twice the
     input behind R0, as the two input units are, and the load is the termination's conductance,
     or its resistance Gt R0^2 after a last inductor, whose output is then R0 / RL of its voltage.
+    A node without loss gets no shunt resistor or a plain wire.
     """
     order = len(g_values)
     r0 = 1 / gm
@@ -202,10 +208,14 @@ def lcapy_netlist(g_values, c_diff, g_diff, gm, termination):
     for k in range(order):
         if k % 2 == 0:
             lines.append(f"C{k + 1} {node} 0 {value(c_diff[k])}")
-            lines.append(f"Rp{k + 1} {node} 0 {value(1 / g_diff[k])}")
+            if g_diff[k] > 0:
+                lines.append(f"Rp{k + 1} {node} 0 {value(1 / g_diff[k])}")
         else:
             lines.append(f"L{k + 1} {node} {counter} {value(c_diff[k] * r0 ** 2)}")
-            lines.append(f"Rs{k + 1} {counter} {counter + 1} {value(g_diff[k] * r0 ** 2)}")
+            if g_diff[k] > 0:
+                lines.append(f"Rs{k + 1} {counter} {counter + 1} {value(g_diff[k] * r0 ** 2)}")
+            else:
+                lines.append(f"W{k + 1} {counter} {counter + 1}")
             node, counter = counter + 1, counter + 2
     if order % 2:
         lines.append(f"RL {node} 0 {value(1 / termination)}")
@@ -217,18 +227,30 @@ def lcapy_netlist(g_values, c_diff, g_diff, gm, termination):
 
 
 def lcapy_response(g_values, c_diff, g_diff, gm, termination=None):
-    """Gain from the input to the last node by lcapy, as a function of frequency"""
+    """Gain from the input to the last node by lcapy, as a function of frequency
+
+    lcapy works on the network scaled to R0 = 1 and the first capacitance to 1, because its
+    polynomial coefficients overflow at high orders in farads and siemens; the frequency is
+    scaled back on evaluation.
+    """
     import lcapy
 
-    text, out, scale = lcapy_netlist(g_values, c_diff, g_diff, gm, gm if termination is None else termination)
+    c_diff, g_diff = np.asarray(c_diff, float), np.asarray(g_diff, float)
+    termination = gm if termination is None else termination
+    values = np.concatenate([c_diff, g_diff, [gm, termination]])
+    if not np.all(np.isfinite(values)) or np.any(c_diff <= 0) or np.any(g_diff < 0) or gm <= 0 or termination <= 0:
+        raise LadderError("the lcapy model needs positive capacitances and Gm and losses of at least 0")
+    scale_c = c_diff[0]
+    text, out, scale = lcapy_netlist(g_values, c_diff / scale_c, g_diff / gm, 1.0, termination / gm)
     circuit = lcapy.Circuit(text)
     transfer = 2 * scale * circuit[out].V(lcapy.s) / circuit.Vs.V(lcapy.s)
     numerator, denominator = transfer.as_N_D()
     top = np.array([complex(v.sympy) for v in numerator.coeffs()])
     bottom = np.array([complex(v.sympy) for v in denominator.coeffs()])
+    tau = scale_c / gm
 
     def gain(f):
-        s = 2j * math.pi * np.asarray(f, float)
+        s = 2j * math.pi * np.asarray(f, float) * tau
         return np.polyval(top, s) / np.polyval(bottom, s)
 
     return gain

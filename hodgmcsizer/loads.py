@@ -36,6 +36,8 @@ def load_targets(path):
     lengths = values["fixed_l"]
     if not isinstance(lengths, list) or not lengths or not all(is_positive(v) for v in lengths):
         raise LoadError(f"{path} [load]: 'fixed_l' must be a list of positive lengths, not {lengths!r}")
+    if any(b <= a for a, b in zip(lengths, lengths[1:])):
+        raise LoadError(f"{path} [load]: 'fixed_l' must rise, shortest first, not {lengths!r}")
     values["fixed_l"] = tuple(float(v) for v in lengths)
     if not 0.5 < values["fixed_share"] < 1:
         raise LoadError(f"{path} [load]: 'fixed_share' must lie between 0.5 and 1, not {values['fixed_share']}")
@@ -92,6 +94,10 @@ def as_dict(sizes):
 
 def fingers_for(table, w, l, current, vsd, gm_over_id):
     """Least finger count whose fingers run at the gm/ID target or above"""
+    try:
+        table.width_index(w)
+    except TableError as error:
+        raise LoadError(str(error)) from error
     for count in range(1, MAX_FINGERS + 1):
         try:
             vsg = table.vgs_where("id", current / count, w, l, vds=vsd)

@@ -35,14 +35,15 @@ def gain_at(freq, gain_db, at):
 def cutoff(freq, gain_db, reference_hz=PASSBAND_HZ):
     """First frequency above the reference where the gain falls 3 dB under the gain there"""
     freq, gain_db = _checked(freq, gain_db)
-    level = gain_at(freq, gain_db, reference_hz) - 3
-    start = int(np.searchsorted(freq, reference_hz))
-    below = np.flatnonzero(gain_db[start:] < level)
+    reference = gain_at(freq, gain_db, reference_hz)
+    level = reference - 3
+    if np.any(gain_db[freq < reference_hz] > reference + 3):
+        raise MeasureError(f"the gain is already 3 dB down at {reference_hz:g} Hz")
+    start = int(np.searchsorted(freq, reference_hz, side="right"))
+    below = np.flatnonzero(gain_db[start:] <= level)
     if not len(below):
         raise MeasureError(f"the gain never falls 3 dB under its {reference_hz:g} Hz value by {freq[-1]:g} Hz")
     k = start + int(below[0])
-    if k == 0:
-        raise MeasureError("the gain is already 3 dB down at the first point")
     x0, x1 = math.log(freq[k - 1]), math.log(freq[k])
     y0, y1 = gain_db[k - 1], gain_db[k]
     return math.exp(x0 + (level - y0) * (x1 - x0) / (y1 - y0))
@@ -60,7 +61,7 @@ def read_wrdata(path, columns=2):
     rows = []
     try:
         text = open(path).read()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise MeasureError(f"cannot read {path}: {error}") from error
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():

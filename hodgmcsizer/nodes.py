@@ -10,9 +10,10 @@ from scipy.optimize import brentq
 
 from . import ladder, loads, passives, prototype, sizing
 from .sizes import GmSizes, snap_size
-from .spec import read_numbers
+from .spec import is_positive, read_numbers
 
 PLATE_GRID = 0.01
+ROUNDING = 1e-9
 
 
 class NodeError(ValueError):
@@ -39,12 +40,23 @@ def plate_capacitance(side, figures):
 
 
 def plates(capacitance, figures):
-    """Fewest equal square plates of at most the generator's side that make the capacitance"""
-    if capacitance <= plate_capacitance(passives.MIM_MIN_UM, figures):
+    """Fewest equal square plates of at most the generator's side that make the capacitance
+
+    Ratios within rounding of a whole number of largest plates count as that number.
+    """
+    if not is_positive(capacitance):
+        raise NodeError(f"a plate capacitance must be a positive number, not {capacitance!r}")
+    smallest = plate_capacitance(passives.MIM_MIN_UM, figures)
+    largest = plate_capacitance(passives.MIM_MAX_UM, figures)
+    if capacitance < smallest * (1 - ROUNDING):
         raise NodeError(f"{capacitance * 1e15:.1f} fF is less than the smallest plate")
-    count = math.ceil(capacitance / plate_capacitance(passives.MIM_MAX_UM, figures))
-    side = brentq(lambda s: plate_capacitance(s, figures) - capacitance / count, passives.MIM_MIN_UM,
-                  passives.MIM_MAX_UM)
+    count = max(1, math.ceil(capacitance / largest * (1 - ROUNDING)))
+    share = capacitance / count
+    if share >= largest:
+        return count, passives.MIM_MAX_UM
+    if share <= smallest:
+        return count, passives.MIM_MIN_UM
+    side = brentq(lambda s: plate_capacitance(s, figures) - share, passives.MIM_MIN_UM, passives.MIM_MAX_UM)
     return count, snap_size(side, PLATE_GRID)
 
 
@@ -254,10 +266,77 @@ def read(path):
         record = json.loads(Path(path).read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise NodeError(f"cannot read {path}: {error}; run the ladder stage first") from error
-    for key in ("order", "units", "loads", "rxlpf_gmt", "plates", "corners", "fixed_l", "input_cm_v", "load_f"):
-        if not isinstance(record, dict) or key not in record:
-            raise NodeError(f"{path}: no '{key}'")
+    check_record(record, path)
     return record
+
+
+def check_record(record, path):
+    """Every field that the netlist and core stages read, in range"""
+    def fail(message):
+        raise NodeError(f"{path}: {message}")
+
+    def numbers(values, count, where, least=0.0):
+        if (not isinstance(values, list) or len(values) != count
+                or any(not is_positive(v) and not (least == 0.0 and v == 0) for v in values)):
+            fail(f"{where} must be {count} numbers of at least {least:g}, not {values!r}")
+
+    if not isinstance(record, dict):
+        fail("expected a table")
+    for key in ("order", "units", "loads", "rxlpf_gmt", "plates", "corners", "fixed_l", "input_cm_v", "load_f"):
+        if key not in record:
+            fail(f"no '{key}'")
+    order = record["order"]
+    if not isinstance(order, int) or isinstance(order, bool) or order not in prototype.ORDERS:
+        fail(f"'order' must be a whole number from {prototype.ORDERS.start} to {prototype.ORDERS.stop - 1}, "
+             f"not {order!r}")
+
+    # Units of the mapping
+    units = record["units"]
+    if not isinstance(units, list) or len(units) != 2 * order + 2:
+        fail(f"'units' must hold {2 * order + 2} units for order {order}")
+    for unit in units:
+        if not isinstance(unit, dict) or set(unit) != {"name", "source", "node", "crossed", "cell"}:
+            fail(f"a unit needs exactly name, source, node, crossed and cell: {unit!r}")
+        if unit["cell"] not in (ladder.TERMINATION, "rxlpf_gm"):
+            fail(f"unit {unit['name']!r} has the unknown cell {unit['cell']!r}")
+        for key, low in (("source", 0), ("node", 1)):
+            value = unit[key]
+            if not isinstance(value, int) or isinstance(value, bool) or not low <= value <= order:
+                fail(f"unit {unit['name']!r}: '{key}' must be a node from {low} to {order}, not {value!r}")
+        if not isinstance(unit["crossed"], bool) or not isinstance(unit["name"], str):
+            fail(f"unit {unit['name']!r}: 'crossed' must be true or false and 'name' a name")
+
+    # Load cells, plates and scalars
+    if not isinstance(record["loads"], dict) or sorted(record["loads"]) != sorted(str(k) for k in range(1, order + 1)):
+        fail(f"'loads' must be numbered 1 to {order}, not {sorted(record['loads'])}")
+    plates = record["plates"]
+    if (not isinstance(plates, list) or len(plates) != order
+            or any(not isinstance(p, dict) or set(p) != {"count", "side"} for p in plates)):
+        fail(f"'plates' must hold a count and a side for each of the {order} nodes")
+    for p in plates:
+        if not isinstance(p["count"], int) or isinstance(p["count"], bool) or p["count"] < 1:
+            fail(f"a plate count must be a whole number of at least 1, not {p['count']!r}")
+        if not is_positive(p["side"]) or not passives.MIM_MIN_UM <= p["side"] <= passives.MIM_MAX_UM:
+            fail(f"a plate side must lie from {passives.MIM_MIN_UM:g} to {passives.MIM_MAX_UM:g} um, "
+                 f"not {p['side']!r}")
+    for key in ("fixed_l", "input_cm_v", "load_f"):
+        if not is_positive(record[key]):
+            fail(f"'{key}' must be a positive number, not {record[key]!r}")
+
+    # Corners
+    corners = record["corners"]
+    if not isinstance(corners, dict) or "tt" not in corners:
+        fail("'corners' has no tt")
+    for name, values in corners.items():
+        if not isinstance(values, dict):
+            fail(f"corner {name} is not a table")
+        for key in ("c_side", "mim"):
+            numbers(values.get(key), order, f"corner {name} '{key}'", least=1e-18)
+        for key in ("g_side", "loss"):
+            numbers(values.get(key), order, f"corner {name} '{key}'")
+        for key in ("gm", "gmt", "drain_current", "tail_reference", "fixed_current"):
+            if not is_positive(values.get(key)):
+                fail(f"corner {name} '{key}' must be a positive number, not {values.get(key)!r}")
 
 
 def units_of(record):

@@ -116,10 +116,18 @@ def load(path):
         record = json.loads(path.read_text())
     except (OSError, json.JSONDecodeError) as error:
         raise PrototypeError(f"cannot read {path}: {error}") from error
-    g = record.get("g") if isinstance(record, dict) else None
-    if (not isinstance(g, list) or not g
-            or any(not isinstance(v, (int, float)) or isinstance(v, bool) or not v > 0 for v in g)):
-        raise PrototypeError(f"{path}: 'g' must be a list of positive numbers")
+    if not isinstance(record, dict):
+        raise PrototypeError(f"{path}: expected a table")
+    order, kind, g = record.get("order"), record.get("type"), record.get("g")
+    if not isinstance(order, int) or isinstance(order, bool) or order not in ORDERS:
+        raise PrototypeError(f"{path}: 'order' must be a whole number from {ORDERS.start} to {ORDERS.stop - 1}, "
+                             f"not {order!r}")
+    if kind not in KINDS:
+        raise PrototypeError(f"{path}: 'type' must be one of {', '.join(KINDS)}, not {kind!r}")
+    if (not isinstance(g, list) or len(g) != order
+            or any(not isinstance(v, (int, float)) or isinstance(v, bool) or not math.isfinite(v) or not v > 0
+                   for v in g)):
+        raise PrototypeError(f"{path}: 'g' must be a list of {order} positive numbers")
     return record
 
 
