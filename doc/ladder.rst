@@ -338,24 +338,24 @@ These ideal sources belong to the testbench only. The results from
      - idd (uA)
    * - tt
      - 1.5207
-     - +0.015
+     - +0.011
      - 28.28
      - 111.5
    * - ss
-     - 1.1743
-     - -0.092
+     - 1.1742
+     - -0.097
      - 34.78
      - 106.5
    * - ff
      - 2.0307
-     - +0.071
+     - +0.067
      - 20.92
      - 111.1
 
 The untrimmed cutoff lies outside 1.35 to 1.65 MHz at ss and ff, as DR-1 in
 ``doc/design_review.rst`` expects. The passive spread of the kit moves it
 further than the specification allows, and only the trim can bring it back.
-The model predicts 1.1578 and 1.9989 MHz there, 1.4% and 1.6% under the core,
+The model predicts 1.1578 and 1.9988 MHz there, 1.4% and 1.6% under the core,
 and the tests hold the two within 3% at both corners. ``idd`` counts the core
 and the testbench's pfet diode, and it agrees with a count of the units'
 and amplifiers' currents within 0.02% at tt.

@@ -17,7 +17,7 @@ cell sinks current from its outputs and owns no load. Every filter node of
 pole positions depend on ratios of identical cells, with one exception. The
 termination of the last node is ``rxlpf_gmt``, the same cell with a longer
 degeneration string, whose Gm is the share of the unit's that the ladder
-stage's predistortion asks for (0.878 at tt, see ``doc/ladder.rst``). Its
+stage's predistortion asks for (0.879 at tt, see ``doc/ladder.rst``). Its
 pair, tails and layout are those of ``rxlpf_gm``, and signoff holds it to DRC,
 LVS and extraction as a cell of its own.
 

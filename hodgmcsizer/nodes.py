@@ -13,6 +13,7 @@ from .sizes import GmSizes, snap_size
 from .spec import is_positive, read_numbers
 
 PLATE_GRID = 0.01
+DRAW_PASSES = 4
 ROUNDING = 1e-9
 
 
@@ -89,18 +90,23 @@ def corner_nodes(units, order, bias, termination_r, load_points, mim, load_f, wi
     return out
 
 
-def figures_of(units, order, values, loss=None):
-    """Untrimmed model figures at one corner; with loss given, the losses are those shares of Gm"""
+def model_values(values, loss=None):
+    """Differential C and G of one corner; with loss given, the losses are those shares of Gm"""
     c_diff = np.array(values["c_side"]) / 2
-    g_diff = (np.array(values["g_side"]) / 2 if loss is None else np.array(loss) * values["gm"])
+    g_diff = np.array(values["g_side"]) / 2 if loss is None else np.array(loss) * values["gm"]
+    return c_diff, g_diff
+
+
+def figures_of(units, order, values, loss=None):
+    """Untrimmed model figures at one corner"""
+    c_diff, g_diff = model_values(values, loss)
     return ladder.model_figures(
         lambda f: ladder.response(units, order, c_diff, g_diff, values["gm"], f, values["gmt"])[0])
 
 
 def attenuation_at(units, order, values, f3db, loss=None):
     """Attenuation at three times the cutoff, where 4.5 MHz lies once the trim centres the cutoff"""
-    c_diff = np.array(values["c_side"]) / 2
-    g_diff = (np.array(values["g_side"]) / 2 if loss is None else np.array(loss) * values["gm"])
+    c_diff, g_diff = model_values(values, loss)
 
     def db(f):
         return 20 * math.log10(abs(ladder.response(units, order, c_diff, g_diff, values["gm"], f, values["gmt"])[0]))
@@ -146,17 +152,22 @@ def design(spec, context, fixed_l):
                                                       corner.vdd, spec.input_cm_v)
                                for node, load in load_sizes.items()}
 
-    # Predistortion at tt: solve the share, draw it, then solve the capacitances for the drawn one
+    # Predistortion at tt: solve the share and draw it until the drawn string repeats, since the
+    # termination's own output conductance is part of node loss; then solve for the drawn share
     zero = [0.0] * order
     point = bias_tt["point"]
-    values = corner_nodes(units, order, bias_tt, point.r, points["tt"], zero, spec.load_f, c["load_targets"].wiring_f)
-    c_norm, share = ladder.predistort(units, order, values["loss"])
-    for _ in range(3):
-        gmt, gmt_r = termination_sizes(c["gm"], point, share, c["resistors"])
-        values = corner_nodes(units, order, bias_tt, gmt_r, points["tt"], zero, spec.load_f,
-                              c["load_targets"].wiring_f)
-        drawn = values["gmt"] / values["gm"]
-        c_norm, _ = ladder.predistort(units, order, values["loss"], share=drawn, near=c_norm)
+    wiring = c["load_targets"].wiring_f
+    termination_r = point.r
+    for _ in range(DRAW_PASSES):
+        values = corner_nodes(units, order, bias_tt, termination_r, points["tt"], zero, spec.load_f, wiring)
+        c_norm, share = ladder.predistort(units, order, values["loss"])
+        gmt, drawn_r = termination_sizes(c["gm"], point, share, c["resistors"])
+        if drawn_r == termination_r:
+            break
+        termination_r = drawn_r
+    values = corner_nodes(units, order, bias_tt, termination_r, points["tt"], zero, spec.load_f, wiring)
+    drawn = values["gmt"] / values["gm"]
+    c_norm, _ = ladder.predistort(units, order, values["loss"], share=drawn, near=c_norm)
     wc = 2 * math.pi * spec.cutoff_hz
     required = 2 * c_norm * values["gm"] / wc
     mim_needed = [required[k] - values["c_side"][k] for k in range(order)]
@@ -170,8 +181,8 @@ def design(spec, context, fixed_l):
     for corner in c["corners"]:
         mim = [count * plate_capacitance(side, c["passives"][corner.name]) for count, side in arrays]
         ratio = c["ratios"][corner.name]["pair"]
-        values = corner_nodes(units, order, c["biases"][corner.name], gmt_r * ratio, points[corner.name], mim,
-                              spec.load_f, c["load_targets"].wiring_f)
+        values = corner_nodes(units, order, c["biases"][corner.name], termination_r * ratio, points[corner.name],
+                              mim, spec.load_f, wiring)
         if corner.name == "tt":
             reference_loss = values["loss"]
         values["mim"] = mim
