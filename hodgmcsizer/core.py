@@ -1,6 +1,5 @@
 """rxlpf_core: its schematics, the linear check of the ladder model and the core testbench"""
 
-import math
 from pathlib import Path
 from types import SimpleNamespace
 

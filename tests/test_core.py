@@ -1,6 +1,5 @@
 """rxlpf_core: its schematic, the core testbench and the ladder model against it"""
 
-import math
 
 import pytest
 

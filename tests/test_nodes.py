@@ -1,6 +1,5 @@
 """Ladder stage: plates, the termination cell, cost limits and the built report"""
 
-import json
 
 import pytest
 

@@ -1,6 +1,5 @@
 """Prototype stage: ladder values, poles and the specification's keys"""
 
-import json
 
 import numpy as np
 import pytest

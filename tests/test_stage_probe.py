@@ -1,7 +1,6 @@
 """Probes of the tables, runner, corners and sizing stages"""
 
 import re
-import shutil
 from pathlib import Path
 
 import numpy as np
