@@ -55,6 +55,12 @@ def model_at(record, corner="tt"):
     return (np.array(values["c_side"]) / 2, np.array(values["g_side"]) / 2, values["gm"], values["gmt"])
 
 
+def lcapy_at(g_values, record, corner="tt"):
+    """lcapy's ladder with the values of one corner of the record"""
+    c_diff, g_diff, gm, gmt = model_at(record, corner)
+    return ladder.lcapy_response(g_values, c_diff, g_diff, gm, gmt)
+
+
 def linear_deck(units, order, record):
     c_diff, g_diff, gm, gmt = model_at(record)
     wired = [(unit, ladder.wires(unit), gmt if unit.cell == ladder.TERMINATION else gm) for unit in units]
@@ -78,16 +84,15 @@ def run_response(deck, work, done, name):
 
 def compare_linear(g_values, record, freq, gain_db):
     """lcapy's RLC ladder against ngspice's gm-C network, up to 4.5 MHz and in f3db"""
-    c_diff, g_diff, gm, gmt = model_at(record)
-    model = ladder.lcapy_response(g_values, c_diff, g_diff, gm, gmt)
+    model = lcapy_at(g_values, record)
     band = freq <= measure.STOPBAND_HZ * (1 + 1e-9)
     predicted = 20 * np.log10(np.abs(model(freq[band])))
     worst = float(np.max(np.abs(predicted - gain_db[band])))
     simulated = measure.cutoff(freq, gain_db)
     modelled = ladder.model_figures(lambda f: complex(model(f)))["f3db_hz"]
-    return {"worst_db": worst, "f3db_ngspice": simulated, "f3db_lcapy": modelled,
-            "f3db_error": simulated / modelled - 1,
-            "passed": worst <= LINEAR_DB and abs(simulated / modelled - 1) <= LINEAR_CUTOFF}
+    error = simulated / modelled - 1
+    return {"worst_db": worst, "f3db_ngspice": simulated, "f3db_lcapy": modelled, "f3db_error": error,
+            "passed": worst <= LINEAR_DB and abs(error) <= LINEAR_CUTOFF}
 
 
 def linear_check(record, g_values, work, units=None):
@@ -135,8 +140,7 @@ def core_bench(corner, record, gm, build, work):
 
 def compare_core(g_values, record, figures):
     """lcapy's ladder at tt against the transistor-level core at tt"""
-    c_diff, g_diff, gm, gmt = model_at(record)
-    model = ladder.lcapy_response(g_values, c_diff, g_diff, gm, gmt)
+    model = lcapy_at(g_values, record)
     predicted = ladder.model_figures(lambda f: complex(model(f)))
     cutoff = figures["f3db_hz"] / predicted["f3db_hz"] - 1
     att = figures["att_db"] - predicted["att_db"]
