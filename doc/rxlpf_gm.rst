@@ -82,9 +82,9 @@ res_high_po share of +0.51e-3/K. The string is split symmetrically (two
 res_high_po bars, two res_xhigh_po bars, two res_high_po bars) so that both
 ends land on the same side of the resistor row.
 
-Every size is a field of ``GmSizes`` in ``hodgmcsizer/sizes.py``. The stages
-read them from ``build/rxlpf/sizing.json``, which the sizing stage writes from
-the gm/ID tables (``doc/tables.rst``).
+Every size is a field of ``GmSizes`` in ``hodgmcsizer/cells/gm.py``. The
+stages read them from ``build/rxlpf/sizing.json``, which the sizing stage
+writes from the gm/ID tables (``doc/tables.rst``).
 
 .. list-table:: Sizes from the sizing stage
    :header-rows: 1
@@ -232,8 +232,9 @@ every CI run.
 Layout
 ------
 
-``hodgmcsizer/layout.py`` places the devices and writes a Magic Tcl script
-from ``hodgmcsizer/templates/layout.tcl.j2``. Every device is drawn by the
+``hodgmcsizer/cells/gm.py`` places the devices, and
+``hodgmcsizer/layout/magic.py`` writes a Magic Tcl script from
+``hodgmcsizer/templates/layout.tcl.j2``. Every device is drawn by the
 kit's Magic generators (``sky130::sky130_fd_pr__nfet_01v8_lvt`` and the two
 poly resistors) with their own guard rings turned off. The script wires them,
 labels the ports and writes ``build/rxlpf/rxlpf_gm.gds``.

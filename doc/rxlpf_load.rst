@@ -70,8 +70,8 @@ are ``inp``, ``inn``, the six node nets, ``vcm``, ``vbn``, ``avdd`` and
 Load cell
 ---------
 
-The ladder stage sizes the load cells (``hodgmcsizer/loads.py``), and the
-netlist stage writes them from ``templates/rxlpf_load.spice.j2``. The sizes of
+The ladder stage sizes the load cells (``hodgmcsizer/cells/load.py``), and
+the netlist stage writes them from ``templates/rxlpf_load.spice.j2``. The sizes of
 this revision are in ``doc/reports/rxlpf_ladder.txt``.
 
 .. list-table::
@@ -206,8 +206,8 @@ built.
 
 Each load cell's loop is broken between ``cmo`` (A) and ``vsteer`` (B) by a
 zero-volt source ``vz`` (plus terminal at B) and a zero-amp source ``iz`` into
-A, which run one at a time. The post step ``hodgmcsizer/loops.py`` reads the
-runs and forms Middlebrook's loop gain
+A, which run one at a time. The post step ``hodgmcsizer/benches/cmloop.py``
+reads the runs and forms Middlebrook's loop gain
 
 .. math::
 

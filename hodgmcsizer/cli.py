@@ -4,21 +4,26 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (core, corners, firstcut, layout, loads, loops, netlist, nodes, passives, prototype, runner, sim, sizes,
-               sizing, spec, tables)
-from .core import CoreError
+from . import corners, firstcut, nodes, passives, prototype, runner, sizes, sizing, spec, tables
+from .benches import cmloop, core_ac, core_nodes, linear
+from .benches import gm as unit_bench
+from .benches.cmloop import LoopError
+from .cells import core as core_cells
+from .cells import gm as unit_cell
+from .cells import load as load_cells
+from .cells.core import CoreError
+from .cells.gm import SizeError
+from .cells.load import LoadError
 from .corners import CornerError
 from .kit import KitError
 from .ladder import LadderError
-from .layout import LayoutError
-from .loads import LoadError
-from .loops import LoopError
+from .layout import magic
+from .layout.drawing import LayoutError
 from .measure import MeasureError
 from .nodes import NodeError
 from .prototype import PrototypeError
 from .passives import SpreadError
 from .sim import SimError
-from .sizes import SizeError
 from .sizing import SizingError
 from .spec import SpecError
 from .tables import TableError
@@ -96,7 +101,7 @@ def cmd_ladder(design):
     found = tables.load_all(corner_list, tables.load_grid(design.path), out / "tables")
     results = runner.run_all(passives.jobs(corner_list), out / "tables")
     limits = nodes.load_limits(design.path)
-    load_targets = loads.load_targets(design.path)
+    load_targets = load_cells.load_targets(design.path)
     print(f"ladder: {len(load_targets.fixed_l)} lengths of the fixed loads at {len(corner_list)} corners and "
           "crossings", flush=True)
     result = nodes.study(design, corner_list, found, results, sizes.load(out / "sizing.json"),
@@ -107,9 +112,9 @@ def cmd_ladder(design):
     (out / "ladder_report.txt").write_text(text)
     print(text, end="")
     print("running ngspice: the linear gm-C network of the mapping at tt", flush=True)
-    check = core.linear_check(record, record_g["g"], out / "ladder_linear")
-    (out / "ladder_check.txt").write_text(core.describe_linear(check) + "\n")
-    print(core.describe_linear(check))
+    check = linear.linear_check(record, record_g["g"], out / "ladder_linear")
+    (out / "ladder_check.txt").write_text(linear.describe_linear(check) + "\n")
+    print(linear.describe_linear(check))
     print(f"wrote {out / 'ladder.json'}, {out / 'ladder_report.txt'} and {out / 'ladder_check.txt'}")
     if past:
         print(f"nodes past the loss limits: {', '.join(str(node) for node in past)}")
@@ -121,9 +126,9 @@ def cmd_netlist(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
     path = out / "rxlpf_gm.spice"
-    path.write_text(netlist.gm_schematic(gm))
+    path.write_text(unit_cell.gm_schematic(gm))
     print(f"wrote {path}")
-    for path in core.schematics(nodes.read(out / "ladder.json"), out):
+    for path in core_cells.schematics(nodes.read(out / "ladder.json"), out):
         print(f"wrote {path}")
 
 
@@ -133,7 +138,7 @@ def bench_text(design, **options):
     record = nodes.read(out / "ladder.json")
     extra = sizes.load_extra(out / "sizing.json")
     results = runner.run_all(passives.jobs(design_corners(design)), out / "tables")
-    text = loops.bench_deck(record, sizes.load(out / "sizing.json"), sizes.load_prediction(out / "sizing.json"),
+    text = cmloop.bench_deck(record, sizes.load(out / "sizing.json"), sizes.load_prediction(out / "sizing.json"),
                             extra["tail_reference_a"], results["tt"], design.trim_bits, design.trim_span,
                             design.load_f, design.supply_v, **options)
     return record, text
@@ -141,9 +146,9 @@ def bench_text(design, **options):
 
 def cmd_benches(design):
     _, text = bench_text(design)
-    path = build_dir(design) / loops.BENCH.name
+    path = build_dir(design) / cmloop.BENCH.name
     path.write_text(text)
-    print(f"wrote {path}; signoff runs the committed copy {loops.BENCH}")
+    print(f"wrote {path}; signoff runs the committed copy {cmloop.BENCH}")
 
 
 def corner_runs(design, run, workers=8):
@@ -161,14 +166,14 @@ def cmd_loops(design):
     out = build_dir(design)
     record, deck = bench_text(design, ac=False, probes=True)
     print("running ngspice: operating point of the loop bench at every corner and crossing", flush=True)
-    rest = corner_runs(design, lambda c: loops.run_rest(deck, c, out, out / "cmloop_rest" / c.name,
-                                                        record["order"]))
+    rest = corner_runs(design, lambda c: cmloop.run_rest(deck, c, out, out / "cmloop_rest" / c.name,
+                                                         record["order"]))
     targets = sizing.load_targets(design.path)
     windows = sizes.read_json(out / "sizing.json")["windows"]
-    rows = loops.rest_rows(rest, windows, loops.node_peaks(record), targets.signal_peak_v, targets.load_vsd_min)
-    text, _ = loops.describe_rest(rows, targets.load_vsd_min, f"python -m hodgmcsizer loops {design.path}")
+    rows = cmloop.rest_rows(rest, windows, cmloop.node_peaks(record), targets.signal_peak_v, targets.load_vsd_min)
+    text, _ = cmloop.describe_rest(rows, targets.load_vsd_min, f"python -m hodgmcsizer loops {design.path}")
     report = out / "sizing_report.txt"
-    before = report.read_text().split("\n\n" + loops.REST_TITLE)[0].rstrip("\n")
+    before = report.read_text().split("\n\n" + cmloop.REST_TITLE)[0].rstrip("\n")
     report.write_text(before + "\n\n" + text + "\n")
     print(text)
     print(f"wrote the common mode at rest into {report}")
@@ -177,12 +182,12 @@ def cmd_loops(design):
 def cmd_crossings(design):
     """The loop bench at every corner and crossing, into the committed report"""
     out = build_dir(design)
-    deck = loops.BENCH.read_text()
-    print(f"running ngspice: {loops.BENCH} at every corner and crossing", flush=True)
-    found = corner_runs(design, lambda c: loops.run_bench(deck, c, out, out / "cmloop_runs" / c.name))
+    deck = cmloop.BENCH.read_text()
+    print(f"running ngspice: {cmloop.BENCH} at every corner and crossing", flush=True)
+    found = corner_runs(design, lambda c: cmloop.run_bench(deck, c, out, out / "cmloop_runs" / c.name))
     rows = {row["name"]: row for row in spec.read_toml(Path(f"signoff/{design.name}.toml"), SpecError)["spec"]}
     limits = (rows["cm_pm"]["min"], rows["cm_ugf"]["min"], rows["cm_error"]["max"])
-    text, _ = loops.describe_loops(found, limits, f"python -m hodgmcsizer crossings {design.path}")
+    text, _ = cmloop.describe_loops(found, limits, f"python -m hodgmcsizer crossings {design.path}")
     path = Path("doc/reports") / f"{design.name}_cmloop.txt"
     path.write_text(text + "\n")
     print(text)
@@ -192,10 +197,10 @@ def cmd_crossings(design):
 def cmd_layout(design):
     out = build_dir(design)
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
-             "rxlpf_gmt": sizes.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
+             "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
     for cell, cell_sizes in cells.items():
         print(f"running magic on {cell}", flush=True)
-        script, gds = layout.write(cell_sizes, design.kit, out, cell=cell)
+        script, gds = magic.write(cell_sizes, design.kit, out, cell=cell)
         print(f"wrote {script} and {gds}")
 
 
@@ -209,37 +214,38 @@ def cmd_core(design):
         work = out / f"core_{corner.name}"
         if not corner.crossing:
             print(f"running ngspice: rxlpf_core AC at {corner.name}", flush=True)
-            rows.append((corner.name, core.core_bench(corner, record, gm, out, work)))
+            rows.append((corner.name, core_ac.core_bench(corner, record, gm, out, work)))
         print(f"running ngspice: node conductances at {corner.name}", flush=True)
-        measured = core.node_conductances(corner, record, gm, out, work)
-        losses.append((corner.name, core.compare_nodes(measured, record, corner.name)))
-    comparison = core.compare_core(record_g["g"], record, dict(rows)["tt"])
-    text = core.describe_core(rows, comparison, (limit(design, "f3db", "min"), limit(design, "f3db", "max")))
-    text += "\n\n" + core.describe_nodes(losses)
+        measured = core_nodes.node_conductances(corner, record, gm, out, work)
+        losses.append((corner.name, core_nodes.compare_nodes(measured, record, corner.name)))
+    comparison = core_ac.compare_core(record_g["g"], record, dict(rows)["tt"])
+    text = core_ac.describe_core(rows, comparison, (limit(design, "f3db", "min"), limit(design, "f3db", "max")))
+    text += "\n\n" + core_nodes.describe_nodes(losses)
     (out / "core_ac.txt").write_text(text + "\n")
     print(text)
     print(f"wrote {out / 'core_ac.txt'}")
 
     # Misses away from tt are reported, not fatal
-    missed = {name: core.nodes_past(result) for name, result in losses if not result["passed"]}
+    missed = {name: core_nodes.nodes_past(result) for name, result in losses if not result["passed"]}
     for name, past in missed.items():
-        print(f"node conductance past {core.NODE_LIMIT * 100:g}% of the ladder record at {name}: {past}")
+        print(f"node conductance past {core_nodes.NODE_LIMIT * 100:g}% of the ladder record at {name}: {past}")
     if not comparison["passed"]:
         raise CoreError("the lcapy model and the core at tt disagree")
     if "tt" in missed:
-        raise CoreError(f"node conductance past {core.NODE_LIMIT * 100:g}% of the ladder record at tt: {missed['tt']}")
+        raise CoreError(f"node conductance past {core_nodes.NODE_LIMIT * 100:g}% of the ladder record at tt: "
+                        f"{missed['tt']}")
 
 
 def cmd_op(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
     extra = sizes.load_extra(out / "sizing.json")
-    figures, extracted = sim.gm_op_both(gm, out / "rxlpf_gm.spice", f"signoff/{design.name}.toml", out,
-                                        iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
+    figures, extracted = unit_bench.gm_op_both(gm, out / "rxlpf_gm.spice", f"signoff/{design.name}.toml", out,
+                                               iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
     print("running ngspice: rxlpf_gm DC transfer and noise at tt, schematic", flush=True)
-    measured = sizing.gm_checks(gm, out / "rxlpf_gm.spice", out / "gm_checks", extra["tail_reference_a"],
-                             extra["input_cm_v"], figures)
-    report = sim.describe_op(figures, extracted) + "\n\n" + sizing.describe_check(
+    measured = unit_bench.gm_checks(gm, out / "rxlpf_gm.spice", out / "gm_checks", extra["tail_reference_a"],
+                                    extra["input_cm_v"], figures)
+    report = unit_bench.describe_op(figures, extracted) + "\n\n" + unit_bench.describe_check(
         sizes.load_prediction(out / "sizing.json"), measured)
     (out / "gm_op.txt").write_text(report + "\n")
     print(report)

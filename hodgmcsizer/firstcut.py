@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from .sizes import GmSizes, snap_size
+from .cells.gm import GmSizes
+from .sizes import snap_size
 
 # Read off single ngspice runs of the kit's tt models (doc/handcalc/*.sp)
 PAIR_ID_PER_W = 2.10e-6     # A/um, nfet_01v8_lvt, L 1 um, gm/ID 14, VDS 0.6 V, VSB 0.15 V

@@ -8,8 +8,11 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq
 
-from . import ladder, loads, passives, prototype, sizing
-from .sizes import GmSizes, snap_size
+from . import ladder, passives, prototype, sizing
+from .cells import load as load_cells
+from .cells import replica
+from .cells.gm import GmSizes
+from .sizes import snap_size
 from .spec import is_positive, read_numbers
 
 PLATE_GRID = 0.01
@@ -140,16 +143,17 @@ def design(spec, context, fixed_l):
     units, order = c["units"], c["order"]
     tt = c["tt"]
     bias_tt = c["biases"]["tt"]
-    load_sizes, per_unit = loads.size(c["load_targets"], c["tables"][("pfet", "tt")], c["tables"][("nfet", "tt")],
-                                      c["gm"], c["counts"], bias_tt["id"], fixed_l, tt.vdd, spec.input_cm_v)
+    load_sizes, per_unit = load_cells.size(c["load_targets"], c["tables"][("pfet", "tt")],
+                                           c["tables"][("nfet", "tt")], c["gm"], c["counts"], bias_tt["id"], fixed_l,
+                                           tt.vdd, spec.input_cm_v)
     points = {}
     for corner in c["corners"]:
         bias = c["biases"][corner.name]
-        points[corner.name] = {node: loads.load_point(c["tables"][("pfet", corner.name)],
-                                                      c["tables"][("nfet", corner.name)], load,
-                                                      bias["id"], c["load_targets"].fixed_share,
-                                                      loads.sense_current(load, bias["id"], c["gm"].tail_nf),
-                                                      corner.vdd, spec.input_cm_v)
+        points[corner.name] = {node: load_cells.load_point(c["tables"][("pfet", corner.name)],
+                                                           c["tables"][("nfet", corner.name)], load,
+                                                           bias["id"], c["load_targets"].fixed_share,
+                                                           load_cells.sense_current(load, bias["id"], c["gm"].tail_nf),
+                                                           corner.vdd, spec.input_cm_v)
                                for node, load in load_sizes.items()}
 
     # Predistortion at tt: solve the share and draw it until the drawn string repeats, since the
@@ -192,7 +196,7 @@ def design(spec, context, fixed_l):
     result["loads"], result["loops"] = mirrors(spec, c, load_sizes, result["corners"]["tt"], arrays)
     result["loop_target"] = c["load_targets"].loop_ugf_hz
     first = load_sizes[1]
-    result["replica"] = loads.replica(first, per_unit, 1 - c["load_targets"].fixed_share, c["gm"].tail_nf,
+    result["replica"] = replica.replica(first, per_unit, 1 - c["load_targets"].fixed_share, c["gm"].tail_nf,
                                       first.amp_fingers // first.sense_tail_fingers, c["load_targets"].replica_r,
                                       c["resistors"].xhigh_per_um, c["resistors"].xhigh_ends)
     for corner in c["corners"]:
@@ -221,13 +225,13 @@ def mirrors(spec, context, load_sizes, values, arrays):
         mim = count * plate_capacitance(side, passives)
         fixed = values["parasitic"][node - 1] + (spec.load_f if node == c["order"] else 0.0)
         ends = [fixed + factor * mim for factor in spec.trim_span]
-        chosen[node] = loads.choose_mirror(load, point["sense_gm"], ends[1], c["load_targets"].loop_ugf_hz)
-        g = loads.loop_transconductance(chosen[node], point["sense_gm"])
+        chosen[node] = load_cells.choose_mirror(load, point["sense_gm"], ends[1], c["load_targets"].loop_ugf_hz)
+        g = load_cells.loop_transconductance(chosen[node], point["sense_gm"])
         hand[node] = {"sense_gm": point["sense_gm"], "g_loop": g, "c_ends": ends,
                       "fixed_vsg": point["fixed_vsg"], "steered_vsg": point["steered_vsg"],
                       "ugf_ends": [g / (2 * math.pi * value) for value in ends],
-                      "second_pole": loads.second_pole(chosen[node], point["steered_finger_gm"],
-                                                       point["steered_finger_c"])}
+                      "second_pole": load_cells.second_pole(chosen[node], point["steered_finger_gm"],
+                                                            point["steered_finger_c"])}
     return chosen, hand
 
 
@@ -288,8 +292,8 @@ def record_of(result, spec):
         "units": [{"name": u.name, "source": u.source, "node": u.node, "crossed": u.crossed, "cell": u.cell}
                   for u in result["units"]],
         "fixed_l": chosen["fixed_l"],
-        "loads": {str(node): loads.as_dict(load) for node, load in chosen["loads"].items()},
-        "replica": loads.as_dict(chosen["replica"]),
+        "loads": {str(node): load_cells.as_dict(load) for node, load in chosen["loads"].items()},
+        "replica": load_cells.as_dict(chosen["replica"]),
         "loops": {str(node): hand for node, hand in chosen["loops"].items()},
         "rxlpf_gmt": chosen["gmt"].__dict__,
         "termination_share": chosen["share"],
@@ -356,9 +360,9 @@ def check_record(record, path):
         fail(f"'loads' must be numbered 1 to {order}, not {sorted(record['loads'])}")
     try:
         for node, data in record["loads"].items():
-            loads.load_from_dict(data, f"load of node {node}")
-        loads.replica_from_dict(record["replica"])
-    except loads.LoadError as error:
+            load_cells.load_from_dict(data, f"load of node {node}")
+        replica.replica_from_dict(record["replica"])
+    except load_cells.LoadError as error:
         fail(str(error))
     plates = record["plates"]
     if (not isinstance(plates, list) or len(plates) != order
@@ -432,7 +436,7 @@ def report(spec, record_g, result, limits, corner_list):
                      f"{load.diode_fingers:5d}")
     lines += [
         "",
-        "Hand formulas of the common-mode loops at tt (loop_transconductance in loads.py): G is the steered",
+        "Hand formulas of the common-mode loops at tt (loop_transconductance in cells/load.py): G is the steered",
         "current of a side for a volt of node common mode, C the node side at both ends of the trim span, and",
         "the second pole that of cmo (the diode's gm over the gates on cmo). The loop-break bench measures them.",
         f"  {'node':>4} {'sense gm uS':>11} {'G uS':>6} {'C0 pF':>6} {'C7 pF':>6} {'ugf0 kHz':>9} {'ugf7 kHz':>9} "

@@ -2,7 +2,7 @@
 
 from jinja2 import Environment, PackageLoader, StrictUndefined
 
-from .sizes import SUFFIXES
+SUFFIXES = "abcdefgh"
 
 
 def environment():

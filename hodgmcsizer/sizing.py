@@ -7,9 +7,10 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import fsolve
 
-from . import passives, sim
+from . import passives
+from .cells.gm import GmSizes
 from .firstcut import TC1_HIGH, TC1_XHIGH
-from .sizes import GmSizes, snap_size
+from .sizes import snap_size
 from .spec import read_numbers
 from .tables import NOISE_HZ, TableError
 
@@ -496,55 +497,3 @@ def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passi
 
 
 CMFB_BUDGET = 34e-6
-
-
-
-def gm_checks(sizes: GmSizes, netlist, work, iref, vcm, op_figures, amplitude=0.1):
-    """Transistor-level figures of the unit to hold against the sizing stage's predictions"""
-    rows = sim.gm_transfer(sizes, netlist, work, iref, vcm)
-    vd = [row[0] for row in rows]
-    side = [(row[2] - row[1]) / 2 for row in rows]
-    noise = sim.gm_noise(sizes, netlist, work, iref, vcm)
-    return {
-        "transconductance": op_figures["gm_cell"],
-        "drain_current": op_figures["id_pair"],
-        "pair_loss": sim.output_conductance(op_figures) / (2 * abs(op_figures["gm_cell"])),
-        "noise_density": noise["noise_white"],
-        "noise_density_10k": noise["noise_low"],
-        "hd3_dbc": hd3_from_transfer(vd, side, amplitude)[0],
-    }
-
-CHECKS = (
-    ("transconductance", "Gm", 1e6, "uS"),
-    ("drain_current", "drain current", 1e6, "uA"),
-    ("pair_loss", "loss of one unit", 100, "%"),
-    ("noise_density", "noise, white", 1e9, "nV/sqrt(Hz)"),
-    ("noise_density_10k", f"noise at {NOISE_HZ / 1e3:g} kHz", 1e9, "nV/sqrt(Hz)"),
-    ("hd3_dbc", "HD3", 1, "dBc"),
-)
-
-
-def compare(prediction, measured):
-    """Rows of figure, predicted, simulated and the difference (dB for HD3, percent otherwise)"""
-    rows = []
-    for key, label, scale, unit in CHECKS:
-        if key not in prediction or key not in measured:
-            raise SizingError(f"no {key} to compare")
-        predicted, simulated = prediction[key], measured[key]
-        if key == "hd3_dbc":
-            difference = predicted - simulated
-        else:
-            if simulated == 0:
-                raise SizingError(f"the simulated {key} is zero")
-            difference = 100 * (predicted / simulated - 1)
-        rows.append((key, label, predicted * scale, simulated * scale, difference, unit))
-    return rows
-
-
-def describe_check(prediction, measured):
-    lines = ["sizing prediction against ngspice on the schematic at tt",
-             f"{'figure':20} {'predicted':>10} {'ngspice':>10} {'difference':>11}"]
-    for key, label, predicted, simulated, difference, unit in compare(prediction, measured):
-        mark = "dB" if key == "hd3_dbc" else "%"
-        lines.append(f"{label:20} {predicted:10.3f} {simulated:10.3f} {difference:+10.2f} {mark}  {unit}")
-    return "\n".join(lines)

@@ -3,7 +3,9 @@
 
 import pytest
 
-from hodgmcsizer import core, corners, ladder, netlist, nodes, sim, sizes
+from hodgmcsizer import corners, ladder, nodes, sim, sizes
+from hodgmcsizer.benches import core_ac, core_nodes
+from hodgmcsizer.cells import core as core_cells
 
 from conftest import ROOT
 
@@ -22,7 +24,7 @@ def corner(name, spec_path):
 
 
 def test_core_schematic_wires_the_mapping():
-    text = netlist.core_schematic(ladder.mapping(3), 3)
+    text = core_cells.core_schematic(ladder.mapping(3), 3)
     assert ".subckt rxlpf_core inp inn n1p n1n n2p n2n n3p n3n vcm vbn avdd avss" in text
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("x")}
     assert lines["xin1"][1:] == ["inp", "inn", "n1p", "n1n", "vbn", "avss", "rxlpf_gm"]
@@ -48,7 +50,7 @@ def tt_bench(tmp_path_factory):
     record, gm = built()
     spec_path = ROOT / "specs" / "rxlpf.toml"
     print("\n  running ngspice: rxlpf_core AC at tt", end="", flush=True)
-    return core.core_bench(corner("tt", spec_path), record, gm, BUILT, tmp_path_factory.mktemp("core_tt"))
+    return core_ac.core_bench(corner("tt", spec_path), record, gm, BUILT, tmp_path_factory.mktemp("core_tt"))
 
 
 @pytest.mark.tool
@@ -62,10 +64,10 @@ def test_predicted_cutoff_within_10_percent_at_tt(tt_bench, say):
 @pytest.mark.tool
 def test_lcapy_against_the_core_at_tt(tt_bench, say):
     record, _ = built()
-    result = core.compare_core([1.0, 2.0, 1.0], record, tt_bench)
+    result = core_ac.compare_core([1.0, 2.0, 1.0], record, tt_bench)
     say(f"cutoff {result['cutoff_error'] * 100:+.2f}%, attenuation {result['att_error']:+.2f} dB")
-    assert abs(result["cutoff_error"]) <= core.CORE_CUTOFF
-    assert abs(result["att_error"]) <= core.CORE_DB
+    assert abs(result["cutoff_error"]) <= core_ac.CORE_CUTOFF
+    assert abs(result["att_error"]) <= core_ac.CORE_DB
 
 
 def tail_fingers(cell):
@@ -100,7 +102,7 @@ def test_supply_current_by_count(tt_bench, say):
 def test_untrimmed_corner_cutoff_against_the_ladder_model(name, spec_path, tmp_path, say):
     record, gm = built()
     say(f"running ngspice: rxlpf_core AC at {name}")
-    figures = core.core_bench(corner(name, spec_path), record, gm, BUILT, tmp_path)
+    figures = core_ac.core_bench(corner(name, spec_path), record, gm, BUILT, tmp_path)
     predicted = record["corners"][name]["figures"]["f3db_hz"]
     say(f"f3db {figures['f3db_hz'] / 1e6:.4f} MHz in ngspice, {predicted / 1e6:.4f} MHz by the model")
     assert figures["f3db_hz"] == pytest.approx(predicted, rel=0.03)
@@ -110,11 +112,11 @@ def test_untrimmed_corner_cutoff_against_the_ladder_model(name, spec_path, tmp_p
 def test_node_conductance_within_10_percent_at_tt(tmp_path, spec_path, say):
     record, gm = built()
     say("running ngspice: node conductances at tt, 1 uA differential at 1 kHz into one node at a time")
-    measured = core.node_conductances(corner("tt", spec_path), record, gm, BUILT, tmp_path)
-    result = core.compare_nodes(measured, record, "tt")
+    measured = core_nodes.node_conductances(corner("tt", spec_path), record, gm, BUILT, tmp_path)
+    result = core_nodes.compare_nodes(measured, record, "tt")
     for k, (m, p) in enumerate(zip(result["measured"], result["predicted"]), 1):
         say(f"node {k}: {m * 1e6:.3f} uS a side in ngspice, {p * 1e6:.3f} uS by the ladder stage")
-    assert result["passed"], f"{core.nodes_past(result)} past {core.NODE_LIMIT * 100:g}%"
+    assert result["passed"], f"{core_nodes.nodes_past(result)} past {core_nodes.NODE_LIMIT * 100:g}%"
 
 
 @pytest.mark.parametrize("ratio, passed", [(1.099, True), (1.101, False), (0.901, True), (0.899, False)])
@@ -122,7 +124,7 @@ def test_node_comparison_just_inside_and_past_10_percent(ratio, passed):
     record, _ = built()
     predicted = record["corners"]["tt"]["g_side"]
     measured = [g * ratio if k == 1 else g for k, g in enumerate(predicted)]
-    result = core.compare_nodes(measured, record, "tt")
+    result = core_nodes.compare_nodes(measured, record, "tt")
     assert result["passed"] is passed
     assert result["past"] == ([] if passed else [2])
 
@@ -130,29 +132,29 @@ def test_node_comparison_just_inside_and_past_10_percent(ratio, passed):
 NODE_OUTPUT = "g_n1 = 2.31e-06\ng_n2 = {second}\ng_n3 = 1.12e-06\n{done}\n"
 
 
-@pytest.mark.parametrize("second, done", [("1.16e-06x", core.NODES_DONE), ("nan", core.NODES_DONE),
-                                          ("", core.NODES_DONE), ("1.16e-06", "")])
+@pytest.mark.parametrize("second, done", [("1.16e-06x", core_nodes.NODES_DONE), ("nan", core_nodes.NODES_DONE),
+                                          ("", core_nodes.NODES_DONE), ("1.16e-06", "")])
 def test_garbled_or_missing_node_output_fails(second, done):
     text = NODE_OUTPUT.format(second=second, done=done)
     with pytest.raises(sim.SimError):
-        core.read_nodes(text, 3)
+        core_nodes.read_nodes(text, 3)
 
 
 def test_node_output_reads_in_node_order():
-    text = NODE_OUTPUT.format(second="1.16e-06", done=core.NODES_DONE)
-    assert core.read_nodes(text, 3) == [2.31e-06, 1.16e-06, 1.12e-06]
+    text = NODE_OUTPUT.format(second="1.16e-06", done=core_nodes.NODES_DONE)
+    assert core_nodes.read_nodes(text, 3) == [2.31e-06, 1.16e-06, 1.12e-06]
 
 
 @pytest.mark.parametrize("cutoff, att, passed", [(1.029, 0.49, True), (1.031, 0.0, False), (0.969, 0.0, False),
                                                  (1.0, 0.51, False), (1.0, -0.51, False)])
 def test_core_comparison_just_inside_and_past_its_limits(cutoff, att, passed):
     record, _ = built()
-    model = core.compare_core([1.0, 2.0, 1.0], record, {"f3db_hz": 1.5e6, "att_db": 28.0})["lcapy"]
+    model = core_ac.compare_core([1.0, 2.0, 1.0], record, {"f3db_hz": 1.5e6, "att_db": 28.0})["lcapy"]
     figures = {"f3db_hz": model["f3db_hz"] * cutoff, "att_db": model["att_db"] + att}
-    assert core.compare_core([1.0, 2.0, 1.0], record, figures)["passed"] is passed
+    assert core_ac.compare_core([1.0, 2.0, 1.0], record, figures)["passed"] is passed
 
 
 def test_missing_netlist_fails(tmp_path, spec_path):
     record, gm = built()
-    with pytest.raises(core.CoreError, match="run the netlist stage"):
-        core.core_bench(corner("tt", spec_path), record, gm, tmp_path, tmp_path / "run")
+    with pytest.raises(core_cells.CoreError, match="run the netlist stage"):
+        core_ac.core_bench(corner("tt", spec_path), record, gm, tmp_path, tmp_path / "run")

@@ -4,9 +4,11 @@ from dataclasses import replace
 
 import pytest
 
-from hodgmcsizer import firstcut, place_gm
-from hodgmcsizer.drawing import Drawing, LayoutError, Mos, Res, check_wires, tcl
-from hodgmcsizer.sizes import NFET, RES_HIGH, RES_XHIGH
+from hodgmcsizer import firstcut
+from hodgmcsizer.cells import gm as unit_cell
+from hodgmcsizer.cells.gm import NFET, RES_HIGH, RES_XHIGH
+from hodgmcsizer.layout.drawing import Drawing, LayoutError, Mos, Res, check_wires
+from hodgmcsizer.layout.magic import tcl
 
 DEVICES = {
     **{name: NFET for name in ("XMDa", "XMDb", "XM1a", "XM1b", "XM2a", "XM2b", "XT1", "XT2")},
@@ -24,7 +26,7 @@ def width(inst):
 
 @pytest.fixture(scope="module")
 def drawing():
-    return place_gm.place(firstcut.first_cut().sizes)
+    return unit_cell.place(firstcut.first_cut().sizes)
 
 
 def test_mirrored_about_axis(drawing):
@@ -70,12 +72,12 @@ def test_wire_spacing(gap, clash):
 def test_odd_unit_count_refused(units):
     sizes = replace(firstcut.first_cut().sizes, pair_units=units)
     with pytest.raises(ValueError, match="pair_units must be even"):
-        place_gm.place(sizes)
+        unit_cell.place(sizes)
 
 
 @pytest.mark.parametrize("units", [2, 4])
 def test_units_each_side(units):
     sizes = replace(firstcut.first_cut().sizes, pair_units=units)
-    names = [inst.name for inst in place_gm.place(sizes).instances]
+    names = [inst.name for inst in unit_cell.place(sizes).instances]
     assert len([name for name in names if name.startswith("XM1")]) == units
     assert len([name for name in names if name.startswith("XM2")]) == units

@@ -4,7 +4,9 @@ import shutil
 
 import pytest
 
-from hodgmcsizer import firstcut, kit, netlist, sim, sizes, spec
+from hodgmcsizer import firstcut, kit, sizes, spec
+from hodgmcsizer.benches import gm as unit_bench
+from hodgmcsizer.cells import gm as unit_cell
 
 
 @pytest.mark.tool
@@ -16,10 +18,10 @@ def test_op_matches_hand_calculation(tmp_path, spec_path, say):
     design = spec.load(spec_path)
     calc = firstcut.from_spec(design)
     schematic = tmp_path / "rxlpf_gm.spice"
-    schematic.write_text(netlist.gm_schematic(calc.sizes))
+    schematic.write_text(unit_cell.gm_schematic(calc.sizes))
 
     say(f"running ngspice gm_op in {tmp_path}, iref {calc.id * 1e6:.3f} uA, vcm {design.input_cm_v} V")
-    f = sim.gm_op(calc.sizes, schematic, tmp_path / "gm_op", iref=calc.id, vcm=design.input_cm_v)
+    f = unit_bench.gm_op(calc.sizes, schematic, tmp_path / "gm_op", iref=calc.id, vcm=design.input_cm_v)
     say(f"pair gm {f['gm_pair'] * 1e6:.2f} uS, gmb {f['gmb_pair'] * 1e6:.2f} uS, ID {f['id_pair'] * 1e6:.3f} uA, "
         f"gm/ID {f['gm_pair'] / f['id_pair']:.2f} /V, tail VDS {f['vds_tail']:.4f} V, "
         f"unit Gm {f['gm_cell'] * 1e6:.2f} uS")
@@ -48,11 +50,11 @@ def test_extracted_gm_matches_schematic(tmp_path, spec_path, say):
     gm = sizes.load(sizes_path)
     extra = sizes.load_extra(sizes_path)
     schematic = tmp_path / "rxlpf_gm.spice"
-    schematic.write_text(netlist.gm_schematic(gm))
+    schematic.write_text(unit_cell.gm_schematic(gm))
 
     say("running gm_op on the schematic and on the extracted netlist")
-    plain, laid = sim.gm_op_both(gm, schematic, str(root / "signoff" / "rxlpf.toml"), tmp_path,
-                                 iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
+    plain, laid = unit_bench.gm_op_both(gm, schematic, str(root / "signoff" / "rxlpf.toml"), tmp_path,
+                                        iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
     say(f"unit Gm {plain['gm_cell'] * 1e6:.2f} uS schematic, {laid['gm_cell'] * 1e6:.2f} uS extracted")
     assert laid["gm_cell"] == pytest.approx(plain["gm_cell"], rel=0.02)
     assert laid["vds_tail"] == pytest.approx(plain["vds_tail"], abs=0.005)

@@ -9,7 +9,8 @@ import sys
 import numpy as np
 import pytest
 
-from hodgmcsizer import core, ladder, measure, nodes, prototype
+from hodgmcsizer import ladder, measure, nodes, prototype
+from hodgmcsizer.benches import linear
 from hodgmcsizer.ladder import LadderError
 
 from conftest import ROOT
@@ -144,16 +145,16 @@ def built_record():
 def test_lcapy_against_ngspice_on_the_linear_network(tmp_path, say):
     record = built_record()
     say("running ngspice: the linear gm-C network of the built ladder")
-    result = core.linear_check(record, [1.0, 2.0, 1.0], tmp_path)
-    say(core.describe_linear(result))
-    assert result["worst_db"] < core.LINEAR_DB
-    assert abs(result["f3db_error"]) < core.LINEAR_CUTOFF
+    result = linear.linear_check(record, [1.0, 2.0, 1.0], tmp_path)
+    say(linear.describe_linear(result))
+    assert result["worst_db"] < linear.LINEAR_DB
+    assert abs(result["f3db_error"]) < linear.LINEAR_CUTOFF
     assert result["passed"]
 
 
 def shifted(record, offset_db=0.0, scale=1.0):
     """The lcapy curve of the record as if ngspice had printed it, moved by an offset or in frequency"""
-    c_diff, g_diff, gm, gmt = core.model_at(record)
+    c_diff, g_diff, gm, gmt = linear.model_at(record)
     model = ladder.lcapy_response([1.0, 2.0, 1.0], c_diff, g_diff, gm, gmt)
     freq = ladder.check_frequencies()
     return freq, 20 * np.log10(np.abs(model(freq / scale))) + offset_db
@@ -165,16 +166,16 @@ def test_linear_check_just_inside_and_past_its_db_limit(offset, passed):
     freq, gain = shifted(record)
     band = freq <= measure.STOPBAND_HZ
     gain = gain + np.where(band & (freq > 1e6), offset, 0.0)
-    assert core.compare_linear([1.0, 2.0, 1.0], record, freq, gain)["passed"] is passed
+    assert linear.compare_linear([1.0, 2.0, 1.0], record, freq, gain)["passed"] is passed
 
 
 @pytest.mark.parametrize("scale, passed", [(1.0045, True), (1.0055, False), (0.9945, False)])
 def test_linear_check_just_inside_and_past_its_cutoff_limit(scale, passed):
     record = built_record()
     freq, gain = shifted(record, scale=scale)
-    result = core.compare_linear([1.0, 2.0, 1.0], record, freq, gain)
+    result = linear.compare_linear([1.0, 2.0, 1.0], record, freq, gain)
     assert result["f3db_error"] == pytest.approx(scale - 1, abs=4e-4)
-    assert (abs(result["f3db_error"]) <= core.LINEAR_CUTOFF) is passed
+    assert (abs(result["f3db_error"]) <= linear.LINEAR_CUTOFF) is passed
 
 
 @pytest.mark.parametrize("where", ["early", "late"])
@@ -184,7 +185,7 @@ def test_linear_check_finds_the_worst_point_either_side(where):
     k = 10 if where == "early" else int(np.searchsorted(freq, 4.4e6))
     gain[k] += 0.2
     gain[len(gain) // 3] += 0.1
-    assert core.compare_linear([1.0, 2.0, 1.0], record, freq, gain)["worst_db"] == pytest.approx(0.2, abs=1e-6)
+    assert linear.compare_linear([1.0, 2.0, 1.0], record, freq, gain)["worst_db"] == pytest.approx(0.2, abs=1e-6)
 
 
 @pytest.mark.tool
@@ -199,11 +200,12 @@ def test_dropped_inversion_fails_the_first_check(tmp_path, say):
     (tmp_path / "record.json").write_text(json.dumps(record))
     script = (
         "import json, sys\n"
-        "from hodgmcsizer import core, ladder\n"
+        "from hodgmcsizer import ladder\n"
+        "from hodgmcsizer.benches import linear\n"
         f"record = json.load(open({str(tmp_path / 'record.json')!r}))\n"
         "units = ladder.mapping(record['order'])\n"
-        f"result = core.linear_check(record, [1.0, 2.0, 1.0], {str(tmp_path / 'run')!r}, units=units)\n"
-        "print(core.describe_linear(result))\n"
+        f"result = linear.linear_check(record, [1.0, 2.0, 1.0], {str(tmp_path / 'run')!r}, units=units)\n"
+        "print(linear.describe_linear(result))\n"
         "sys.exit(0 if result['passed'] else 3)\n")
     say("running the linear check in the copy")
     ran = subprocess.run([sys.executable, "-c", script], cwd=copy, capture_output=True, text=True, timeout=300)

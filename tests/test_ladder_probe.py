@@ -7,14 +7,18 @@ import re
 import numpy as np
 import pytest
 
-from hodgmcsizer import core, corners, ladder, loads, measure, netlist, nodes, prototype, sizes, tables
-from hodgmcsizer.core import CoreError
+from hodgmcsizer import corners, ladder, measure, nodes, prototype, sizes, tables
+from hodgmcsizer.benches import core_ac, linear
+from hodgmcsizer.cells import core as core_cells
+from hodgmcsizer.cells import gm as unit_cell
+from hodgmcsizer.cells import load as load_cells
+from hodgmcsizer.cells.core import CoreError
+from hodgmcsizer.cells.gm import SizeError
+from hodgmcsizer.cells.load import LoadError
 from hodgmcsizer.ladder import LadderError
-from hodgmcsizer.loads import LoadError
 from hodgmcsizer.measure import MeasureError
 from hodgmcsizer.nodes import NodeError
 from hodgmcsizer.prototype import PrototypeError
-from hodgmcsizer.sizes import SizeError
 
 from conftest import ROOT
 
@@ -48,11 +52,11 @@ def lines_of(text, prefix):
 @pytest.mark.parametrize("order", [2, 4])
 def test_schematic_and_linear_deck_wire_the_mapping(order):
     units = ladder.mapping(order)
-    schematic = netlist.core_schematic(units, order)
+    schematic = core_cells.core_schematic(units, order)
     ports = " ".join(f"n{k}p n{k}n" for k in range(1, order + 1))
     assert f".subckt rxlpf_core inp inn {ports} vcm vbn avdd avss" in schematic
     cells = lines_of(schematic, "x")
-    deck = lines_of(core.linear_deck(units, order, predistorted_record(order, [0.03] * order)), "g")
+    deck = lines_of(linear.linear_deck(units, order, predistorted_record(order, [0.03] * order)), "g")
     assert len(deck) == 2 * len(units)
     for unit in units:
         w = ladder.wires(unit)
@@ -69,10 +73,10 @@ def test_schematic_and_linear_deck_wire_the_mapping(order):
 
 def test_linear_deck_sinks_from_outn_as_the_cell_does():
     # ngspice's G element drives its current from n+ to n-, so n+ = outn sinks Gm (v(inp) - v(inn))
-    cell = lines_of(netlist.gm_schematic(sizes.load(built("sizing.json"))), "XM1")
+    cell = lines_of(unit_cell.gm_schematic(sizes.load(built("sizing.json"))), "XM1")
     assert cell and all(parts[1:3] == ["outn", "inp"] for parts in cell.values())
     unit = ladder.Unit("xf12", 1, 2, False)
-    deck = lines_of(core.linear_deck([unit], 2, predistorted_record(2, [0.03, 0.03])), "g")
+    deck = lines_of(linear.linear_deck([unit], 2, predistorted_record(2, [0.03, 0.03])), "g")
     assert deck["gxf12n"][1:5] == ["n2n", "0", "n1p", "n1n"]
     assert float(deck["gxf12n"][5]) > 0
 
@@ -82,8 +86,8 @@ def test_linear_deck_sinks_from_outn_as_the_cell_does():
 def test_linear_network_of_even_orders_matches_lcapy(order, loss, tmp_path, say):
     record = predistorted_record(order, loss)
     say(f"running ngspice: the linear gm-C network of order {order}")
-    result = core.linear_check(record, prototype.values(order), tmp_path, units=ladder.mapping(order))
-    say(core.describe_linear(result))
+    result = linear.linear_check(record, prototype.values(order), tmp_path, units=ladder.mapping(order))
+    say(linear.describe_linear(result))
     assert result["passed"]
 
 
@@ -229,21 +233,21 @@ VSD = 0.4
 
 
 def test_fingers_for_at_its_limit_of_16(pfet):
-    vsg = pfet.vgs_where("id", FIXED_CURRENT / loads.MAX_FINGERS, 8.0, 8.0, vds=VSD)
+    vsg = pfet.vgs_where("id", FIXED_CURRENT / load_cells.MAX_FINGERS, 8.0, 8.0, vds=VSD)
     target = pfet.at("gm_id", 8.0, 8.0, vsg, VSD)
-    assert loads.fingers_for(pfet, 8.0, 8.0, FIXED_CURRENT, VSD, target) == loads.MAX_FINGERS
+    assert load_cells.fingers_for(pfet, 8.0, 8.0, FIXED_CURRENT, VSD, target) == load_cells.MAX_FINGERS
     with pytest.raises(LoadError, match="no count up to 16"):
-        loads.fingers_for(pfet, 8.0, 8.0, FIXED_CURRENT, VSD, target * 1.001)
+        load_cells.fingers_for(pfet, 8.0, 8.0, FIXED_CURRENT, VSD, target * 1.001)
 
 
 def test_fingers_for_a_width_off_the_table_names_the_width(pfet):
     with pytest.raises(LoadError, match="table width"):
-        loads.fingers_for(pfet, 7.0, 8.0, FIXED_CURRENT, VSD, 12.0)
+        load_cells.fingers_for(pfet, 7.0, 8.0, FIXED_CURRENT, VSD, 12.0)
 
 
 def test_nearest_width_is_a_table_width_nearest_the_target(pfet):
     current = 0.15 * 5.85e-6 / 2 / 5
-    w = loads.nearest_width(pfet, 2.0, current, VSD, 14.0)
+    w = load_cells.nearest_width(pfet, 2.0, current, VSD, 14.0)
     assert w in set(pfet.widths.tolist())
     vsg = pfet.vgs_where("id", current, w, 2.0, vds=VSD)
     chosen = abs(pfet.at("gm_id", w, 2.0, vsg, VSD) - 14.0)
@@ -254,13 +258,13 @@ def test_nearest_width_is_a_table_width_nearest_the_target(pfet):
             continue
         assert chosen <= abs(pfet.at("gm_id", float(other), 2.0, vsg, VSD) - 14.0)
     with pytest.raises(LoadError, match="carries"):
-        loads.nearest_width(pfet, 2.0, 1.0, VSD, 14.0)
+        load_cells.nearest_width(pfet, 2.0, 1.0, VSD, 14.0)
 
 
 def test_diode_count_at_its_limit_of_12():
-    assert loads.diode_count([1], 1 / 12, 1) == loads.MAX_DIODE
+    assert load_cells.diode_count([1], 1 / 12, 1) == load_cells.MAX_DIODE
     with pytest.raises(LoadError, match="diode count"):
-        loads.diode_count([1], 1 / 13, 1)
+        load_cells.diode_count([1], 1 / 13, 1)
 
 
 LOAD = ("fixed_share = 0.85\nfixed_w = 8.0\nfixed_l = [4.0, 8.0]\nfixed_gm_over_id = 12.0\nsteered_l = 2.0\n"
@@ -278,7 +282,7 @@ def spec_with(tmp_path, section, body, line):
 
 
 @pytest.mark.parametrize("section, body, line, read, error", [
-    ("load", LOAD, "fixed_l = [4.0, true]", loads.load_targets, LoadError),
+    ("load", LOAD, "fixed_l = [4.0, true]", load_cells.load_targets, LoadError),
     ("ladder", LADDER, "gain_cost_max_db = true", nodes.load_limits, NodeError),
 ])
 def test_section_key_of_the_wrong_type_fails(tmp_path, section, body, line, read, error):
@@ -289,7 +293,7 @@ def test_section_key_of_the_wrong_type_fails(tmp_path, section, body, line, read
 def test_fixed_lengths_out_of_order_are_refused_or_sorted(tmp_path):
     path = spec_with(tmp_path, "load", LOAD, "fixed_l = [8.0, 4.0]")
     try:
-        targets = loads.load_targets(path)
+        targets = load_cells.load_targets(path)
     except LoadError:
         return
     assert targets.fixed_l == (4.0, 8.0)
@@ -315,9 +319,9 @@ def test_garbled_prototype_record_fails_on_reading(tmp_path, record, key):
 def use_record(path, work):
     """What the netlist, ladder and core stages make of a ladder record"""
     record = nodes.read(path)
-    core.schematics(record, work)
-    core.linear_deck(nodes.units_of(record), record["order"], record)
-    core.core_deck(TT, record, sizes.load(built("sizing.json")), [])
+    core_cells.schematics(record, work)
+    linear.linear_deck(nodes.units_of(record), record["order"], record)
+    core_ac.core_deck(TT, record, sizes.load(built("sizing.json")), [])
 
 
 def unknown_cell(record):

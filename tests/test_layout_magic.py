@@ -4,7 +4,8 @@ import shutil
 
 import pytest
 
-from hodgmcsizer import firstcut, kit, layout
+from hodgmcsizer import firstcut, kit
+from hodgmcsizer.layout import magic
 
 PORTS = ("inp", "inn", "outp", "outn", "vbn", "avss")
 
@@ -16,7 +17,7 @@ def test_magic_writes_gds_and_ports(tmp_path, say):
     sizes = firstcut.first_cut().sizes
 
     say(f"running magic on rxlpf_gm in {tmp_path}")
-    script, gds = layout.write(sizes, "sky130", tmp_path)
+    script, gds = magic.write(sizes, "sky130", tmp_path)
     say(f"wrote {script.name} and {gds.name}, {gds.stat().st_size} bytes")
     assert gds.stat().st_size > 0
 

@@ -4,17 +4,20 @@ from dataclasses import asdict
 
 import pytest
 
-from hodgmcsizer import firstcut, layout, place_gm
-from hodgmcsizer.drawing import tcl
+from hodgmcsizer import firstcut
+from hodgmcsizer.cells import gm as unit_cell
+from hodgmcsizer.cells.gm import SizeError
 from hodgmcsizer.kit import KitError
-from hodgmcsizer.sizes import SizeError
+from hodgmcsizer.layout import magic
+from hodgmcsizer.layout.drawing import LayoutError
+from hodgmcsizer.layout.magic import tcl
 
 SIZES = firstcut.first_cut().sizes
 
 
 def test_writes_tcl_without_magic(tmp_path):
-    script, gds = layout.write(asdict(SIZES), "sky130", tmp_path, run=False)
-    assert script.read_text() == tcl(place_gm.place(SIZES), gds.resolve())
+    script, gds = magic.write(asdict(SIZES), "sky130", tmp_path, run=False)
+    assert script.read_text() == tcl(unit_cell.place(SIZES), gds.resolve())
     assert not gds.exists()
 
 
@@ -22,7 +25,7 @@ def test_missing_parameter(tmp_path):
     data = asdict(SIZES)
     del data["pair_w"]
     with pytest.raises(SizeError, match="pair_w"):
-        layout.write(data, "sky130", tmp_path / "out", run=False)
+        magic.write(data, "sky130", tmp_path / "out", run=False)
     assert not (tmp_path / "out").exists()
 
 
@@ -36,19 +39,19 @@ def test_missing_parameter(tmp_path):
 def test_garbled_parameter(tmp_path, key, value, message):
     data = {**asdict(SIZES), key: value}
     with pytest.raises(SizeError, match=message):
-        layout.write(data, "sky130", tmp_path / "out", run=False)
+        magic.write(data, "sky130", tmp_path / "out", run=False)
     assert not (tmp_path / "out").exists()
 
 
 def test_unknown_kit(tmp_path):
     with pytest.raises(KitError, match="nokit"):
-        layout.write(SIZES, "nokit", tmp_path / "out", run=False)
+        magic.write(SIZES, "nokit", tmp_path / "out", run=False)
     with pytest.raises(KitError, match="nokit"):
-        place_gm.place(SIZES, "nokit")
+        unit_cell.place(SIZES, "nokit")
     assert not (tmp_path / "out").exists()
 
 
 def test_unknown_cell(tmp_path):
-    with pytest.raises(layout.LayoutError, match="no placer for cell rxlpf_nocell"):
-        layout.write(SIZES, "sky130", tmp_path / "out", cell="rxlpf_nocell", run=False)
+    with pytest.raises(LayoutError, match="no placer for cell rxlpf_nocell"):
+        magic.write(SIZES, "sky130", tmp_path / "out", cell="rxlpf_nocell", run=False)
     assert not (tmp_path / "out").exists()

@@ -6,7 +6,7 @@ import pytest
 
 from hodgmcsizer import firstcut, kit
 from hodgmcsizer.kit import KitError
-from hodgmcsizer.sizes import NFET
+from hodgmcsizer.cells.gm import NFET
 
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
 

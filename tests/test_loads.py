@@ -5,8 +5,9 @@ import re
 
 import pytest
 
-from hodgmcsizer import loads
-from hodgmcsizer.loads import LoadError, LoadSizes
+from hodgmcsizer.cells import load as load_cells
+from hodgmcsizer.cells import replica as replica_cell
+from hodgmcsizer.cells.load import LoadError, LoadSizes
 
 from conftest import ROOT
 
@@ -23,18 +24,18 @@ def sizes(**values):
 
 def test_diode_count_makes_whole_steered_fingers():
     # 15% of four and of two units at two tail fingers: 1.2 d and 0.6 d fingers
-    assert loads.diode_count([4, 2, 2], 0.15, 2) == 5
-    assert loads.diode_count([2], 0.25, 2) == 1
-    assert loads.diode_count([4], 0.15, 2) == 5
+    assert load_cells.diode_count([4, 2, 2], 0.15, 2) == 5
+    assert load_cells.diode_count([2], 0.25, 2) == 1
+    assert load_cells.diode_count([4], 0.15, 2) == 5
 
 
 def test_diode_count_that_never_comes_out_whole_fails():
     with pytest.raises(LoadError, match="diode count"):
-        loads.diode_count([1], 0.0123, 1)
+        load_cells.diode_count([1], 0.0123, 1)
 
 
 def test_schematic_has_the_fingers_and_no_averager():
-    text = loads.schematic(sizes())
+    text = load_cells.schematic(sizes())
     assert ".subckt rxlpf_load1 outp outn vcm cmo vsteer vbp vbn avdd avss" in text
     devices = [line.split() for line in text.splitlines() if line.startswith("X")]
     fixed = [d for d in devices if d[0].startswith("XF")]
@@ -51,7 +52,7 @@ def test_schematic_has_the_fingers_and_no_averager():
 
 
 def test_amplifier_sense_pairs_against_vcm():
-    text = loads.schematic(sizes())
+    text = load_cells.schematic(sizes())
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
     assert lines["XAp"][1:4] == ["na", "outp", "tp"]
     assert lines["XVp"][1:4] == ["cmo", "vcm", "tp"]
@@ -70,34 +71,34 @@ def test_mirror_share_and_diode_follow_the_counts():
 
 def test_loop_transconductance_by_hand():
     # 50 uS of sense gm, 1.3 for the mirror, 6 steered fingers on 7 diode fingers
-    assert loads.loop_transconductance(sizes(), 50e-6) == pytest.approx(50e-6 * 1.3 * 6 / 7)
+    assert load_cells.loop_transconductance(sizes(), 50e-6) == pytest.approx(50e-6 * 1.3 * 6 / 7)
 
 
 @pytest.mark.parametrize("target, mirror", [(0.95e6, 0), (0.96e6, 1), (1.3e6, 2), (2.0e6, 4)])
 def test_choose_mirror_takes_the_fewest_fingers(target, mirror):
     # On 5 pF: 0 fingers give 955 kHz, 1 gives 1.17 MHz, 2 gives 1.43 MHz, 3 gives 1.77 MHz, 4 gives 2.23 MHz
-    chosen = loads.choose_mirror(sizes(mirror_fingers=0), 50e-6, 5e-12, target)
+    chosen = load_cells.choose_mirror(sizes(mirror_fingers=0), 50e-6, 5e-12, target)
     assert chosen.mirror_fingers == mirror
 
 
 def test_choose_mirror_past_reach_fails():
     with pytest.raises(LoadError, match="no mirror"):
-        loads.choose_mirror(sizes(mirror_fingers=0), 50e-6, 5e-12, 50e6)
+        load_cells.choose_mirror(sizes(mirror_fingers=0), 50e-6, 5e-12, 50e6)
 
 
 def test_second_pole_by_hand():
     # 7 diode fingers at 10 uS over 7 + 12 fingers of 80 fF
     expected = 7 * 10e-6 / (2 * math.pi * 19 * 80e-15)
-    assert loads.second_pole(sizes(), 10e-6, 80e-15) == pytest.approx(expected)
+    assert load_cells.second_pole(sizes(), 10e-6, 80e-15) == pytest.approx(expected)
 
 
 def test_replica_carries_one_unit_and_its_steered_share():
-    replica = loads.replica(sizes(), 14, 0.15, 2, 5, 100e3, 1477.0, 48.0)
+    replica = replica_cell.replica(sizes(), 14, 0.15, 2, 5, 100e3, 1477.0, 48.0)
     assert replica.fixed_fingers == 28
     # Two sides of 15% of a unit at two tail fingers on a diode of 5: 3 fingers
     assert (replica.standin_fingers, replica.standin_diode) == (3, 5)
     assert 2 * (48.0 + 1477.0 * replica.r_l) == pytest.approx(100e3, rel=1e-4)
-    text = loads.replica_schematic(replica)
+    text = replica_cell.replica_schematic(replica)
     assert ".subckt rxlpf_replica vcm vbp vbn avdd avss" in text
     assert "xunit vcm vcm r r vbn avss rxlpf_gm" in text
     lines = {line.split()[0]: line.split() for line in text.splitlines() if line.startswith("X")}
@@ -108,12 +109,12 @@ def test_replica_carries_one_unit_and_its_steered_share():
 
 def test_replica_with_a_share_that_is_not_whole_fingers_fails():
     with pytest.raises(LoadError, match="not whole"):
-        loads.replica(sizes(), 14, 0.13, 2, 5, 100e3, 1477.0, 48.0)
+        replica_cell.replica(sizes(), 14, 0.13, 2, 5, 100e3, 1477.0, 48.0)
 
 
 def test_replica_shorter_than_its_contacts_fails():
     with pytest.raises(LoadError, match="shorter"):
-        loads.replica(sizes(), 14, 0.15, 2, 5, 50.0, 1477.0, 48.0)
+        replica_cell.replica(sizes(), 14, 0.15, 2, 5, 50.0, 1477.0, 48.0)
 
 
 @pytest.mark.parametrize("field, value", [("fixed_fingers", 0), ("steered_fingers", 1.5), ("fixed_l", 0.3),
@@ -125,14 +126,14 @@ def test_bad_sizes_fail(field, value):
 
 
 def test_missing_size_fails():
-    data = loads.as_dict(sizes())
+    data = load_cells.as_dict(sizes())
     del data["mirror_fingers"]
     with pytest.raises(LoadError, match="mirror_fingers"):
-        loads.load_from_dict(data)
+        load_cells.load_from_dict(data)
 
 
 def test_load_section_is_read(spec_path):
-    targets = loads.load_targets(spec_path)
+    targets = load_cells.load_targets(spec_path)
     assert targets.fixed_share == pytest.approx(0.85)
     assert targets.fixed_l == (4.0, 8.0)
 
@@ -153,26 +154,26 @@ def test_bad_load_section_fails(tmp_path, text, key):
     body = "\n".join(line for line in full.splitlines() if not line.startswith(key + " ")) + "\n" + text
     path.write_text("[load]\n" + body + "\n")
     with pytest.raises(LoadError, match=key):
-        loads.load_targets(path)
+        load_cells.load_targets(path)
 
 
 def test_no_load_section_fails(tmp_path):
     path = tmp_path / "probe.toml"
     path.write_text('name = "probe"\n')
     with pytest.raises(LoadError, match=r"\[load\]"):
-        loads.load_targets(path)
+        load_cells.load_targets(path)
 
 
 def test_replica_with_a_short_pfet_fails():
-    replica = loads.replica(sizes(), 14, 0.15, 2, 5, 100e3, 1477.0, 48.0)
-    data = loads.as_dict(replica)
+    replica = replica_cell.replica(sizes(), 14, 0.15, 2, 5, 100e3, 1477.0, 48.0)
+    data = load_cells.as_dict(replica)
     data["steered_l"] = 0.3
     with pytest.raises(LoadError, match="0.35"):
-        loads.replica_from_dict(data)
+        replica_cell.replica_from_dict(data)
 
 
 def test_replica_missing_a_size_fails():
-    data = loads.as_dict(loads.replica(sizes(), 14, 0.15, 2, 5, 100e3, 1477.0, 48.0))
+    data = load_cells.as_dict(replica_cell.replica(sizes(), 14, 0.15, 2, 5, 100e3, 1477.0, 48.0))
     del data["r_l"]
     with pytest.raises(LoadError, match="the replica lacks 'r_l'"):
-        loads.replica_from_dict(data)
+        replica_cell.replica_from_dict(data)

@@ -8,8 +8,9 @@ import numpy as np
 import pytest
 from scipy.optimize import brentq
 
-from hodgmcsizer import loops, sim
-from hodgmcsizer.loops import LoopError
+from hodgmcsizer import sim
+from hodgmcsizer.benches import cmloop
+from hodgmcsizer.benches.cmloop import LoopError
 
 LINEAR_DECK = Path(__file__).parent / "cases" / "linear_loop.sp"
 LINEAR_DONE = "LINEAR LOOP DONE"
@@ -19,7 +20,7 @@ G1, RX, CX = 100e-6, 10e3, 1e-12
 G2, RA, CA = 150e-6, 1e6, 2e-12
 RB, CB = 2e6, 1e-12
 
-FREQ = np.logspace(math.log10(loops.START_HZ), math.log10(loops.STOP_HZ), loops.ROWS)
+FREQ = np.logspace(math.log10(cmloop.START_HZ), math.log10(cmloop.STOP_HZ), cmloop.ROWS)
 
 
 def linear_gain(freq):
@@ -41,10 +42,10 @@ def linear_run(tmp_path_factory):
     print("\n  running ngspice: both runs of the linear loop", end="", flush=True)
     text = sim.run_deck(work / LINEAR_DECK.name, work)
     assert LINEAR_DONE in text, f"ngspice did not reach '{LINEAR_DONE}'"
-    freq_v, (v_a, v_b) = loops.read_run(work / "linear_loop_v.txt", 2)
-    freq_i, (i_vz,) = loops.read_run(work / "linear_loop_i.txt", 1)
+    freq_v, (v_a, v_b) = cmloop.read_run(work / "linear_loop_v.txt", 2)
+    freq_i, (i_vz,) = cmloop.read_run(work / "linear_loop_i.txt", 1)
     assert np.array_equal(freq_v, freq_i)
-    return freq_v, loops.loop_gain(v_a, v_b, i_vz)
+    return freq_v, cmloop.loop_gain(v_a, v_b, i_vz)
 
 
 @pytest.mark.tool
@@ -58,9 +59,9 @@ def test_loop_gain_of_a_linear_loop(linear_run, say):
 @pytest.mark.tool
 def test_margins_of_a_linear_loop(linear_run, say):
     freq, gain = linear_run
-    ugf = brentq(lambda f: abs(linear_gain(f)) - 1, loops.START_HZ, loops.STOP_HZ, rtol=1e-12)
+    ugf = brentq(lambda f: abs(linear_gain(f)) - 1, cmloop.START_HZ, cmloop.STOP_HZ, rtol=1e-12)
     pm = 180 + math.degrees(np.angle(linear_gain(ugf)))
-    found = loops.margins(freq, gain)
+    found = cmloop.margins(freq, gain)
     say(f"ugf {found['ugf_hz'] / 1e6:.4f} MHz, pm {found['pm_deg']:.3f} deg; "
         f"analytic {ugf / 1e6:.4f} MHz, {pm:.3f} deg")
     assert found["falls"] == 1
@@ -71,7 +72,7 @@ def test_margins_of_a_linear_loop(linear_run, say):
 # Margins of synthetic loops
 
 def test_margins_of_one_pole():
-    found = loops.margins(FREQ, one_pole(100.0))
+    found = cmloop.margins(FREQ, one_pole(100.0))
     ugf = 1e5 * math.sqrt(100.0 ** 2 - 1)
     assert found["falls"] == 1
     assert found["ugf_hz"] == pytest.approx(ugf, rel=1e-3)
@@ -80,14 +81,14 @@ def test_margins_of_one_pole():
 
 
 @pytest.mark.parametrize("gain, message", [
-    (np.ones(loops.ROWS, dtype=complex), "never above unity"),
+    (np.ones(cmloop.ROWS, dtype=complex), "never above unity"),
     (one_pole(0.5), "never above unity"),
     (one_pole(1e9, pole_hz=1e3), "never falls through unity"),
     (one_pole(-100.0), "not negative feedback"),
 ], ids=["starts_at_unity", "starts_below_unity", "stays_above_unity", "positive_feedback"])
 def test_margins_refuse_a_loop_without_a_margin(gain, message):
     with pytest.raises(LoopError, match=message):
-        loops.margins(FREQ, gain)
+        cmloop.margins(FREQ, gain)
 
 
 @pytest.mark.parametrize("phase_deg, least_pm", [([-5, -106, -124, -170], 56.0), ([-5, -134, -116, -170], 46.0)],
@@ -98,7 +99,7 @@ def test_two_falls_give_the_least_margin_and_the_first_frequency(phase_deg, leas
     log_magnitude = np.interp(x, [3, 5, 6, 8, 9], [2, -0.5, 0.5, -2, -3])
     phase = np.interp(x, [3, 4.6, 6.4, 9], phase_deg)
     gain = 10 ** log_magnitude * np.exp(1j * np.radians(phase))
-    found = loops.margins(FREQ, gain)
+    found = cmloop.margins(FREQ, gain)
     assert found["falls"] == 2
     assert found["ugf_hz"] == pytest.approx(10 ** 4.6, rel=1e-6)
     assert found["pm_deg"] == pytest.approx(least_pm, abs=1e-6)
@@ -108,7 +109,7 @@ def test_margins_refuse_nan():
     gain = one_pole(100.0)
     gain[100] = complex("nan")
     with pytest.raises(LoopError, match="not finite"):
-        loops.margins(FREQ, gain)
+        cmloop.margins(FREQ, gain)
 
 
 # Worst figures
@@ -117,25 +118,25 @@ def test_margins_refuse_nan():
 def test_worst_names_each_least_figure(reverse):
     items = [("1_0", {"pm_deg": 62.0, "ugf_hz": 3e6}), ("2_7", {"pm_deg": 48.0, "ugf_hz": 9e6}),
              ("3_0", {"pm_deg": 55.0, "ugf_hz": 5e6})]
-    w = loops.worst(dict(reversed(items) if reverse else items))
+    w = cmloop.worst(dict(reversed(items) if reverse else items))
     assert w["pm"] == ("2_7", 48.0)
     assert w["ugf"] == ("1_0", 3e6)
 
 
 def test_worst_of_nothing_fails():
     with pytest.raises(LoopError):
-        loops.worst({})
+        cmloop.worst({})
 
 
 @pytest.mark.parametrize("reverse", [False, True])
 def test_worst_error_keeps_its_sign(reverse):
     items = [("1_0", -3e-3), ("2_7", 1e-3)]
-    assert loops.worst_error(dict(reversed(items) if reverse else items)) == ("1_0", -3e-3)
+    assert cmloop.worst_error(dict(reversed(items) if reverse else items)) == ("1_0", -3e-3)
 
 
 def test_worst_error_of_nothing_fails():
     with pytest.raises(LoopError):
-        loops.worst_error({})
+        cmloop.worst_error({})
 
 
 # Files of the bench
@@ -163,8 +164,8 @@ def run_folder(folder):
     folder.mkdir()
     for name, (dc, _) in PROBES.items():
         write_probe(folder, name, one_pole(dc))
-    (folder / loops.OP_FILE).write_text("".join(f"cm_error_n{name} = {error:.6e}\n"
-                                                for name, (_, error) in PROBES.items()))
+    (folder / cmloop.OP_FILE).write_text("".join(f"cm_error_n{name} = {error:.6e}\n"
+                                                 for name, (_, error) in PROBES.items()))
     deck = folder.parent / "cmloop.sp"
     deck.write_text("* cmloop: loop-break AC\n* shape: order=2 codes=0,7\n")
     return deck
@@ -172,10 +173,10 @@ def run_folder(folder):
 
 def test_synthetic_probe_gives_its_gain(tmp_path):
     write_probe(tmp_path, "1_0", one_pole(100.0))
-    freq, (v_a, v_b) = loops.read_run(tmp_path / "cmloop_1_0_v.txt", 2)
-    _, (i_vz,) = loops.read_run(tmp_path / "cmloop_1_0_i.txt", 1)
+    freq, (v_a, v_b) = cmloop.read_run(tmp_path / "cmloop_1_0_v.txt", 2)
+    _, (i_vz,) = cmloop.read_run(tmp_path / "cmloop_1_0_i.txt", 1)
     assert freq == pytest.approx(FREQ, rel=1e-9)
-    assert np.allclose(loops.loop_gain(v_a, v_b, i_vz), one_pole(100.0), rtol=1e-8)
+    assert np.allclose(cmloop.loop_gain(v_a, v_b, i_vz), one_pole(100.0), rtol=1e-8)
 
 
 def short(lines):
@@ -209,12 +210,12 @@ def test_read_run_refuses_a_spoiled_file(spoil, message, tmp_path):
     path = tmp_path / "cmloop_1_0_v.txt"
     path.write_text("\n".join(spoil(path.read_text().splitlines())) + "\n")
     with pytest.raises(LoopError, match=message):
-        loops.read_run(path, 2)
+        cmloop.read_run(path, 2)
 
 
 def test_read_run_refuses_a_missing_file(tmp_path):
     with pytest.raises(LoopError, match="cannot read"):
-        loops.read_run(tmp_path / "cmloop_1_0_v.txt", 2)
+        cmloop.read_run(tmp_path / "cmloop_1_0_v.txt", 2)
 
 
 @pytest.mark.parametrize("text, message", [
@@ -223,28 +224,28 @@ def test_read_run_refuses_a_missing_file(tmp_path):
     ("cm_error_n1_0 = 1e-3\ncm_error_n2_0 = 2e-3\ncm_error_n1_0 = 1e-3\n", "given twice"),
 ], ids=["unread_line", "missing_probe", "probe_twice"])
 def test_read_errors_refuses_a_spoiled_file(text, message, tmp_path):
-    path = tmp_path / loops.OP_FILE
+    path = tmp_path / cmloop.OP_FILE
     path.write_text(text)
     with pytest.raises(LoopError, match=message):
-        loops.read_errors(path, ["1_0", "2_0"])
+        cmloop.read_errors(path, ["1_0", "2_0"])
 
 
 def test_post_fails_without_its_folder(tmp_path, capsys):
     deck = run_folder(tmp_path / "run")
-    assert loops.post([str(tmp_path / "missing"), str(deck)]) == 1
+    assert cmloop.post([str(tmp_path / "missing"), str(deck)]) == 1
     assert "no run folder" in capsys.readouterr().err
 
 
 def test_post_fails_with_a_file_missing(tmp_path, capsys):
     deck = run_folder(tmp_path / "run")
     (tmp_path / "run" / "cmloop_2_7_i.txt").unlink()
-    assert loops.post([str(tmp_path / "run"), str(deck)]) == 1
+    assert cmloop.post([str(tmp_path / "run"), str(deck)]) == 1
     assert "cmloop_2_7_i.txt" in capsys.readouterr().err
 
 
 def test_post_prints_every_figure(tmp_path, capsys):
     deck = run_folder(tmp_path / "run")
-    assert loops.post([str(tmp_path / "run"), str(deck)]) == 0
+    assert cmloop.post([str(tmp_path / "run"), str(deck)]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     names = {"pm_min_deg", "ugf_min_khz", "cm_error_worst_mv"}
     for name in PROBES:
@@ -254,18 +255,18 @@ def test_post_prints_every_figure(tmp_path, capsys):
     assert float(figures["ugf_min_khz"]) == pytest.approx(1e2 * math.sqrt(80.0 ** 2 - 1), rel=1e-3)
 
 
-# Faults that these cases found in loops.py, mended since
+# Faults that these cases found in cmloop.py, mended since
 
 def test_post_fails_on_a_garbled_shape_line(tmp_path):
     deck = run_folder(tmp_path / "run")
     deck.write_text("* cmloop: loop-break AC\n* shape: order=2 codes\n")
-    assert loops.post([str(tmp_path / "run"), str(deck)]) == 1
+    assert cmloop.post([str(tmp_path / "run"), str(deck)]) == 1
 
 
 def test_post_fails_without_signoff_dir(tmp_path, monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     monkeypatch.chdir(tmp_path)
-    assert loops.post([]) == 1
+    assert cmloop.post([]) == 1
     assert "no run folder" in capsys.readouterr().err
 
 
@@ -290,7 +291,7 @@ def tt_corner():
 @pytest.fixture(scope="module")
 def tt_bench(tmp_path_factory):
     assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
-    return loops.run_bench(BENCH.read_text(), tt_corner(), BUILT, tmp_path_factory.mktemp("cmloop_tt"))
+    return cmloop.run_bench(BENCH.read_text(), tt_corner(), BUILT, tmp_path_factory.mktemp("cmloop_tt"))
 
 
 @pytest.mark.tool
@@ -300,8 +301,8 @@ def test_unity_gain_frequency_against_the_hand_figure(tt_bench, say):
     record = nodes.read(BUILT / "ladder.json")
     results, _ = tt_bench
     for node, hand in sorted(record["loops"].items()):
-        for (code, _), predicted in zip(loops.codes(3, (0.75, 1.30)), hand["ugf_ends"]):
-            measured = results[loops.probe(int(node), code)]["ugf_hz"]
+        for (code, _), predicted in zip(cmloop.codes(3, (0.75, 1.30)), hand["ugf_ends"]):
+            measured = results[cmloop.probe(int(node), code)]["ugf_hz"]
             say(f"node {node} code {code}: {measured / 1e3:.0f} kHz in ngspice, {predicted / 1e3:.0f} kHz by the hand formula "
                 f"(G {hand['g_loop'] * 1e6:.1f} uS over C)")
             assert measured == pytest.approx(predicted, rel=0.20)
@@ -350,14 +351,14 @@ def test_overshoot_of_a_step_against_the_margin(tmp_path, say):
     corner = tt_corner()
     deck = BENCH.read_text()
     say(f"running ngspice: the loop bench at tt with {SLOW_CMO_F * 1e12:g} pF more on cmo{SLOW_PROBE}")
-    results, _ = loops.run_bench(slowed(deck), corner, BUILT, tmp_path / "ac")
+    results, _ = cmloop.run_bench(slowed(deck), corner, BUILT, tmp_path / "ac")
     margin = results[SLOW_PROBE]["pm_deg"]
 
     say(f"running ngspice: a {STEP_V * 1e3:g} mV step of that load cell's vcm")
     work = tmp_path / "step"
     work.mkdir()
     title, _, body = step_deck(deck, record["input_cm_v"]).partition("\n")
-    (work / "step.sp").write_text(title + "\n" + loops.header(corner, BUILT, record["order"]) + body)
+    (work / "step.sp").write_text(title + "\n" + cmloop.header(corner, BUILT, record["order"]) + body)
     assert "STEP DONE" in sim.run_deck(work / "step.sp", work)
     data = np.loadtxt(work / "step.txt")
     time, common = data[:, 0], data[:, 1]
@@ -383,8 +384,8 @@ def test_committed_bench_is_current():
 
 def test_sizing_report_holds_the_common_mode_at_rest():
     text = (BUILT / "sizing_report.txt").read_text()
-    assert text.count(loops.REST_TITLE) == 1
-    rows = [line.split() for line in text.split(loops.REST_TITLE)[1].splitlines()
+    assert text.count(cmloop.REST_TITLE) == 1
+    rows = [line.split() for line in text.split(cmloop.REST_TITLE)[1].splitlines()
             if line[:1].isalpha() and len(line.split()) == 11 and not line.startswith("corner")]
     # Every corner and crossing, three nodes each
     assert len(rows) == 7 * 3
@@ -403,7 +404,7 @@ def test_node_peaks_of_the_lossless_ladder_by_hand():
     values["g_side"] = [0.0, 0.0, 0.0]
     values["gmt"] = values["gm"]
     # Doubly terminated ladder: node 1 peaks at 1.5836, the inductor current at 1.1547, node 3 at 1
-    assert loops.node_peaks(record) == pytest.approx([1.5836, 1.1547, 1.0], rel=2e-3)
+    assert cmloop.node_peaks(record) == pytest.approx([1.5836, 1.1547, 1.0], rel=2e-3)
 
 
 WINDOW = {"vgs": 0.6, "tail_floor": 0.12, "source_swing": 0.02, "vdd": 1.2}
@@ -424,8 +425,8 @@ def rest_of(common, vsd_drop=0.0):
     (1.0, 0.80, 0.181, "short"),
 ])
 def test_rest_rows_name_each_finding(peak, common, drop, finding):
-    rows = loops.rest_rows(rest_of(common, drop), {"tt": WINDOW}, [peak], 0.05, 0.22)
-    _, found = loops.describe_rest(rows, 0.22, "probe")
+    rows = cmloop.rest_rows(rest_of(common, drop), {"tt": WINDOW}, [peak], 0.05, 0.22)
+    _, found = cmloop.describe_rest(rows, 0.22, "probe")
     assert {key for key, where in found.items() if where} == ({finding} if finding else set())
 
 
@@ -434,7 +435,7 @@ def test_rest_rows_name_each_finding(peak, common, drop, finding):
     (70.0, 800e3, 0.02001, True), (70.0, 800e3, -0.02001, True)])
 def test_describe_loops_names_what_is_past_a_row(pm, ugf, error, past):
     results = {"tt": ({"1_0": {"pm_deg": pm, "ugf_hz": ugf}}, {"1_0": error})}
-    _, found = loops.describe_loops(results, (60, 750, 20), "probe")
+    _, found = cmloop.describe_loops(results, (60, 750, 20), "probe")
     assert bool(found) == past
 
 
@@ -445,22 +446,23 @@ def test_describe_loops_names_what_is_past_a_row(pm, ugf, error, past):
     ("colour = 1\n", "unread"),
 ])
 def test_read_probes_refuses_a_spoiled_file(tmp_path, text, message):
-    path = tmp_path / loops.PROBE_FILE
+    path = tmp_path / cmloop.PROBE_FILE
     path.write_text(text)
     with pytest.raises(LoopError, match=message):
-        loops.read_probes(path, 1)
+        cmloop.read_probes(path, 1)
 
 
 @pytest.mark.tool
 def test_static_error_against_the_closed_core(tt_bench, say):
-    from hodgmcsizer import core, nodes, sizes
+    from hodgmcsizer import nodes, sizes
+    from hodgmcsizer.benches import core_ac
 
     record = nodes.read(BUILT / "ladder.json")
     say("running ngspice: rxlpf_core with its loops closed at tt")
-    figures = core.core_bench(tt_corner(), record, sizes.load(BUILT / "sizing.json"), BUILT,
-                              Path(BUILT / "core_tt"))
+    figures = core_ac.core_bench(tt_corner(), record, sizes.load(BUILT / "sizing.json"), BUILT,
+                                 Path(BUILT / "core_tt"))
     _, errors = tt_bench
     for node in range(1, record["order"] + 1):
-        bench, closed = errors[loops.probe(node, 0)], figures[f"cm_error_n{node}"]
+        bench, closed = errors[cmloop.probe(node, 0)], figures[f"cm_error_n{node}"]
         say(f"node {node}: {bench * 1e3:+.3f} mV in the loop bench, {closed * 1e3:+.3f} mV in the core")
         assert bench == pytest.approx(closed, abs=0.05e-3)

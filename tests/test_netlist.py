@@ -5,8 +5,9 @@ from dataclasses import replace
 
 import pytest
 
-from hodgmcsizer import firstcut, netlist
-from hodgmcsizer.sizes import NFET, RES_HIGH, RES_XHIGH, GmSizes
+from hodgmcsizer import firstcut
+from hodgmcsizer.cells import gm as unit_cell
+from hodgmcsizer.cells.gm import NFET, RES_HIGH, RES_XHIGH, GmSizes
 
 SECOND = GmSizes(pair_w=2.5, pair_l=0.5, pair_units=4, tail_w=3.0, tail_l=1.5, tail_nf=4,
                  rhigh_l=5.2, rxhigh_l=2.35)
@@ -26,7 +27,7 @@ def instances(text):
 
 @pytest.mark.parametrize("sizes", [firstcut.first_cut().sizes, SECOND], ids=["first_cut", "second"])
 def test_devices_and_sizes(sizes):
-    text = netlist.gm_schematic(sizes)
+    text = unit_cell.gm_schematic(sizes)
     found = instances(text)
     print(f"{len(found)} instances for {sizes}")
 
@@ -54,7 +55,7 @@ def test_devices_and_sizes(sizes):
 
 
 def test_ports_and_no_multiplier():
-    text = netlist.gm_schematic(SECOND)
+    text = unit_cell.gm_schematic(SECOND)
     assert ".subckt rxlpf_gm inp inn outp outn vbn avss" in text.splitlines()
     for line in text.splitlines():
         if line.startswith("X"):
@@ -65,4 +66,4 @@ def test_ports_and_no_multiplier():
 def test_counts_past_the_names_refused(field, count):
     sizes = replace(SECOND, **{field: count})
     with pytest.raises(ValueError, match=field):
-        netlist.gm_schematic(sizes)
+        unit_cell.gm_schematic(sizes)

@@ -5,7 +5,7 @@ import pytest
 
 from hodgmcsizer import nodes, passives, sizing
 from hodgmcsizer.nodes import CostLimits, NodeError
-from hodgmcsizer.sizes import GmSizes
+from hodgmcsizer.cells.gm import GmSizes
 
 from conftest import ROOT, assert_committed
 

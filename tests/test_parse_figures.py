@@ -5,16 +5,17 @@ from pathlib import Path
 import pytest
 
 from hodgmcsizer import sim
+from hodgmcsizer.benches import gm as unit_bench
 from hodgmcsizer.sim import SimError
 
 # Output of the op analysis of gm_bench.sp.j2 on the sizing stage's sizes at tt
 TEXT = (Path(__file__).parent / "cases" / "gm_op_tt.txt").read_text()
-DONE = sim.BENCH_DONE
+DONE = unit_bench.BENCH_DONE
 
 
 def test_complete_text():
-    figures = sim.parse_figures(TEXT, sim.OP_FIGURES, DONE)
-    assert set(figures) == set(sim.OP_FIGURES)
+    figures = sim.parse_figures(TEXT, unit_bench.OP_FIGURES, DONE)
+    assert set(figures) == set(unit_bench.OP_FIGURES)
     assert figures["gm_cell"] == pytest.approx(1.8847290853e-05)
 
 
@@ -29,4 +30,4 @@ def test_complete_text():
 def test_broken_text(text):
     assert text != TEXT
     with pytest.raises(SimError):
-        sim.parse_figures(text, sim.OP_FIGURES, DONE)
+        sim.parse_figures(text, unit_bench.OP_FIGURES, DONE)

@@ -6,7 +6,9 @@ import math
 import numpy as np
 import pytest
 
-from hodgmcsizer import firstcut, sim, sizes, sizing, spec
+from hodgmcsizer import firstcut, sizes, sizing, spec
+from hodgmcsizer.benches import gm as unit_bench
+from hodgmcsizer.cells import gm as unit_cell
 from hodgmcsizer.sizing import SizingError, SmallSignal
 from hodgmcsizer.tables import TableError
 
@@ -29,10 +31,10 @@ def test_prediction_matches_ngspice(tmp_path, say):
     gm, extra, prediction = built()
     schematic = BUILT / "rxlpf_gm.spice"
     say(f"running the operating point, DC transfer and noise of {schematic} at tt")
-    figures = sim.gm_op(gm, schematic, tmp_path / "op", iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
-    measured = sizing.gm_checks(gm, schematic, tmp_path / "checks", extra["tail_reference_a"], extra["input_cm_v"],
-                             figures)
-    for line in sizing.describe_check(prediction, measured).splitlines():
+    figures = unit_bench.gm_op(gm, schematic, tmp_path / "op", iref=extra["tail_reference_a"], vcm=extra["input_cm_v"])
+    measured = unit_bench.gm_checks(gm, schematic, tmp_path / "checks", extra["tail_reference_a"], extra["input_cm_v"],
+                                 figures)
+    for line in unit_bench.describe_check(prediction, measured).splitlines():
         say(line)
     assert prediction["transconductance"] == pytest.approx(measured["transconductance"], rel=0.10)
     assert prediction["drain_current"] == pytest.approx(measured["drain_current"], rel=0.10)
@@ -166,7 +168,7 @@ def test_report_names_an_empty_window(spec_path, width, empty):
     from hodgmcsizer import corners
     design = spec.load(spec_path)
     tt = corners.Corner("tt", "tt", 1.2, 27.0)
-    gm = sizes.GmSizes(1.5, 1.0, 2, 8.0, 2.0, 2, 9.91, 1.42)
+    gm = unit_cell.GmSizes(1.5, 1.0, 2, 8.0, 2.0, 2, 9.91, 1.42)
     prediction = {key: 1.0 for key in ("transconductance", "drain_current", "unit_current", "tail_reference",
                                         "tail_vgs", "tail_vds", "pair_vgs", "pair_gm", "pair_gmb", "pair_gm_id",
                                         "tail_gm_id", "r", "gm_r", "noise_density", "noise_density_10k",
@@ -193,20 +195,20 @@ def test_targets_garbled_value_fails(tmp_path, spec_path):
 
 
 def test_compare_signs_and_missing():
-    rows = sizing.compare({key: 2.0 for key, *_ in sizing.CHECKS}, {key: 1.0 for key, *_ in sizing.CHECKS})
+    rows = unit_bench.compare({key: 2.0 for key, *_ in unit_bench.CHECKS}, {key: 1.0 for key, *_ in unit_bench.CHECKS})
     assert all(row[4] > 0 for row in rows)
-    rows = sizing.compare({key: 1.0 for key, *_ in sizing.CHECKS}, {key: 2.0 for key, *_ in sizing.CHECKS})
+    rows = unit_bench.compare({key: 1.0 for key, *_ in unit_bench.CHECKS}, {key: 2.0 for key, *_ in unit_bench.CHECKS})
     assert all(row[4] < 0 for row in rows)
     with pytest.raises(SizingError, match="no hd3_dbc"):
-        sizing.compare({key: 1.0 for key, *_ in sizing.CHECKS[:-1]}, {key: 1.0 for key, *_ in sizing.CHECKS})
+        unit_bench.compare({key: 1.0 for key, *_ in unit_bench.CHECKS[:-1]}, {key: 1.0 for key, *_ in unit_bench.CHECKS})
     with pytest.raises(SizingError, match="zero"):
-        sizing.compare({key: 1.0 for key, *_ in sizing.CHECKS}, {key: 0.0 for key, *_ in sizing.CHECKS})
+        unit_bench.compare({key: 1.0 for key, *_ in unit_bench.CHECKS}, {key: 0.0 for key, *_ in unit_bench.CHECKS})
 
 
 def test_prediction_garbled_fails(tmp_path):
     bad = tmp_path / "sizing.json"
     bad.write_text(json.dumps({"prediction": {"transconductance": "high"}}))
-    with pytest.raises(sizes.SizeError, match="not a number"):
+    with pytest.raises(unit_cell.SizeError, match="not a number"):
         sizes.load_prediction(bad)
 
 
@@ -217,7 +219,7 @@ def test_window_floor_matches_ngspice(tmp_path, say):
     gm, extra, _ = built()
     window = sizes.load_figures(BUILT / "sizing.json", "windows.tt")
     say(f"running the DC transfer of the schematic at the window's lowest common mode, {window['low']:.3f} V")
-    rows = sim.gm_transfer(gm, BUILT / "rxlpf_gm.spice", tmp_path, extra["tail_reference_a"], window["low"])
+    rows = unit_bench.gm_transfer(gm, BUILT / "rxlpf_gm.spice", tmp_path, extra["tail_reference_a"], window["low"])
     at = {round(row[0], 4): row for row in rows}
     drive = -2 * sizing.load_targets(ROOT / "specs" / "rxlpf.toml").signal_peak_v
     rest, low = at[0.0][3], at[round(drive, 4)][3]

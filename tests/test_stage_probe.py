@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from hodgmcsizer import corners, kit, passives, runner, sim, sizes, sizing, spec, tables
+from hodgmcsizer.cells import gm as unit_cell
 from hodgmcsizer.corners import CornerError
 from hodgmcsizer.kit import KitError
 from hodgmcsizer.sim import SimError
@@ -646,7 +647,7 @@ def test_corner_window_that_does_not_settle_fails():
     targets = sizing.Targets(gm_over_id=14.0, gm_r=2.0, pair_units=2, pair_loss_max=0.008, tail_nf=2, tail_l=2.0,
                              tail_gm_over_id=18.0, tail_gds_id_max=1.0, input_cm_v=0.8, load_vsd_min=0.22,
                              signal_peak_v=0.05, units_in_block=8)
-    gm = sizes.GmSizes(1.5, 1.0, 2, 8.0, 2.0, 2, 9.91, 1.42)
+    gm = unit_cell.GmSizes(1.5, 1.0, 2, 8.0, 2.0, 2, 9.91, 1.42)
     with pytest.raises(SizingError, match="converge|settle"):
         window = sizing.corner_window(OscillatingTable(), gm, targets, 8e-5, 1.2, 27.0, 25e3)
         print(f"window returned: tail floor {window['tail_floor']:.3f} V, lowest {window['low']:.3f} V")

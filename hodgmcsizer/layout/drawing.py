@@ -1,13 +1,8 @@
-"""Layout primitives: geometry, wiring checks and the Magic Tcl writer"""
+"""Layout primitives and wiring checks"""
 
-import os
-import subprocess
 from dataclasses import dataclass, field
-from pathlib import Path
 
-from . import kit
-from .render import render
-from .sizes import GRID
+GRID = 0.005
 
 
 class LayoutError(RuntimeError):
@@ -168,25 +163,3 @@ def check_wires(drawing):
                 if a.net != b.net and a.near(b, SPACE - 1e-6):
                     raise LayoutError(f"{drawing.cell}: {layer} of {a.net} and {b.net} closer than "
                                       f"{SPACE} um near ({a.x0:.3f}, {a.y0:.3f})")
-
-
-def tcl(drawing, gds_path):
-    return render("layout.tcl.j2", drawing=drawing, gds=str(gds_path))
-
-
-def run_magic(script_path, work, timeout=300):
-    rc = kit.magicrc()
-    env = dict(os.environ)
-    try:
-        result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(Path(script_path).resolve())],
-                                cwd=work, env=env, capture_output=True, text=True, timeout=timeout,
-                                stdin=subprocess.DEVNULL)
-    except FileNotFoundError as error:
-        raise LayoutError("magic is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise LayoutError(f"magic did not finish {script_path.name} in {timeout} s") from error
-    log = Path(work) / (Path(script_path).stem + ".magic.log")
-    log.write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "LAYOUT DONE" not in result.stdout:
-        raise LayoutError(f"magic failed on {script_path} (see {log})")
-    return log

@@ -1,8 +1,78 @@
-"""Placement of rxlpf_gm"""
+"""rxlpf_gm: sizes, schematic and placement"""
 
-from . import kit
-from .drawing import MCON, MOS_COLUMN_HALF, WIRE, Drawing, Instance, Mos, Rect, Res, check_wires, via1
-from .sizes import NFET, RES_HIGH, RES_XHIGH, SUFFIXES, GmSizes
+import math
+from dataclasses import dataclass, fields
+
+from .. import kit
+from ..layout.drawing import GRID, MCON, MOS_COLUMN_HALF, WIRE, Drawing, Instance, Mos, Rect, Res, check_wires, via1
+from ..render import SUFFIXES, render
+
+NFET = "sky130_fd_pr__nfet_01v8_lvt"
+RES_HIGH = "sky130_fd_pr__res_high_po_0p69"
+RES_XHIGH = "sky130_fd_pr__res_xhigh_po_1p41"
+MAX_COUNT = len(SUFFIXES)
+
+
+class SizeError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class GmSizes:
+    """Sizes of rxlpf_gm in um, per finger where a device has fingers"""
+
+    pair_w: float
+    pair_l: float
+    pair_units: int
+    tail_w: float
+    tail_l: float
+    tail_nf: int
+    rhigh_l: float
+    rxhigh_l: float
+
+    def check(self):
+        for field in fields(self):
+            value = getattr(self, field.name)
+            if field.type in ("int", int):
+                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
+                    raise SizeError(f"{field.name} must be a whole number of at least 1, not {value!r}")
+            else:
+                if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value <= 0:
+                    raise SizeError(f"{field.name} must be a positive length in um, not {value!r}")
+                if abs(round(value / GRID) * GRID - value) > 1e-9:
+                    raise SizeError(f"{field.name} = {value} um is off the {GRID} um grid")
+        if self.pair_units % 2:
+            raise SizeError(f"pair_units must be even, so that each half of the pair row holds as many M1 as M2 "
+                            f"units, not {self.pair_units}")
+        if self.tail_nf % 2:
+            raise SizeError(f"tail_nf must be even so that both ends of a tail are sources, not {self.tail_nf}")
+        for name in ("pair_units", "tail_nf"):
+            if getattr(self, name) > MAX_COUNT:
+                raise SizeError(f"{name} = {getattr(self, name)} is more than the {MAX_COUNT} that the netlist names")
+        kit.check_device(NFET, self.pair_w, self.pair_l)
+        kit.check_device(NFET, self.tail_w, self.tail_l)
+        kit.check_device(RES_HIGH, 0.69, self.rhigh_l)
+        kit.check_device(RES_XHIGH, 1.41, self.rxhigh_l)
+        return self
+
+
+def gm_from_dict(data, where="sizes"):
+    if not isinstance(data, dict):
+        raise SizeError(f"{where}: expected a table of sizes, found {type(data).__name__}")
+    names = [field.name for field in fields(GmSizes)]
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise SizeError(f"{where}: missing {', '.join(missing)}")
+    unknown = sorted(set(data) - set(names))
+    if unknown:
+        raise SizeError(f"{where}: unknown {', '.join(unknown)}")
+    return GmSizes(**{name: data[name] for name in names}).check()
+
+
+def gm_schematic(sizes: GmSizes, cell="rxlpf_gm"):
+    sizes.check()
+    return render("rxlpf_gm.spice.j2", s=sizes, cell=cell)
+
 
 PORTS = ("inp", "inn", "outp", "outn", "vbn", "avss")
 

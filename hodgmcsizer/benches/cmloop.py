@@ -1,12 +1,4 @@
-"""Common-mode loops: the loop-break bench, the loop gain it measures and its figures
-
-The bench breaks each node's loop between the amplifier output cmo (A) and the steered gates
-vsteer (B) with a zero-volt source vz, + at B, and a zero-amp source iz into A. The voltage run
-gives Tv = -v(A) / v(B), the current run Ti = iA / iB, where iB = -i(vz) flows through vz into
-the steered gates and iA = 1 - iB into the amplifier side, and the loop gain is Middlebrook's
-T = (Tv Ti - 1) / (Tv + Ti + 2), positive at low frequency for negative feedback. Tian's form
-gives the same T from the same two runs.
-"""
+"""Common-mode loops: the loop-break bench, the loop gain it measures and its figures"""
 
 import math
 import os
@@ -16,8 +8,8 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from . import ladder, nodes
-from .render import render
+from .. import ladder, nodes
+from ..render import render
 
 DONE = "CMLOOP DONE"
 BENCH = Path("benches/cmloop.sp")
@@ -46,7 +38,7 @@ def probe(node, code):
 
 def read_run(path, vectors, rows=ROWS):
     """Frequency and the complex vectors of one wrdata file: freq re im for each vector"""
-    from . import sim
+    from .. import sim
 
     try:
         data = np.array(sim.read_columns(path, rows, 3 * vectors))
@@ -61,7 +53,15 @@ def read_run(path, vectors, rows=ROWS):
 
 
 def loop_gain(v_a, v_b, i_vz):
-    """Middlebrook's loop gain from the voltage run's v(A), v(B) and the current run's i(vz)"""
+    """Middlebrook's loop gain from the voltage run's v(A), v(B) and the current run's i(vz)
+
+    The bench breaks each node's loop between the amplifier output cmo (A) and the steered gates
+    vsteer (B) with a zero-volt source vz, + at B, and a zero-amp source iz into A. The voltage run
+    gives Tv = -v(A) / v(B), the current run Ti = iA / iB, where iB = -i(vz) flows through vz into
+    the steered gates and iA = 1 - iB into the amplifier side, and the loop gain is Middlebrook's
+    T = (Tv Ti - 1) / (Tv + Ti + 2), positive at low frequency for negative feedback. Tian's form
+    gives the same T from the same two runs.
+    """
     v_a, v_b, i_vz = (np.asarray(x, dtype=complex) for x in (v_a, v_b, i_vz))
     if np.any(v_b == 0) or np.any(i_vz == 0):
         raise LoopError("the injection reached no side of the break (v(B) or i(vz) is zero)")
@@ -280,7 +280,7 @@ if __name__ == "__main__":
 
 def header(corner, build, order):
     """What signoff puts before a deck: models, the cells of the core's testbench, temperature and vdd"""
-    from . import core
+    from ..cells import core
 
     try:
         includes = core.netlists({"order": order}, build)
@@ -293,7 +293,7 @@ def header(corner, build, order):
 
 def run_bench(deck_text, corner, build, work, timeout=600):
     """One run of the bench at a corner: margins of every probe and every node's static error"""
-    from . import sim
+    from .. import sim
 
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -337,7 +337,7 @@ def read_probes(path, order):
 
 def run_rest(deck_text, corner, build, work, order):
     """Operating point of the probe variant at one corner: static errors and the probes"""
-    from . import sim
+    from .. import sim
 
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -355,11 +355,11 @@ def run_rest(deck_text, corner, build, work, order):
 
 def node_peaks(record, start=1e4, stop=2e7, points=400):
     """Each node's largest differential gain over the input, by the ladder model at tt"""
-    from . import core
+    from . import linear
 
     order = record["order"]
     units = nodes.units_of(record)
-    c_diff, g_diff, gm, gmt = core.model_at(record)
+    c_diff, g_diff, gm, gmt = linear.model_at(record)
     a, b = ladder.matrices(units, order, c_diff, g_diff, gm, gmt)
     eye = np.eye(order)
     peaks = np.zeros(order)
@@ -392,7 +392,7 @@ def rest_rows(rest, windows, peaks, signal_peak, load_vsd_min):
 def describe_rest(rows, load_vsd_min, command):
     lines = [REST_TITLE,
              f"Operating point of the probe variant of benches/cmloop.sp on the schematic, written by '{command}'",
-             "(hodgmcsizer/loops.py), with the plates of trim code 0. vcm is the bench's fixed level until the vcm",
+             "(hodgmcsizer/benches/cmloop.py), with the plates of trim code 0. vcm is the bench's fixed level until the vcm",
              "replica is built. Error is the node's common mode minus vcm, steered one side's steered current,",
              f"VSD the fixed loads' at rest (against {load_vsd_min:g} V), and the window uses the node's peak swing,",
              "its largest gain over the input by the ladder model at tt times the input's peak of a side.",
@@ -427,7 +427,7 @@ def describe_loops(results, limits, command):
     """Every corner's margins, crossings and static errors against the rows of the configuration"""
     pm_min, ugf_min, error_max = limits
     lines = ["rxlpf common-mode loops at every corner and crossing",
-             f"Generated by '{command}' (hodgmcsizer/loops.py): benches/cmloop.sp on the schematic, one run at each",
+             f"Generated by '{command}' (hodgmcsizer/benches/cmloop.py): benches/cmloop.sp on the schematic, one run at each",
              "corner and crossing without mismatch. Codes 0 and 7 are the plates at 0.75 and 1.30 of C0.",
              f"Rows: phase margin at least {pm_min:g} deg, unity-gain frequency at least {ugf_min:g} kHz, static error "
              f"within {error_max:g} mV.",

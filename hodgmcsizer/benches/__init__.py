@@ -1,0 +1,1 @@
+"""Testbenches and their post steps"""

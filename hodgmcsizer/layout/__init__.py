@@ -1,0 +1,1 @@
+"""Drawing primitives and the Magic Tcl writer"""

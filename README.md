@@ -39,7 +39,7 @@ The tables stage runs its ngspice decks in parallel, one thread each, and keeps 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. It judges what hodgmcsizer builds against `signoff/rxlpf.toml`, which includes the specification's limits in `signoff/rxlpf.limits.toml` (a copy of the project's lock, never edited). The configuration adds the bench `cmloop`, which runs `benches/cmloop.sp` with `hodgmcsizer.loops` as its post step, six rows of the project's own for the common-mode loops (`cm_pm`, `cm_pm_mc`, `cm_ugf`, `cm_ugf_mc`, `cm_error` and `cm_error_mc`), and the planted fault `tests/faults/one_sense_tail.patch`, which row `cm_ugf` must catch. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
+The project needs `signoff`, the machine's sign-off command. It judges what hodgmcsizer builds against `signoff/rxlpf.toml`, which includes the specification's limits in `signoff/rxlpf.limits.toml` (a copy of the project's lock, never edited). The configuration adds the bench `cmloop`, which runs `benches/cmloop.sp` with `hodgmcsizer.benches.cmloop` as its post step, six rows of the project's own for the common-mode loops (`cm_pm`, `cm_pm_mc`, `cm_ugf`, `cm_ugf_mc`, `cm_error` and `cm_error_mc`), and the planted fault `tests/faults/one_sense_tail.patch`, which row `cm_ugf` must catch. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
 
 ## Tools
 
@@ -57,7 +57,10 @@ The project needs `signoff`, the machine's sign-off command. It judges what hodg
 
 | path | contents |
 |---|---|
-| `hodgmcsizer/` | the Python package, one module for each flow stage |
+| `hodgmcsizer/` | the Python package: the command line and one module for each flow stage |
+| `hodgmcsizer/cells/` | one module for each cell: its sizes, schematic and placement |
+| `hodgmcsizer/benches/` | one module for each bench: the deck it writes and the post step that reads its run |
+| `hodgmcsizer/layout/` | the drawing primitives and the Magic Tcl writer that the cells share |
 | `hodgmcsizer/templates/` | Jinja2 templates for netlists, testbenches and Magic Tcl |
 | `specs/` | filter specifications, the tool's input |
 | `benches/` | the committed loop-break bench `cmloop.sp` that signoff runs |
