@@ -11,7 +11,7 @@ $(VENV)/installed: pyproject.toml
 	$(PY) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
 
-# Tables, prototype, sizing, ladder, schematics, the loop bench, layouts, the checking runs of rxlpf_gm,
+# Tables, prototype, sizing, ladder, bias, schematics, benches, layouts, the checking runs of rxlpf_gm,
 # the core AC runs and the common mode at rest
 rxlpf: $(VENV)/installed
 	$(PY) -m hodgmcsizer build $(SPEC)
@@ -19,7 +19,8 @@ rxlpf: $(VENV)/installed
 	$(PY) -m hodgmcsizer core $(SPEC)
 	$(PY) -m hodgmcsizer loops $(SPEC)
 
-# The loop bench at every corner and crossing, outside CI, into doc/reports/rxlpf_cmloop.txt
+# The loop, ac, supply and start-up benches at every corner and crossing, outside CI, into
+# doc/reports/rxlpf_crossings.txt and the trim study doc/reports/rxlpf_trim.txt
 crossings: rxlpf
 	$(PY) -m hodgmcsizer crossings $(SPEC)
 

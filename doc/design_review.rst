@@ -7,11 +7,13 @@ For each finding you can read its failing case in one line, its severity, the
 fix that the design carries, and what covers it in this repository today. That
 is a test or a run that exists, or else the row of ``signoff/pending`` that
 stands for the finding until its part is built. Built so far are the tables,
-sizing, prototype and ladder stages, the unit transconductor ``rxlpf_gm`` and
-its termination variant ``rxlpf_gmt`` with their layouts, the schematics of
-the load cells, of ``rxlpf_replica`` and of ``rxlpf_core``, and the loop-break
-bench of the common-mode loops, so many findings are still covered only by a
-pending row.
+sizing, prototype, ladder and bias stages, the unit transconductor ``rxlpf_gm``
+and its termination variant ``rxlpf_gmt`` with their layouts, the schematics
+of the load cells, ``rxlpf_replica``, ``rxlpf_core``, ``rxlpf_bias``,
+``rxlpf_caps`` and the top cell ``rxlpf``, and the loop-break, ac, supply and
+start-up benches. No layout of the block exists yet, so the rows hold on the
+schematic and findings about the layout are still covered only by a pending
+row.
 
 Findings
 --------
@@ -36,8 +38,13 @@ Findings
        re-centring after extraction, large plates for the fixed part.
      - ``tests/test_passives.py`` measures the spread at every corner and
        crossing and holds it to the review's numbers (``doc/tables.rst``).
-       The trim itself is pending as ``hodgmcsizer:trim``, with
-       ``rxlpf:spec:f3db`` and ``rxlpf:spec:f3db_mc``.
+       ``rxlpf_caps`` spans 0.75 to 1.30 C0 with plates for the fixed part
+       (``tests/test_caps.py``, ``doc/rxlpf_caps.rst``). Rows ``f3db`` and
+       ``f3db_mc`` hold on the schematic at tt, ss and ff (codes 3, 1 and 7)
+       and over 30 samples. The trim study ``doc/reports/rxlpf_trim.txt``
+       puts every corner and crossing inside the window, at least 74 kHz from
+       an edge, and shows that a 0.8 to 1.2 span leaves it at ff (1.70 MHz).
+       Re-centring after extraction is pending as ``hodgmcsizer:trim``.
    * - DR-2
      - Binding rows with samples ran at tt only.
      - The binding rows had ``samples = 30`` and no corner list, so signoff
@@ -75,9 +82,10 @@ Findings
        inversion, window printed at every corner and crossing.
      - The sizing report (``doc/reports/rxlpf_sizing.txt``) prints the window
        at every corner and crossing with the 0.22 V load bound, and the test
-       ``tests/test_sizing.py`` holds its flag of an empty window. The
-       crossing runs are pending as ``hodgmcsizer:crossings``, with
-       ``rxlpf:spec:hd3``.
+       ``tests/test_sizing.py`` holds its flag of an empty window. ``make
+       crossings`` runs the ac bench at every crossing
+       (``doc/reports/rxlpf_crossings.txt``). The hd3 bench is pending as
+       ``rxlpf:spec:hd3`` and ``hodgmcsizer:crossings``.
    * - DR-5
      - The quarter-width reference fault may void the run instead of failing
        the row.
@@ -87,15 +95,22 @@ Findings
      - Tails and load fixed parts scale from one reference, ac bench to 20 MHz
        with its search measures under may_fail, fault run on the schematic
        before layout.
-     - ``hodgmcsizer:fault:quarter_ref``, ``hodgmcsizer:bias``,
-       ``rxlpf:spec:f3db``
+     - ``rxlpf_bias`` mirrors every tail from one reference device, and the
+       ac bench sweeps to 20 MHz with its search measures under ``may_fail``.
+       The fault ``tests/faults/quarter_reference.patch`` runs on the
+       schematic in every sign-off run, and row ``f3db`` catches it at tt, ss
+       and ff with a cutoff of 2.52, 1.91 and 3.47 MHz at code 7.
    * - DR-6
      - Node 3 cannot keep the shared trim ratio with the 0.5 pF load.
      - The load leaves 15.2 units of MIM at node 3, and scaled switched units
        move it 0.825 to 1.175 while the other nodes move 0.8 to 1.2.
      - minor
      - Load taken out of the fixed part of node 3 only.
-     - ``hodgmcsizer:trim``, ``hodgmcsizer:caparray``
+     - ``rxlpf_caps`` counts the load in node 3's parasitic and sizes its
+       switched units from its own C0, so every node steps by the same share
+       (``tests/test_caps.py``, within 0.1% of C0 at every code, and against
+       ngspice within 0.1%). The extracted array is pending as
+       ``hodgmcsizer:caparray`` and ``hodgmcsizer:trim``.
    * - DR-7
      - Start-up never simulated at ss, -40 C, 1.14 V.
      - There the nfet and pfet thresholds add to 1.25 V, above the supply, and
@@ -103,19 +118,23 @@ Findings
      - minor
      - Single-threshold start-up, no nfet Vgs and pfet Vsg in series, ramps at
        both low-supply crossings.
-     - ``hodgmcsizer:bias``, ``hodgmcsizer:startup``,
-       ``hodgmcsizer:crossings``
+     - The start-up of ``rxlpf_bias`` senses the multiplier through the one
+       threshold of its sense device, and no branch stacks an nfet VGS on a
+       pfet VSG (``doc/rxlpf_bias.rst``). The start-up benches run at tt, ss
+       and ff in sign-off (rows ``start_*``) and at every corner and crossing
+       through ``make crossings``, where every case ends at its operating
+       point and settles within 100 us.
    * - DR-8
      - Supply current per unit too low.
      - About 8 uA per unit was budgeted, but a 19 uS unit at gm R = 1 needs
        6.3 uA per side at tt and 8.7 uA at ff, 85 C, 1.14 V.
      - minor
      - Budget from Gm = gm/(2 + gm R), worst case at ff, 85 C, 1.14 V.
-     - In part the sizing report, which gives the current budget of the
-       block at every corner and crossing from the tables (5.85 uA per side
-       at tt, 9.03 uA at ss_rclow), and the operating-point run of
-       ``rxlpf_gm`` at tt, which agrees with it. Rows ``rxlpf:spec:idd`` and
-       ``rxlpf:spec:idd_mc`` are pending.
+     - The bias report predicts the block's current at every corner and
+       crossing (171.5 uA at tt), and ``tests/test_block.py`` holds the
+       supply bench at tt to it within 10% (171.4 uA). Rows ``idd`` and
+       ``idd_mc`` hold on the schematic (at most 174.1 uA at the corners,
+       187.7 uA over the samples).
    * - DR-9
      - Capacitor area left out dummies and spacing.
      - Six arrays with a dummy ring each need 324 units, or 42000 to
@@ -128,8 +147,7 @@ Findings
 Cases from a second reading of the plan
 ---------------------------------------
 
-A second reading of the plan gave one more case. Nothing was simulated for it,
-because the bias is not built, so it is held for the plan as a rule that the
+A second reading of the plan gave one more case, held as a rule that the
 start-up bench must follow.
 
 .. list-table::
@@ -151,11 +169,15 @@ start-up bench must follow.
        10 ms ramp gives only 57 pA, so only the start-up circuit can start it.
        A weak single-threshold start-up at ss and -40 C would pass the 10 us
        bench and fail in use.
-     - held for the plan (nothing simulated, because the bias is not built)
+     - followed
      - The start-up bench ramps avdd in 10 us and in 10 ms, restarts after a
        supply dip, and starts once at full supply from the multiplier forced
        into its zero-current state, at every corner and crossing.
-     - ``hodgmcsizer:startup``
+     - ``benches/startup.sp`` and ``benches/startup_forced.sp`` run all four
+       cases (rows ``start_*`` at tt, ss and ff; ``make crossings`` at every
+       crossing). Without its start-up devices the cell stayed at zero
+       current from the forced start at tt and did not start from the 10 us
+       ramp at ss_cold, so the bench does test the start-up circuit.
 
 Review of the load cells, common-mode loops and hierarchy
 ---------------------------------------------------------
@@ -190,8 +212,8 @@ rule of DR-3.
        loop-break bench ``benches/cmloop.sp``, which signoff runs for the
        rows ``cm_pm`` and ``cm_ugf`` at tt, ss and ff and over 30 samples;
        ``make crossings`` runs it at every corner and crossing into
-       ``doc/reports/rxlpf_cmloop.txt`` (least margin 76.3 degrees, least
-       unity-gain frequency 885 kHz). The core stage measures every node's
+       ``doc/reports/rxlpf_crossings.txt`` (least margin 74.9 degrees, least
+       unity-gain frequency 927 kHz). The core stage measures every node's
        conductance in ngspice at every corner and crossing within 1.0% of the
        ladder record (``tests/test_core.py``). The extracted rows wait for
        the load cells' layouts, and the area is pending as
@@ -242,7 +264,8 @@ rule of DR-3.
        sizing report at every corner and crossing (node 1 peaks at 1.52
        times the input with its losses, and the lossless ladder's 1.58 is
        held by ``tests/test_loops.py``). At ss_rclow node 1's window is
-       8.8 mV wide, which stands in ``signoff/pending`` as
+       8.8 mV wide, and ``vcm`` lies 6.4 mV over it there and 7.4 mV under
+       node 1's window at ss_cold, which stands in ``signoff/pending`` as
        ``hodgmcsizer:window``. The datasheet is pending as
        ``hodgmcsizer:datasheet``.
    * - R3-6
@@ -259,4 +282,100 @@ rule of DR-3.
      - 164 uVrms left, the root of 200 squared less 115 squared.
      - No noise bench exists yet, so ``rxlpf:spec:noise`` and
        ``rxlpf:spec:noise_mc`` stand for it.
+
+Review of the bias reference, vcm replica, trim steps, benches and window
+------------------------------------------------------------------------
+
+A later review of the bias reference, the ``vcm`` replica, the trim steps, the
+benches and the window gave eight findings. Their fixes are in the
+architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 18 28 7 20 22
+
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R4-1
+     - A ``vcm`` replica centred at tt sits above every window at the ss
+       transistors with low passives, and the offset's drop is not constant.
+     - The replica's part rises by about 70 mV to ss_rclow and the drop by
+       1.37 times, putting ``vcm`` near 0.94 V against a window of 0.835 to
+       0.844 V.
+     - serious
+     - Offset set by the worst case over every corner and crossing, drop
+       computed from the multiplier current at each; -3 dB point taken
+       against the gain at 100 kHz.
+     - The bias stage runs ``rxlpf_bias`` at every corner and crossing and
+       takes the offset whose least distance to any window edge is greatest
+       (``tests/test_bias.py``). ``vcm`` is 0.787 V at tt and 0.850 V at
+       ss_rclow (``doc/reports/rxlpf_bias.txt``); no offset fits node 1's
+       window at both ss_cold and ss_rclow, and the best misses it by 7.4 and
+       6.4 mV (``hodgmcsizer:window``). The ac bench takes the -3 dB point
+       against its own gain at 100 kHz (``tests/test_ac.py``) and finds a
+       code at every corner and crossing, including ss_rclow, whose passband
+       reads -0.51 dB. The hd3 bench is pending as ``rxlpf:spec:hd3``.
+   * - R4-2
+     - The window misses the worst HD3 at the cold crossings with high
+       passives.
+     - -42.3 to -42.6 dBc at ss, -40 C, 1.14 V and -41.0 to -41.4 dBc at ff,
+       -40 C with high passives, whatever ``vcm`` is.
+     - serious
+     - hd3 bench at every corner and crossing, 6 dB inside the limit;
+       sizing stage predicts HD3 at each and sizes the unit for the worst.
+     - ``rxlpf:spec:hd3``, ``rxlpf:spec:hd3_mc`` and
+       ``hodgmcsizer:crossings``
+   * - R4-3
+     - A tone at node 1's peak is judged at the output.
+     - At 1.55 MHz the output reads -61.3 dBc while node 1 reads -56.6 dBc.
+     - serious
+     - At the peak frequency, judge node 1's own differential HD3.
+     - ``rxlpf:spec:hd3`` and ``hodgmcsizer:crossings``
+   * - R4-4
+     - An eight-code search with a reset per code costs about 20 s a run.
+     - 222 searched runs would take about 37.7 minutes on 2 cores.
+     - serious
+     - Codes switched by ``alter`` of the trim pins' sources inside one
+       parse; no search in the supply bench.
+     - ``benches/ac.sp`` switches the codes by ``alter`` in one parse
+       (``templates/ac.sp.j2``), and ``tests/test_ac.py`` holds its search to
+       a stand-in of known cutoffs, with the chosen code above the aim in one
+       case and below it in the other. A search of the whole block took 3 to
+       7 s at tt, ss and ff. ``benches/supply.sp`` runs one operating point at
+       code 0. CI's time on a clean clone is in the closing note of each
+       change.
+   * - R4-5
+     - hd3_dbc meets a lone max only by being negative.
+     - signoff fails a negative figure against a lone max unless told.
+     - minor
+     - Listed under the bench's ``as_printed``.
+     - ``rxlpf:spec:hd3``
+   * - R4-6
+     - A PSRR run without mismatch takes the decibels of an exact zero.
+     - ngspice voids the run.
+     - minor
+     - Supply path's gain floored at 1e-9.
+     - ``rxlpf:spec:psrr``
+   * - R4-7
+     - The loop rows are judged at a fixed 0.80 V.
+     - The replica's ``vcm`` differs from 0.80 V at every corner.
+     - minor
+     - The loop bench takes ``vcm`` and the bias from ``rxlpf_bias``.
+     - ``benches/cmloop.sp`` holds ``rxlpf_bias`` and ``rxlpf_caps``, so
+       rows ``cm_pm``, ``cm_ugf`` and ``cm_error`` are judged at the replica's
+       ``vcm`` (0.769 to 0.799 V at tt, ss and ff).
+   * - R4-8
+     - The budget's worst supply current is not at ff, 85 C.
+     - The core with its replica draws 228 uA at the ss transistors with
+       low passives and the bias adds 40 to 48 uA.
+     - minor
+     - About 270 uA there, under 300 uA.
+     - Rows ``idd`` and ``idd_mc`` at tt, ss and ff and over the samples;
+       ``make crossings`` runs the supply bench at every crossing
+       (``doc/reports/rxlpf_crossings.txt``), where the worst is 237.9 uA at
+       ss_rclow, as the bias stage predicts (236.7 uA).
 

@@ -405,6 +405,9 @@ What is not built
 -----------------
 
 The layouts of the load cells, of ``rxlpf_replica`` and of the core are not
-drawn, so the common-mode rows are held on the schematic only, and every
-bench holds ``vcm`` at a fixed 0.80 V until the replica of the input device
-and tail that sets it is built. Each stands in ``signoff/pending``.
+drawn, so the common-mode rows are held on the schematic only. The core's own
+testbench (``templates/core_ac.sp.j2``) keeps its testbench reference and a
+fixed ``vcm`` of 0.80 V, so that the core can be compared with its ladder model
+apart from the bias. The benches of the block take both from ``rxlpf_bias``
+(``doc/rxlpf_bias.rst``). Each part that is not built stands in
+``signoff/pending``.

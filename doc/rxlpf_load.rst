@@ -191,18 +191,15 @@ Loop-break bench
 ``_mc`` rows over 30 samples at tt. The benches stage writes it from
 ``templates/cmloop.sp.j2`` into ``build/rxlpf/cmloop.sp``, and
 ``tests/test_loops.py`` fails when the committed copy differs. The bench
-wires the ladder from its cells twice, once with the plates of trim code 0
-(0.75 of C0) and once with those of code 7 (1.30 of C0), with the inputs at
-``vcm`` and the replica setting ``vbp``. Each node's differential mode is
+wires the ladder from its cells twice, once with ``rxlpf_caps`` at trim code 0
+(0.75 of C0) and once at code 7 (1.30 of C0), with the inputs at ``vcm`` and
+the replica setting ``vbp``. Each node's differential mode is
 then held by the ladder as in the filter, which an earlier form of the bench
 with each node alone lacked. There the differential mode of node 2 floated,
 and mismatch samples moved its measured crossing from 353 to 1358 kHz.
 
-The bias reference of the bench is a fixed 0.1496 V across a copy of the
-unit's degeneration string, whose current feeds a diode of the tail's
-fingers. The tails then follow 1/R of the corner as a constant-gm bias makes
-them. ``vcm`` is a fixed 0.80 V until the ``vcm`` replica of the bias cell is
-built.
+``rxlpf_bias`` sets ``vbn`` and ``vcm`` of the bench, as it does in the
+block, so the rows are judged at the replica's ``vcm`` (``doc/rxlpf_bias.rst``).
 
 Each load cell's loop is broken between ``cmo`` (A) and ``vsteer`` (B) by a
 zero-volt source ``vz`` (plus terminal at B) and a zero-amp source ``iz`` into
@@ -232,15 +229,16 @@ C, each node's static error ``cm_error_nK_C_mv`` (the node's common mode minus
    make crossings
 
 The first command runs the bench at tt and over the samples. The second runs
-it at every corner and crossing and writes ``doc/reports/rxlpf_cmloop.txt``.
-It runs outside CI.
+it, with the ac, supply and start-up benches, at every corner and crossing and
+writes ``doc/reports/rxlpf_crossings.txt``. It runs outside CI.
 
 Results
 -------
 
-``make crossings`` of this revision (``doc/reports/rxlpf_cmloop.txt``, no
-mismatch) gives these least figures of every node over codes 0 and 7. The
-phase margin is least at code 0 and the crossing is lowest at code 7.
+``make crossings`` of this revision (``doc/reports/rxlpf_crossings.txt``, no
+mismatch, ``rxlpf_bias`` and ``rxlpf_caps`` in the bench) gives these least
+figures of every node over codes 0 and 7. The phase margin is least at code 0
+and the crossing is lowest at code 7.
 
 .. list-table::
    :header-rows: 1
@@ -256,81 +254,83 @@ phase margin is least at code 0 and the crossing is lowest at code 7.
      - node 2
      - node 3
    * - tt
-     - 85.3
-     - 78.8
-     - 83.9
-     - 1396
-     - 1238
-     - 1374
+     - 84.1
+     - 77.5
+     - 82.5
+     - 1395
+     - 1253
+     - 1341
      - -0.29
      - -0.08
      - -0.15
    * - ss
-     - 87.2
-     - 80.5
-     - 85.3
-     - 997
-     - 885
-     - 993
-     - -0.33
-     - -0.09
-     - -0.17
+     - 86.1
+     - 79.3
+     - 84.1
+     - 1062
+     - 955
+     - 1032
+     - -0.32
+     - -0.08
+     - -0.16
    * - ff
-     - 83.9
-     - 77.1
-     - 82.8
-     - 2083
-     - 1857
-     - 2029
-     - -0.24
+     - 83.0
+     - 76.0
+     - 81.6
+     - 1871
+     - 1690
+     - 1783
+     - -0.26
      - -0.07
-     - -0.12
+     - -0.13
    * - ss_cold
-     - 88.9
-     - 82.0
-     - 86.9
-     - 1269
-     - 1138
-     - 1272
-     - -0.27
+     - 87.6
+     - 81.1
+     - 85.8
+     - 1027
+     - 927
+     - 999
+     - -0.28
      - -0.07
      - -0.14
    * - ff_hot
-     - 83.7
-     - 76.3
-     - 82.3
-     - 1566
-     - 1377
-     - 1518
-     - -0.46
-     - -0.13
-     - -0.24
-   * - ss_rclow
-     - 87.6
-     - 77.6
-     - 85.3
-     - 1508
-     - 1372
-     - 1486
-     - -0.37
-     - -0.10
-     - -0.19
-   * - ff_rchigh
-     - 85.3
-     - 80.3
-     - 84.2
-     - 1349
-     - 1183
-     - 1333
+     - 83.2
+     - 74.9
+     - 81.1
+     - 1774
+     - 1588
+     - 1688
+     - -0.42
+     - -0.12
      - -0.22
-     - -0.06
+   * - ss_rclow
+     - 86.4
+     - 76.7
+     - 83.3
+     - 1711
+     - 1557
+     - 1642
+     - -0.41
      - -0.11
+     - -0.21
+   * - ff_rchigh
+     - 85.6
+     - 79.6
+     - 84.0
+     - 1126
+     - 1012
+     - 1093
+     - -0.25
+     - -0.07
+     - -0.12
 
-Every node meets 60 degrees, 750 kHz and 20 mV at every corner and crossing.
-The sign-off run of this revision (``signoff run signoff/rxlpf.toml``, on the
-schematics of the load cells and the replica with the extracted units) gives
-over the 30 samples at tt a least margin of 77.6 degrees, a lowest crossing of
-1143 kHz and static errors from -14.2 to +11.3 mV. Mismatch moves the static
+Every node meets 60 degrees, 750 kHz and 20 mV at every corner and crossing;
+the least margin is 74.9 degrees (node 2 at ff_hot) and the lowest crossing
+927 kHz (node 2 at ss_cold). The sign-off run of this revision
+(``signoff run signoff/rxlpf.toml``, on the schematics of the load cells, the
+replica, the bias and the array with the extracted units) gives over the 30
+samples at tt a least margin of 76.6 degrees, a lowest crossing of 1127 kHz
+and static errors from -7.4 to +10.6 mV. Mismatch moves the static
 error far more than the corners do, mostly at node 1, whose loop corrects the
 largest current on the smallest G.
 
@@ -361,13 +361,13 @@ and 1.00 with the losses, against 1.58, 1.15 and 1 of the lossless ladder)
 times the input's 50 mV peak of a side. The lowest common mode adds the
 source swing of the units that read the node, scaled by the same gain.
 
-In the run of this revision the steered current is 15% of the node's current
-at tt (3.50 uA a side at node 1), the loads keep at least 0.34 V of VSD
-everywhere, and every window is open. At ss_rclow the window of node 1 is only
-0.835 to 0.844 V, narrower than the 20 mV that the static-error rows allow,
-and the fixed 0.80 V of the benches lies under every node's window there.
-Both stand in ``signoff/pending`` (``hodgmcsizer:window`` and
-``hodgmcsizer:vcm``) until the ``vcm`` replica is built.
+In the run of this revision, with ``vcm`` from ``rxlpf_bias``, the steered
+current is 15% of the node's current at tt (3.51 uA a side at node 1), the
+loads keep at least 0.29 V of VSD everywhere, and every window is open. At
+ss_rclow the window of node 1 is only 0.835 to 0.844 V, narrower than the
+20 mV that the static-error rows allow, and node 1's common mode (0.850 V)
+lies 6 mV over it there; at ss_cold it lies 8 mV under node 1's window. Both
+stand in ``signoff/pending`` as ``hodgmcsizer:window`` (``doc/rxlpf_bias.rst``).
 
 What is not built
 -----------------
@@ -375,5 +375,4 @@ What is not built
 The load cells and the replica have no layout yet, so the rows hold on the
 schematic and their extracted items are pending. The bench runs on
 the extracted cells unchanged once they are drawn, because it breaks each loop
-at two ports of the load cell. The bias reference and ``vcm`` of the bench
-are ideal testbench elements until ``rxlpf_bias`` exists.
+at two ports of the load cell.

@@ -1,14 +1,25 @@
 """hodgmcsizer command line"""
 
 import argparse
+import json
 import sys
 from pathlib import Path
 
 from . import corners, firstcut, nodes, passives, prototype, runner, sizes, sizing, spec, tables
-from .benches import cmloop, core_ac, core_nodes, linear
+from .benches import ac as ac_bench
+from .benches import cmloop, core_ac, core_nodes, linear, runs, startup
+from .benches import supply as supply_bench
+from .benches.ac import AcError
 from .benches import gm as unit_bench
 from .benches.cmloop import LoopError
+from .benches.runs import RunError
+from .benches.startup import StartupError
+from .cells import bias as bias_cell
+from .cells import caps as caps_cell
 from .cells import core as core_cells
+from .cells import top as top_cell
+from .cells.bias import BiasError
+from .cells.caps import CapsError
 from .cells import gm as unit_cell
 from .cells import load as load_cells
 from .cells.core import CoreError
@@ -27,6 +38,10 @@ from .sim import SimError
 from .sizing import SizingError
 from .spec import SpecError
 from .tables import TableError
+
+
+# The span that the trim study compares, the +/-20% first asked for
+TRIM_OTHER_SPAN = (0.8, 1.2)
 
 
 def build_dir(design):
@@ -122,33 +137,87 @@ def cmd_ladder(design):
         raise CoreError("the lcapy model and the linear network disagree")
 
 
+def cmd_bias(design):
+    """rxlpf_bias: the multiplier from the tables, the offset by the worst corner or crossing"""
+    out = build_dir(design)
+    corner_list = design_corners(design)
+    found = tables.load_all(corner_list, tables.load_grid(design.path), out / "tables")
+    results = runner.run_all(passives.jobs(corner_list), out / "tables")
+    gm = sizes.load(out / "sizing.json")
+    prediction = sizes.load_prediction(out / "sizing.json")
+    extra = sizes.load_extra(out / "sizing.json")
+    record = nodes.read(out / "ladder.json")
+    targets = sizing.load_targets(design.path)
+    resistors = sizing.resistors_from(results)
+    ratios = {name: spread["pair"] for name, spread in passives.spread(results).items()}
+    windows = bias_cell.windows_by_node(sizes.read_json(out / "sizing.json")["windows"], cmloop.node_peaks(record),
+                                        targets.signal_peak_v, targets.load_vsd_min)
+    first, point = bias_cell.size(bias_cell.load_targets(design.path), gm, prediction["pair_gm"],
+                                  found[("nfet", "tt")], resistors, bias_cell.FIRST_SCALES[0])
+    print("running ngspice: rxlpf_bias alone at every corner and crossing, three passes of the offset", flush=True)
+
+    def run(cell_sizes):
+        return corner_runs(design, lambda c: bias_cell.run_op(cell_sizes, c, out / "bias_runs" / c.name))
+
+    chosen, runs, _ = bias_cell.study(first, gm, resistors, ratios, windows, run)
+    tail_share = prediction["drain_current"] / extra["tail_reference_a"] / gm.tail_nf
+    supply = bias_cell.supply_current(runs, bias_cell.tail_fingers(record, gm), tail_share)
+    text = bias_cell.report(chosen, point, runs, windows, ratios, supply, limit(design, "idd", "max"),
+                            f"python -m hodgmcsizer bias {design.path}")
+    (out / "bias.json").write_text(json.dumps({"sizes": bias_cell.as_dict(chosen), "multiplier": point,
+                                               "runs": runs, "supply": supply}, indent=2) + "\n")
+    (out / "bias_report.txt").write_text(text + "\n")
+    print(text)
+    print(f"wrote {out / 'bias.json'} and {out / 'bias_report.txt'}")
+
+
 def cmd_netlist(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
+    record = nodes.read(out / "ladder.json")
     path = out / "rxlpf_gm.spice"
     path.write_text(unit_cell.gm_schematic(gm))
     print(f"wrote {path}")
-    for path in core_cells.schematics(nodes.read(out / "ladder.json"), out):
+    for path in core_cells.schematics(record, out):
+        print(f"wrote {path}")
+    bias_sizes = bias_cell.from_dict(sizes.read_json(out / "bias.json").get("sizes"), str(out / "bias.json"))
+    results = runner.run_all(passives.jobs(design_corners(design)), out / "tables")
+    arrays = caps_cell.from_record(record, design.trim_bits, design.trim_span, results["tt"])
+    for name, text in (("rxlpf_bias", bias_cell.schematic(bias_sizes)),
+                       ("rxlpf_caps", caps_cell.schematic(arrays, design.trim_bits)),
+                       ("rxlpf", top_cell.schematic(record["order"], design.trim_bits))):
+        path = out / f"{name}.spice"
+        path.write_text(text)
         print(f"wrote {path}")
 
 
 def bench_text(design, **options):
-    """The ladder record and the loop bench written from it, the unit and the passives at tt"""
+    """The ladder record and the loop bench written from it"""
     out = build_dir(design)
     record = nodes.read(out / "ladder.json")
-    extra = sizes.load_extra(out / "sizing.json")
-    results = runner.run_all(passives.jobs(design_corners(design)), out / "tables")
-    text = cmloop.bench_deck(record, sizes.load(out / "sizing.json"), sizes.load_prediction(out / "sizing.json"),
-                            extra["tail_reference_a"], results["tt"], design.trim_bits, design.trim_span,
-                            design.load_f, design.supply_v, **options)
+    text = cmloop.bench_deck(record, sizes.load_prediction(out / "sizing.json"), design.trim_bits,
+                             design.trim_span, design.load_f, design.supply_v, **options)
     return record, text
 
 
+def bench_decks(design):
+    """Every committed bench, as the benches stage writes it"""
+    command = f"python -m hodgmcsizer benches {design.path}"
+    _, loop = bench_text(design)
+    decks = {cmloop.BENCH: loop,
+             ac_bench.BENCH: ac_bench.deck(design.trim_bits, design.cutoff_hz, design.load_f, command,
+                                           "hodgmcsizer/benches/ac.py"),
+             supply_bench.BENCH: supply_bench.deck(design.trim_bits, design.load_f, command,
+                                                   "hodgmcsizer/benches/supply.py")}
+    decks.update(startup.decks(design.trim_bits, f"{design.load_f:.6e}", command, "hodgmcsizer/benches/startup.py"))
+    return decks
+
+
 def cmd_benches(design):
-    _, text = bench_text(design)
-    path = build_dir(design) / cmloop.BENCH.name
-    path.write_text(text)
-    print(f"wrote {path}; signoff runs the committed copy {cmloop.BENCH}")
+    for bench, text in bench_decks(design).items():
+        path = build_dir(design) / bench.name
+        path.write_text(text)
+        print(f"wrote {path}; signoff runs the committed copy {bench}")
 
 
 def corner_runs(design, run, workers=8):
@@ -179,19 +248,71 @@ def cmd_loops(design):
     print(f"wrote the common mode at rest into {report}")
 
 
+def pair_runs(design, benches, workers=8):
+    """Every bench at every corner and crossing, one thread a run, results by bench and corner"""
+    from concurrent.futures import ThreadPoolExecutor
+
+    corner_list = design_corners(design)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {(bench, corner.name): pool.submit(run, corner)
+                   for bench, run in benches.items() for corner in corner_list}
+        found = {bench: {} for bench in benches}
+        for (bench, name), future in futures.items():
+            found[bench][name] = future.result()
+        return found
+
+
 def cmd_crossings(design):
-    """The loop bench at every corner and crossing, into the committed report"""
+    """The loop, ac, supply and start-up benches at every corner and crossing, and the trim study"""
     out = build_dir(design)
-    deck = cmloop.BENCH.read_text()
-    print(f"running ngspice: {cmloop.BENCH} at every corner and crossing", flush=True)
-    found = corner_runs(design, lambda c: cmloop.run_bench(deck, c, out, out / "cmloop_runs" / c.name))
+    record = nodes.read(out / "ladder.json")
+    order = record["order"]
+    loop_deck = cmloop.BENCH.read_text()
+    ac_deck = ac_bench.BENCH.read_text()
+    supply_deck = supply_bench.BENCH.read_text()
+    startup_decks = {bench: bench.read_text() for bench in startup.BENCHES}
+    work = out / "crossings"
+
+    def startup_run(bench):
+        def run(corner):
+            folder = work / bench.stem / corner.name
+            text = runs.run(startup_decks[bench], corner, out, folder, bench.stem, order, stale=("startup_*.txt",))
+            if startup.DONE not in text:
+                raise StartupError(f"ngspice did not reach '{startup.DONE}' in {folder}")
+            return startup.measure(folder, startup.bench_cases(startup_decks[bench]))
+        return run
+
+    benches = {
+        "cmloop": lambda c: cmloop.run_bench(loop_deck, c, out, work / "cmloop" / c.name),
+        "ac": lambda c: ac_bench.read(runs.run(ac_deck, c, out, work / "ac" / c.name, "ac", order),
+                                      design.trim_bits),
+        "supply": lambda c: supply_bench.read(runs.run(supply_deck, c, out, work / "supply" / c.name, "supply",
+                                                       order)),
+        **{bench.stem: startup_run(bench) for bench in startup.BENCHES}}
+    print(f"running ngspice: {len(benches)} benches at every corner and crossing", flush=True)
+    found = pair_runs(design, benches)
+
     rows = {row["name"]: row for row in spec.read_toml(Path(f"signoff/{design.name}.toml"), SpecError)["spec"]}
-    limits = (rows["cm_pm"]["min"], rows["cm_ugf"]["min"], rows["cm_error"]["max"])
-    text, _ = cmloop.describe_loops(found, limits, f"python -m hodgmcsizer crossings {design.path}")
-    path = Path("doc/reports") / f"{design.name}_cmloop.txt"
-    path.write_text(text + "\n")
-    print(text)
-    print(f"wrote {path}")
+    command = f"python -m hodgmcsizer crossings {design.path}"
+    loops_text, _ = cmloop.describe_loops(found["cmloop"], (rows["cm_pm"]["min"], rows["cm_ugf"]["min"],
+                                                            rows["cm_error"]["max"]), command)
+    runs_text = ac_bench.describe_runs(found["ac"], found["supply"], command)
+    started = {}
+    for bench in startup.BENCHES:
+        for name, cases in found[bench.stem].items():
+            started.setdefault(name, {}).update(cases)
+    startup_text = startup.describe(started, rows["start_fast"]["min"], rows["start_fast"]["max"],
+                                    rows["start_fast_settle"]["max"], command)
+    report = Path("doc/reports") / f"{design.name}_crossings.txt"
+    report.write_text("\n\n".join([loops_text, runs_text, startup_text]) + "\n")
+    model = {name: values["figures"]["f3db_hz"] for name, values in record["corners"].items()}
+    window = (limit(design, "f3db", "min") * 1e6, limit(design, "f3db", "max") * 1e6)
+    trim_text, _, _ = ac_bench.describe_trim(found["ac"], model, design.trim_bits, design.trim_span,
+                                             TRIM_OTHER_SPAN, window, design.cutoff_hz, command)
+    trim = Path("doc/reports") / f"{design.name}_trim.txt"
+    trim.write_text(trim_text + "\n")
+    print("\n\n".join([loops_text, runs_text, startup_text, trim_text]))
+    print(f"wrote {report} and {trim}")
 
 
 def cmd_layout(design):
@@ -251,10 +372,10 @@ def cmd_op(design):
     print(report)
 
 
-STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder,
+STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder, "bias": cmd_bias,
           "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core,
           "benches": cmd_benches, "loops": cmd_loops, "crossings": cmd_crossings}
-BUILD = ("tables", "prototype", "sizing", "ladder", "netlist", "benches", "layout")
+BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
 
 
 def main(argv=None):
@@ -268,7 +389,8 @@ def main(argv=None):
         for stage in stages:
             STAGES[stage](design)
     except (SpecError, SizeError, KitError, LayoutError, SimError, CornerError, TableError, SizingError,
-            SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError, LoopError) as error:
+            SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError, LoopError,
+            BiasError, CapsError, AcError, RunError, StartupError) as error:
         print(f"hodgmcsizer: {error}", file=sys.stderr)
         return 1
     return 0

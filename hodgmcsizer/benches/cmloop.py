@@ -218,23 +218,17 @@ def post(argv=None):
 
 # Bench deck
 
-def plate_for(capacitance, figures):
-    return nodes.plates(capacitance, figures)
-
-
-def bench_deck(record, gm, prediction, tail_reference, figures, bits, span, load_f, vdd, ac=True, probes=False):
+def bench_deck(record, prediction, bits, span, load_f, vdd, ac=True, probes=False):
     """benches/cmloop.sp: every node's loop at both ends of the trim span, from the ladder record
 
     For each end of the span the bench wires the ladder from its cells as rxlpf_core does (the
-    units, one load cell a node and the plates for that code, inputs at vcm), so that each node's
-    differential mode is held by the ladder as in the filter, and breaks every load cell's loop
-    between cmo and vsteer. The bias reference is a fixed voltage across a copy of the unit's
-    degeneration string, so that the tails follow 1/R of the corner as a constant-gm bias makes them.
+    units, one load cell a node and rxlpf_caps with its trim pins tied to that code, inputs at
+    vcm), so that each node's differential mode is held by the ladder as in the filter, and breaks
+    every load cell's loop between cmo and vsteer. rxlpf_bias sets vbn and vcm.
     """
     order = record["order"]
     units = nodes.units_of(record)
     code_list = codes(bits, span)
-    mim_tt = record["corners"]["tt"]["mim"]
     copies = []
     for code, factor in code_list:
         suffix = f"_c{code}"
@@ -249,13 +243,12 @@ def bench_deck(record, gm, prediction, tail_reference, figures, bits, span, load
                             unit.cell))
         node_list = []
         for node in range(1, order + 1):
-            count, side = plate_for(factor * mim_tt[node - 1], figures)
             p, n = (name + suffix for name in ladder.nets(node))
-            node_list.append(SimpleNamespace(node=node, probe=probe(node, code), p=p, n=n, count=count, side=side,
+            node_list.append(SimpleNamespace(node=node, probe=probe(node, code), p=p, n=n,
                                              load=load_f if node == order else 0.0,
                                              steered=record["loads"][str(node)]["steered_fingers"]))
-        copies.append(SimpleNamespace(code=code, factor=factor, units=members, nodes=node_list))
-    string = SimpleNamespace(rhigh_l=gm.rhigh_l, rxhigh_l=gm.rxhigh_l)
+        trims = ["avdd" if code >> b & 1 else "avss" for b in range(bits)]
+        copies.append(SimpleNamespace(code=code, factor=factor, units=members, nodes=node_list, trims=trims))
     # Starting guesses at tt: mismatch samples of the extracted units otherwise send the first
     # Newton steps far enough that a resistor's body expression overflows
     hand = record["loops"]
@@ -265,11 +258,9 @@ def bench_deck(record, gm, prediction, tail_reference, figures, bits, span, load
             guesses += [(k.p, record["input_cm_v"]), (k.n, record["input_cm_v"]),
                         (f"cmo{k.probe}", vdd - hand[str(k.node)]["steered_vsg"]),
                         (f"vs{k.probe}", vdd - hand[str(k.node)]["steered_vsg"])]
-    return render("cmloop.sp.j2", copies=copies, guesses=guesses, ac=ac, probes=probes, probe_file=PROBE_FILE, order=order, gm=gm, string=string,
-                  vref=tail_reference * prediction["r"], tail_reference=tail_reference, r=prediction["r"],
-                  vcm=record["input_cm_v"], op_file=OP_FILE, done=DONE, points=POINTS_PER_DECADE,
-                  start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}",
-                  codes=",".join(str(code) for code, _ in code_list))
+    return render("cmloop.sp.j2", copies=copies, guesses=guesses, ac=ac, probes=probes, probe_file=PROBE_FILE,
+                  order=order, op_file=OP_FILE, done=DONE, points=POINTS_PER_DECADE,
+                  start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}", codes=",".join(str(code) for code, _ in code_list))
 
 
 if __name__ == "__main__":
@@ -279,16 +270,12 @@ if __name__ == "__main__":
 # Runs of the bench outside signoff: the crossings, the tests and the sizing report
 
 def header(corner, build, order):
-    """What signoff puts before a deck: models, the cells of the core's testbench, temperature and vdd"""
-    from ..cells import core
+    from .runs import RunError, header as block_header
 
     try:
-        includes = core.netlists({"order": order}, build)
-    except core.CoreError as error:
+        return block_header(corner, build, order)
+    except RunError as error:
         raise LoopError(str(error)) from error
-    lines = [f"* {corner.describe()}", *corner.models(), *(f".include {path}" for path in includes),
-             f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
-    return "\n".join(lines) + "\n"
 
 
 def run_bench(deck_text, corner, build, work, timeout=600):
@@ -392,8 +379,8 @@ def rest_rows(rest, windows, peaks, signal_peak, load_vsd_min):
 def describe_rest(rows, load_vsd_min, command):
     lines = [REST_TITLE,
              f"Operating point of the probe variant of benches/cmloop.sp on the schematic, written by '{command}'",
-             "(hodgmcsizer/benches/cmloop.py), with the plates of trim code 0. vcm is the bench's fixed level until the vcm",
-             "replica is built. Error is the node's common mode minus vcm, steered one side's steered current,",
+             "(hodgmcsizer/benches/cmloop.py), with rxlpf_caps at trim code 0 and vcm from rxlpf_bias.",
+             "Error is the node's common mode minus vcm, steered one side's steered current,",
              f"VSD the fixed loads' at rest (against {load_vsd_min:g} V), and the window uses the node's peak swing,",
              "its largest gain over the input by the ladder model at tt times the input's peak of a side.",
              "",
