@@ -159,7 +159,8 @@ current. In the run of this revision:
      - 124.2
 
 The tables give 6.026 uA for the multiplier at tt and ngspice 6.047 uA. The
-offset string is 25.9 kOhm at tt. No string keeps ``vcm`` inside node 1's
+offset string is 25.9 kOhm at tt, and the drop model of the second pass
+predicts the third run's ``vcm`` within 0.79 mV at every corner and crossing. No string keeps ``vcm`` inside node 1's
 window everywhere: the window at ss_rclow is 8.8 mV wide and lies high, while
 at ss_cold the offset's drop is smallest. The best string leaves ``vcm``
 7.4 mV under node 1's lowest edge at ss_cold and 6.4 mV over its highest edge
@@ -173,7 +174,7 @@ Checks
 ``tests/test_bias.py`` holds the offset choice to a hand-solved case of two
 crossing edges and to either order of the corners, a ``vcm`` just past each
 window edge to the report's flag, the multiplier's current from the tables to
-the ngspice run within 3%, the model of the last pass to the run, the output
+the ngspice run within 3%, the drop model's ``vcm`` to the run within 3 mV, the output
 resistance of ``vcm`` to the sum of the string, the pair device's 1/gm and the
 tail copy's resistance within 15%, and the injector to no current at every
 corner. ``tests/test_block.py`` runs the supply bench at tt and finds

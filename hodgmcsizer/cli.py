@@ -159,13 +159,16 @@ def cmd_bias(design):
     def run(cell_sizes):
         return corner_runs(design, lambda c: bias_cell.run_op(cell_sizes, c, out / "bias_runs" / c.name))
 
-    chosen, runs, _ = bias_cell.study(first, gm, resistors, ratios, windows, run)
+    chosen, runs, passes = bias_cell.study(first, gm, resistors, ratios, windows, run)
     tail_share = prediction["drain_current"] / extra["tail_reference_a"] / gm.tail_nf
     supply = bias_cell.supply_current(runs, bias_cell.tail_fingers(record, gm), tail_share)
-    text = bias_cell.report(chosen, point, runs, windows, ratios, supply, limit(design, "idd", "max"),
+    predicted = bias_cell.predicted_vcm(passes, resistors)
+    text = bias_cell.report(chosen, point, runs, windows, predicted, supply, limit(design, "idd", "max"),
                             f"python -m hodgmcsizer bias {design.path}")
     (out / "bias.json").write_text(json.dumps({"sizes": bias_cell.as_dict(chosen), "multiplier": point,
-                                               "runs": runs, "supply": supply}, indent=2) + "\n")
+                                               "runs": runs, "supply": supply,
+                                               "predicted_vcm": predicted},
+                                              indent=2) + "\n")
     (out / "bias_report.txt").write_text(text + "\n")
     print(text)
     print(f"wrote {out / 'bias.json'} and {out / 'bias_report.txt'}")

@@ -124,18 +124,13 @@ def test_multiplier_gm_r_by_hand(record):
     assert m["v_r"] == pytest.approx(m["vgs1"] - m["vgs2"], abs=1e-4)
 
 
-def test_offset_model_against_the_last_run(record, drawn):
-    # The report's vcm is the last run; the model of the pass before predicts it from the feed current
-    from hodgmcsizer import passives, runner, sizing
-
-    results = {name: passives.parse(BUILT / "tables" / f"passives_{name}") for name in record["runs"]}
-    ratios = {name: spread["pair"] for name, spread in passives.spread(results).items()}
-    r_ohm = sizing.resistors_from(results).string(drawn.off_high_l, drawn.off_xhigh_l)
-    model = bias.offset_model(record["runs"], r_ohm, ratios)
-    for name, (base, slope) in model.items():
-        assert base + slope * r_ohm == pytest.approx(record["runs"][name]["vcm"], abs=1e-9)
-        # The replica's own part, its pair device's VGS and the copy's VDS, lies between 0.5 and 0.75 V
-        assert 0.5 < base < 0.75, name
+def test_drop_model_against_the_last_run(record, say):
+    # The pass before the last predicts vcm from its replica part and its feed current times the string
+    worst = max(record["runs"], key=lambda name: abs(record["predicted_vcm"][name] - record["runs"][name]["vcm"]))
+    miss = record["predicted_vcm"][worst] - record["runs"][worst]["vcm"]
+    say(f"vcm predicted by the drop model within {abs(miss) * 1e3:.2f} mV of the run (worst at {worst})")
+    for name, run in record["runs"].items():
+        assert record["predicted_vcm"][name] == pytest.approx(run["vcm"], abs=3e-3), name
 
 
 def test_output_resistance_of_vcm_by_hand(record, drawn):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from hodgmcsizer import nodes, passives, sim
+from hodgmcsizer import passives, sim
 from hodgmcsizer.cells import caps
 from hodgmcsizer.cells.caps import CapsError
 

@@ -327,10 +327,16 @@ def study(sizes, gm, resistors, ratios, windows, run):
         runs = run(sizes)
         model = offset_model(runs, offset_ohm(sizes, resistors), ratios)
         best, least = best_offset(model, windows)
-        passes.append({"sizes": sizes, "runs": runs, "best": best, "least": least})
+        passes.append({"sizes": sizes, "runs": runs, "model": model, "best": best, "least": least})
         sizes = with_offset(sizes, gm, resistors, best)
     last = passes[-1]
     return last["sizes"], last["runs"], passes
+
+
+def predicted_vcm(passes, resistors):
+    """vcm of the last run as the pass before it predicted, from its replica part and feed current"""
+    r_ohm = offset_ohm(passes[-1]["sizes"], resistors)
+    return {name: base + slope * r_ohm for name, (base, slope) in passes[-2]["model"].items()}
 
 
 def tail_fingers(record, gm, replica_tails=2):
@@ -351,7 +357,7 @@ def supply_current(runs, fingers, tail_share):
     return {name: fingers * tail_share * r["reference_current"] + r["idd"] for name, r in runs.items()}
 
 
-def report(sizes, point, runs, windows, ratios, supply, limit, command):
+def report(sizes, point, runs, windows, predicted, supply, limit, command):
     lines = [TITLE,
              f"Written by '{command}' (hodgmcsizer/cells/bias.py) from ngspice operating points of rxlpf_bias",
              "alone on its schematic. The multiplier is sized from the tables at tt, and the offset string is set",
@@ -387,6 +393,8 @@ def report(sizes, point, runs, windows, ratios, supply, limit, command):
     lines.append("")
     lines.append(f"vcm lies outside the window of {', '.join(outside)}." if outside
                  else "vcm lies inside every node's window at every corner and crossing.")
+    miss = max(abs(predicted[name] - r["vcm"]) for name, r in runs.items())
+    lines.append(f"The drop model of the pass before predicts this run's vcm within {miss * 1e3:.2f} mV everywhere.")
     worst = max(supply, key=supply.get)
     lines.append(f"The largest predicted supply current is {supply[worst] * 1e6:.1f} uA at {worst}, against "
                  f"{limit:g} uA of the idd row.")
