@@ -153,7 +153,7 @@ def cmd_bias(design):
     windows = bias_cell.windows_by_node(sizes.read_json(out / "sizing.json")["windows"], cmloop.node_peaks(record),
                                         targets.signal_peak_v, targets.load_vsd_min)
     first, point = bias_cell.size(bias_cell.load_targets(design.path), gm, prediction["pair_gm"],
-                                  found[("nfet", "tt")], resistors, bias_cell.FIRST_SCALES[0])
+                                  found[("nfet", "tt")], resistors, bias_cell.FIRST_SCALE)
     print("running ngspice: rxlpf_bias alone at every corner and crossing, three passes of the offset", flush=True)
 
     def run(cell_sizes):
@@ -212,7 +212,7 @@ def bench_decks(design):
                                            "hodgmcsizer/benches/ac.py"),
              supply_bench.BENCH: supply_bench.deck(design.trim_bits, design.load_f, command,
                                                    "hodgmcsizer/benches/supply.py")}
-    decks.update(startup.decks(design.trim_bits, f"{design.load_f:.6e}", command, "hodgmcsizer/benches/startup.py"))
+    decks.update(startup.decks(design.trim_bits, design.load_f, command, "hodgmcsizer/benches/startup.py"))
     return decks
 
 

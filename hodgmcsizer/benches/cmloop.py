@@ -356,6 +356,15 @@ def node_peaks(record, start=1e4, stop=2e7, points=400):
     return [float(p) for p in peaks]
 
 
+def node_window(window, peak, signal_peak, load_vsd_min):
+    """A node's lowest and highest common mode, the sizing window with the node's peak gain over the input
+
+    The lowest adds the source swing of the units that read the node, the highest the node's own swing.
+    """
+    return (window["vgs"] + window["tail_floor"] + window["source_swing"] * peak,
+            window["vdd"] - load_vsd_min - signal_peak * peak)
+
+
 def rest_rows(rest, windows, peaks, signal_peak, load_vsd_min):
     """Per corner and node: error, steered current, load VSD and the window with the node's peak swing
 
@@ -366,8 +375,7 @@ def rest_rows(rest, windows, peaks, signal_peak, load_vsd_min):
         window = windows[name]
         for node, peak in enumerate(peaks, 1):
             swing = signal_peak * peak
-            low = window["vgs"] + window["tail_floor"] + window["source_swing"] * peak
-            high = window["vdd"] - load_vsd_min - swing
+            low, high = node_window(window, peak, signal_peak, load_vsd_min)
             common = (probes[f"node_p_n{node}"] + probes[f"node_n_n{node}"]) / 2
             rows.append({"corner": name, "node": node, "vcm": probes["vcm_level"], "vbp": probes["vbp_line"],
                          "error": errors[probe(node, 0)], "steered": probes[f"steered_n{node}"],

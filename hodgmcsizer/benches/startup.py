@@ -48,7 +48,7 @@ def cases():
 def decks(bits, load_f, command, generator):
     ramps, forced = cases()
     values = dict(command=command, generator=generator, band=BAND, threshold_v=THRESHOLD_V, bits=bits,
-                  load_f=load_f, done=DONE)
+                  load_f=f"{load_f:.6e}", done=DONE)
     return {BENCHES[0]: render("startup.sp.j2", name="startup", forced=False, cases=ramps, **values),
             BENCHES[1]: render("startup.sp.j2", name="startup_forced", forced=True, cases=forced, **values)}
 

@@ -21,8 +21,8 @@ LENGTH_GRID = 0.01
 PASSES = 40
 SETTLED_V = 1e-5
 
-# Offsets of the first two runs, as fractions of the unit's degeneration string
-FIRST_SCALES = (0.4, 0.8)
+# Offset string of the first run, as a share of the unit's degeneration string
+FIRST_SCALE = 0.4
 ROUT_HZ = 1e3
 
 
@@ -248,11 +248,10 @@ def run_op(sizes, corner, work):
 
 def windows_by_node(windows, peaks, signal_peak, load_vsd_min):
     """Each node's window with its peak swing at every corner, as the loops stage draws it"""
-    found = {}
-    for name, w in windows.items():
-        found[name] = [(w["vgs"] + w["tail_floor"] + w["source_swing"] * peak,
-                        w["vdd"] - load_vsd_min - signal_peak * peak) for peak in peaks]
-    return found
+    from ..benches.cmloop import node_window
+
+    return {name: [node_window(w, peak, signal_peak, load_vsd_min) for peak in peaks]
+            for name, w in windows.items()}
 
 
 def offset_model(runs, r_ohm, ratios):
