@@ -92,7 +92,7 @@ def test_from_dict_refuses_a_missing_or_unknown_size(drawn):
     ({"copy_fingers": 2}, "more fingers"),
     ({"mirror_l": 0.3}, "under the minimum"),
     ({"ratio": 0}, "whole number"),
-    ({"decap_side": "30"}, "positive length"),
+    ({"decap_side": "30"}, "positive size"),
 ])
 def test_check_refuses_a_bad_size(drawn, change, message):
     with pytest.raises(BiasError, match=message):

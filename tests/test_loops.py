@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import brentq
 
 from hodgmcsizer import sim
-from hodgmcsizer.benches import cmloop
+from hodgmcsizer.benches import cmloop, runs
 from hodgmcsizer.benches.cmloop import LoopError
 
 LINEAR_DECK = Path(__file__).parent / "cases" / "linear_loop.sp"
@@ -358,7 +358,7 @@ def test_overshoot_of_a_step_against_the_margin(tmp_path, say):
     work = tmp_path / "step"
     work.mkdir()
     title, _, body = step_deck(deck, record["input_cm_v"]).partition("\n")
-    (work / "step.sp").write_text(title + "\n" + cmloop.header(corner, BUILT, record["order"]) + body)
+    (work / "step.sp").write_text(title + "\n" + runs.header(corner, BUILT, record["order"]) + body)
     assert "STEP DONE" in sim.run_deck(work / "step.sp", work)
     data = np.loadtxt(work / "step.txt")
     time, common = data[:, 0], data[:, 1]

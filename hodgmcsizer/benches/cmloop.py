@@ -269,27 +269,12 @@ if __name__ == "__main__":
 
 # Runs of the bench outside signoff: the crossings, the tests and the sizing report
 
-def header(corner, build, order):
-    from .runs import RunError, header as block_header
-
-    try:
-        return block_header(corner, build, order)
-    except RunError as error:
-        raise LoopError(str(error)) from error
-
-
 def run_bench(deck_text, corner, build, work, timeout=600):
     """One run of the bench at a corner: margins of every probe and every node's static error"""
-    from .. import sim
+    from . import runs
 
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    for stale in list(work.glob("cmloop_*.txt")):
-        stale.unlink()
     order, code_list = bench_shape(deck_text)
-    title, _, body = deck_text.partition("\n")
-    (work / "cmloop.sp").write_text(title + "\n" + header(corner, build, order) + body)
-    text = sim.run_deck(work / "cmloop.sp", work, timeout=timeout)
+    text = runs.run(deck_text, corner, build, work, "cmloop", order, stale=("cmloop_*.txt",), timeout=timeout)
     if DONE not in text:
         raise LoopError(f"ngspice did not reach '{DONE}' in {work / 'cmloop.sp'}")
     return measure(work, order, code_list)
@@ -324,15 +309,9 @@ def read_probes(path, order):
 
 def run_rest(deck_text, corner, build, work, order):
     """Operating point of the probe variant at one corner: static errors and the probes"""
-    from .. import sim
+    from . import runs
 
-    work = Path(work)
-    work.mkdir(parents=True, exist_ok=True)
-    for stale in [work / OP_FILE, work / PROBE_FILE]:
-        stale.unlink(missing_ok=True)
-    title, _, body = deck_text.partition("\n")
-    (work / "cmloop_rest.sp").write_text(title + "\n" + header(corner, build, order) + body)
-    text = sim.run_deck(work / "cmloop_rest.sp", work)
+    text = runs.run(deck_text, corner, build, work, "cmloop_rest", order, stale=(OP_FILE, PROBE_FILE))
     if DONE not in text:
         raise LoopError(f"ngspice did not reach '{DONE}' in {work / 'cmloop_rest.sp'}")
     _, code_list = bench_shape(deck_text)

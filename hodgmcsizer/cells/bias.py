@@ -1,7 +1,6 @@
 """rxlpf_bias: constant-gm bias, start-up, bias-mirror reference and the vcm replica"""
 
 import itertools
-import math
 from dataclasses import asdict, dataclass, fields
 from pathlib import Path
 from types import SimpleNamespace
@@ -10,6 +9,7 @@ from .. import kit, sim
 from ..render import render
 from ..sizes import snap_size
 from ..spec import read_numbers
+from .load import check_counts, check_sizes
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
 PFET = "sky130_fd_pr__pfet_01v8_lvt"
@@ -84,14 +84,9 @@ class BiasSizes:
     decap_side: float
 
     def check(self):
-        for f in fields(self):
-            value = getattr(self, f.name)
-            if f.type in ("int", int):
-                if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-                    raise BiasError(f"rxlpf_bias: {f.name} must be a whole number of at least 1, not {value!r}")
-            elif not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) \
-                    or value <= 0:
-                raise BiasError(f"rxlpf_bias: {f.name} must be a positive length in um, not {value!r}")
+        counts = [f.name for f in fields(self) if f.type in ("int", int)]
+        check_counts(self, "rxlpf_bias", counts, BiasError)
+        check_sizes(self, "rxlpf_bias", [f.name for f in fields(self) if f.name not in counts], BiasError)
         if self.copy_fingers <= self.reference_fingers:
             raise BiasError(f"rxlpf_bias: the tail copy needs more fingers than the reference's "
                             f"{self.reference_fingers}, or its current does not set its knee")

@@ -52,18 +52,18 @@ def load_targets(path):
     return LoadTargets(**values)
 
 
-def check_counts(sizes, cell, names):
+def check_counts(sizes, cell, names, error=LoadError):
     for name in names:
         value = getattr(sizes, name)
         if not isinstance(value, int) or isinstance(value, bool) or value < 1:
-            raise LoadError(f"{cell}: {name} must be a whole number of at least 1, not {value!r}")
+            raise error(f"{cell}: {name} must be a whole number of at least 1, not {value!r}")
 
 
-def check_sizes(sizes, cell, names):
+def check_sizes(sizes, cell, names, error=LoadError):
     for name in names:
         value = getattr(sizes, name)
-        if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
-            raise LoadError(f"{cell}: {name} must be a positive size, not {value!r}")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not 0 < value < math.inf:
+            raise error(f"{cell}: {name} must be a positive size, not {value!r}")
 
 
 @dataclass(frozen=True)
