@@ -9,6 +9,9 @@ from . import corners, firstcut, nodes, passives, prototype, runner, sizes, sizi
 from .benches import ac as ac_bench
 from .benches import cmloop, core_ac, core_nodes, linear, runs, startup
 from .benches import supply as supply_bench
+from .benches import hd3 as hd3_bench
+from .benches import noise as noise_bench
+from .benches import psrr as psrr_bench
 from .benches.ac import AcError
 from .benches import gm as unit_bench
 from .benches.cmloop import LoopError
@@ -213,6 +216,9 @@ def bench_decks(design):
              supply_bench.BENCH: supply_bench.deck(design.trim_bits, design.load_f, command,
                                                    "hodgmcsizer/benches/supply.py")}
     decks.update(startup.decks(design.trim_bits, design.load_f, command, "hodgmcsizer/benches/startup.py"))
+    for module in (noise_bench, psrr_bench, hd3_bench):
+        decks[module.BENCH] = module.deck(design.trim_bits, design.cutoff_hz, design.load_f, command,
+                                          f"hodgmcsizer/benches/{module.BENCH.stem}.py")
     return decks
 
 

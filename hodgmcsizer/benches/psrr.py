@@ -1,0 +1,25 @@
+"""psrr: trim search and power-supply rejection of rxlpf"""
+
+import math
+from pathlib import Path
+
+from .. import measure
+from ..cells.caps import codes as code_list
+from ..render import render
+from . import ac
+
+BENCH = Path("benches/psrr.sp")
+START_HZ = 10.0
+STOP_HZ = 1e6
+POINTS_PER_DECADE = 20
+# Least supply-path gain, so that a run without mismatch takes no decibels of zero
+FLOOR = 1e-9
+FIGURES = ("psrr_db",)
+
+
+def deck(bits, aim_hz, load_f, command, generator):
+    return render("psrr.sp.j2", command=command, generator=generator, aim_hz=aim_hz,
+                  reference_hz=measure.PASSBAND_HZ, stopband_hz=measure.STOPBAND_HZ, none_hz=ac.NONE_HZ,
+                  codes=code_list(bits), bits=bits, load_f=f"{load_f:.6e}", points=ac.POINTS_PER_DECADE,
+                  search_start=f"{ac.START_HZ:g}", search_stop=f"{ac.STOP_HZ:g}", start_hz=START_HZ,
+                  stop_hz=STOP_HZ, psrr_points=POINTS_PER_DECADE, floor=FLOOR, floor_db=-20 * math.log10(FLOOR))
