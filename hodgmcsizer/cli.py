@@ -381,9 +381,29 @@ def cmd_op(design):
     print(report)
 
 
+def cmd_budget(design):
+    """The noise bench at tt, then each group's share of its noise at the code it chose"""
+    from .benches import noise_budget
+
+    out = build_dir(design)
+    tt = [corner for corner in design_corners(design) if corner.name == "tt"]
+    if not tt:
+        raise CornerError(f"{limits_path(design)}: no corner named tt")
+    order = nodes.read(out / "ladder.json")["order"]
+    command = f"python -m hodgmcsizer budget {design.path}"
+    print(f"running ngspice: {noise_bench.BENCH} at tt, then every device's noise at the code it chose", flush=True)
+    found = noise_budget.study(tt[0], out, out / "noise_budget", order, design.trim_bits, command)
+    text = noise_budget.describe(found, limit(design, "noise", "max"), command)
+    path = out / "noise_budget.txt"
+    path.write_text(text + "\n")
+    print(text)
+    print(f"wrote {path}; doc/reports/{design.name}_noise.txt is its committed copy")
+
+
 STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder, "bias": cmd_bias,
           "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core,
-          "benches": cmd_benches, "loops": cmd_loops, "crossings": cmd_crossings}
+          "benches": cmd_benches, "loops": cmd_loops, "crossings": cmd_crossings,
+          "budget": cmd_budget}
 BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
 
 

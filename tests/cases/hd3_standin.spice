@@ -1,0 +1,38 @@
+* Stand-in for rxlpf in the tests of the hd3 bench: a memoryless cubic of the differential input,
+* y = a1 v + a3 v^3, on nets n1p and n1n about vcm (the bench's node 1), then a differential RC
+* low-pass whose capacitance the trim pins add in binary steps through ideal conductances, 1 S
+* where the pin is above 0.6 V and 1 pS where it is not.
+* In the transient the cubic's gain is 1 - slow exp(-time / tslow), the step response of a pole at
+* 1 / (2 pi tslow), so slow = 0 holds it at a1 and a3. At the operating point and in the AC search
+* the gain is 1 - slow.
+* The test sets a1, a3, slow, tslow, rs, cfix and cstep; a side's capacitance at code k is
+* cfix + k cstep plus the bench's load.
+.subckt rxlpf inp inn outp outn vcm trim0 trim1 trim2 avdd avss vsub
+vlevel vcm avss 0.8
+by y avss v = (1 - {slow} * exp(-time / {tslow})) * ({a1} * v(inp,inn) + {a3} * v(inp,inn) * v(inp,inn) * v(inp,inn))
+bn1p n1p avss v = v(vcm) + 0.5 * v(y)
+bn1n n1n avss v = v(vcm) - 0.5 * v(y)
+rp n1p outp {rs}
+rn n1n outn {rs}
+cfp outp avss {cfix}
+cfn outn avss {cfix}
+b0ps outp b0p i = v(outp, b0p) * (v(trim0) > 0.6 ? 1 : 1e-12)
+c0p b0p avss {cstep}
+b0ns outn b0n i = v(outn, b0n) * (v(trim0) > 0.6 ? 1 : 1e-12)
+c0n b0n avss {cstep}
+b1ps outp b1p i = v(outp, b1p) * (v(trim1) > 0.6 ? 1 : 1e-12)
+c1p b1p avss {2 * cstep}
+b1ns outn b1n i = v(outn, b1n) * (v(trim1) > 0.6 ? 1 : 1e-12)
+c1n b1n avss {2 * cstep}
+b2ps outp b2p i = v(outp, b2p) * (v(trim2) > 0.6 ? 1 : 1e-12)
+c2p b2p avss {4 * cstep}
+b2ns outn b2n i = v(outn, b2n) * (v(trim2) > 0.6 ? 1 : 1e-12)
+c2n b2n avss {4 * cstep}
+* keeps every bottom plate at a defined voltage while its switch is open
+rb0p b0p avss 1e12
+rb0n b0n avss 1e12
+rb1p b1p avss 1e12
+rb1n b1n avss 1e12
+rb2p b2p avss 1e12
+rb2n b2n avss 1e12
+.ends
