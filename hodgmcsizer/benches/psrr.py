@@ -3,7 +3,7 @@
 import math
 from pathlib import Path
 
-from .. import measure
+from .. import measure, sim
 from ..cells.caps import codes as code_list
 from ..render import render
 from . import ac
@@ -23,3 +23,11 @@ def deck(bits, aim_hz, load_f, command, generator):
                   codes=code_list(bits), bits=bits, load_f=f"{load_f:.6e}", points=ac.POINTS_PER_DECADE,
                   search_start=f"{ac.START_HZ:g}", search_stop=f"{ac.STOP_HZ:g}", start_hz=START_HZ,
                   stop_hz=STOP_HZ, psrr_points=POINTS_PER_DECADE, floor=FLOOR, floor_db=-20 * math.log10(FLOOR))
+
+
+def read(text):
+    """The chosen code and psrr_db from the output of one run, each printed exactly once"""
+    found = sim.parse_figures(text, ("code", *FIGURES), FIGURES[-1])
+    if not found["code"].is_integer() or found["code"] < 0:
+        raise sim.SimError(f"code {found['code']:g} is not a trim code")
+    return {"code": int(found["code"]), "psrr_db": found["psrr_db"]}

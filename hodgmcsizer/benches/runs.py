@@ -6,24 +6,42 @@ from .. import sim
 from ..cells.core import CoreError
 from ..cells.top import netlists
 
+# The kit's sections draw every device's mismatch when this switch is 1
+MISMATCH_OFF = ".param MC_MM_SWITCH=0"
+MISMATCH_ON = ".param MC_MM_SWITCH=1"
+
 
 class RunError(RuntimeError):
     pass
 
 
-def header(corner, build, order):
-    """What signoff puts before a deck: models, every cell's schematic, temperature and vdd"""
+def mismatch(lines, seed):
+    """Model lines of one mismatch sample: the switch on and ngspice's seed fixed"""
+    if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
+        raise RunError(f"a mismatch seed is a whole number from 1, not {seed!r}")
+    if lines.count(MISMATCH_OFF) != 1:
+        raise RunError(f"the model lines hold '{MISMATCH_OFF}' {lines.count(MISMATCH_OFF)} times, expected once")
+    return [f".option seed={seed}", *(MISMATCH_ON if line == MISMATCH_OFF else line for line in lines)]
+
+
+def header(corner, build, order, seed=None):
+    """What signoff puts before a deck: models, every cell's schematic, temperature and vdd
+
+    With a seed, the models draw one fixed mismatch sample; without, they have none.
+    """
     try:
         includes = netlists({"order": order}, build)
     except CoreError as error:
         raise RunError(str(error)) from error
-    lines = [f"* {corner.describe()}", *corner.models(), *(f".include {path}" for path in includes),
+    models = corner.models() if seed is None else mismatch(corner.models(), seed)
+    title = corner.describe() if seed is None else f"{corner.describe()}, mismatch seed {seed}"
+    lines = [f"* {title}", *models, *(f".include {path}" for path in includes),
              f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}"]
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, corner, build, work, name, order, stale=(), timeout=600):
-    """One run of a deck at a corner in its own folder; its output text"""
+def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed=None):
+    """One run of a deck at a corner in its own folder, with one mismatch sample if seeded; its output text"""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for pattern in stale:
@@ -31,5 +49,5 @@ def run(deck_text, corner, build, work, name, order, stale=(), timeout=600):
             path.unlink()
     title, _, body = deck_text.partition("\n")
     deck = work / f"{name}.sp"
-    deck.write_text(title + "\n" + header(corner, build, order) + body)
+    deck.write_text(title + "\n" + header(corner, build, order, seed) + body)
     return sim.run_deck(deck, work, timeout=timeout)
