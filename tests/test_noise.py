@@ -92,10 +92,12 @@ def test_sweep_keeps_a_last_point_only_within_the_tolerance(short, points):
     assert len(noise.sweep(1e4, 1e5 * (1 - short), 50)) == points
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice's 50 points a decade from 10 kHz end at 1.4454 MHz, so the "
-                                       "bench's .noise integrates to 1.4454 MHz and not to its stated 1.5 MHz")
-def test_the_bench_sweep_reaches_its_stated_stop():
-    assert noise.sweep()[-1] == pytest.approx(noise.STOP_HZ, rel=1e-3)
+def test_the_bench_sweep_covers_its_stated_band():
+    # From 10 kHz, 50 points a decade end at 1.4454 MHz, so the sweep starts a fraction of a step low
+    frequency = noise.sweep()
+    assert frequency[-1] == pytest.approx(noise.STOP_HZ, rel=1e-6)
+    assert noise.START_HZ / 10 ** (1 / noise.POINTS_PER_DECADE) < frequency[0] <= noise.START_HZ
+    assert noise.sweep(1e4)[-1] == pytest.approx(1.4454e6, rel=1e-4)
 
 
 # Integral of a density
@@ -132,8 +134,9 @@ def test_integral_grows_with_the_density_by_its_factor():
     assert noise.integrate(frequency, 2 * density, 2e4, 1e6) == pytest.approx(2 * one, rel=1e-12)
 
 
-@pytest.mark.parametrize("start, stop", [(9.9e3, 1e6), (1e4, 1.45e6), (1e4, 1.5e6), (1e6, 1e6), (1e6, 1e5)])
+@pytest.mark.parametrize("start, stop", [(9.9e3, 1e6), (1e4, 1.5015e6), (1e6, 1e6), (1e6, 1e5)])
 def test_integral_refuses_a_band_the_density_does_not_cover(start, stop):
+    # The sweep runs from 9910.4 Hz to 1.5 MHz
     frequency = noise.sweep()
     with pytest.raises(SimError, match="covers|not a band"):
         noise.integrate(frequency, np.full(len(frequency), 1e-7), start, stop)
@@ -235,7 +238,7 @@ def tt_run(tmp_path_factory):
     deck = BENCH.read_text()
     assert deck.count(LAST_ECHO) == 1, "the bench's last echo is not where the cross-check expects it"
     # The differential gain at the chosen code, on the .noise sweep's frequencies, after every line of the bench
-    gain = (f"  ac dec {noise.POINTS_PER_DECADE} {noise.START_HZ:g} {noise.STOP_HZ:g}\n"
+    gain = (f"  ac dec {noise.POINTS_PER_DECADE} {noise.sweep()[0] * 0.999:g} {noise.STOP_HZ:g}\n"
             f"  let gain = mag(v(outp) - v(outn))\n  wrdata {GAIN_FILE} gain\n")
     work = tmp_path_factory.mktemp("noise_tt")
     print(f"\n  running ngspice: {noise.BENCH} on rxlpf at tt, with an AC sweep after it", end="", flush=True)

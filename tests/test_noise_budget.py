@@ -207,7 +207,7 @@ def test_deck_pins_the_code_on_the_committed_circuit():
     assert text.startswith("* noise_budget")
     assert "xdut inp inn outp outn vcm trim0 trim1 trim2 avdd avss vsub rxlpf" in text
     assert "alter vtrim0 dc = $vdd_level\nalter vtrim1 dc = 0\nalter vtrim2 dc = $vdd_level" in text
-    assert "noise v(outp, outn) vin dec 50 10000 1.5e+06 1\n" in text
+    assert "noise v(outp, outn) vin dec 50 9910.401720 1.5e+06 1\n" in text
     assert "meas ac" not in text and "trim search is the ac bench's" not in text
 
 
@@ -221,10 +221,10 @@ def test_deck_refuses_a_code_out_of_range(code):
     (lambda t: t.replace("vtrim2 trim2 0 dc 0\n", ""), "no source vtrim2"),
     (lambda t: t.replace(".control\n", ""), "no .control section"),
     (lambda t: t.replace("  noise v(outp, outn)", "  * v(outp, outn)"), "0 noise analyses"),
-    (lambda t: t.replace("else\n  noise v(outp, outn) vin dec 50 10000 1.5e+06",
-                         "else\n  noise v(outp, outn) vin dec 50 10000 1.5e+06\n"
-                         "  noise v(outp, outn) vin dec 50 10000 1.5e+06"), "2 noise analyses"),
-    (lambda t: t.replace("vin dec 50 10000 1.5e+06", "vin dec 50 10000"), "unread noise analysis"),
+    (lambda t: t.replace("else\n  noise v(outp, outn) vin dec 50 9910.401720 1.5e+06",
+                         "else\n  noise v(outp, outn) vin dec 50 9910.401720 1.5e+06\n"
+                         "  noise v(outp, outn) vin dec 50 9910.401720 1.5e+06"), "2 noise analyses"),
+    (lambda t: t.replace("vin dec 50 9910.401720 1.5e+06", "vin dec 50 10000"), "unread noise analysis"),
 ])
 def test_deck_refuses_a_changed_bench(change, message):
     text = BENCH.read_text()

@@ -27,7 +27,7 @@ def deck(bits, aim_hz, load_f, command, generator):
                   reference_hz=measure.PASSBAND_HZ, stopband_hz=measure.STOPBAND_HZ, none_hz=ac.NONE_HZ,
                   codes=code_list(bits), bits=bits, load_f=f"{load_f:.6e}", points=ac.POINTS_PER_DECADE,
                   search_start=f"{ac.START_HZ:g}", search_stop=f"{ac.STOP_HZ:g}", start_hz=START_HZ,
-                  stop_hz=STOP_HZ, noise_points=POINTS_PER_DECADE, density_file=DENSITY_FILE)
+                  sweep_hz=sweep_start(), stop_hz=STOP_HZ, noise_points=POINTS_PER_DECADE, density_file=DENSITY_FILE)
 
 
 def read(text):
@@ -40,12 +40,23 @@ def read(text):
     return {"code": int(found["code"]), "vnoise_uvrms": found["vnoise_uvrms"]}
 
 
-def sweep(start=START_HZ, stop=STOP_HZ, points=POINTS_PER_DECADE):
+def sweep_start(start=START_HZ, stop=STOP_HZ, points=POINTS_PER_DECADE):
+    """Start of a decade sweep at or under start whose last point falls on stop
+
+    From 10 kHz at 50 points a decade ngspice ends at 1.4454 MHz, so the sweep starts a fraction
+    of a step low and covers the whole band.
+    """
+    steps = math.ceil(points * math.log10(stop / start) - 1e-9)
+    return stop / 10 ** (steps / points)
+
+
+def sweep(start=None, stop=STOP_HZ, points=POINTS_PER_DECADE):
     """Frequencies of ngspice's .noise decade sweep
 
     The sweep steps by the points-th root of ten from the start and ends at the last step that
     passes the stop by no more than ngspice's tolerance, so it may end short of the stop.
     """
+    start = sweep_start(START_HZ, stop, points) if start is None else start
     step = 10 ** (1 / points)
     last = math.floor(points * math.log10(stop * (1 + step * SWEEP_RELTOL) / start))
     return start * step ** np.arange(last + 1)
