@@ -5,9 +5,9 @@ import json
 import sys
 from pathlib import Path
 
-from . import corners, firstcut, nodes, passives, prototype, runner, sizes, sizing, spec, tables
+from . import corners, distortion, firstcut, nodes, passives, prototype, runner, sizes, sizing, spec, tables
 from .benches import ac as ac_bench
-from .benches import cmloop, core_ac, core_nodes, linear, runs, startup
+from .benches import cmloop, core_ac, core_nodes, hd3_report, linear, runs, startup
 from .benches import supply as supply_bench
 from .benches import hd3 as hd3_bench
 from .benches import noise as noise_bench
@@ -30,6 +30,7 @@ from .cells.gm import SizeError
 from .cells.load import LoadError
 from .corners import CornerError
 from .kit import KitError
+from .distortion import DistortionError
 from .ladder import LadderError
 from .layout import magic
 from .layout.drawing import LayoutError
@@ -90,20 +91,29 @@ def cmd_sizing(design):
     out = build_dir(design)
     corner_list = design_corners(design)
     targets = sizing.load_targets(design.path)
+    choices = sizing.load_choices(design.path)
     found = tables.load_all(corner_list, tables.load_grid(design.path), out / "tables")
     results = runner.run_all(passives.jobs(corner_list), out / "tables")
-    gm, prediction, windows, ratios, lengths = sizing.study(design, targets, corner_list, found, results)
-    text, empty = sizing.report(design, targets, corner_list, gm, prediction, windows, ratios,
+    g_values = prototype.load(out / "prototype.json")["g"]
+    chosen, trials, ratios, aim, met = sizing.study(design, targets, choices, corner_list, found, results, g_values,
+                                                    limit(design, "hd3", "max"), hd3_bench.TONE_HZ)
+    gm, prediction, windows = chosen["sizes"], chosen["prediction"], chosen["windows"]
+    text, empty = sizing.report(design, chosen["targets"], corner_list, gm, prediction, windows, ratios,
                                 passives.describe(results, order=[c.name for c in corner_list]),
-                                limit(design, "idd", "max"), lengths)
+                                limit(design, "idd", "max"), chosen["lengths"])
+    text += "\n" + sizing.hd3_section(trials, chosen, aim, met, corner_list, limit(design, "hd3", "max"),
+                                      hd3_bench.TONE_HZ, 2 * targets.signal_peak_v)
     sizes.dump(out / "sizing.json", gm, {"tail_reference_a": prediction["tail_reference"],
                                          "input_cm_v": design.input_cm_v,
-                                         "prediction": prediction, "windows": windows})
+                                         "prediction": prediction, "windows": windows,
+                                         "hd3": chosen["hd3"]})
     (out / "sizing_report.txt").write_text(text)
     print(text, end="")
     print(f"wrote {out / 'sizing.json'} and {out / 'sizing_report.txt'}")
     if empty:
         print(f"the common-mode window is empty at {', '.join(empty)}")
+    if not met:
+        print(f"no candidate unit meets the HD3 aim of {aim:g} dBc")
 
 
 def cmd_prototype(design):
@@ -126,7 +136,9 @@ def cmd_ladder(design):
                          sizes.load_prediction(out / "sizing.json"), load_targets, limits, record_g)
     text, past = nodes.report(design, record_g, result, limits, corner_list)
     record = nodes.record_of(result, design)
+    record["noise"] = nodes.predicted_noise(record, sizes.load_prediction(out / "sizing.json"))
     nodes.write(out / "ladder.json", record)
+    text += nodes.describe_noise(record["noise"])
     (out / "ladder_report.txt").write_text(text)
     print(text, end="")
     print("running ngspice: the linear gm-C network of the mapping at tt", flush=True)
@@ -272,13 +284,24 @@ def pair_runs(design, benches, workers=8):
 
 
 def cmd_crossings(design):
-    """The loop, ac, supply and start-up benches at every corner and crossing, and the trim study"""
+    """Every bench but psrr at every corner and crossing, the HD3 beside each node's window, and the trim study
+
+    The psrr bench is left out, because without mismatch its supply path is an exact zero.
+    """
     out = build_dir(design)
     record = nodes.read(out / "ladder.json")
     order = record["order"]
     loop_deck = cmloop.BENCH.read_text()
     ac_deck = ac_bench.BENCH.read_text()
     supply_deck = supply_bench.BENCH.read_text()
+    noise_deck = noise_bench.BENCH.read_text()
+    tone_deck = hd3_bench.BENCH.read_text()
+    c_diff, g_diff, gm, gmt = linear.model_at(record)
+    peak_hz = distortion.node_peak(nodes.units_of(record), order, c_diff, g_diff, gm, 1, termination=gmt)
+    command = f"python -m hodgmcsizer crossings {design.path}"
+    peak_deck = hd3_bench.deck(design.trim_bits, design.cutoff_hz, design.load_f, command,
+                               "hodgmcsizer/benches/hd3.py", tone_hz=peak_hz)
+    (out / "hd3_peak.sp").write_text(peak_deck)
     startup_decks = {bench: bench.read_text() for bench in startup.BENCHES}
     work = out / "crossings"
 
@@ -291,21 +314,42 @@ def cmd_crossings(design):
             return startup.measure(folder, startup.bench_cases(startup_decks[bench]))
         return run
 
+    def hd3_run(deck, name):
+        def run(corner):
+            folder = work / name / corner.name
+            text = runs.run(deck, corner, out, folder, name, order, stale=(hd3_bench.WAVE_FILE,), timeout=1800)
+            if hd3_bench.DONE not in text:
+                raise RunError(f"ngspice did not reach '{hd3_bench.DONE}' in {folder}")
+            return {"code": ac_bench.read_code(text, design.trim_bits),
+                    **hd3_bench.measure_run(folder, hd3_bench.bench_shape(deck))}
+        return run
+
     benches = {
         "cmloop": lambda c: cmloop.run_bench(loop_deck, c, out, work / "cmloop" / c.name),
         "ac": lambda c: ac_bench.read(runs.run(ac_deck, c, out, work / "ac" / c.name, "ac", order),
                                       design.trim_bits),
         "supply": lambda c: supply_bench.read(runs.run(supply_deck, c, out, work / "supply" / c.name, "supply",
                                                        order)),
+        "noise": lambda c: noise_bench.read(runs.run(noise_deck, c, out, work / "noise" / c.name, "noise", order)),
+        "hd3": hd3_run(tone_deck, "hd3"),
+        "hd3_peak": hd3_run(peak_deck, "hd3_peak"),
         **{bench.stem: startup_run(bench) for bench in startup.BENCHES}}
     print(f"running ngspice: {len(benches)} benches at every corner and crossing", flush=True)
     found = pair_runs(design, benches)
 
     rows = {row["name"]: row for row in spec.read_toml(Path(f"signoff/{design.name}.toml"), SpecError)["spec"]}
-    command = f"python -m hodgmcsizer crossings {design.path}"
     loops_text, _ = cmloop.describe_loops(found["cmloop"], (rows["cm_pm"]["min"], rows["cm_ugf"]["min"],
                                                             rows["cm_error"]["max"]), command)
     runs_text = ac_bench.describe_runs(found["ac"], found["supply"], command)
+    noise_text = noise_bench.describe_runs(found["noise"], limit(design, "noise", "max"), command)
+    targets = sizing.load_targets(design.path)
+    choices = sizing.load_choices(design.path)
+    node_windows = bias_cell.windows_by_node(sizes.read_json(out / "sizing.json")["windows"],
+                                             cmloop.node_peaks(record), targets.signal_peak_v, targets.load_vsd_min)
+    vcm = {name: figures["vcm_v"] for name, figures in found["supply"].items()}
+    hd3_text, _ = hd3_report.describe(found["hd3"], found["hd3_peak"], sizes.read_json(out / "sizing.json")["hd3"],
+                                      node_windows, vcm, limit(design, "hd3", "max"), choices.hd3_margin_db,
+                                      hd3_bench.TONE_HZ, peak_hz, command)
     started = {}
     for bench in startup.BENCHES:
         for name, cases in found[bench.stem].items():
@@ -313,14 +357,15 @@ def cmd_crossings(design):
     startup_text = startup.describe(started, rows["start_fast"]["min"], rows["start_fast"]["max"],
                                     rows["start_fast_settle"]["max"], command)
     report = Path("doc/reports") / f"{design.name}_crossings.txt"
-    report.write_text("\n\n".join([loops_text, runs_text, startup_text]) + "\n")
+    parts = [loops_text, runs_text, noise_text, hd3_text, startup_text]
+    report.write_text("\n\n".join(parts) + "\n")
     model = {name: values["figures"]["f3db_hz"] for name, values in record["corners"].items()}
     window = (limit(design, "f3db", "min") * 1e6, limit(design, "f3db", "max") * 1e6)
     trim_text, _, _ = ac_bench.describe_trim(found["ac"], model, design.trim_bits, design.trim_span,
                                              TRIM_OTHER_SPAN, window, design.cutoff_hz, command)
     trim = Path("doc/reports") / f"{design.name}_trim.txt"
     trim.write_text(trim_text + "\n")
-    print("\n\n".join([loops_text, runs_text, startup_text, trim_text]))
+    print("\n\n".join(parts + [trim_text]))
     print(f"wrote {report} and {trim}")
 
 
@@ -399,7 +444,7 @@ def main(argv=None):
             STAGES[stage](design)
     except (SpecError, SizeError, KitError, LayoutError, SimError, CornerError, TableError, SizingError,
             SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError, LoopError,
-            BiasError, CapsError, AcError, RunError, StartupError) as error:
+            BiasError, CapsError, AcError, RunError, StartupError, DistortionError) as error:
         print(f"hodgmcsizer: {error}", file=sys.stderr)
         return 1
     return 0

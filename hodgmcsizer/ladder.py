@@ -14,6 +14,7 @@ CHECK_STOP = 20e6
 CHECK_POINTS_PER_DECADE = 100
 
 
+UNIT = "rxlpf_gm"
 TERMINATION = "rxlpf_gmt"
 
 # Range and step of the termination share's search
@@ -34,7 +35,7 @@ class Unit:
     source: int
     node: int
     crossed: bool
-    cell: str = "rxlpf_gm"
+    cell: str = UNIT
 
 
 def mapping(order):

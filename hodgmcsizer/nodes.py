@@ -73,6 +73,16 @@ def termination_sizes(gm: GmSizes, point, share, resistors):
     return sizes, resistors.string(rhigh_l, rxhigh_l)
 
 
+def input_capacitance(bias, point):
+    """Gate capacitance of one side of a pair for a differential drive
+
+    The degenerated pair's source follows its gate, so only the part of Cgs that the source does
+    not follow loads the node. Cgd is not followed, and the rest of Cgg is taken as Cgs.
+    """
+    follow = point.source_gain()
+    return bias["cgd"] + (bias["cgg"] - bias["cgd"]) * (1 - follow)
+
+
 def corner_nodes(units, order, bias, termination_r, load_points, mim, load_f, wiring_f):
     """Capacitance and conductance of one side of every node at one corner, and the Gm of both cells"""
     point = bias["point"]
@@ -80,7 +90,8 @@ def corner_nodes(units, order, bias, termination_r, load_points, mim, load_f, wi
     out = {"gm": point.transconductance, "gmt": terminal.transconductance, "c_side": [], "g_side": [],
            "parasitic": []}
     for node in range(1, order + 1):
-        gates = sum(bias["cgg"] for _ in ladder.reading(units, node))
+        gates = sum(input_capacitance(bias, terminal if u.cell == ladder.TERMINATION else point)
+                    for u in ladder.reading(units, node))
         drains = sum(bias["drain_c"] for _ in ladder.landing(units, node))
         conductance = sum(terminal.output_conductance() if u.cell == ladder.TERMINATION
                           else point.output_conductance() for u in ladder.landing(units, node))
@@ -286,6 +297,8 @@ def record_of(result, spec):
             "fixed_current": values["points"][1]["fixed_current"],
             "gm": values["gm"], "gmt": values["gmt"], "c_side": values["c_side"], "g_side": values["g_side"],
             "loss": values["loss"], "mim": values["mim"], "figures": values["figures"], "cost": values["cost"],
+            "load_noise": [values["points"][k]["noise"] for k in sorted(values["points"])],
+            "load_flicker": [values["points"][k]["flicker"] for k in sorted(values["points"])],
         }
     return {
         "order": result["order"],
@@ -303,6 +316,30 @@ def record_of(result, spec):
         "load_f": spec.load_f,
         "corners": corners,
     }
+
+
+def predicted_noise(record, prediction):
+    """Input-referred noise at tt of the units and of the loads, by the ladder with the record's values"""
+    from . import ladder_noise
+    from .sizing import unit_density
+
+    tt = record["corners"]["tt"]
+    c_diff = [c / 2 for c in tt["c_side"]]
+    g_diff = [g / 2 for g in tt["g_side"]]
+
+    def side_noise(node, f):
+        return ladder_noise.density(tt["load_noise"][node - 1], tt["load_flicker"][node - 1], f)
+
+    found = ladder_noise.input_referred(units_of(record), record["order"], c_diff, g_diff, tt["gm"], tt["gmt"],
+                                        unit_density(prediction), side_noise)
+    return {"units_uvrms": found["units_vrms"] * 1e6, "loads_uvrms": found["nodes_vrms"] * 1e6,
+            "total_uvrms": found["total_vrms"] * 1e6}
+
+
+def describe_noise(noise):
+    return ("\nPredicted noise at tt, input-referred from 10 kHz to 1.5 MHz: "
+            f"{noise['total_uvrms']:.2f} uVrms ({noise['units_uvrms']:.2f} from the units, every unit taken as "
+            f"rxlpf_gm, and {noise['loads_uvrms']:.2f} from the loads' sources)\n")
 
 
 def write(path, record):

@@ -1,17 +1,17 @@
 """Sizing of the unit transconductor from the gm/ID tables"""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
 from scipy.optimize import fsolve
 
-from . import passives
-from .cells.gm import GmSizes
+from . import distortion, ladder, ladder_noise, passives
+from .cells.gm import GmSizes, SizeError
 from .firstcut import TC1_HIGH, TC1_XHIGH
 from .sizes import snap_size
-from .spec import read_numbers
+from .spec import is_positive, read_numbers, read_section
 from .tables import NOISE_HZ, TableError
 
 BOLTZMANN = 1.380649e-23
@@ -48,6 +48,33 @@ class Targets:
 def load_targets(path):
     whole = [name for name, kind in Targets.__annotations__.items() if kind == "int"]
     return Targets(**read_numbers(Path(path), "unit", list(Targets.__annotations__), SizingError, whole=whole))
+
+
+@dataclass(frozen=True)
+class Choices:
+    """The unit's candidates of the HD3 search, and the aim"""
+
+    gm_over_id: tuple
+    gm_r: tuple
+    hd3_margin_db: float
+    hd3_allowance_db: float
+
+
+def load_choices(path):
+    section = read_section(Path(path), "unit", SizingError)
+    found = {}
+    for key in ("gm_over_id_options", "gm_r_options"):
+        values = section.get(key)
+        if not isinstance(values, list) or not values or not all(is_positive(v) for v in values):
+            raise SizingError(f"{path} [unit]: '{key}' must be a list of positive numbers, not {values!r}")
+        found[key] = tuple(float(v) for v in values)
+    for key in ("hd3_margin_db", "hd3_allowance_db"):
+        value = section.get(key)
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value) or value < 0:
+            raise SizingError(f"{path} [unit]: '{key}' must be a number of at least 0, not {value!r}")
+        found[key] = float(value)
+    return Choices(found["gm_over_id_options"], found["gm_r_options"], found["hd3_margin_db"],
+                   found["hd3_allowance_db"])
 
 
 @dataclass(frozen=True)
@@ -189,7 +216,7 @@ def unit_bias(table, sizes: GmSizes, pair_gm, r, vcm, temp):
     point = SmallSignal(pair_gm, pair("gmbs"), pair("gds"), tail_gds, tail_gm, r, temp)
     return {"id": current, "vgs": vgs, "vs": vs, "tail_vgs": tail_vgs, "reference": reference,
             "transconductance": point.transconductance, "output_conductance": point.output_conductance(),
-            "cgg": pair("cgg"), "drain_c": pair("cgd") + pair("capbd"), "point": point}
+            "cgg": pair("cgg"), "cgd": pair("cgd"), "drain_c": pair("cgd") + pair("capbd"), "point": point}
 
 
 def tail_point(table, w, targets, current, vds):
@@ -366,14 +393,59 @@ def corner_window(table, sizes, targets, gm, vdd, temp, r):
             "transconductance": point.transconductance, "vdd": vdd}
 
 
+def corner_polynomial(table, sizes, pair_gm, r, vcm, temp):
+    """Coefficients of one side's current against the differential input, at one corner's bias"""
+    bias = unit_bias(table, sizes, pair_gm, r, vcm, temp)
+    vd, sides = transfer(table, sizes, bias["tail_vgs"], r, vcm)
+    return distortion.coefficients(vd, (sides[:, 0] - sides[:, 1]) / 2)
+
+
+def window_middle(window):
+    """The common mode at which HD3 is predicted: the middle of the window, or its low edge if it is empty"""
+    return (window["low"] + window["high"]) / 2 if window["width"] > 0 else window["low"]
+
+
+def predict_corners(sizes, pair_gm, r, tables, corner_list, ratios, windows, g_values, spec, amplitude, tone_hz):
+    """Predicted HD3 of the unit, of the output at the tone and of node 1 at its peak, at every corner
+
+    Every unit of the ladder, its terminations included, is taken as this cell; the termination's
+    larger degeneration makes it more linear, so the prediction errs high. The unit's HD3 moves by
+    0.3 dB or less across its window, so the window's middle stands for vcm.
+    """
+    units = ladder.mapping(spec.order)
+    c_diff = distortion.prototype_values(g_values, spec.cutoff_hz, spec.unit_gm)
+    g_diff = np.zeros(spec.order)
+    peak_hz = distortion.node_peak(units, spec.order, c_diff, g_diff, spec.unit_gm, 1)
+    found = {}
+    for corner in corner_list:
+        ratio = ratios[corner.name]["pair"]
+        vcm = window_middle(windows[corner.name])
+        try:
+            c = corner_polynomial(tables[("nfet", corner.name)], sizes, pair_gm / ratio, r * ratio, vcm, corner.temp)
+        except (SizingError, TableError) as error:
+            raise SizingError(f"HD3 at {corner.name}: {error}") from error
+        c = c * spec.unit_gm / c[1]
+        polynomials = {ladder.UNIT: c, ladder.TERMINATION: c}
+        tone = distortion.ladder_hd3(units, spec.order, c_diff, g_diff, polynomials, tone_hz, amplitude)
+        peak = distortion.ladder_hd3(units, spec.order, c_diff, g_diff, polynomials, peak_hz, amplitude)
+        found[corner.name] = {"vcm": vcm, "unit_dbc": distortion.unit_hd3(c, amplitude), "output_dbc": tone[-1],
+                              "node1_peak_dbc": peak[0], "peak_hz": peak_hz}
+    return found
+
+
+def worst_hd3(predicted):
+    """The corner and figure of the highest predicted HD3, output or node 1 at its peak"""
+    name = max(predicted, key=lambda n: (max(predicted[n]["output_dbc"], predicted[n]["node1_peak_dbc"]), n))
+    return name, max(predicted[name]["output_dbc"], predicted[name]["node1_peak_dbc"])
+
+
 def resistors_from(results):
     tt = results["tt"]
     return Resistors(tt["high_per_um"], tt["high_ends"], tt["xhigh_per_um"], tt["xhigh_ends"])
 
 
-def study(spec, targets, corner_list, tables, passive_results):
-    """Sizes at tt, predictions, and the window and current at every corner and crossing"""
-    resistors = resistors_from(passive_results)
+def unit_study(spec, targets, corner_list, tables, resistors, ratios):
+    """The unit at one pair of targets: sizes at tt, predictions and the window at every corner"""
     tt = next(corner for corner in corner_list if corner.name == "tt")
     sizes, pair, tail, point, lengths = size(spec, targets, tables[("nfet", "tt")], resistors, tt.temp)
     vd, sides = transfer(tables[("nfet", "tt")], sizes, tail["vgs"], point.r, targets.input_cm_v)
@@ -400,14 +472,78 @@ def study(spec, targets, corner_list, tables, passive_results):
         "dc_transconductance": float(np.polyfit(vd[np.abs(vd) < 0.011], (sides[np.abs(vd) < 0.011, 0]
                                                                          - sides[np.abs(vd) < 0.011, 1]) / 2, 1)[0]),
     }
-    ratios = passives.spread(passive_results)
     windows = {}
     for corner in corner_list:
         gm = pair["gm"] / ratios[corner.name]["pair"]
         r = point.r * ratios[corner.name]["pair"]
         windows[corner.name] = corner_window(tables[("nfet", corner.name)], sizes, targets, gm, corner.vdd,
                                              corner.temp, r)
-    return sizes, prediction, windows, ratios, lengths
+    return sizes, prediction, windows, lengths
+
+
+def unit_density(prediction):
+    """A unit's input-referred density in V^2/Hz against frequency, white plus flicker as 1/f"""
+    white = prediction["noise_density"] ** 2
+    flicker = prediction["noise_density_10k"] ** 2 - white
+    return lambda cell, f: ladder_noise.density(white, flicker, f)
+
+
+def units_noise(spec, prediction, g_values):
+    """Input-referred noise of the block's units alone in Vrms, every unit taken as this cell, lossless ladder"""
+    units = ladder.mapping(spec.order)
+    c_diff = distortion.prototype_values(g_values, spec.cutoff_hz, spec.unit_gm)
+    found = ladder_noise.input_referred(units, spec.order, c_diff, np.zeros(spec.order), spec.unit_gm,
+                                        spec.unit_gm, unit_density(prediction), lambda node, f: 0.0)
+    return found["units_vrms"]
+
+
+def choose(trials, aim):
+    """The sized candidate of least unit current whose worst HD3 meets the aim, else the lowest worst
+
+    Returns it and whether it meets the aim. A tie in current goes to the lower gm R target.
+    """
+    usable = [t for t in trials if "error" not in t and not t["repeated"]]
+    if not usable:
+        raise SizingError("no candidate unit could be sized: " + "; ".join(t["error"] for t in trials if "error" in t))
+    passing = [t for t in usable if t["worst"][1] <= aim]
+    if passing:
+        return min(passing, key=lambda t: (t["prediction"]["unit_current"], t["gm_r"], -t["gm_over_id"])), True
+    return min(usable, key=lambda t: (t["worst"][1], t["prediction"]["unit_current"])), False
+
+
+def study(spec, targets, choices, corner_list, tables, passive_results, g_values, hd3_limit, tone_hz):
+    """Every candidate unit, and the one of least current whose worst predicted HD3 meets the aim
+
+    The aim is the limit less the margin and the prediction's allowance. If no candidate meets
+    it, the one with the lowest worst HD3 is taken and the report says so.
+    """
+    resistors = resistors_from(passive_results)
+    ratios = passives.spread(passive_results)
+    aim = hd3_limit - choices.hd3_margin_db - choices.hd3_allowance_db
+    amplitude = 2 * targets.signal_peak_v
+    trials, seen = [], set()
+    for gm_over_id in choices.gm_over_id:
+        for gm_r in choices.gm_r:
+            trial = replace(targets, gm_over_id=gm_over_id, gm_r=gm_r)
+            entry = {"gm_over_id": gm_over_id, "gm_r": gm_r}
+            try:
+                sizes, prediction, windows, lengths = unit_study(spec, trial, corner_list, tables, resistors, ratios)
+                predicted = predict_corners(sizes, prediction["pair_gm"], prediction["r"], tables, corner_list,
+                                            ratios, windows, g_values, spec, amplitude, tone_hz)
+            except (SizingError, SizeError, TableError, distortion.DistortionError) as error:
+                trials.append({**entry, "error": str(error)})
+                continue
+            key = (sizes, round(prediction["r"], 3))
+            entry.update(sizes=sizes, prediction=prediction, windows=windows, lengths=lengths, hd3=predicted,
+                         worst=worst_hd3(predicted), repeated=key in seen, targets=trial)
+            seen.add(key)
+            trials.append(entry)
+    chosen, met = choose(trials, aim)
+    chosen["prediction"]["block_noise_units"] = units_noise(spec, chosen["prediction"], g_values)
+    chosen["prediction"]["gm_over_id_target"] = chosen["gm_over_id"]
+    chosen["prediction"]["gm_r_target"] = chosen["gm_r"]
+    chosen["prediction"]["hd3_aim_dbc"] = aim
+    return chosen, trials, ratios, aim, met
 
 
 def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passive_text, idd_limit, lengths):
@@ -442,6 +578,8 @@ def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passi
         f"  pair gm, gmb         {p['pair_gm'] * 1e6:8.2f} uS, {p['pair_gmb'] * 1e6:.2f} uS",
         f"  input noise          {p['noise_density'] * 1e9:8.2f} nV/sqrt(Hz) white, {p['noise_density_10k'] * 1e9:.2f} nV/sqrt(Hz)"
         f" at {NOISE_HZ / 1e3:g} kHz, differential",
+        f"  block noise, units   {p['block_noise_units'] * 1e6:8.2f} uVrms input-referred from 10 kHz to 1.5 MHz, the eight units"
+        " alone in the lossless ladder",
         f"  HD3                  {p['hd3_dbc']:8.1f} dBc of one unit at {2 * targets.signal_peak_v * 1e3:.0f} mV differential peak,"
         " from a 7th-order fit of the DC transfer",
         "",
@@ -497,3 +635,41 @@ def report(spec, targets, corner_list, sizes, prediction, windows, ratios, passi
 
 
 CMFB_BUDGET = 34e-6
+
+
+def hd3_section(trials, chosen, aim, met, corner_list, limit, tone_hz, amplitude):
+    """The candidates of the HD3 search and the chosen unit's prediction at every corner and crossing"""
+    lines = [
+        "HD3 search of the unit",
+        f"Every pair of a gm/ID and a gm R target is sized at tt as above. Its HD3 is predicted at every corner",
+        "and crossing from a 7th-order fit of the unit's DC transfer there (pair gm set by the bias, vcm at the",
+        "middle of the window), carried through the lossless ladder to first order in the cubic terms, for",
+        f"{amplitude * 2e3:.0f} mVpp differential at {tone_hz / 1e3:g} kHz at the output, and at node 1's peak for node 1 itself.",
+        f"The aim is {aim:g} dBc: the limit of {limit:g} dBc less the margin and the prediction's allowance.",
+        "The candidate of least current that meets it is chosen.",
+        "",
+        f"{'gm/ID':>5} {'gm R':>5} {'pair w/l':>9} {'tail w':>6} {'ID tt':>6} {'worst':>6} {'at':>10}",
+        f"{'/V':>5} {'':>5} {'um':>9} {'um':>6} {'uA':>6} {'dBc':>6} {'':>10}",
+    ]
+    for t in trials:
+        head = f"{t['gm_over_id']:5g} {t['gm_r']:5g}"
+        if "error" in t:
+            lines.append(f"{head} not sized: {t['error']}")
+            continue
+        s = t["sizes"]
+        mark = "  chosen" if t is chosen else ("  same unit as above" if t["repeated"] else "")
+        lines.append(f"{head} {s.pair_w:4g}/{s.pair_l:<4g} {s.tail_w:6g} {t['prediction']['drain_current'] * 1e6:6.2f} "
+                     f"{t['worst'][1]:6.1f} {t['worst'][0]:>10}{mark}")
+    lines += ["", "Chosen unit, predicted at every corner and crossing",
+              f"{'corner':10} {'vcm':>6} {'unit':>7} {'output':>7} {'node 1':>7}",
+              f"{'':10} {'V':>6} {'dBc':>7} {'dBc':>7} {'at peak':>7}"]
+    for corner in corner_list:
+        h = chosen["hd3"][corner.name]
+        lines.append(f"{corner.name:10} {h['vcm']:6.3f} {h['unit_dbc']:7.1f} {h['output_dbc']:7.1f} "
+                     f"{h['node1_peak_dbc']:7.1f}")
+    peak = next(iter(chosen["hd3"].values()))["peak_hz"]
+    lines.append(f"Node 1 peaks at {peak / 1e6:.3f} MHz in the lossless ladder.")
+    lines.append(f"The worst, {chosen['worst'][1]:.1f} dBc at {chosen['worst'][0]}, meets the aim." if met else
+                 f"No candidate meets the aim; the chosen one has the lowest worst HD3, {chosen['worst'][1]:.1f} dBc "
+                 f"at {chosen['worst'][0]}.")
+    return "\n".join(lines) + "\n"

@@ -148,3 +148,18 @@ def test_search_without_a_crossing_prints_no_cutoff(tmp_path, say):
     assert "no code falls 3 dB" in text
     with pytest.raises(AcError, match="printed no"):
         ac.read(text, 3)
+
+
+def test_read_code_takes_the_one_printed_code():
+    assert ac.read_code("f3db_c3 = 1.5e6\ncode = 3\n", 3) == 3
+
+
+@pytest.mark.parametrize("text, message", [
+    ("f3db_c3 = 1.5e6\n", "0 times"),
+    ("code = 3\ncode = 4\n", "2 times"),
+    ("code = 3.5\n", "unread code"),
+    ("code = 8\n", "not one of the 8 codes"),
+])
+def test_read_code_refuses_a_missing_repeated_garbled_or_wrong_code(text, message):
+    with pytest.raises(AcError, match=message):
+        ac.read_code(text, 3)

@@ -94,3 +94,16 @@ def test_built_ladder_keeps_its_limits_and_poles(spec_path):
     # Predistorted to the Butterworth poles: f3db is 3 dB under the 100 kHz gain, a little under fc
     assert tt["f3db_hz"] == pytest.approx(1.5e6, rel=0.002)
     assert abs(tt["gain_db"]) < 0.05
+
+
+def test_input_capacitance_follows_the_source_swing():
+    from hodgmcsizer.sizing import SmallSignal
+
+    # gm R of 2 with n = 1.2: the source follows 1 / 2.2 of the gate, so 55% of Cgs remains
+    point = SmallSignal(gm=80e-6, gmb=14e-6, gds=2e-6, gds_tail=0.0, gm_tail=0.0, r=25e3, temp=27.0)
+    follow = 1.0 / (1 + point.n * 1.0)
+    found = nodes.input_capacitance({"cgg": 60e-15, "cgd": 2e-15}, point)
+    print(f"source follows {follow:.3f} of the gate: {found * 1e15:.2f} fF of 60 fF")
+    assert found == pytest.approx(2e-15 + 58e-15 * (1 - follow), rel=1e-9)
+    assert nodes.input_capacitance({"cgg": 60e-15, "cgd": 2e-15}, SmallSignal(80e-6, 14e-6, 2e-6, 0.0, 0.0, 1e-3, 27.0)) \
+        == pytest.approx(60e-15, rel=1e-3)

@@ -47,7 +47,9 @@ def test_prediction_matches_ngspice(tmp_path, say):
 def test_prediction_against_hand_calculation(spec_path):
     # The first cut uses six numbers read off single ngspice runs and the same Gm formula
     gm, extra, prediction = built()
-    calc = firstcut.from_spec(spec.load(spec_path))
+    design = spec.load(spec_path)
+    calc = firstcut.first_cut(design.unit_gm, prediction["gm_over_id_target"], prediction["gm_r_target"],
+                              design.pair_units, design.tail_nf)
     print(f"pair ID {prediction['drain_current'] * 1e6:.3f} uA, hand {calc.id * 1e6:.3f} uA; "
           f"gm {prediction['pair_gm'] * 1e6:.2f} uS, hand {calc.gm * 1e6:.2f} uS; "
           f"R {prediction['r'] / 1e3:.2f} kOhm, hand {calc.r_total / 1e3:.2f} kOhm")
@@ -261,3 +263,62 @@ def test_output_conductance_formula():
     # With the drains driven apart the midpoint of R is at rest: gds / (1 + (gm + gmb + gds) R/2)
     p = point(gmb=10e-6, gds=1e-6)
     assert p.output_conductance() == pytest.approx(1e-6 / (1 + 91e-6 * 25e3 / 2), rel=1e-9)
+
+
+# The HD3 search's choice
+
+def trial(current, worst, gm_r=2.0, gm_over_id=14.0, repeated=False):
+    return {"gm_over_id": gm_over_id, "gm_r": gm_r, "prediction": {"unit_current": current},
+            "worst": ("ss_cold", worst), "repeated": repeated}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_choose_takes_the_least_current_that_meets_the_aim(order):
+    trials = [trial(13e-6, -47.6, 2.5), trial(12e-6, -47.4, 2.25), trial(14e-6, -50.0, 3.0)][::order]
+    chosen, met = sizing.choose(trials, -47.5)
+    assert met and chosen["gm_r"] == 2.5
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_choose_takes_the_lowest_worst_when_none_meets_the_aim(order):
+    trials = [trial(12e-6, -46.0, 2.25), trial(13e-6, -47.0, 2.5)][::order]
+    chosen, met = sizing.choose(trials, -47.5)
+    assert not met and chosen["gm_r"] == 2.5
+
+
+def test_choose_just_past_the_aim():
+    assert sizing.choose([trial(12e-6, -47.49)], -47.5)[1] is False
+    assert sizing.choose([trial(12e-6, -47.51)], -47.5)[1] is True
+
+
+def test_choose_skips_repeats_and_refuses_no_candidate():
+    chosen, _ = sizing.choose([trial(10e-6, -60.0, repeated=True), trial(12e-6, -48.0, 2.5)], -47.5)
+    assert chosen["gm_r"] == 2.5
+    with pytest.raises(SizingError, match="no candidate"):
+        sizing.choose([{"gm_over_id": 14.0, "gm_r": 2.0, "error": "the tables end"}], -47.5)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_worst_hd3_takes_the_highest_of_output_and_node_one(order):
+    predicted = dict(list({"tt": {"output_dbc": -53.0, "node1_peak_dbc": -58.0},
+                           "ss_cold": {"output_dbc": -49.0, "node1_peak_dbc": -48.5},
+                           "ff": {"output_dbc": -48.8, "node1_peak_dbc": -55.0}}.items())[::order])
+    assert sizing.worst_hd3(predicted) == ("ss_cold", -48.5)
+
+
+@pytest.mark.parametrize("line, message", [
+    ("gm_r_options = [2.0, 2.25, 2.5, 2.75, 3.0]\n", "gm_r_options"),
+    ("hd3_margin_db = 6.0\n", "hd3_margin_db"),
+])
+def test_choices_refuse_a_missing_key(tmp_path, spec_path, line, message):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(spec_path.read_text().replace(line, ""))
+    with pytest.raises(SizingError, match=message):
+        sizing.load_choices(bad)
+
+
+def test_choices_refuse_a_garbled_list(tmp_path, spec_path):
+    bad = tmp_path / "bad.toml"
+    bad.write_text(spec_path.read_text().replace("gm_r_options = [2.0, 2.25", 'gm_r_options = ["2.0", 2.25'))
+    with pytest.raises(SizingError, match="gm_r_options"):
+        sizing.load_choices(bad)

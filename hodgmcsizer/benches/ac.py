@@ -62,6 +62,20 @@ def read(text, bits):
     return {"code": code, **figures, "cutoffs": cutoffs}
 
 
+def read_code(text, bits):
+    """The code that a bench's trim search chose, printed once"""
+    found = [match.group(2) for match in map(sim.LINE.match, text.splitlines()) if match and match.group(1) == "code"]
+    if len(found) != 1:
+        raise AcError(f"the run printed code {len(found)} times, not once")
+    try:
+        code = int(found[0])
+    except ValueError as error:
+        raise AcError(f"unread code '{found[0]}'") from error
+    if code not in code_list(bits):
+        raise AcError(f"code {code} is not one of the {2 ** bits} codes")
+    return code
+
+
 def closest(cutoffs, aim_hz):
     """The code whose cutoff lies closest to the aim, the lower code on a tie"""
     if not cutoffs:

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..render import render
 from ..spec import is_positive, read_numbers
-from ..tables import TableError
+from ..tables import NOISE_HZ, TableError
 
 MAX_FINGERS = 16
 MAX_DIODE = 12
@@ -219,7 +219,7 @@ def sense_current(load: LoadSizes, drain_current, tail_nf):
 
 
 def load_point(pfet, nfet, load: LoadSizes, drain_current, fixed_share, sense, vdd, vcm):
-    """Conductance and capacitance that one side of the load cell puts on its node
+    """Conductance, capacitance and drain noise that one side of the load cell puts on its node
 
     The loop holds the node at vcm and the steered part carries the rest of the node's current.
     sense is the current of one sense device.
@@ -230,6 +230,8 @@ def load_point(pfet, nfet, load: LoadSizes, drain_current, fixed_share, sense, v
     def part(current, w, l, count):
         vsg = pfet.vgs_where("id", current / count, w, l, vds=vsd)
         return {"current": current / count, "vsg": vsg,
+                "noise": count * pfet.drain_noise(w, l, vsg, vsd),
+                "flicker": count * (pfet.drain_noise(w, l, vsg, vsd, NOISE_HZ) - pfet.drain_noise(w, l, vsg, vsd)),
                 "gds": count * pfet.at("gds", w, l, vsg, vsd),
                 "gm": count * pfet.at("gm", w, l, vsg, vsd),
                 "gate_c": pfet.at("cgg", w, l, vsg, vsd),
@@ -249,7 +251,8 @@ def load_point(pfet, nfet, load: LoadSizes, drain_current, fixed_share, sense, v
             "gate_c": gate_c, "fixed_current": fixed["current"], "fixed_vsg": fixed["vsg"],
             "steered_current": steered["current"], "steered_vsg": steered["vsg"],
             "steered_finger_gm": steered["gm"] / load.steered_fingers, "steered_finger_c": steered["gate_c"],
-            "sense_gm": sense_gm}
+            "sense_gm": sense_gm, "noise": fixed["noise"] + steered["noise"],
+            "flicker": fixed["flicker"] + steered["flicker"]}
 
 
 def loop_transconductance(load: LoadSizes, sense_gm):
