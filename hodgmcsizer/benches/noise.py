@@ -118,3 +118,15 @@ def integrate(frequency, density, start, stop):
         else:
             total += p1 * f1 / rise * ((high / f1) ** rise - (low / f1) ** rise)
     return math.sqrt(total)
+
+
+def describe_runs(found, limit, command):
+    """The noise bench at every corner and crossing"""
+    lines = ["noise bench",
+             f"benches/noise.sp on the schematic, written by '{command}'; input-referred from 10 kHz to 1.5 MHz.",
+             "",
+             f"{'corner':10} {'code':>4} {'noise uVrms':>11} {'to limit':>9}"]
+    for name, figures in found.items():
+        lines.append(f"{name:10} {figures['code']:4d} {figures['vnoise_uvrms']:11.2f} "
+                     f"{limit - figures['vnoise_uvrms']:+9.2f}")
+    return "\n".join(lines)
