@@ -10,10 +10,10 @@ stands for the finding until its part is built. Built so far are the tables,
 sizing, prototype, ladder and bias stages, the unit transconductor ``rxlpf_gm``
 and its termination variant ``rxlpf_gmt`` with their layouts, the schematics
 of the load cells, ``rxlpf_replica``, ``rxlpf_core``, ``rxlpf_bias``,
-``rxlpf_caps`` and the top cell ``rxlpf``, and the loop-break, ac, supply and
-start-up benches. No layout of the block exists yet, so the rows hold on the
-schematic and findings about the layout are still covered only by a pending
-row.
+``rxlpf_caps`` and the top cell ``rxlpf``, and the loop-break, ac, noise,
+hd3, psrr, supply and start-up benches. No layout of the block exists yet, so
+the rows hold on the schematic and findings about the layout are still
+covered only by a pending row.
 
 Findings
 --------
@@ -54,8 +54,10 @@ Findings
        with samples at every corner.
      - ``signoff/rxlpf.limits.toml`` writes every binding row at the three
        corners and again with ``samples = 30`` at tt, and ``psrr`` with 30
-       samples at every corner. The spec check of the sign-off run lists these rows as
-       open.
+       samples at every corner. The sign-off run holds every binding row on
+       the schematic at tt, ss and ff and over its samples, psrr over 30
+       samples at each corner (least 42.5 dB at ss). The extracted items
+       stay open until the block is laid out.
    * - DR-3
      - Integrator loss from load and drain conductance.
      - An L = 1 um load (gds/ID 0.22 to 0.33 /V) costs node 1 up to 0.24 of
@@ -84,8 +86,9 @@ Findings
        at every corner and crossing with the 0.22 V load bound, and the test
        ``tests/test_sizing.py`` holds its flag of an empty window. ``make
        crossings`` runs the ac bench at every crossing
-       (``doc/reports/rxlpf_crossings.txt``). The hd3 bench is pending as
-       ``rxlpf:spec:hd3`` and ``hodgmcsizer:crossings``.
+       (``doc/reports/rxlpf_crossings.txt``). There the hd3 bench decides
+       the window, and HD3 holds 6 dB inside the limit at every corner and
+       crossing (R4-2).
    * - DR-5
      - The quarter-width reference fault may void the run instead of failing
        the row.
@@ -131,10 +134,10 @@ Findings
      - minor
      - Budget from Gm = gm/(2 + gm R), worst case at ff, 85 C, 1.14 V.
      - The bias report predicts the block's current at every corner and
-       crossing (171.5 uA at tt), and ``tests/test_block.py`` holds the
-       supply bench at tt to it within 10% (171.4 uA). Rows ``idd`` and
-       ``idd_mc`` hold on the schematic (at most 174.1 uA at the corners,
-       187.7 uA over the samples).
+       crossing (192.5 uA at tt), and ``tests/test_block.py`` holds the
+       supply bench at tt to it within 10% (192.5 uA). Rows ``idd`` and
+       ``idd_mc`` hold on the schematic (at most 195.6 uA at the corners,
+       217.3 uA over the samples).
    * - DR-9
      - Capacitor area left out dummies and spacing.
      - Six arrays with a dummy ring each need 324 units, or 42000 to
@@ -263,11 +266,12 @@ rule of DR-3.
      - The loops stage adds each node's window with its own peak swing to the
        sizing report at every corner and crossing (node 1 peaks at 1.52
        times the input with its losses, and the lossless ladder's 1.58 is
-       held by ``tests/test_loops.py``). At ss_rclow node 1's window is
-       8.8 mV wide, and ``vcm`` lies 6.4 mV over it there and 7.4 mV under
-       node 1's window at ss_cold, which stands in ``signoff/pending`` as
-       ``hodgmcsizer:window``. The datasheet is pending as
-       ``hodgmcsizer:datasheet``.
+       held by ``tests/test_loops.py``). ``vcm`` lies 4.1 mV over node 1's
+       window at ss_rclow and 5.2 mV under it at ss_cold
+       (``doc/reports/rxlpf_bias.txt``). The hd3 bench decides the window: HD3
+       holds 6 dB inside the limit at every corner and crossing, node 1 at
+       its peak included (``doc/reports/rxlpf_crossings.txt``). The
+       datasheet is pending as ``hodgmcsizer:datasheet``.
    * - R3-6
      - One load cell name stood for three sizings.
      - Node 1 carries four units' current and node 2 twice the capacitance.
@@ -280,8 +284,10 @@ rule of DR-3.
      - 200 less 115 uVrms is not what is left for flicker noise and the loads.
      - minor
      - 164 uVrms left, the root of 200 squared less 115 squared.
-     - No noise bench exists yet, so ``rxlpf:spec:noise`` and
-       ``rxlpf:spec:noise_mc`` stand for it.
+     - The noise bench measures the whole block (129.5 uVrms at tt, 155.3 at
+       ss), and the budget stage splits it into its groups
+       (``doc/reports/rxlpf_noise.txt``): at tt the units take 62.8% of the
+       power and the loads 37.2%, and 152 uVrms are left under the row.
 
 Review of the bias reference, vcm replica, trim steps, benches and window
 ------------------------------------------------------------------------
@@ -312,13 +318,13 @@ architecture.
        against the gain at 100 kHz.
      - The bias stage runs ``rxlpf_bias`` at every corner and crossing and
        takes the offset whose least distance to any window edge is greatest
-       (``tests/test_bias.py``). ``vcm`` is 0.787 V at tt and 0.850 V at
+       (``tests/test_bias.py``). ``vcm`` is 0.787 V at tt and 0.849 V at
        ss_rclow (``doc/reports/rxlpf_bias.txt``); no offset fits node 1's
-       window at both ss_cold and ss_rclow, and the best misses it by 7.4 and
-       6.4 mV (``hodgmcsizer:window``). The ac bench takes the -3 dB point
-       against its own gain at 100 kHz (``tests/test_ac.py``) and finds a
-       code at every corner and crossing, including ss_rclow, whose passband
-       reads -0.51 dB. The hd3 bench is pending as ``rxlpf:spec:hd3``.
+       window at both ss_cold and ss_rclow, and the best misses it by 5.2 and
+       4.1 mV. The hd3 bench decides, and HD3 holds 6 dB inside the limit
+       there (R4-2). The ac bench takes the -3 dB point against its own gain
+       at 100 kHz (``tests/test_ac.py``) and finds a code at every corner and
+       crossing, including ss_rclow, whose passband reads -0.53 dB.
    * - R4-2
      - The window misses the worst HD3 at the cold crossings with high
        passives.
@@ -327,14 +333,28 @@ architecture.
      - serious
      - hd3 bench at every corner and crossing, 6 dB inside the limit;
        sizing stage predicts HD3 at each and sizes the unit for the worst.
-     - ``rxlpf:spec:hd3``, ``rxlpf:spec:hd3_mc`` and
-       ``hodgmcsizer:crossings``
+     - The sizing stage predicts the output's HD3 at every corner and
+       crossing from the unit's DC transfer carried through the ladder
+       (``hodgmcsizer/distortion.py``, held to hand calculations by
+       ``tests/test_distortion.py``), and takes the unit of least current
+       whose worst prediction lies 7.5 dB inside the limit (the 6 dB margin
+       and a 1.5 dB allowance for the prediction). It chose gm R 2.75 and a
+       pair of w 4 / l 2 um (``doc/reports/rxlpf_sizing.txt``). On the unit
+       before, the prediction read 0.2 to 1.0 dB low against the bench at
+       tt, ff, ss_cold and ff_rchigh. ``make crossings`` gives -46.7 dBc at
+       ss_cold, the worst, and -48.3 dBc at ff_rchigh
+       (``doc/reports/rxlpf_crossings.txt``), and rows ``hd3`` and
+       ``hd3_mc`` hold on the schematic. ``tests/test_block.py`` holds the
+       prediction at tt to the bench within 3 dB.
    * - R4-3
      - A tone at node 1's peak is judged at the output.
      - At 1.55 MHz the output reads -61.3 dBc while node 1 reads -56.6 dBc.
      - serious
      - At the peak frequency, judge node 1's own differential HD3.
-     - ``rxlpf:spec:hd3`` and ``hodgmcsizer:crossings``
+     - The hd3 bench prints node 1's own HD3 beside the output's, and
+       ``make crossings`` runs a copy of the bench with the tone at node 1's
+       peak (1.596 MHz by the ladder record), where node 1's own HD3 is
+       judged 6 dB inside the limit. Its worst is -51.8 dBc at ss_cold.
    * - R4-4
      - An eight-code search with a reset per code costs about 20 s a run.
      - 222 searched runs would take about 37.7 minutes on 2 cores.
@@ -353,13 +373,18 @@ architecture.
      - signoff fails a negative figure against a lone max unless told.
      - minor
      - Listed under the bench's ``as_printed``.
-     - ``rxlpf:spec:hd3``
+     - ``signoff/rxlpf.toml`` lists ``hd3_dbc`` and ``node1_hd3_dbc`` under
+       the hd3 bench's ``as_printed``, and the sign-off run judges them
+       (-53.5, -54.5 and -50.5 dBc at tt, ss and ff on the schematic).
    * - R4-6
      - A PSRR run without mismatch takes the decibels of an exact zero.
      - ngspice voids the run.
      - minor
      - Supply path's gain floored at 1e-9.
-     - ``rxlpf:spec:psrr``
+     - ``benches/psrr.sp`` floors the supply path's gain, and
+       ``tests/test_psrr.py`` runs it at tt without mismatch, where it prints
+       179.7 dB instead of voiding, and on stand-ins just over and just under
+       the floor. Row ``psrr`` is judged on its 90 samples.
    * - R4-7
      - The loop rows are judged at a fixed 0.80 V.
      - The replica's ``vcm`` differs from 0.80 V at every corner.
@@ -376,6 +401,7 @@ architecture.
      - About 270 uA there, under 300 uA.
      - Rows ``idd`` and ``idd_mc`` at tt, ss and ff and over the samples;
        ``make crossings`` runs the supply bench at every crossing
-       (``doc/reports/rxlpf_crossings.txt``), where the worst is 237.9 uA at
-       ss_rclow, as the bias stage predicts (236.7 uA).
+       (``doc/reports/rxlpf_crossings.txt``), where the worst is 265.9 uA at
+       ss_rclow, as the bias stage predicts (264.7 uA). The unit sized for
+       HD3 (R4-2) raised the current by about 12%.
 

@@ -139,10 +139,12 @@ capacitance that one side of each node carries:
   from the unit's small-signal model at that corner, and the drain
   conductance of the load cell's fixed and steered parts at the load's VSD at
   rest (avdd less the 0.8 V common mode);
-* capacitance: the gates of the units that read the node, the drains (Cgd and
-  the drain junction) of the units and loads that land on it, the gate of the
-  common-mode amplifier's sense device, a wiring estimate of 20 fF until the
-  core is drawn, and at node 3 the 0.5 pF output load.
+* capacitance: the gates of the units that read the node (Cgd and the rest of
+  Cgg times one less the share of the gate swing that the pair's source
+  follows), the drains (Cgd and the drain junction) of the units and loads
+  that land on it, the gate of the common-mode amplifier's sense device, a
+  wiring estimate of 20 fF until the core is drawn, and at node 3 the 0.5 pF
+  output load.
 
 The unit's bias follows 1/R of the measured resistor pair at each corner, as a
 constant-gm bias would set it. The loss of a node is its conductance per side
@@ -256,7 +258,7 @@ The report also costs each node's loss alone and names any node that is past
 a limit. At the length that the stage chose (8 um), every corner and
 crossing stays within the limits, and no node alone is past one. The worst
 corners are ff_hot and ss_rclow, where the loads see 0.34 V of VSD at 85 C
-and node 1 reaches a loss of about 9%.
+and node 1 reaches a loss of 9.85% and 9.46%.
 
 Checks of the model
 -------------------
@@ -273,7 +275,7 @@ linear network that ngspice runs is built from the mapping, with a pair of
 G elements for every unit, wired as in ``rxlpf_core``. It is written only for
 this check. A wrong sign in the mapping therefore shows as a disagreement:
 ``tests/faults/drop_inversion.patch`` leaves the unit from node 2 to node 1
-uncrossed, and the check fails by 20.8 dB in ``tests/test_ladder.py``.
+uncrossed, and the check fails by 20.3 dB in ``tests/test_ladder.py``.
 
 .. list-table::
    :header-rows: 1
@@ -293,15 +295,15 @@ uncrossed, and the check fails by 20.8 dB in ``tests/test_ladder.py``.
      - ladder stage
    * - lcapy against the transistor-level core, f3db
      - 3%
-     - +1.54%
+     - +0.62%
      - core stage
    * - the same, attenuation at 4.5 MHz
      - 0.5 dB
-     - -0.43 dB
+     - -0.13 dB
      - core stage
    * - ladder stage's f3db against the core's
      - 10%
-     - +1.54%
+     - +0.62%
      - ``tests/test_core.py``
    * - every node's conductance per side in ngspice against the ladder
        record
@@ -375,30 +377,30 @@ results from ``python3 -m hodgmcsizer core specs/rxlpf.toml``, as written to
      - attenuation at 4.5 MHz (dB)
      - idd (uA)
    * - tt
-     - 1.5222
+     - 1.5085
      - +0.002
-     - 28.20
-     - 146.5
+     - 28.50
+     - 165.0
    * - ss
-     - 1.1767
-     - -0.119
-     - 34.65
-     - 140.0
+     - 1.1681
+     - -0.133
+     - 34.87
+     - 158.0
    * - ff
-     - 2.0300
+     - 2.0063
      - +0.060
-     - 20.89
-     - 146.1
+     - 21.25
+     - 165.4
 
 The untrimmed cutoff lies outside 1.35 to 1.65 MHz at ss and ff, as DR-1 in
 ``doc/design_review.rst`` expects. The passive spread of the kit moves it
 further than the specification allows, and only the trim can bring it back.
-The model predicts 1.1602 and 1.9943 MHz there, 1.4% and 1.8% under the core,
+The model predicts 1.1608 and 1.9929 MHz there, 0.6% and 0.7% under the core,
 and the tests hold the two within 3% at both corners. ``idd`` counts the core
 with its replica. ``tests/test_core.py`` holds it within 3% of a count of the
 50 tail fingers on ``vbn`` (four in each of the eight units and the
 replica's unit, two a side in each amplifier, and one each in the replica's
-amplifier and stand-in), which gives 146.2 uA at tt from the drain current
+amplifier and stand-in), which gives 164.7 uA at tt from the drain current
 in ``ladder.json``.
 
 What is not built

@@ -35,14 +35,14 @@ Circuit
 -------
 
 The multiplier's diode ``XM1`` is one side of the unit's pair (2 fingers of
-w 3 / l 2 um), so every device at that density and length has the pair's
+w 4 / l 2 um), so every device at that density and length has the pair's
 transconductance. Its ratioed device ``XM2`` has eight times the width and
 stands on a resistor string of the degeneration's kind: four res_high_po and
 two res_xhigh_po bars in the unit's order and proportion. A pfet mirror
 (w 8 / l 2 um, 2 fingers a branch) closes the loop. The loop holds
-gm R of the diode at about 1.32, so the pair's gm times the degeneration
-string, and with it the unit's Gm times R, holds over the corners, and the
-cutoff follows 1/(RC).
+gm R of the diode at about 1.34 (1.344 from the tables at tt in the bias
+stage), so the pair's gm times the degeneration string, and with it the
+unit's Gm times R, holds over the corners, and the cutoff follows 1/(RC).
 
 The mirror's third branch feeds the bias-mirror reference device ``XB``, a
 diode of the tail's two fingers (w 8 / l 4 um), whose gate is ``vbn``. Every
@@ -62,15 +62,15 @@ millivolts of ground and the injector carries no current; the pull-up draws
 
 ``vcm`` is the top of the replica. A fourth mirror branch feeds the offset
 string (the degeneration's kind again), under it a pair device
-(2 fingers of w 3 / l 2 um) as a diode, and under that a tail copy of three
+(2 fingers of w 4 / l 2 um) as a diode, and under that a tail copy of three
 tail fingers with its gate on ``vbn``. The copy can carry 1.5 times the
 current that reaches it, so it sits at its knee, a few tens of millivolts of
 VDS that follow the tail's own. ``vcm`` is therefore the pair's VGS with its
 body effect at the pair's current density, plus the tail's VDS, plus the
 string's drop. That drop is the multiplier's current times R, which follows
-1/(gm/ID) of the multiplier's diode, so it moves from 0.75 to 1.21 of its tt
-value over the corners and crossings. A 30 um cap_mim_m3_1 plate decouples
-``vcm`` to ``avss``.
+1/(gm/ID) of the multiplier's diode, so it moves from 0.76 to 1.22 of its tt
+value over the corners and crossings of the bias stage's run. A 30 um
+cap_mim_m3_1 plate decouples ``vcm`` to ``avss``.
 
 Sizing
 ------
@@ -109,61 +109,61 @@ current. In the run of this revision:
      - Rout (kOhm)
      - predicted supply (uA)
    * - tt
-     - 6.047
-     - 0.526
+     - 6.789
+     - 0.533
      - 0.787
-     - +20.0 / +117.4
-     - 52.2
-     - 171.5
+     - +24.2 / +117.4
+     - 48.1
+     - 192.5
    * - ss
-     - 5.743
-     - 0.514
-     - 0.799
-     - +26.7 / +44.6
-     - 58.7
-     - 162.8
+     - 6.507
+     - 0.523
+     - 0.802
+     - +35.8 / +42.2
+     - 53.6
+     - 184.4
    * - ff
-     - 6.186
-     - 0.543
+     - 6.946
+     - 0.550
      - 0.770
-     - +10.2 / +194.5
-     - 44.5
-     - 175.6
+     - +13.9 / +194.8
+     - 41.1
+     - 197.2
    * - ss_cold
-     - 4.151
-     - 0.561
+     - 4.685
+     - 0.567
      - 0.766
-     - -7.4 / +77.8
-     - 58.6
-     - 117.8
+     - -5.2 / +78.9
+     - 54.0
+     - 133.0
    * - ff_hot
-     - 8.276
-     - 0.502
-     - 0.809
-     - +31.1 / +34.6
-     - 43.3
-     - 234.3
+     - 9.301
+     - 0.512
+     - 0.811
+     - +38.1 / +33.5
+     - 39.3
+     - 263.4
    * - ss_rclow
-     - 8.360
-     - 0.543
-     - 0.850
-     - +15.2 / -6.4
-     - 41.2
-     - 236.7
+     - 9.349
+     - 0.553
+     - 0.849
+     - +22.9 / -4.1
+     - 37.5
+     - 264.7
    * - ff_rchigh
-     - 4.370
-     - 0.524
-     - 0.736
-     - +10.6 / +227.7
-     - 58.4
-     - 124.2
+     - 4.943
+     - 0.531
+     - 0.738
+     - +13.2 / +226.3
+     - 53.9
+     - 140.5
 
-The tables give 6.026 uA for the multiplier at tt and ngspice 6.047 uA. The
-offset string is 25.9 kOhm at tt, and the drop model of the second pass
-predicts the third run's ``vcm`` within 0.79 mV at every corner and crossing. No string keeps ``vcm`` inside node 1's
-window everywhere: the window at ss_rclow is 8.8 mV wide and lies high, while
+The tables give 6.784 uA for the multiplier at tt and ngspice 6.789 uA. The
+offset string is 25.0 kOhm at tt, and the drop model of the second pass
+predicts the third run's ``vcm`` within 0.87 mV at every corner and crossing. No string keeps ``vcm`` inside node 1's
+window everywhere: the window at ss_rclow is 18.8 mV wide and lies high, while
 at ss_cold the offset's drop is smallest. The best string leaves ``vcm``
-7.4 mV under node 1's lowest edge at ss_cold and 6.4 mV over its highest edge
+5.2 mV under node 1's lowest edge at ss_cold and 4.1 mV over its highest edge
 at ss_rclow, and inside every window of nodes 2 and 3. The window is the
 sizing stage's guide, and the hd3 bench decides; this stands in
 ``signoff/pending`` as ``hodgmcsizer:window``.
@@ -179,7 +179,7 @@ resistance of ``vcm`` to the sum of the string, the pair device's 1/gm and the
 tail copy's resistance within 15%, and the injector to no current at every
 corner. ``tests/test_block.py`` runs the supply bench at tt and finds
 ``vcm`` in the whole block within 5 mV of the cell alone, and the block's
-current within 10% of the prediction (171.39 uA against 171.45 uA).
+current within 10% of the prediction (192.46 uA against 192.49 uA).
 
 Start-up
 --------
@@ -213,42 +213,42 @@ its operating point, and the settling times are:
      - 0
      - 0
      - 0
-     - 0.076
+     - 0.097
    * - ss
      - 0
      - 0
      - 0
-     - 0.090
+     - 0.102
    * - ff
      - 0.100
-     - 70
-     - 0
-     - 0.077
+     - 90
+     - 0.200
+     - 0.088
    * - ss_cold
      - 0
      - 0
      - 0
-     - 0.108
+     - 0.094
    * - ff_hot
      - 0
      - 0
      - 0
-     - 0.099
+     - 0.079
    * - ss_rclow
      - 0
      - 0
      - 0
-     - 0.088
+     - 0.041
    * - ff_rchigh
      - 0.100
-     - 100
-     - 0.200
-     - 0.078
+     - 110
+     - 0
+     - 0.079
 
 The multiplier settles within a fraction of a microsecond of its start, or
 before ``avdd`` reaches 1.14 V. In the 10 ms ramp at ff and ff_rchigh, whose
 supply is 1.26 V, the reference still moves by more than 2% while ``avdd``
-rises from 1.14 V to its end, so it settles 70 and 100 us after the crossing,
+rises from 1.14 V to its end, so it settles 90 and 110 us after the crossing,
 to the 10 us step of that run. The fast cases run with steps of at most
 0.1 us: with 1 us steps, ngspice left the resistor strings' inner nodes at
 tens of volts in the 10 us ramp at ss_cold and the dip at ff_hot, a solution

@@ -76,27 +76,27 @@ and the tables stage's MIM figures at tt. The figures below are from
      - unit (um, fF)
      - zero at ss (MHz)
    * - 1
-     - 3882.2
-     - 299.0
-     - 2 x 25.37
-     - 12.22, 306.0
-     - 507
+     - 3897.3
+     - 287.7
+     - 2 x 25.48
+     - 12.24, 307.0
+     - 506
    * - 2
-     - 8082.0
-     - 247.6
-     - 4 x 26.79
-     - 17.68, 635.8
+     - 8091.7
+     - 229.3
+     - 4 x 26.85
+     - 17.69, 636.5
      - 245
    * - 3
-     - 4081.5
-     - 747.6
-     - 2 x 23.86
-     - 12.53, 321.6
-     - 483
+     - 4055.3
+     - 726.0
+     - 2 x 23.87
+     - 12.49, 319.5
+     - 486
 
-By this count every node gives 0.7499 C0 at code 0 and 1.2996 to 1.2999 C0
-at code 7, and the six sides hold 21.5 pF of array at code 0 and 39.1 pF at
-code 7.
+By this count every node gives 0.7499 to 0.7500 C0 at code 0 and 1.2995 to
+1.2997 C0 at code 7, and the six sides hold 21.6 pF of array at code 0 and
+39.2 pF at code 7.
 
 Checks
 ------
@@ -106,8 +106,8 @@ the span within 0.1% of C0, every zero above 50 MHz at ss, and the zero of a
 10.5 um unit to a hand calculation. It also measures the built cell in
 ngspice at tt, from the AC current into each of the six nets at 1 MHz with
 the trim sources at code 0 and code 7. Every side agrees with the count of
-units within 0.1% (node 1, for example, 2612.4 fF counted against 2610.3 fF
-measured at code 0, and 4747.4 against 4747.3 fF at code 7). A parasitic larger than 0.75 C0, or a step that needs
+units within 0.1% (node 1, for example, 2634.9 fF counted against 2632.8 fF
+measured at code 0, and 4776.8 against 4776.8 fF at code 7). A parasitic larger than 0.75 C0, or a step that needs
 a unit beyond the generator's 30 um, stops the netlist stage with a message.
 
 What is not built

@@ -17,7 +17,7 @@ cell sinks current from its outputs and owns no load. Every filter node of
 pole positions depend on ratios of identical cells, with one exception. The
 termination of the last node is ``rxlpf_gmt``, the same cell with a longer
 degeneration string, whose Gm is the share of the unit's that the ladder
-stage's predistortion asks for (0.879 at tt, see ``doc/ladder.rst``). Its
+stage's predistortion asks for (0.8715 at tt, see ``doc/ladder.rst``). Its
 pair, tails and layout are those of ``rxlpf_gm``, and signoff holds it to DRC,
 LVS and extraction as a cell of its own.
 
@@ -92,25 +92,27 @@ writes from the gm/ID tables (``doc/tables.rst``).
    * - devices
      - size
    * - XM1a, XM1b, XM2a, XM2b
-     - w 3 um, l 2 um
+     - w 4 um, l 2 um
    * - XT1a, XT1b, XT2a, XT2b
      - w 8 um, l 4 um
    * - XR1, XR2, XR5, XR6
-     - l 9.79 um
+     - l 11.37 um
    * - XR3, XR4
-     - l 1.4 um
+     - l 1.61 um
 
 The tails' length is ``tail_l`` in the ``[unit]`` section of
 ``specs/rxlpf.toml``. At 4 um and the table width closest to the target
-gm/ID of 18 (8 um), the sizing report puts the tails at gm/ID 14.95 and the
-whole string at 24.78 kOhm (gm R 2.03).
+gm/ID of 18 (8 um), the sizing report puts the tails at gm/ID 14.38 and the
+whole string at 28.38 kOhm (gm R 2.80, for the target of 2.75 that the
+stage's HD3 search chose).
 
 Hand calculation
 ----------------
 
 A hand calculation in ``hodgmcsizer/firstcut.py`` sizes the same cell from six
 numbers read off single ngspice runs of the kit's tt models, and the tests
-hold the sizing stage's current, gm and resistance within 10% of it. The
+hold the sizing stage's current, gm and resistance within 10% of the same
+calculation at the gm/ID and gm R targets that the stage chose. The
 decks are in ``doc/handcalc/``, and they load the models from
 ``$PDK_ROOT/sky130A``, which ngspice expands from the environment.
 
@@ -169,17 +171,18 @@ Gm = 18.85 uS. The steps are:
 
 ``python3 -m hodgmcsizer firstcut`` prints these steps and writes them to
 ``build/rxlpf/handcalc.txt``. The hand calculation's own sizes differ from the
-sizing stage's, because the stage draws only table widths and lengths (3 / 2 um
+sizing stage's, because the stage draws only table widths and lengths (4 / 2 um
 pair units, chosen for the unit's output conductance, and 8 / 4 um tail
-fingers) and sets the tail reference for the tails' real VDS.
+fingers), sets the tail reference for the tails' real VDS, and sizes for the
+gm R target of 2.75 that its HD3 search chose instead of the 2 above.
 
 Operating point at tt
 ---------------------
 
 The bench ``hodgmcsizer/templates/gm_bench.sp.j2`` holds both inputs and both
 outputs at a common mode of 0.8 V, feeds the tails from a 1:1 diode-connected
-reference driven by the sizing stage's tail reference of 6.038 uA (vbn
-0.525 V in ``doc/reports/rxlpf_sizing.txt``), and sweeps the differential
+reference driven by the sizing stage's tail reference of 6.788 uA (vbn
+0.533 V in ``doc/reports/rxlpf_sizing.txt``), and sweeps the differential
 input over +/-2 mV to find Gm. The same bench runs on the
 schematic and on the netlist that ``signoff extract`` writes from the layout.
 The table below is ``build/rxlpf/gm_op.txt``, printed by ``make rxlpf``
@@ -195,31 +198,31 @@ from ``doc/reports/rxlpf_sizing.txt``.
      - schematic
      - extracted
    * - pair gm
-     - 81.98 uS
-     - 82.08 uS
+     - 98.75 uS
+     - 98.91 uS
      -
    * - pair gmb
-     - 13.69 uS
-     - 13.71 uS
+     - 16.79 uS
+     - 16.81 uS
      -
    * - pair ID
-     - 5.850 uA
-     - 5.850 uA
+     - 6.589 uA
+     - 6.590 uA
      -
    * - pair gm/ID
-     - 14.02 /V
-     - 14.03 /V
+     - 14.99 /V
+     - 15.01 /V
      -
    * - pair Vgs
-     - 0.603 V
-     - 0.603 V
+     - 0.592 V
+     - 0.592 V
      -
    * - tail VDS
-     - 0.197 V
-     - 0.197 V
-     - 0.197 V
+     - 0.208 V
+     - 0.208 V
+     - 0.208 V
    * - unit Gm
-     - 18.86 uS
+     - 18.85 uS
      - 18.85 uS
      - 18.85 uS
 
@@ -267,6 +270,6 @@ Sign-off
 ``signoff run signoff/rxlpf.toml`` holds ``rxlpf_gm`` and ``rxlpf_gmt`` to
 DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic extraction
 and netgen) and extraction. In the run of this revision both cells passed
-all three. ``rxlpf_gm`` measured 840.71 um2 with 49.9 fF of extracted wiring
-capacitance and ``rxlpf_gmt`` 929.74 um2 with 50.6 fF, and LVS matched
+all three. ``rxlpf_gm`` measured 922.16 um2 with 51.5 fF of extracted wiring
+capacitance and ``rxlpf_gmt`` 1018.45 um2 with 52.1 fF, and LVS matched
 14 devices and 6 ports of each in the configured port order.

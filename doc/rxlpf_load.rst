@@ -83,10 +83,10 @@ this revision are in ``doc/reports/rxlpf_ladder.txt``.
      - node 2
      - node 3
    * - fixed
-     - pfet w 8 / l 8 um on ``vbp``, 14 fingers a unit
-     - 56
-     - 28
-     - 28
+     - pfet w 8 / l 8 um on ``vbp``, 16 fingers a unit
+     - 64
+     - 32
+     - 32
    * - steered
      - pfet w 6 / l 2 um on ``vsteer``
      - 6
@@ -94,17 +94,17 @@ this revision are in ``doc/reports/rxlpf_ladder.txt``.
      - 3
    * - amplifier mirror
      - pfet w 6 / l 2 um from ``na`` into ``cmo``, for the cell
-     - 2
+     - 1
      - 7
-     - 5
+     - 4
    * - diode at ``cmo``
      - pfet w 6 / l 2 um, for the cell
-     - 8
+     - 9
      - 3
-     - 5
+     - 6
 
 The amplifier senses the node at transistor gates, so no resistor touches a
-node. Each side has an nfet pair (w 6 / l 2 um) against ``vcm`` on two tail
+node. Each side has an nfet pair (w 8 / l 2 um) against ``vcm`` on two tail
 fingers of the unit's size (w 8 / l 4 um on ``vbn``). The node-side halves of
 both pairs feed a diode of 10 fingers at ``na``, and the ``vcm``-side halves
 feed ``cmo``. A mirror of the ``na`` diode pushes its share of the node-side
@@ -142,26 +142,26 @@ the loop.
      - crossing code 7 (kHz)
      - second pole (MHz)
    * - 1
-     - 45.85
-     - 2.986
-     - 4.957
-     - 2444
-     - 1472
-     - 15.1
+     - 43.75
+     - 2.995
+     - 4.980
+     - 2325
+     - 1398
+     - 17.3
    * - 2
-     - 86.61
-     - 6.123
-     - 10.432
-     - 2251
-     - 1321
-     - 12.5
+     - 101.43
+     - 6.126
+     - 10.450
+     - 2635
+     - 1545
+     - 13.4
    * - 3
-     - 45.85
-     - 3.248
-     - 5.082
-     - 2247
-     - 1436
-     - 17.1
+     - 41.77
+     - 3.223
+     - 5.054
+     - 2062
+     - 1315
+     - 20.1
 
 Replica
 -------
@@ -169,14 +169,14 @@ Replica
 ``rxlpf_replica`` (``templates/rxlpf_replica.spice.j2``) contains one
 ``rxlpf_gm`` with both inputs at ``vcm`` and both outputs on the net ``r``, so
 ``r`` carries one unit's two sides of tail current at the units' own tail
-VDS. The fixed load of those two sides (28 fingers on ``vbp``) and a stand-in
+VDS. The fixed load of those two sides (32 fingers on ``vbp``) and a stand-in
 for their steered share feed ``r``. The stand-in is 3 steered fingers on a
 diode of 5, which one tail finger feeds through a sense device at ``vcm``, so
 each finger carries what a load cell's steered finger carries at balance.
 
 An amplifier of its own (a pair of sense devices on one tail finger and a
 mirror of 2 fingers) compares ``r`` with ``vcm`` and drives ``vbp``. The
-gates of all fixed parts, about 250 fingers of 8 x 8 um, load ``vbp`` and
+gates of all fixed parts, about 290 fingers of 8 x 8 um, load ``vbp`` and
 make it the dominant pole of the replica's loop. Two res_xhigh_po_1p41 bars
 (100 kOhm in all) from ``r`` to ``vcm`` carry no current at balance and keep
 the pole at ``r`` well above that loop's crossing. The fixed loads of every
@@ -254,98 +254,98 @@ and the crossing is lowest at code 7.
      - node 2
      - node 3
    * - tt
-     - 84.1
-     - 77.5
-     - 82.5
-     - 1395
-     - 1253
-     - 1341
-     - -0.29
-     - -0.08
-     - -0.15
-   * - ss
-     - 86.1
-     - 79.3
-     - 84.1
-     - 1062
-     - 955
-     - 1032
-     - -0.32
-     - -0.08
-     - -0.16
-   * - ff
-     - 83.0
-     - 76.0
-     - 81.6
-     - 1871
-     - 1690
-     - 1783
-     - -0.26
-     - -0.07
-     - -0.13
-   * - ss_cold
-     - 87.6
-     - 81.1
-     - 85.8
-     - 1027
-     - 927
-     - 999
-     - -0.28
-     - -0.07
-     - -0.14
-   * - ff_hot
-     - 83.2
-     - 74.9
-     - 81.1
-     - 1774
-     - 1588
-     - 1688
-     - -0.42
-     - -0.12
-     - -0.22
-   * - ss_rclow
      - 86.4
-     - 76.7
-     - 83.3
-     - 1711
-     - 1557
-     - 1642
-     - -0.41
-     - -0.11
-     - -0.21
-   * - ff_rchigh
-     - 85.6
-     - 79.6
-     - 84.0
-     - 1126
-     - 1012
-     - 1093
-     - -0.25
-     - -0.07
+     - 76.5
+     - 85.2
+     - 1304
+     - 1442
+     - 1215
+     - -0.24
+     - -0.05
+     - -0.13
+   * - ss
+     - 88.3
+     - 78.4
+     - 86.6
+     - 1000
+     - 1106
+     - 940
+     - -0.26
+     - -0.06
+     - -0.14
+   * - ff
+     - 85.5
+     - 74.9
+     - 84.4
+     - 1747
+     - 1942
+     - 1614
+     - -0.22
+     - -0.05
      - -0.12
+   * - ss_cold
+     - 89.5
+     - 80.3
+     - 88.0
+     - 957
+     - 1066
+     - 902
+     - -0.24
+     - -0.05
+     - -0.13
+   * - ff_hot
+     - 86.3
+     - 73.5
+     - 84.3
+     - 1668
+     - 1834
+     - 1539
+     - -0.35
+     - -0.08
+     - -0.19
+   * - ss_rclow
+     - 89.2
+     - 75.4
+     - 86.4
+     - 1602
+     - 1794
+     - 1491
+     - -0.34
+     - -0.08
+     - -0.18
+   * - ff_rchigh
+     - 87.6
+     - 78.8
+     - 86.4
+     - 1052
+     - 1165
+     - 988
+     - -0.21
+     - -0.04
+     - -0.11
 
 Every node meets 60 degrees, 750 kHz and 20 mV at every corner and crossing;
-the least margin is 74.9 degrees (node 2 at ff_hot) and the lowest crossing
-927 kHz (node 2 at ss_cold). The sign-off run of this revision
+the least margin is 73.5 degrees (node 2 at ff_hot) and the lowest crossing
+902 kHz (node 3 at ss_cold). The sign-off run of this revision
 (``signoff run signoff/rxlpf.toml``, on the schematics of the load cells, the
 replica, the bias and the array with the extracted units) gives over the 30
-samples at tt a least margin of 76.6 degrees, a lowest crossing of 1127 kHz
-and static errors from -7.4 to +10.6 mV. Mismatch moves the static
-error far more than the corners do, mostly at node 1, whose loop corrects the
-largest current on the smallest G.
+samples at tt a least margin of 75.9 degrees, a lowest crossing of 1123 kHz
+and static errors from -16.3 to +16.0 mV. Mismatch moves the static
+error far more than the corners do, mostly at node 1, whose loop corrects
+twice the current of node 3 on about the same G.
 
-The measured crossings lie 3 to 6% under the hand figures at tt, and
-``tests/test_loops.py`` holds them within 20%. The same file holds the
-measurement to a second simulation: with 2 pF more on ``cmo`` of node 2 at
-code 0, the bench gives 47.4 degrees, and a 5 mV step of that load cell's
-``vcm`` overshoots by 20.2%, which a loop of an integrator and one more pole
-shows at 48.0 degrees. The static error of the bench agrees with that of the
-closed ``rxlpf_core`` at tt to within 0.05 mV.
+The measured crossings at tt lie between 7.6% under and 1.3% over the hand
+figures, and ``tests/test_loops.py`` holds them within 20%. The same file
+holds the measurement to a second simulation: with 2 pF more on ``cmo`` of
+node 2 at code 0, the bench gives 44.9 degrees, and a 5 mV step of that load
+cell's ``vcm`` overshoots by 21.9%, which a loop of an integrator and one more
+pole shows at 46.4 degrees. The static error of the bench agrees with that of
+the closed ``rxlpf_core`` at tt to within 0.05 mV.
 
 The planted fault ``tests/faults/one_sense_tail.patch`` leaves each side of
-every amplifier one tail finger. In a run at ss the lowest crossing fell to
-373 kHz and node 1 sat 70 mV under ``vcm``, and signoff's fault run expects
-row ``cm_ugf`` to fail.
+every amplifier one tail finger. In signoff's fault run at ss the lowest
+crossing fell to 287 kHz and node 1 sat 85 mV under ``vcm``, and that run
+expects row ``cm_ugf`` to fail.
 
 Common mode at rest
 -------------------
@@ -356,17 +356,17 @@ steered current and the node voltages, and adds a table to the sizing report
 (``doc/reports/rxlpf_sizing.txt``). For each node it gives ``vcm``, ``vbp``,
 the static error, the steered current of a side, the fixed loads' VSD at rest
 against 0.22 V, and the window with the node's own peak swing. That swing is
-the node's largest gain over the input by the ladder model at tt (1.52, 1.10
+the node's largest gain over the input by the ladder model at tt (1.51, 1.09
 and 1.00 with the losses, against 1.58, 1.15 and 1 of the lossless ladder)
 times the input's 50 mV peak of a side. The lowest common mode adds the
 source swing of the units that read the node, scaled by the same gain.
 
 In the run of this revision, with ``vcm`` from ``rxlpf_bias``, the steered
-current is 15% of the node's current at tt (3.51 uA a side at node 1), the
+current is 15% of the node's current at tt (3.94 uA a side at node 1), the
 loads keep at least 0.29 V of VSD everywhere, and every window is open. At
-ss_rclow the window of node 1 is only 0.835 to 0.844 V, narrower than the
-20 mV that the static-error rows allow, and node 1's common mode (0.850 V)
-lies 6 mV over it there; at ss_cold it lies 8 mV under node 1's window. Both
+ss_rclow the window of node 1 is only 0.826 to 0.844 V, narrower than the
+20 mV that the static-error rows allow, and node 1's common mode (0.848 V)
+lies 4 mV over it there; at ss_cold it lies 6 mV under node 1's window. Both
 stand in ``signoff/pending`` as ``hodgmcsizer:window`` (``doc/rxlpf_bias.rst``).
 
 What is not built

@@ -15,6 +15,7 @@ from .benches import psrr as psrr_bench
 from .benches.ac import AcError
 from .benches import gm as unit_bench
 from .benches.cmloop import LoopError
+from .benches.hd3 import HarmonicError
 from .benches.runs import RunError
 from .benches.startup import StartupError
 from .cells import bias as bias_cell
@@ -46,6 +47,8 @@ from .tables import TableError
 
 # The span that the trim study compares, the +/-20% first asked for
 TRIM_OTHER_SPAN = (0.8, 1.2)
+# Mismatch samples of the psrr bench at every corner and crossing outside sign-off
+CROSSING_SEEDS = (1, 2, 3)
 
 
 def build_dir(design):
@@ -284,9 +287,10 @@ def pair_runs(design, benches, workers=8):
 
 
 def cmd_crossings(design):
-    """Every bench but psrr at every corner and crossing, the HD3 beside each node's window, and the trim study
+    """Every bench at every corner and crossing, the HD3 beside each node's window, and the trim study
 
-    The psrr bench is left out, because without mismatch its supply path is an exact zero.
+    The psrr bench runs on a few fixed mismatch samples, because without mismatch its supply path is
+    an exact zero.
     """
     out = build_dir(design)
     record = nodes.read(out / "ladder.json")
@@ -295,6 +299,7 @@ def cmd_crossings(design):
     ac_deck = ac_bench.BENCH.read_text()
     supply_deck = supply_bench.BENCH.read_text()
     noise_deck = noise_bench.BENCH.read_text()
+    psrr_deck = psrr_bench.BENCH.read_text()
     tone_deck = hd3_bench.BENCH.read_text()
     c_diff, g_diff, gm, gmt = linear.model_at(record)
     peak_hz = distortion.node_peak(nodes.units_of(record), order, c_diff, g_diff, gm, 1, termination=gmt)
@@ -331,6 +336,8 @@ def cmd_crossings(design):
         "supply": lambda c: supply_bench.read(runs.run(supply_deck, c, out, work / "supply" / c.name, "supply",
                                                        order)),
         "noise": lambda c: noise_bench.read(runs.run(noise_deck, c, out, work / "noise" / c.name, "noise", order)),
+        "psrr": lambda c: [psrr_bench.read(runs.run(psrr_deck, c, out, work / "psrr" / f"{c.name}_seed{seed}", "psrr",
+                                                    order, seed=seed)) for seed in CROSSING_SEEDS],
         "hd3": hd3_run(tone_deck, "hd3"),
         "hd3_peak": hd3_run(peak_deck, "hd3_peak"),
         **{bench.stem: startup_run(bench) for bench in startup.BENCHES}}
@@ -342,6 +349,7 @@ def cmd_crossings(design):
                                                             rows["cm_error"]["max"]), command)
     runs_text = ac_bench.describe_runs(found["ac"], found["supply"], command)
     noise_text = noise_bench.describe_runs(found["noise"], limit(design, "noise", "max"), command)
+    psrr_text = psrr_bench.describe_runs(found["psrr"], limit(design, "psrr", "min"), CROSSING_SEEDS, command)
     targets = sizing.load_targets(design.path)
     choices = sizing.load_choices(design.path)
     node_windows = bias_cell.windows_by_node(sizes.read_json(out / "sizing.json")["windows"],
@@ -357,7 +365,7 @@ def cmd_crossings(design):
     startup_text = startup.describe(started, rows["start_fast"]["min"], rows["start_fast"]["max"],
                                     rows["start_fast_settle"]["max"], command)
     report = Path("doc/reports") / f"{design.name}_crossings.txt"
-    parts = [loops_text, runs_text, noise_text, hd3_text, startup_text]
+    parts = [loops_text, runs_text, noise_text, psrr_text, hd3_text, startup_text]
     report.write_text("\n\n".join(parts) + "\n")
     model = {name: values["figures"]["f3db_hz"] for name, values in record["corners"].items()}
     window = (limit(design, "f3db", "min") * 1e6, limit(design, "f3db", "max") * 1e6)
@@ -464,7 +472,7 @@ def main(argv=None):
             STAGES[stage](design)
     except (SpecError, SizeError, KitError, LayoutError, SimError, CornerError, TableError, SizingError,
             SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError, LoopError,
-            BiasError, CapsError, AcError, RunError, StartupError, DistortionError) as error:
+            BiasError, CapsError, AcError, RunError, StartupError, DistortionError, HarmonicError) as error:
         print(f"hodgmcsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -84,11 +84,26 @@ def test_margins_of_one_pole():
     (np.ones(cmloop.ROWS, dtype=complex), "never above unity"),
     (one_pole(0.5), "never above unity"),
     (one_pole(1e9, pole_hz=1e3), "never falls through unity"),
-    (one_pole(-100.0), "not negative feedback"),
-], ids=["starts_at_unity", "starts_below_unity", "stays_above_unity", "positive_feedback"])
+], ids=["starts_at_unity", "starts_below_unity", "stays_above_unity"])
 def test_margins_refuse_a_loop_without_a_margin(gain, message):
     with pytest.raises(LoopError, match=message):
         cmloop.margins(FREQ, gain)
+
+
+@pytest.mark.parametrize("sign, inverted", [(1.0, False), (-1.0, True)], ids=["negative", "positive"])
+def test_margins_give_a_positive_feedback_loop_no_margin(sign, inverted):
+    # A loop inverted where it starts crosses unity as the other does, but has a margin of -180 deg
+    found = cmloop.margins(FREQ, one_pole(100.0 * sign))
+    print(f"sign {sign:+g}: UGF {found['ugf_hz'] / 1e3:.2f} kHz, margin {found['pm_deg']:.1f} deg")
+    assert found["inverted"] is inverted
+    assert (found["pm_deg"] == cmloop.INVERTED_PM_DEG) == inverted
+    assert found["ugf_hz"] == pytest.approx(cmloop.margins(FREQ, one_pole(100.0))["ugf_hz"], rel=1e-9)
+
+
+def test_margins_treat_a_start_just_past_ninety_degrees_as_positive_feedback():
+    turned = one_pole(100.0)
+    assert not cmloop.margins(FREQ, turned * np.exp(-1j * np.radians(89.9 - np.degrees(np.angle(turned[0])))))["inverted"]
+    assert cmloop.margins(FREQ, turned * np.exp(-1j * np.radians(90.1 - np.degrees(np.angle(turned[0])))))["inverted"]
 
 
 @pytest.mark.parametrize("phase_deg, least_pm", [([-5, -106, -124, -170], 56.0), ([-5, -134, -116, -170], 46.0)],

@@ -282,3 +282,19 @@ def test_committed_report_matches_the_build():
     from conftest import assert_committed
 
     assert_committed("noise_budget.txt", "rxlpf_noise.txt", "budget")
+
+
+def test_group_from_report_reads_the_one_row():
+    text = "units                160    86.714   62.137          91.701\nloads 310 67.687 37.860 71.580\n"
+    assert noise_budget.group_from_report(text, "units") == pytest.approx(91.701)
+
+
+@pytest.mark.parametrize("text", [
+    "loads 310 67.687 37.860 71.580\n",
+    "units 160 86.714 62.137 91.701\nunits 160 86.714 62.137 91.701\n",
+    "units 160 86.714 62.137\n",
+    "units 160 86.714 62.137 91.7O1\n",
+], ids=["missing", "twice", "short", "garbled"])
+def test_group_from_report_refuses_a_missing_repeated_or_garbled_row(text):
+    with pytest.raises(noise_budget.BudgetError):
+        noise_budget.group_from_report(text, "units")

@@ -243,14 +243,15 @@ def test_rejection_against_a_supply_tone_at_one_mismatch_sample(sample, say):
     rows = round(psrr.POINTS_PER_DECADE * math.log10(psrr.STOP_HZ / psrr.START_HZ)) + 1
     curve = np.array(sim.read_columns(work / CURVE_FILE, rows, 4))
     k = int(curve[:, 1].argmin())
-    assert curve[k, 0] == pytest.approx(worst_hz, rel=1e-9)
+    # The deck prints the frequency to six or seven digits
+    assert curve[k, 0] == pytest.approx(worst_hz, rel=1e-5)
     assert curve[k, 1] == pytest.approx(found["psrr_db"], abs=1e-3)
     # |H| at the tone comes from the bench's own AC sweep, the supply's gain from the transient alone
     signal = curve[k, 3]
 
     table = np.loadtxt(work / TONE_FILE)
     time, out, avdd = table[:, 0], table[:, 1], table[:, 3]
-    assert time[-1] == pytest.approx(PERIODS / worst_hz, rel=1e-6)
+    assert time[-1] == pytest.approx(PERIODS / worst_hz, rel=1e-5)
     figures = []
     for first in (PERIODS - 2 * WINDOW, PERIODS - WINDOW):
         supply = abs(tone(time, out, worst_hz, first, first + WINDOW) / tone(time, avdd, worst_hz, first,

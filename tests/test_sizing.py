@@ -174,7 +174,7 @@ def test_report_names_an_empty_window(spec_path, width, empty):
     prediction = {key: 1.0 for key in ("transconductance", "drain_current", "unit_current", "tail_reference",
                                         "tail_vgs", "tail_vds", "pair_vgs", "pair_gm", "pair_gmb", "pair_gm_id",
                                         "tail_gm_id", "r", "gm_r", "noise_density", "noise_density_10k",
-                                        "hd3_dbc", "dc_transconductance")}
+                                        "hd3_dbc", "dc_transconductance", "block_noise_units")}
     lengths = [(1.0, {"w": 1.5, "gm_id": 14.0, "vgs": 0.6, "loss": 0.007, "cgg": 1e-14})]
     text, names = sizing.report(design, targets(), [tt], gm, prediction, {"tt": window(width)},
                                 {"tt": {"pair": 1.0}}, "", 300.0, lengths)

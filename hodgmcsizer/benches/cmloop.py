@@ -17,7 +17,9 @@ OP_FILE = "cmloop_op.txt"
 PROBE_FILE = "cmloop_probe.txt"
 REST_TITLE = "Common mode at rest at every corner and crossing"
 POINTS_PER_DECADE = 40
-START_HZ = 1e3
+START_HZ = 1.0
+# Phase margin given to a loop that is positive feedback at the sweep's start
+INVERTED_PM_DEG = -180.0
 STOP_HZ = 1e9
 # Rows of every run: the sweep above, so that a truncated or padded file fails
 ROWS = int(round(POINTS_PER_DECADE * math.log10(STOP_HZ / START_HZ))) + 1
@@ -78,7 +80,9 @@ def margins(freq, gain, where="loop"):
     """Unity-gain frequency (the first fall through unity) and the least phase margin over every fall
 
     The phase is unwrapped from the lowest frequency, where a negative-feedback loop has
-    about 0 degrees; the margin is 180 degrees plus the phase where |T| falls through 1.
+    about 0 degrees; the margin is 180 degrees plus the phase where |T| falls through 1. A loop
+    whose phase lies more than 90 degrees from 0 there is positive feedback, and its margin is
+    INVERTED_PM_DEG.
     """
     freq = np.asarray(freq, dtype=float)
     gain = np.asarray(gain, dtype=complex)
@@ -90,9 +94,7 @@ def margins(freq, gain, where="loop"):
     if magnitude[0] <= 1:
         raise LoopError(f"{where}: the loop gain is {magnitude[0]:.3g} at {freq[0]:.3g} Hz, never above unity")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    if abs(phase[0]) > 90:
-        raise LoopError(f"{where}: the loop gain's phase is {phase[0]:.1f} degrees at {freq[0]:.3g} Hz, so the "
-                        "loop is not negative feedback there")
+    inverted = abs(phase[0]) > 90
     falls = [k for k in range(len(freq) - 1) if magnitude[k] >= 1 > magnitude[k + 1]]
     if not falls:
         raise LoopError(f"{where}: the loop gain never falls through unity up to {freq[-1]:.3g} Hz "
@@ -105,7 +107,10 @@ def margins(freq, gain, where="loop"):
         at = 10 ** x
         ph = phase[k] + (x - lf[0]) * (phase[k + 1] - phase[k]) / (lf[1] - lf[0])
         found.append((at, 180 + ph))
-    return {"ugf_hz": found[0][0], "pm_deg": min(pm for _, pm in found), "falls": len(found)}
+    if inverted:
+        # A loop that is positive feedback where it starts has no margin at all
+        return {"ugf_hz": found[0][0], "pm_deg": INVERTED_PM_DEG, "falls": len(found), "inverted": True}
+    return {"ugf_hz": found[0][0], "pm_deg": min(pm for _, pm in found), "falls": len(found), "inverted": False}
 
 
 def worst(results):
@@ -209,6 +214,10 @@ def post(argv=None):
         folder = Path(named)
         order, code_list = bench_shape(deck.read_text())
         results, errors = measure(folder, order, code_list)
+        for name, m in results.items():
+            if m["inverted"]:
+                print(f"cmloop: probe {name} is positive feedback at the sweep's start; its margin is "
+                      f"{INVERTED_PM_DEG:g} deg", file=sys.stderr)
         print("\n".join(figure_lines(results, errors)))
     except (LoopError, OSError) as error:
         print(f"cmloop: {error}", file=sys.stderr)

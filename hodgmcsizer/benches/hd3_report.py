@@ -2,8 +2,9 @@
 
 
 def window_distance(vcm, window):
-    """Distance from vcm to the nearer edge of a window, negative outside it"""
-    return min(vcm - window["low"], window["high"] - vcm)
+    """Distance from vcm to the nearer edge of a window of (lowest, highest), negative outside it"""
+    low, high = window
+    return min(vcm - low, high - vcm)
 
 
 def describe(tone, peak, predicted, node_windows, vcm, limit, margin, tone_hz, peak_hz, command):

@@ -435,3 +435,14 @@ def describe(found, limit_uvrms, command):
 
 def wrap(text):
     return textwrap.wrap(text, width=100, break_on_hyphens=False)
+
+
+def group_from_report(text, group):
+    """A group's input-referred uVrms from the budget report's table, which must hold it once"""
+    rows = [line.split() for line in text.splitlines() if line.split()[:1] == [group]]
+    if len(rows) != 1 or len(rows[0]) != 5:
+        raise BudgetError(f"the budget report has {len(rows)} rows of {group}, not one of five fields")
+    try:
+        return float(rows[0][-1])
+    except ValueError as error:
+        raise BudgetError(f"unread input-referred figure of {group}: '{rows[0][-1]}'") from error

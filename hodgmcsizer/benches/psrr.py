@@ -31,3 +31,18 @@ def read(text):
     if not found["code"].is_integer() or found["code"] < 0:
         raise sim.SimError(f"code {found['code']:g} is not a trim code")
     return {"code": int(found["code"]), "psrr_db": found["psrr_db"]}
+
+
+def describe_runs(found, limit, seeds, command):
+    """The least PSRR over a few mismatch samples at every corner and crossing"""
+    lines = ["psrr bench",
+             f"benches/psrr.sp on the schematic, written by '{command}', at mismatch seeds "
+             f"{', '.join(str(s) for s in seeds)} of ngspice's own seeding.",
+             "",
+             f"{'corner':10} " + " ".join(f"{'seed ' + str(s):>8}" for s in seeds) + f" {'least':>7} {'to limit':>8}",
+             f"{'':10} " + " ".join(f"{'dB':>8}" for _ in seeds) + f" {'dB':>7} {'dB':>8}"]
+    for name, samples in found.items():
+        least = min(sample["psrr_db"] for sample in samples)
+        lines.append(f"{name:10} " + " ".join(f"{sample['psrr_db']:8.2f}" for sample in samples)
+                     + f" {least:7.2f} {least - limit:+8.2f}")
+    return "\n".join(lines)

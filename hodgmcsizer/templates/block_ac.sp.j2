@@ -1,3 +1,4 @@
+{% import "guess.j2" as guess %}
 * block_ac: AC response of rxlpf at trim code {{ code }}
 * A plain ngspice deck: the runner supplies the models, the cells, the temperature and {vdd}.
 * The trim pins sit at the code's levels, and the differential gain in dB is written to {{ data }}.
@@ -15,7 +16,7 @@ vtrim{{ b }} trim{{ b }} 0 dc {{ "{vdd}" if (code // 2 ** b) % 2 else "0" }}
 xdut inp inn outp outn vcm{% for b in range(bits) %} trim{{ b }}{% endfor %} avdd avss vsub rxlpf
 clp outp avss {{ load_f }}
 cln outn avss {{ load_f }}
-
+{{ guess.source_stepping() }}
 .control
 set num_threads=1
 ac dec {{ points }} {{ start }} {{ stop }}

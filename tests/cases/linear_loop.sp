@@ -23,11 +23,11 @@ ca a 0 2p
 .control
 set num_threads=1
 alter @vz[acmag]=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 wrdata linear_loop_v.txt v(a) v(b)
 alter @vz[acmag]=0
 alter @iz[acmag]=1
-ac dec 40 1k 1g
+ac dec 40 1 1g
 wrdata linear_loop_i.txt i(vz)
 alter @iz[acmag]=0
 echo LINEAR LOOP DONE

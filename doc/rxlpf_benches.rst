@@ -1,0 +1,256 @@
+Benches of rxlpf
+================
+
+Every specification row of ``rxlpf`` is measured by a plain ngspice deck in
+``benches/``. The benches stage writes each deck from a Jinja2 template in
+``hodgmcsizer/templates/``, and a test holds every committed deck equal to a
+fresh build, so you must copy a deck over after you change its template or the
+design. ``signoff`` runs the committed decks at tt, ss and ff and over 30
+mismatch samples, and supplies the models, the cells, the temperature and
+``{vdd}``.
+
+Every deck of the filter instantiates ``rxlpf`` whole, bias included. It drives
+the input common mode from ``vcm`` through an ideal unity buffer, splits one
+differential source into the two inputs by ideal halves (``ac`` keeps one
+source a side), loads each output with the tool's 0.5 pF and drives the trim
+pins from sources at ``{vdd}`` or 0. These are elements of the testbench, never
+of a signed-off cell.
+
+Trim search
+-----------
+
+Each deck that measures the filter first searches its trim code, from the
+shared template ``trim_search.j2``. It sweeps the AC response from 10 kHz to
+20 MHz at each of the eight codes, switching the code by ``alter`` on the trim
+pins' sources inside one parse, so that the mismatch draw stays the same and no
+code costs a re-parse. The -3 dB point of a code is taken against its gain at
+100 kHz, and a code whose response does not fall that far keeps 1e12 Hz. The
+code whose -3 dB point lies closest to 1.5 MHz is chosen and printed as
+``code``, and the deck sets it before it measures. A run in which no code falls
+3 dB prints no figure, so its row fails. The search's measures are listed under
+``may_fail`` in ``signoff/rxlpf.toml``.
+
+Operating point
+---------------
+
+Every filter deck sets ``.option noopiter gminsteps=0``, so that each
+operating point ramps the sources from zero (source stepping) instead of
+solving at full supply at once. With some mismatch draws, the direct solve and
+gmin stepping landed on states that no supply ramp reaches. At ff_rchigh with
+ngspice's mismatch seed 2, ``vcm`` sat at 2.09 V with 377 uA of supply
+current, and at tt with seed 11 two nodes sat 0.5 and 0.74 V below ``avss``
+with 41 dB of passband loss. A transient ramp of the supply from zero settles
+the tt draw at the normal state, and source stepping finds the normal state
+for both draws.
+``tests/test_block.py`` runs the supply bench at ff_rchigh with seed 2 and
+holds ``vcm`` and the current to the normal state.
+
+The benches
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 45 25 20
+
+   * - bench
+     - what it runs
+     - figures
+     - rows
+   * - ``ac``
+     - trim search, then the chosen code's figures from the same sweep
+     - ``code``, ``f3db_mhz``, ``att4m5_db`` (gain at 100 kHz less gain at
+       4.5 MHz), ``gain_db`` at 100 kHz
+     - ``f3db``, ``f3db_mc``, ``stopband``, ``stopband_mc``, ``gain``
+   * - ``noise``
+     - trim search, then ``.noise`` of the differential output against the
+       differential source, integrated from 10 kHz to 1.5 MHz and referred to
+       the input; the densities go to ``noise_density.txt``
+     - ``code``, ``vnoise_uvrms``
+     - ``noise``, ``noise_mc``
+   * - ``hd3``
+     - trim search, then a transient of 200 mVpp differential at 300 kHz for
+       14 periods with a fixed step of 1/128 of a period; the post step takes
+       the FFT of whole periods after the first 10
+     - ``code``, ``hd3_dbc`` of the output, ``node1_hd3_dbc`` of node 1
+     - ``hd3``, ``hd3_mc``
+   * - ``psrr``
+     - trim search, then the differential gain and, with the input at rest and
+       1 V of AC on ``avdd``, the gain from ``avdd`` to the differential
+       output, both from 10 Hz to 1 MHz
+     - ``code``, ``psrr_db``, the least ratio of the two
+     - ``psrr`` (30 samples at each corner)
+   * - ``supply``
+     - operating point at code 0, because the switches' gates draw no current
+     - ``idd_ua``, ``vcm_v``
+     - ``idd``, ``idd_mc``
+   * - ``cmloop``
+     - the loop-break AC of every node's common-mode loop at codes 0 and 7
+       (see ``doc/rxlpf_load.rst``)
+     - ``pm_min_deg``, ``ugf_min_khz``, ``cm_error_worst_mv``
+     - ``cm_*`` of the project's own
+   * - ``startup``, ``startup_forced``
+     - supply ramps, a dip and the forced zero-current start (see
+       ``doc/rxlpf_bias.rst``)
+     - ``*_end``, ``*_settle_us``
+     - ``start_*`` of the project's own
+
+The noise sweep runs at 50 points a decade. From 10 kHz it would end at
+1.4454 MHz, so it starts at 9910.4 Hz, a fraction of a step low, and its last
+point falls on 1.5 MHz.
+
+The hd3 post step
+~~~~~~~~~~~~~~~~~
+
+``python -m hodgmcsizer.benches.hd3 benches/hd3.sp`` reads the deck's shape
+line and the wave file of the run in ``$SIGNOFF_DIR``. It refuses a record that
+is garbled, truncated, not on the tone's grid or shorter than the settling
+periods plus four, and a tone that has not settled. The last two windows of two
+periods each must agree within a thousandth of the fundamental and within 1 dB
+of HD3. It also refuses a fundamental more than 6 dB from the input's, which
+is what a dead block or a missing tone gives. ``hd3_dbc`` and ``node1_hd3_dbc``
+are negative, so they are listed under the bench's ``as_printed``.
+
+Node 1 is probed as ``xdut.n1p`` and ``xdut.n1n``. The extracted top cell must
+therefore carry labels on those nets.
+
+The PSRR floor
+~~~~~~~~~~~~~~
+
+Without mismatch the two sides of the block are equal, and the gain from
+``avdd`` to the differential output is an exact zero. The deck floors that gain
+at 1e-9 before the ratio, so such a run prints about 180 dB instead of voiding.
+The row is judged on its mismatch samples.
+
+Second checks
+-------------
+
+Each figure that sign-off does not simulate a second time is compared once
+with a hand calculation or a second simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - figure
+     - check
+     - test
+   * - ``hd3_dbc``
+     - On a stand-in whose cubic is known, the post step gives -47.01 dBc,
+       the hand calculation -47.05 dBc and ngspice's ``fourier`` -47.03 dBc.
+       A slow pole in the stand-in is refused as a tone that has not settled.
+     - ``tests/test_hd3.py``
+   * - ``vnoise_uvrms``
+     - The integral of the bench's own input-referred density agrees with the
+       printed figure within 2%, and the output density over the gain of an
+       AC sweep in the same run agrees with the input density within 0.1% at
+       every frequency. An RC stand-in gives the hand figure of its resistors.
+     - ``tests/test_noise.py``
+   * - ``psrr_db``
+     - At ngspice's mismatch seed 1 at tt, a 10 mV supply tone at the
+       frequency of the least rejection gives the printed figure within 1 dB
+       in one parse. A stand-in with a known coupling from ``avdd`` gives its
+       hand figure in both senses.
+     - ``tests/test_psrr.py``
+   * - the response
+     - The lcapy transfer function of the sized ladder at the chosen code,
+       with the tables' conductances, against the ngspice AC of ``rxlpf`` at
+       tt, within the limits of the core comparison (3% of cutoff, 0.5 dB of
+       attenuation and of the response up to 4.5 MHz).
+     - ``tests/test_block_ac.py``
+   * - predictions
+     - The ladder stage's input-referred noise and the bias stage's current
+       against the benches at tt within 10%, the sizing stage's noise of the
+       units against the noise budget's units group within 10%, and the
+       sizing stage's HD3 at tt against the hd3 bench within 3 dB.
+     - ``tests/test_block.py``
+
+Figures of this revision
+------------------------
+
+The sign-off run of this revision (``signoff run signoff/rxlpf.toml``, on the
+schematic, without a layout) gave these figures. The extracted items of every
+row stay open in ``signoff/pending`` until the block is laid out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 18 12 12 12 30
+
+   * - row
+     - limit
+     - tt
+     - ss
+     - ff
+     - worst of 30 samples at tt
+   * - ``f3db``, ``f3db_mc``
+     - 1.35 to 1.65 MHz
+     - 1.5303
+     - 1.5644
+     - 1.5513
+     - 1.4444 (sample 14) and 1.5576 (sample 11)
+   * - ``stopband``, ``stopband_mc``
+     - at least 25 dB
+     - 28.11
+     - 27.27
+     - 27.86
+     - 27.72 (sample 11)
+   * - ``noise``, ``noise_mc``
+     - at most 200 uVrms
+     - 129.45
+     - 155.33
+     - 102.21
+     - 134.94 (sample 27)
+   * - ``hd3``, ``hd3_mc``
+     - at most -40 dBc
+     - -53.47
+     - -54.45
+     - -50.48
+     - -51.88 (sample 3)
+   * - ``idd``, ``idd_mc``
+     - at most 300 uA
+     - 192.46
+     - 185.14
+     - 195.57
+     - 217.31 (sample 10)
+   * - ``psrr``
+     - at least 40 dB
+     - 47.97
+     - 42.47
+     - 50.03
+     - least of 30 samples at each corner (sample 10 at each)
+   * - ``gain`` (stretch)
+     - -0.5 to 0.5 dB
+     - +0.011
+     - -0.141
+     - +0.065
+     - not a row over mismatch
+
+At the four crossings (``make crossings``, ``doc/reports/rxlpf_crossings.txt``)
+the cutoff lies from 1.4548 to 1.4770 MHz, the noise at most 141.1 uVrms, the
+supply current at most 265.9 uA (ss_rclow), and HD3 at 300 kHz at most
+-46.7 dBc (ss_cold). Node 1's own HD3 with the tone at its peak is at most
+-51.8 dBc.
+
+Noise budget
+------------
+
+``python -m hodgmcsizer budget specs/rxlpf.toml`` runs the noise bench at tt
+and then its ``.noise`` analysis again at the chosen code with ngspice's
+per-device summary. It groups every noisy element of the block into the units,
+the loads, the common-mode amplifiers, the bias and the trim switches, and
+writes each group's share of the output noise power and its input-referred rms
+into ``doc/reports/rxlpf_noise.txt``. The groups must add up to the whole within
+1%. Without mismatch the bias and the amplifiers reach both sides alike, so
+they read as zero in this run.
+
+Crossings
+---------
+
+``make crossings`` runs every bench at every corner and at the four crossings
+of the supply and temperature range, outside CI. The psrr bench runs there on
+ngspice's mismatch seeds 1 to 3. The hd3 bench runs twice, at 300 kHz, where
+the output's HD3 is judged, and with the tone at node 1's peak, where node 1's
+own HD3 is judged, because the filter removes most of the output's third
+harmonic there. Each is held 6 dB inside the row's -40 dBc, and the report
+prints both beside each node's window and the sizing stage's prediction. The
+figures are in ``doc/reports/rxlpf_crossings.txt`` and the trim study in
+``doc/reports/rxlpf_trim.txt``.

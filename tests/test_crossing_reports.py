@@ -1,0 +1,63 @@
+"""Reports of the crossings stage: HD3 beside the windows, PSRR over samples, noise"""
+
+import pytest
+
+from hodgmcsizer.benches import hd3_report, noise, psrr
+
+WINDOWS = [(0.78, 0.84), (0.75, 0.90), (0.76, 0.88)]
+
+
+def tone(output, node1=-60.0, code=3):
+    return {"code": code, "hd3_dbc": output, "node1_hd3_dbc": node1}
+
+
+def predicted(output=-50.0, node1=-55.0):
+    return {"output_dbc": output, "node1_peak_dbc": node1}
+
+
+def describe(tones, peaks):
+    names = list(tones)
+    return hd3_report.describe(tones, peaks, {n: predicted() for n in names}, {n: WINDOWS for n in names},
+                               {n: 0.80 for n in names}, -40.0, 6.0, 300e3, 1.547e6, "test")
+
+
+def test_window_distance_is_the_nearer_edge_and_negative_outside():
+    assert hd3_report.window_distance(0.80, (0.78, 0.84)) == pytest.approx(0.02)
+    assert hd3_report.window_distance(0.83, (0.78, 0.84)) == pytest.approx(0.01)
+    assert hd3_report.window_distance(0.77, (0.78, 0.84)) == pytest.approx(-0.01)
+    assert hd3_report.window_distance(0.85, (0.78, 0.84)) == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("output, peak, missed", [
+    (-46.1, -46.1, []), (-45.9, -50.0, ["ss_cold"]), (-50.0, -45.9, ["ss_cold"]),
+], ids=["inside", "output past", "node 1 past"])
+def test_hd3_report_names_a_corner_past_the_aim(output, peak, missed):
+    text, found = describe({"tt": tone(-52.0), "ss_cold": tone(output)},
+                           {"tt": tone(-60.0, -58.0), "ss_cold": tone(-60.0, peak)})
+    print(text)
+    assert found == missed
+    assert ("holds 6 dB inside the limit at every corner" in text) == (not missed)
+
+
+def test_hd3_report_prints_every_node_window():
+    text, _ = describe({"tt": tone(-52.0)}, {"tt": tone(-60.0, -58.0)})
+    row = next(line for line in text.splitlines() if line.startswith("tt"))
+    assert row.split()[-3:] == ["+20.0", "+50.0", "+40.0"]
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_psrr_report_takes_the_least_sample(order):
+    samples = [{"psrr_db": 62.5}, {"psrr_db": 55.25}, {"psrr_db": 70.0}][::order]
+    text = psrr.describe_runs({"tt": samples}, 40.0, (1, 2, 3), "test")
+    row = next(line for line in text.splitlines() if line.startswith("tt"))
+    assert row.split()[-2:] == ["55.25", "+15.25"]
+
+
+def test_psrr_report_shows_a_sample_under_the_limit():
+    text = psrr.describe_runs({"ss": [{"psrr_db": 39.9}, {"psrr_db": 41.0}]}, 40.0, (1, 2), "test")
+    assert text.splitlines()[-1].split()[-1] == "-0.10"
+
+
+def test_noise_report_gives_the_distance_to_the_limit():
+    text = noise.describe_runs({"tt": {"code": 3, "vnoise_uvrms": 200.5}}, 200.0, "test")
+    assert text.splitlines()[-1].split() == ["tt", "3", "200.50", "-0.50"]
