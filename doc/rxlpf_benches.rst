@@ -35,15 +35,26 @@ Operating point
 
 Every filter deck sets ``.option noopiter gminsteps=0``, so that each
 operating point ramps the sources from zero (source stepping) instead of
-solving at full supply at once. With some mismatch draws, the direct solve and
-gmin stepping landed on states that no supply ramp reaches. At ff_rchigh with
-ngspice's mismatch seed 2, ``vcm`` sat at 2.09 V with 377 uA of supply
-current, and at tt with seed 11 two nodes sat 0.5 and 0.74 V below ``avss``
-with 41 dB of passband loss. A transient ramp of the supply from zero settles
-the tt draw at the normal state, and source stepping finds the normal state
-for both draws.
-``tests/test_block.py`` runs the supply bench at ff_rchigh with seed 2 and
-holds ``vcm`` and the current to the normal state.
+solving at full supply at once. With some mismatch draws, the direct solve
+lands on states that no supply ramp reaches. At ff_rchigh with ngspice's
+mismatch seed 2, ``vcm`` sat at 2.09 V with 377 uA of supply current, and at
+tt with seed 11 two nodes sat 0.5 and 0.74 V below ``avss`` with 41 dB of
+passband loss. A transient ramp of the supply from zero settles the tt draw at
+the normal state, and source stepping finds the normal state for both draws.
+``tests/test_block.py`` runs the supply bench at ff_rchigh with seed 2 and the
+ac bench at tt with seed 11, and holds both to the normal state.
+
+Source stepping is not proof against such states either. The psrr bench on
+ngspice's seeds 1 to 30 at every corner and crossing (210 runs outside
+sign-off) lands on one at ss_cold with seeds 1 and 15 and at ff_rchigh with
+seed 2, each in a solve after the first, while the supply bench finds the
+normal state there. Three other settings were tried on the same 210 runs. Gmin
+stepping first (``.option noopiter``) fails at tt with seed 11, which sign-off
+runs. Forty source steps fail at ss_cold with seed 3 and did not finish the run
+at ss_cold with seed 8 in 8 minutes. Solving the first operating point by
+source stepping and every later one by the direct solve fails at ten draws.
+The crossings
+that remain stand in ``signoff/pending`` as ``hodgmcsizer:crossings``.
 
 The benches
 -----------
@@ -228,7 +239,11 @@ At the four crossings (``make crossings``, ``doc/reports/rxlpf_crossings.txt``)
 the cutoff lies from 1.4548 to 1.4770 MHz, the noise at most 141.1 uVrms, the
 supply current at most 265.9 uA (ss_rclow), and HD3 at 300 kHz at most
 -46.7 dBc (ss_cold). Node 1's own HD3 with the tone at its peak is at most
--51.8 dBc.
+-51.8 dBc. PSRR over ngspice's seeds 1 to 30 falls under the 40 dB row with
+seed 10 at ff_hot (39.47 dB) and ss_rclow (35.80 dB), the draw that also gives
+the least at ss (42.47 dB). Those two crossings, and the three draws whose
+operating point the bench does not find (see Operating point), stand in
+``signoff/pending`` as ``hodgmcsizer:crossings``.
 
 Noise budget
 ------------
@@ -247,7 +262,7 @@ Crossings
 
 ``make crossings`` runs every bench at every corner and at the four crossings
 of the supply and temperature range, outside CI. The psrr bench runs there on
-ngspice's mismatch seeds 1 to 3. The hd3 bench runs twice, at 300 kHz, where
+ngspice's mismatch seeds 1 to 30. The hd3 bench runs twice, at 300 kHz, where
 the output's HD3 is judged, and with the tone at node 1's peak, where node 1's
 own HD3 is judged, because the filter removes most of the output's third
 harmonic there. Each is held 6 dB inside the row's -40 dBc, and the report

@@ -165,8 +165,9 @@ window everywhere: the window at ss_rclow is 18.8 mV wide and lies high, while
 at ss_cold the offset's drop is smallest. The best string leaves ``vcm``
 5.2 mV under node 1's lowest edge at ss_cold and 4.1 mV over its highest edge
 at ss_rclow, and inside every window of nodes 2 and 3. The window is the
-sizing stage's guide, and the hd3 bench decides; this stands in
-``signoff/pending`` as ``hodgmcsizer:window``.
+sizing stage's guide, and the hd3 bench decides. At both crossings HD3 holds
+6 dB inside its row, -46.7 dBc at ss_cold and -50.7 dBc at ss_rclow
+(``doc/reports/rxlpf_crossings.txt``).
 
 Checks
 ------

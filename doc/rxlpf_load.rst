@@ -366,8 +366,9 @@ current is 15% of the node's current at tt (3.94 uA a side at node 1), the
 loads keep at least 0.29 V of VSD everywhere, and every window is open. At
 ss_rclow the window of node 1 is only 0.826 to 0.844 V, narrower than the
 20 mV that the static-error rows allow, and node 1's common mode (0.848 V)
-lies 4 mV over it there; at ss_cold it lies 6 mV under node 1's window. Both
-stand in ``signoff/pending`` as ``hodgmcsizer:window`` (``doc/rxlpf_bias.rst``).
+lies 4 mV over it there; at ss_cold it lies 6 mV under node 1's window. The
+hd3 bench decides, and HD3 holds 6 dB inside its row at both
+(``doc/rxlpf_benches.rst``).
 
 What is not built
 -----------------

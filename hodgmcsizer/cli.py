@@ -48,7 +48,7 @@ from .tables import TableError
 # The span that the trim study compares, the +/-20% first asked for
 TRIM_OTHER_SPAN = (0.8, 1.2)
 # Mismatch samples of the psrr bench at every corner and crossing outside sign-off
-CROSSING_SEEDS = (1, 2, 3)
+CROSSING_SEEDS = tuple(range(1, 31))
 
 
 def build_dir(design):

@@ -46,16 +46,21 @@ def test_hd3_report_prints_every_node_window():
 
 
 @pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
-def test_psrr_report_takes_the_least_sample(order):
+def test_psrr_report_takes_the_least_sample_and_its_seed(order):
+    seeds = (1, 2, 3)[::order]
     samples = [{"psrr_db": 62.5}, {"psrr_db": 55.25}, {"psrr_db": 70.0}][::order]
-    text = psrr.describe_runs({"tt": samples}, 40.0, (1, 2, 3), "test")
+    text = psrr.describe_runs({"tt": samples}, 40.0, seeds, "test")
     row = next(line for line in text.splitlines() if line.startswith("tt"))
-    assert row.split()[-2:] == ["55.25", "+15.25"]
+    assert row.split() == ["tt", "55.25", "2", "62.50", "0", "+15.25"]
+    assert "Every sample holds" in text
 
 
-def test_psrr_report_shows_a_sample_under_the_limit():
-    text = psrr.describe_runs({"ss": [{"psrr_db": 39.9}, {"psrr_db": 41.0}]}, 40.0, (1, 2), "test")
-    assert text.splitlines()[-1].split()[-1] == "-0.10"
+@pytest.mark.parametrize("least, under", [(39.99, 1), (40.0, 0)], ids=["just under", "at the limit"])
+def test_psrr_report_counts_samples_under_the_limit(least, under):
+    text = psrr.describe_runs({"ss": [{"psrr_db": least}, {"psrr_db": 41.0}]}, 40.0, (1, 2), "test")
+    row = next(line for line in text.splitlines() if line.startswith("ss"))
+    assert int(row.split()[4]) == under
+    assert ("Some samples lie under 40 dB at ss." in text) == bool(under)
 
 
 def test_noise_report_gives_the_distance_to_the_limit():

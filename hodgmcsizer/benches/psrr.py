@@ -34,15 +34,23 @@ def read(text):
 
 
 def describe_runs(found, limit, seeds, command):
-    """The least PSRR over a few mismatch samples at every corner and crossing"""
+    """The least PSRR over the mismatch samples at every corner and crossing, and how many miss the row"""
     lines = ["psrr bench",
-             f"benches/psrr.sp on the schematic, written by '{command}', at mismatch seeds "
-             f"{', '.join(str(s) for s in seeds)} of ngspice's own seeding.",
+             f"benches/psrr.sp on the schematic, written by '{command}', at ngspice's mismatch seeds "
+             f"{min(seeds)} to {max(seeds)} ({len(seeds)} samples a corner).",
              "",
-             f"{'corner':10} " + " ".join(f"{'seed ' + str(s):>8}" for s in seeds) + f" {'least':>7} {'to limit':>8}",
-             f"{'':10} " + " ".join(f"{'dB':>8}" for _ in seeds) + f" {'dB':>7} {'dB':>8}"]
+             f"{'corner':10} {'least':>7} {'seed':>5} {'median':>7} {'under':>6} {'to limit':>8}",
+             f"{'':10} {'dB':>7} {'':>5} {'dB':>7} {'limit':>6} {'dB':>8}"]
+    missed = []
     for name, samples in found.items():
-        least = min(sample["psrr_db"] for sample in samples)
-        lines.append(f"{name:10} " + " ".join(f"{sample['psrr_db']:8.2f}" for sample in samples)
-                     + f" {least:7.2f} {least - limit:+8.2f}")
+        values = [sample["psrr_db"] for sample in samples]
+        k = min(range(len(values)), key=lambda i: (values[i], i))
+        under = sum(value < limit for value in values)
+        median = sorted(values)[len(values) // 2]
+        lines.append(f"{name:10} {values[k]:7.2f} {seeds[k]:5d} {median:7.2f} {under:6d} {values[k] - limit:+8.2f}")
+        if under:
+            missed.append(name)
+    lines.append("")
+    lines.append(f"Some samples lie under {limit:g} dB at {', '.join(missed)}." if missed
+                 else f"Every sample holds {limit:g} dB at every corner and crossing.")
     return "\n".join(lines)

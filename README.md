@@ -15,7 +15,7 @@ You need the machine's tools and the SKY130 PDK under `PDK_ROOT`. Two commands s
 
 `.ci/run` installs what the build uses and calls `make test`.
 
-`make crossings` runs `make rxlpf` and then the loop-break, ac, supply, noise, hd3 (at 300 kHz and at node 1's peak), start-up benches and the psrr bench on three mismatch samples at every corner and crossing, and writes the committed reports `doc/reports/rxlpf_crossings.txt` and `doc/reports/rxlpf_trim.txt` (the trim study). CI does not run it.
+`make crossings` runs `make rxlpf` and then the loop-break, ac, supply, noise, hd3 (at 300 kHz and at node 1's peak), start-up benches and the psrr bench on 30 mismatch samples at every corner and crossing, and writes the committed reports `doc/reports/rxlpf_crossings.txt` and `doc/reports/rxlpf_trim.txt` (the trim study). CI does not run it.
 
 The stages can also be run one at a time, each reading the files of the one before under `build/rxlpf/`:
 
