@@ -24,6 +24,22 @@ def assert_committed(built_name, committed_name, stage):
         f"doc/reports/{committed_name} differs from the one the {stage} stage wrote; copy it over")
 
 
+def fourier_dbc(text, vector):
+    """HD3 in dBc from ngspice's fourier table of one vector: the third harmonic over the first"""
+    import math
+
+    _, found, block = text.partition(f"Fourier analysis for {vector}:")
+    assert found, f"the run printed no fourier table of {vector}"
+    table = {}
+    for line in block.splitlines()[1:]:
+        words = line.split()
+        if words and words[0].isdigit():
+            table[int(words[0])] = float(words[2])
+        elif table:
+            break
+    return 20 * math.log10(abs(table[3]) / abs(table[1]))
+
+
 @pytest.fixture
 def spec_path():
     return ROOT / "specs" / "rxlpf.toml"

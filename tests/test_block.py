@@ -1,15 +1,15 @@
 """rxlpf at tt: the ac, supply, noise and hd3 benches against the tool's predictions"""
 
 import json
-import math
 from pathlib import Path
 
 import pytest
 
-from hodgmcsizer import corners, nodes
-from hodgmcsizer import sizes
+from hodgmcsizer import corners, nodes, sizes
 from hodgmcsizer.benches import ac, hd3, noise, noise_budget, runs, supply
 from hodgmcsizer.cells import caps
+
+from conftest import fourier_dbc
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
@@ -57,20 +57,6 @@ def hd3_tt(record, tmp_path_factory):
                     work, "hd3", record["order"])
     assert hd3.DONE in text, "the hd3 run did not end"
     return {**hd3.measure_run(work, shape), "fourier_dbc": fourier_dbc(text, "vout")}
-
-
-def fourier_dbc(text, vector):
-    """HD3 from ngspice's fourier table of one vector"""
-    _, found, block = text.partition(f"Fourier analysis for {vector}:")
-    assert found, f"the run printed no fourier table of {vector}"
-    table = {}
-    for line in block.splitlines()[1:]:
-        words = line.split()
-        if words and words[0].isdigit():
-            table[int(words[0])] = float(words[2])
-        elif table:
-            break
-    return 20 * math.log10(abs(table[3]) / abs(table[1]))
 
 
 @pytest.mark.tool

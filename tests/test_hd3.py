@@ -14,6 +14,8 @@ from hodgmcsizer import sim
 from hodgmcsizer.benches import ac, hd3
 from hodgmcsizer.benches.hd3 import HarmonicError
 
+from conftest import fourier_dbc
+
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
 BENCH = ROOT / "benches" / "hd3.sp"
@@ -451,20 +453,6 @@ def standin_run(folder, shape, slow=0.0):
     deck = folder / "hd3.sp"
     deck.write_text(title + "\n" + "\n".join(header) + "\n" + body)
     return deck, sim.run_deck(deck, folder)
-
-
-def fourier_dbc(text, vector):
-    """HD3 from ngspice's fourier table of one vector: the third harmonic's magnitude over the first's"""
-    _, found, block = text.partition(f"Fourier analysis for {vector}:")
-    assert found, f"the run printed no fourier table of {vector}"
-    table = {}
-    for line in block.splitlines()[1:]:
-        words = line.split()
-        if words and words[0].isdigit():
-            table[int(words[0])] = float(words[2])
-        elif table:
-            break
-    return 20 * math.log10(abs(table[3]) / abs(table[1]))
 
 
 def cubic_harmonics(amplitude):
