@@ -24,9 +24,10 @@ def coefficients(vd, current):
 
 
 def unit_hd3(c, amplitude):
-    """HD3 in dBc of one unit driven by a differential cosine of the given peak, from its cubic term"""
-    first = c[1] * amplitude + 0.75 * c[3] * amplitude ** 3
-    return 20 * math.log10(abs(c[3] * amplitude ** 3 / 4) / abs(first))
+    """HD3 in dBc of a polynomial transfer driven by a cosine of the given peak, by an FFT of one period"""
+    theta = np.linspace(0, 2 * np.pi, 256, endpoint=False)
+    spectrum = np.abs(np.fft.rfft(np.polynomial.polynomial.polyval(amplitude * np.cos(theta), c)))
+    return 20 * math.log10(spectrum[3] / spectrum[1])
 
 
 def prototype_values(g_values, cutoff_hz, gm):

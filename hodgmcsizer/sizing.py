@@ -162,11 +162,8 @@ def noise_density(point: SmallSignal, pair_noise, tail_noise):
 
 def hd3_from_transfer(vd, current, amplitude):
     """HD3 in dBc of an odd polynomial fit of a DC transfer, driven by a sine of the given peak"""
-    coefficients = np.polynomial.polynomial.polyfit(vd, current, 7)
-    theta = np.linspace(0, 2 * np.pi, 256, endpoint=False)
-    wave = np.polynomial.polynomial.polyval(amplitude * np.cos(theta), coefficients)
-    spectrum = np.abs(np.fft.rfft(wave))
-    return 20 * math.log10(spectrum[3] / spectrum[1]), coefficients
+    coefficients = distortion.coefficients(vd, current)
+    return distortion.unit_hd3(coefficients, amplitude), coefficients
 
 
 def pair_point(table, w, length, targets, transconductance):
