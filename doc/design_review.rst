@@ -366,8 +366,9 @@ architecture.
        a stand-in of known cutoffs, with the chosen code above the aim in one
        case and below it in the other. A search of the whole block took 3 to
        7 s at tt, ss and ff. ``benches/supply.sp`` runs one operating point at
-       code 0. A clean-clone CI run of this change took 591 s on the
-       8 cores of this machine, 203 s of it in the sign-off's spec check.
+       code 0. With the noise, hd3 and psrr benches added, a clean-clone CI
+       run took 1233 s on the 8 cores of this machine, 544 s of it in the
+       sign-off's spec check (before them, 591 s and 203 s).
    * - R4-5
      - hd3_dbc meets a lone max only by being negative.
      - signoff fails a negative figure against a lone max unless told.
