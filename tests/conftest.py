@@ -24,6 +24,14 @@ def assert_committed(built_name, committed_name, stage):
         f"doc/reports/{committed_name} differs from the one the {stage} stage wrote; copy it over")
 
 
+def corner_named(name):
+    """One corner or crossing of the design, from the limits copy and the specification"""
+    from hodgmcsizer import corners
+
+    found = corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
+    return next(c for c in found if c.name == name)
+
+
 def fourier_dbc(text, vector):
     """HD3 in dBc from ngspice's fourier table of one vector: the third harmonic over the first"""
     import math

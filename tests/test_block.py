@@ -5,22 +5,17 @@ from pathlib import Path
 
 import pytest
 
-from hodgmcsizer import corners, nodes, sizes
+from hodgmcsizer import nodes, sizes
 from hodgmcsizer.benches import ac, hd3, noise, noise_budget, runs, supply
 from hodgmcsizer.cells import caps
 
-from conftest import fourier_dbc
+from conftest import corner_named, fourier_dbc
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
 BITS, SPAN = 3, (0.75, 1.30)
 PREDICTION = 0.10
 HD3_PREDICTION_DB = 3.0
-
-
-def tt_corner():
-    found = corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-    return next(c for c in found if c.name == "tt")
 
 
 @pytest.fixture(scope="module")
@@ -32,19 +27,19 @@ def record():
 @pytest.fixture(scope="module")
 def ac_tt(record, tmp_path_factory):
     work = tmp_path_factory.mktemp("ac_tt")
-    return ac.read(runs.run(ac.BENCH.read_text(), tt_corner(), BUILT, work, "ac", record["order"]), BITS)
+    return ac.read(runs.run(ac.BENCH.read_text(), corner_named("tt"), BUILT, work, "ac", record["order"]), BITS)
 
 
 @pytest.fixture(scope="module")
 def supply_tt(record, tmp_path_factory):
     work = tmp_path_factory.mktemp("supply_tt")
-    return supply.read(runs.run(supply.BENCH.read_text(), tt_corner(), BUILT, work, "supply", record["order"]))
+    return supply.read(runs.run(supply.BENCH.read_text(), corner_named("tt"), BUILT, work, "supply", record["order"]))
 
 
 @pytest.fixture(scope="module")
 def noise_tt(record, tmp_path_factory):
     work = tmp_path_factory.mktemp("noise_tt")
-    return noise.read(runs.run(noise.BENCH.read_text(), tt_corner(), BUILT, work, "noise", record["order"]))
+    return noise.read(runs.run(noise.BENCH.read_text(), corner_named("tt"), BUILT, work, "noise", record["order"]))
 
 
 @pytest.fixture(scope="module")
@@ -53,7 +48,7 @@ def hd3_tt(record, tmp_path_factory):
     work = tmp_path_factory.mktemp("hd3_tt")
     deck = hd3.BENCH.read_text()
     shape = hd3.bench_shape(deck)
-    text = runs.run(deck.replace("\n.endc\n", f"\nfourier {shape.tone_hz:g} vout\n.endc\n"), tt_corner(), BUILT,
+    text = runs.run(deck.replace("\n.endc\n", f"\nfourier {shape.tone_hz:g} vout\n.endc\n"), corner_named("tt"), BUILT,
                     work, "hd3", record["order"])
     assert hd3.DONE in text, "the hd3 run did not end"
     return {**hd3.measure_run(work, shape), "fourier_dbc": fourier_dbc(text, "vout")}
@@ -139,8 +134,7 @@ def test_supply_read_refuses_a_missing_or_repeated_figure():
 @pytest.mark.tool
 def test_supply_bench_finds_the_conducting_state_with_a_hard_mismatch_draw(record, tmp_path, say):
     # Without the bench's nodeset, this draw at ff_rchigh solved to vcm at 2.09 V and 377 uA
-    found = corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-    corner = next(c for c in found if c.name == "ff_rchigh")
+    corner = corner_named("ff_rchigh")
     figures = supply.read(runs.run(supply.BENCH.read_text(), corner, BUILT, tmp_path, "supply", record["order"],
                                    seed=2))
     say(f"ff_rchigh, mismatch seed 2: vcm {figures['vcm_v']:.4f} V, {figures['idd_ua']:.1f} uA")
@@ -151,7 +145,7 @@ def test_supply_bench_finds_the_conducting_state_with_a_hard_mismatch_draw(recor
 @pytest.mark.tool
 def test_ac_bench_finds_the_conducting_state_with_a_hard_mismatch_draw(record, tmp_path, say):
     # Without source stepping, this draw at tt solved to nodes below avss and 41 dB of passband loss
-    figures = ac.read(runs.run(ac.BENCH.read_text(), tt_corner(), BUILT, tmp_path, "ac", record["order"], seed=11),
+    figures = ac.read(runs.run(ac.BENCH.read_text(), corner_named("tt"), BUILT, tmp_path, "ac", record["order"], seed=11),
                       BITS)
     say(f"tt, mismatch seed 11: code {figures['code']}, {figures['f3db_mhz']:.4f} MHz, {figures['gain_db']:+.3f} dB")
     assert abs(figures["gain_db"]) < 0.5 and 1.35 < figures["f3db_mhz"] < 1.65

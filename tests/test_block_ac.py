@@ -5,19 +5,14 @@ import math
 import numpy as np
 import pytest
 
-from hodgmcsizer import corners, ladder, measure, nodes, prototype, sim, spec
+from hodgmcsizer import ladder, measure, nodes, prototype, sim, spec
 from hodgmcsizer.benches import ac, block_ac, core_ac, linear, runs
 from hodgmcsizer.cells import caps
 
-from conftest import ROOT
+from conftest import ROOT, corner_named
 
 BUILT = ROOT / "build" / "rxlpf"
 CODE = 3
-
-
-def tt_corner():
-    found = corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-    return next(c for c in found if c.name == "tt")
 
 
 @pytest.fixture(scope="module")
@@ -72,7 +67,7 @@ def compare(g_values, record, design, freq, gain_db):
 @pytest.fixture(scope="module")
 def block_tt(record, design, tmp_path_factory):
     print("\n  running ngspice: benches/ac.sp and the response of rxlpf at its code, tt", end="", flush=True)
-    return block_ac.block_bench(tt_corner(), record, design.trim_bits, BUILT, tmp_path_factory.mktemp("block_tt"),
+    return block_ac.block_bench(corner_named("tt"), record, design.trim_bits, BUILT, tmp_path_factory.mktemp("block_tt"),
                                 bench=ROOT / ac.BENCH)
 
 
@@ -262,7 +257,7 @@ def test_trimmed_record_scales_only_the_capacitances(record, design):
 
 def test_missing_netlists_fail(tmp_path, record, design):
     with pytest.raises(runs.RunError, match="run the"):
-        block_ac.block_bench(tt_corner(), record, design.trim_bits, tmp_path, tmp_path / "run",
+        block_ac.block_bench(corner_named("tt"), record, design.trim_bits, tmp_path, tmp_path / "run",
                              bench=ROOT / ac.BENCH)
 
 
@@ -294,29 +289,29 @@ def fake_runs(monkeypatch, response_text, response=None):
 def test_a_response_run_without_its_end_marker_fails(tmp_path, monkeypatch, record):
     fake_runs(monkeypatch, "", cutoff_response(1.5e6))
     with pytest.raises(sim.SimError, match=block_ac.BLOCK_DONE):
-        block_ac.block_bench(tt_corner(), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
+        block_ac.block_bench(corner_named("tt"), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
 
 
 def test_a_response_run_without_its_file_fails(tmp_path, monkeypatch, record):
     fake_runs(monkeypatch, block_ac.BLOCK_DONE)
     with pytest.raises(block_ac.BlockError, match="cannot read"):
-        block_ac.block_bench(tt_corner(), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
+        block_ac.block_bench(corner_named("tt"), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
 
 
 def test_a_response_of_another_code_fails(tmp_path, monkeypatch, record):
     fake_runs(monkeypatch, block_ac.BLOCK_DONE, cutoff_response(1.5e6 * 1.08))
     with pytest.raises(block_ac.BlockError, match="disagree at code 3"):
-        block_ac.block_bench(tt_corner(), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
+        block_ac.block_bench(corner_named("tt"), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
 
 
 def test_a_search_without_a_code_fails(tmp_path, monkeypatch, record):
     monkeypatch.setattr(runs, "run", lambda *args, **kwargs: "no code falls 3 dB below its gain\n")
     with pytest.raises(ac.AcError, match="printed no"):
-        block_ac.block_bench(tt_corner(), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
+        block_ac.block_bench(corner_named("tt"), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
 
 
 def test_a_whole_faked_run_reads(tmp_path, monkeypatch, record):
     fake_runs(monkeypatch, block_ac.BLOCK_DONE, cutoff_response(1.5e6))
-    found = block_ac.block_bench(tt_corner(), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
+    found = block_ac.block_bench(corner_named("tt"), record, 3, BUILT, tmp_path, bench=ROOT / ac.BENCH)
     assert found["code"] == 3
     assert found["figures"]["f3db_hz"] == pytest.approx(1.5e6, rel=1e-3)

@@ -12,6 +12,8 @@ from hodgmcsizer import sim
 from hodgmcsizer.benches import cmloop, runs
 from hodgmcsizer.benches.cmloop import LoopError
 
+from conftest import corner_named
+
 LINEAR_DECK = Path(__file__).parent / "cases" / "linear_loop.sp"
 LINEAR_DONE = "LINEAR LOOP DONE"
 
@@ -296,17 +298,11 @@ SLOW_CMO_F = 2e-12
 STEP_V = 5e-3
 
 
-def tt_corner():
-    from hodgmcsizer import corners
-
-    found = corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-    return next(c for c in found if c.name == "tt")
-
 
 @pytest.fixture(scope="module")
 def tt_bench(tmp_path_factory):
     assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
-    return cmloop.run_bench(BENCH.read_text(), tt_corner(), BUILT, tmp_path_factory.mktemp("cmloop_tt"))
+    return cmloop.run_bench(BENCH.read_text(), corner_named("tt"), BUILT, tmp_path_factory.mktemp("cmloop_tt"))
 
 
 @pytest.mark.tool
@@ -363,7 +359,7 @@ def test_overshoot_of_a_step_against_the_margin(tmp_path, say):
     from hodgmcsizer import nodes
 
     record = nodes.read(BUILT / "ladder.json")
-    corner = tt_corner()
+    corner = corner_named("tt")
     deck = BENCH.read_text()
     say(f"running ngspice: the loop bench at tt with {SLOW_CMO_F * 1e12:g} pF more on cmo{SLOW_PROBE}")
     results, _ = cmloop.run_bench(slowed(deck), corner, BUILT, tmp_path / "ac")
@@ -474,7 +470,7 @@ def test_static_error_against_the_closed_core(tt_bench, say):
 
     record = nodes.read(BUILT / "ladder.json")
     say("running ngspice: rxlpf_core with its loops closed at tt")
-    figures = core_ac.core_bench(tt_corner(), record, sizes.load(BUILT / "sizing.json"), BUILT,
+    figures = core_ac.core_bench(corner_named("tt"), record, sizes.load(BUILT / "sizing.json"), BUILT,
                                  Path(BUILT / "core_tt"))
     _, errors = tt_bench
     for node in range(1, record["order"] + 1):

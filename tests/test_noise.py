@@ -8,9 +8,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hodgmcsizer import corners, nodes, sim
+from hodgmcsizer import nodes, sim
 from hodgmcsizer.benches import ac, noise, runs
 from hodgmcsizer.sim import SimError
+
+from conftest import corner_named
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
@@ -233,8 +235,7 @@ def test_noise_of_the_rc_stand_in_by_hand(tmp_path, rs, say):
 def tt_run(tmp_path_factory):
     assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
     order = nodes.read(BUILT / "ladder.json")["order"]
-    tt = next(c for c in corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-              if c.name == "tt")
+    tt = corner_named("tt")
     deck = BENCH.read_text()
     assert deck.count(LAST_ECHO) == 1, "the bench's last echo is not where the cross-check expects it"
     # The differential gain at the chosen code, on the .noise sweep's frequencies, after every line of the bench

@@ -5,9 +5,11 @@ from pathlib import Path
 
 import pytest
 
-from hodgmcsizer import corners, nodes
+from hodgmcsizer import nodes
 from hodgmcsizer.benches import noise_budget
 from hodgmcsizer.benches.noise_budget import BudgetError, Noise, Part
+
+from conftest import corner_named
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
@@ -263,8 +265,7 @@ def test_report_of_a_total_past_the_row_says_over():
 @pytest.mark.tool
 def test_groups_at_tt_meet_the_noise_bench(tmp_path, monkeypatch, say):
     monkeypatch.chdir(ROOT)
-    tt = next(c for c in corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-              if c.name == "tt")
+    tt = corner_named("tt")
     order = nodes.read(BUILT / "ladder.json")["order"]
     say(f"running ngspice: benches/noise.sp at tt, then the per-device deck, in {tmp_path}")
     found = noise_budget.study(tt, BUILT, tmp_path, order, 3, "test")

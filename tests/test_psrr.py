@@ -7,10 +7,12 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hodgmcsizer import corners, nodes, sim
+from hodgmcsizer import nodes, sim
 from hodgmcsizer.benches import ac, psrr, runs
 from hodgmcsizer.benches.runs import RunError
 from hodgmcsizer.sim import SimError
+
+from conftest import corner_named
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
@@ -35,11 +37,6 @@ def output(code="3", figure="62.5682", twice=()):
     lines += [f"code = {code}", f"psrr_db = {figure}"]
     lines += [f"{name} = 1" for name in twice]
     return "\n".join(lines) + "\nNote: Simulation executed from .control section\n"
-
-
-def tt_corner():
-    found = corners.load(ROOT / "signoff" / "rxlpf.limits.toml", ROOT / "specs" / "rxlpf.toml")
-    return next(c for c in found if c.name == "tt")
 
 
 def order():
@@ -88,13 +85,13 @@ def test_read_refuses_a_garbled_figure(code, figure, message):
 # A mismatch sample of the runner
 
 def test_header_without_a_seed_has_no_mismatch():
-    text = runs.header(tt_corner(), BUILT, order())
+    text = runs.header(corner_named("tt"), BUILT, order())
     assert runs.MISMATCH_OFF in text.splitlines()
     assert runs.MISMATCH_ON not in text and ".option seed" not in text
 
 
 def test_header_with_a_seed_switches_mismatch_on():
-    lines = runs.header(tt_corner(), BUILT, order(), seed=7).splitlines()
+    lines = runs.header(corner_named("tt"), BUILT, order(), seed=7).splitlines()
     assert lines[0].endswith("mismatch seed 7")
     assert lines.count(".option seed=7") == 1 and lines.count(runs.MISMATCH_ON) == 1
     assert runs.MISMATCH_OFF not in lines
@@ -103,14 +100,14 @@ def test_header_with_a_seed_switches_mismatch_on():
 @pytest.mark.parametrize("seed", [0, -3, 1.5, True, "7"])
 def test_mismatch_refuses_a_seed_that_is_not_a_whole_number(seed):
     with pytest.raises(RunError, match="seed"):
-        runs.mismatch(tt_corner().models(), seed)
+        runs.mismatch(corner_named("tt").models(), seed)
 
 
 @pytest.mark.parametrize("spoil", [lambda lines: [l for l in lines if l != runs.MISMATCH_OFF],
                                    lambda lines: lines + [runs.MISMATCH_OFF]])
 def test_mismatch_refuses_models_without_exactly_one_switch(spoil):
     with pytest.raises(RunError, match="times, expected once"):
-        runs.mismatch(spoil(tt_corner().models()), 1)
+        runs.mismatch(spoil(corner_named("tt").models()), 1)
 
 
 PAIR_DECK = """* two equal nfets, whose threshold voltages part only by mismatch
@@ -134,7 +131,7 @@ def test_a_seed_fixes_the_draw(tmp_path, say):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     drawn = {}
     for name, seed in (("none", None), ("first", 1), ("again", 1), ("other", 2)):
-        text = runs.run(PAIR_DECK, tt_corner(), BUILT, tmp_path / name, "pair", order(), seed=seed)
+        text = runs.run(PAIR_DECK, corner_named("tt"), BUILT, tmp_path / name, "pair", order(), seed=seed)
         found = sim.parse_figures(text, ("vth1", "vth2"), "vth2")
         drawn[name] = (found["vth1"], found["vth2"])
         say(f"{name:5} seed {seed}: vth {found['vth1'] * 1e3:.3f} and {found['vth2'] * 1e3:.3f} mV")
@@ -194,7 +191,7 @@ def test_rejection_of_a_stand_in_by_hand(tmp_path, kp, kn, kl, least_at, say):
 @pytest.mark.tool
 def test_without_mismatch_the_floor_gives_a_figure(tmp_path, say):
     # The supply path is an exact zero, so the figure is the floor's on a gain within 3 dB of 1
-    found = psrr.read(runs.run(BENCH.read_text(), tt_corner(), BUILT, tmp_path, "psrr", order()))
+    found = psrr.read(runs.run(BENCH.read_text(), corner_named("tt"), BUILT, tmp_path, "psrr", order()))
     say(f"code {found['code']}: {found['psrr_db']:.3f} dB without mismatch, the floor's {FLOOR_DB:g} dB")
     assert found["psrr_db"] == pytest.approx(FLOOR_DB, abs=3)
 
@@ -230,7 +227,7 @@ def sample(tmp_path_factory):
     work = tmp_path_factory.mktemp("psrr_sample")
     print(f"\n  running ngspice: {psrr.BENCH} on rxlpf at tt, mismatch seed {SEED}, then a supply tone",
           end="", flush=True)
-    text = runs.run(deck.replace(LAST_ECHO, LAST_ECHO + second), tt_corner(), BUILT, work, "psrr", order(),
+    text = runs.run(deck.replace(LAST_ECHO, LAST_ECHO + second), corner_named("tt"), BUILT, work, "psrr", order(),
                     seed=SEED)
     found = psrr.read(text)
     worst_hz = sim.parse_figures(text, ("worst_hz",), "worst_hz")["worst_hz"]

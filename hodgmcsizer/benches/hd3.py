@@ -1,7 +1,6 @@
 """hd3: trim search, the tone's transient and the post step's FFT"""
 
 import math
-import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -11,7 +10,7 @@ import numpy as np
 from .. import measure
 from ..cells.caps import codes as code_list
 from ..render import render
-from . import ac
+from . import ac, runs
 
 BENCH = Path("benches/hd3.sp")
 DONE = "HD3 DONE"
@@ -179,21 +178,11 @@ def measure_run(folder, shape):
 
 def post(argv=None):
     """signoff's post step: the two figures from the wave file that one run of benches/hd3.sp wrote"""
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        print("hd3: name the deck that ran", file=sys.stderr)
-        return 1
-    deck = Path(argv[0])
-    named = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    try:
-        if not named or not Path(named).is_dir():
-            raise HarmonicError(f"no run folder '{named}' (SIGNOFF_DIR)")
-        found = measure_run(named, bench_shape(deck.read_text()))
-    except (HarmonicError, OSError) as error:
-        print(f"hd3: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(f"{figure} = {value:.3f}" for figure, value in found.items()))
-    return 0
+    def lines_of(folder, deck_text):
+        found = measure_run(folder, bench_shape(deck_text))
+        return [f"{figure} = {value:.3f}" for figure, value in found.items()]
+
+    return runs.post_step("hd3", sys.argv[1:] if argv is None else argv, lines_of, HarmonicError)
 
 
 if __name__ == "__main__":

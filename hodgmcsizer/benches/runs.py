@@ -1,5 +1,7 @@
-"""Runs of the committed benches outside signoff, at any corner or crossing"""
+"""Runs of the committed benches outside signoff, at any corner or crossing, and their post steps"""
 
+import os
+import sys
 from pathlib import Path
 
 from .. import sim
@@ -51,3 +53,24 @@ def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed
     deck = work / f"{name}.sp"
     deck.write_text(title + "\n" + header(corner, build, order, seed) + body)
     return sim.run_deck(deck, work, timeout=timeout)
+
+
+def post_step(tool, argv, lines_of, error_kind):
+    """signoff's post step: the figure lines that lines_of(folder, deck text) gives for one run
+
+    argv names the deck that ran and, optionally, the run folder, else $SIGNOFF_DIR. Any
+    error_kind or OSError prints one line on stderr and gives exit status 1.
+    """
+    if not argv:
+        print(f"{tool}: name the deck that ran", file=sys.stderr)
+        return 1
+    deck = Path(argv[0])
+    named = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
+    try:
+        if not named or not Path(named).is_dir():
+            raise error_kind(f"no run folder '{named}' (SIGNOFF_DIR)")
+        print("\n".join(lines_of(named, deck.read_text())))
+    except (error_kind, OSError) as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    return 0

@@ -1,7 +1,6 @@
 """startup: the start-up benches of rxlpf, their decks and the post step"""
 
 import io
-import os
 import sys
 from pathlib import Path
 from types import SimpleNamespace
@@ -9,6 +8,7 @@ from types import SimpleNamespace
 import numpy as np
 
 from ..render import render
+from . import runs
 
 BENCHES = (Path("benches/startup.sp"), Path("benches/startup_forced.sp"))
 DONE = "STARTUP DONE"
@@ -143,24 +143,11 @@ def figure_lines(found):
 
 def post(argv=None):
     """signoff's post step: figures from the files that one run of a start-up deck wrote"""
-    argv = sys.argv[1:] if argv is None else argv
-    if not argv:
-        print("startup: name the deck that ran", file=sys.stderr)
-        return 1
-    deck = Path(argv[0])
-    named = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "")
-    try:
-        if not named or not Path(named).is_dir():
-            raise StartupError(f"no run folder '{named}' (SIGNOFF_DIR)")
-        print("\n".join(figure_lines(measure(named, bench_cases(deck.read_text())))))
-    except (StartupError, OSError) as error:
-        print(f"startup: {error}", file=sys.stderr)
-        return 1
-    return 0
+    def lines_of(folder, deck_text):
+        return figure_lines(measure(folder, bench_cases(deck_text)))
 
+    return runs.post_step("startup", sys.argv[1:] if argv is None else argv, lines_of, StartupError)
 
-if __name__ == "__main__":
-    sys.exit(post())
 
 
 def describe(found, end_min, end_max, settle_max, command):
@@ -185,3 +172,7 @@ def describe(found, end_min, end_max, settle_max, command):
     lines.append("")
     lines.append(f"Past a row: {', '.join(past)}." if past else "Every case meets the rows at every corner and crossing.")
     return "\n".join(lines)
+
+
+if __name__ == "__main__":
+    sys.exit(post())
