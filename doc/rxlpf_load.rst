@@ -373,7 +373,9 @@ hd3 bench decides, and HD3 holds 6 dB inside its row at both
 What is not built
 -----------------
 
-The load cells and the replica have no layout yet, so the rows hold on the
-schematic and their extracted items are pending. The bench runs on
-the extracted cells unchanged once they are drawn, because it breaks each loop
-at two ports of the load cell.
+The load cells, the replica, the bias cell and the capacitor array have no
+layout yet, so the rows hold on the schematic and their extracted items are
+pending. The bench holds all four kinds of cell beside the transconductors, so
+sign-off gives the loop rows an extracted item only once every one of them is
+drawn. The bench runs on the extracted cells unchanged then, because it breaks
+each loop at two ports of the load cell.
