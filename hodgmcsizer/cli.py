@@ -9,6 +9,7 @@ from . import corners, distortion, firstcut, nodes, passives, prototype, runner,
 from .benches import ac as ac_bench
 from .benches import cmloop, core_ac, core_nodes, hd3_report, linear, runs, startup
 from .benches import supply as supply_bench
+from .benches import supply_path
 from .benches import hd3 as hd3_bench
 from .benches import noise as noise_bench
 from .benches import psrr as psrr_bench
@@ -18,6 +19,7 @@ from .benches.cmloop import LoopError
 from .benches.hd3 import HarmonicError
 from .benches.runs import RunError
 from .benches.startup import StartupError
+from .benches.supply_path import PathError
 from .cells import bias as bias_cell
 from .cells import caps as caps_cell
 from .cells import core as core_cells
@@ -49,6 +51,8 @@ from .tables import TableError
 TRIM_OTHER_SPAN = (0.8, 1.2)
 # Mismatch samples of the psrr bench at every corner and crossing outside sign-off
 CROSSING_SEEDS = tuple(range(1, 31))
+# Corners whose least-PSRR sample the supply path study takes apart
+PATH_CORNERS = ("ss", "ss_rclow", "ff_hot")
 
 
 def build_dir(design):
@@ -377,6 +381,43 @@ def cmd_crossings(design):
     print(f"wrote {report} and {trim}")
 
 
+def cmd_supplypath(design):
+    """The psrr bench over the crossing seeds at a few corners, then the supply path study at each worst one"""
+    from concurrent.futures import ThreadPoolExecutor
+
+    out = build_dir(design)
+    order = nodes.read(out / "ladder.json")["order"]
+    command = f"python -m hodgmcsizer supplypath {design.path}"
+    deck = supply_path.deck(order, design.trim_bits, design.cutoff_hz, design.load_f, command,
+                            "hodgmcsizer/benches/supply_path.py")
+    (out / supply_path.DECK).write_text(deck)
+    by_name = {corner.name: corner for corner in design_corners(design)}
+    missing = [name for name in PATH_CORNERS if name not in by_name]
+    if missing:
+        raise CornerError(f"no corner or crossing named {', '.join(missing)}")
+    psrr_deck = psrr_bench.BENCH.read_text()
+    work = out / "supply_path"
+    print(f"running ngspice: {psrr_bench.BENCH} on seeds {CROSSING_SEEDS[0]} to {CROSSING_SEEDS[-1]} at "
+          f"{', '.join(PATH_CORNERS)}", flush=True)
+    with ThreadPoolExecutor(max_workers=8) as pool:
+        futures = {(name, seed): pool.submit(lambda c, s: psrr_bench.read(runs.run(
+            psrr_deck, c, out, work / "psrr" / f"{c.name}_seed{s}", "psrr", order, seed=s)), by_name[name], seed)
+            for name in PATH_CORNERS for seed in CROSSING_SEEDS}
+        found = {key: future.result()["psrr_db"] for key, future in futures.items()}
+        worst = {name: supply_path.worst_seed({seed: found[(name, seed)] for seed in CROSSING_SEEDS})
+                 for name in PATH_CORNERS}
+        print("running ngspice: the supply path study at " +
+              ", ".join(f"{name} seed {seed}" for name, seed in worst.items()), flush=True)
+        studies = {(name, seed): pool.submit(supply_path.run, deck, by_name[name], out, work / f"{name}_seed{seed}",
+                                             order, seed) for name, seed in worst.items()}
+        studies = {key: future.result() for key, future in studies.items()}
+    text = supply_path.describe(studies, command)
+    path = out / "supply_path.txt"
+    path.write_text(text + "\n")
+    print(text)
+    print(f"wrote {path}; doc/reports/{design.name}_supply_path.txt is its committed copy")
+
+
 def cmd_layout(design):
     out = build_dir(design)
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
@@ -456,7 +497,7 @@ def cmd_budget(design):
 STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder, "bias": cmd_bias,
           "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core,
           "benches": cmd_benches, "loops": cmd_loops, "crossings": cmd_crossings,
-          "budget": cmd_budget}
+          "budget": cmd_budget, "supplypath": cmd_supplypath}
 BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
 
 
@@ -472,7 +513,7 @@ def main(argv=None):
             STAGES[stage](design)
     except (SpecError, SizeError, KitError, LayoutError, SimError, CornerError, TableError, SizingError,
             SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError, LoopError,
-            BiasError, CapsError, AcError, RunError, StartupError, DistortionError, HarmonicError) as error:
+            BiasError, CapsError, AcError, RunError, StartupError, DistortionError, HarmonicError, PathError) as error:
         print(f"hodgmcsizer: {error}", file=sys.stderr)
         return 1
     return 0
