@@ -9,6 +9,8 @@ from . import replica
 from .gm import gm_from_dict, gm_schematic
 
 CELLS = ("rxlpf_gm", "rxlpf_gmt")
+# The fixed loads' gate line, which the replica sets
+GATE_LINE = "vbp"
 
 
 class CoreError(ValueError):
@@ -20,11 +22,16 @@ def load_sizes(record):
             for node, data in record["loads"].items()}
 
 
+def amplifier_output(node):
+    """The net of a node's common-mode amplifier output, which drives its steered gates"""
+    return f"cm{node}"
+
+
 def core_schematic(units, order):
     """rxlpf_core: the units wired as the ladder, and one load cell a node with its loop joined"""
     wired = [(unit, ladder.wires(unit)) for unit in units]
-    nodes = [(k, *ladder.nets(k)) for k in range(1, order + 1)]
-    return render("rxlpf_core.spice.j2", wired=wired, nodes=nodes)
+    nodes = [(k, *ladder.nets(k), amplifier_output(k)) for k in range(1, order + 1)]
+    return render("rxlpf_core.spice.j2", wired=wired, nodes=nodes, gate_line=GATE_LINE)
 
 
 def schematics(record, out):

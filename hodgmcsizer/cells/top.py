@@ -7,12 +7,19 @@ from ..render import render
 from .core import CoreError, netlists as core_netlists
 
 CELLS = ("rxlpf_bias", "rxlpf_caps", "rxlpf")
+# Names on the top that the benches read
+CORE = "xcore"
+BIAS_LINE = "vbn"
+OUTPUT = ("outp", "outn")
+
+
+def core_nodes(order):
+    """The core's node pairs on the top; the last pair is the output"""
+    return [ladder.nets(k) for k in range(1, order)] + [OUTPUT]
 
 
 def schematic(order, bits):
-    """The core's last node pair is the output"""
-    core_nodes = [ladder.nets(k) for k in range(1, order)] + [("outp", "outn")]
-    return render("rxlpf.spice.j2", core_nodes=core_nodes, bits=bits)
+    return render("rxlpf.spice.j2", core_nodes=core_nodes(order), bits=bits, core=CORE, bias_line=BIAS_LINE)
 
 
 def netlists(record, build):
