@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import corners, distortion, firstcut, nodes, passives, prototype, runner, sizes, sizing, spec, tables
 from .benches import ac as ac_bench
-from .benches import cmloop, core_ac, core_nodes, hd3_report, linear, runs, startup
+from .benches import cmloop, core_ac, core_nodes, hd3_report, linear, runs, startup, state
 from .benches import supply as supply_bench
 from .benches import hd3 as hd3_bench
 from .benches import noise as noise_bench
@@ -221,18 +221,31 @@ def bench_text(design, **options):
     return record, text
 
 
+def block_state(design):
+    """The filter benches' starting guesses and checked nets, from the ladder record and the bias cell at tt"""
+    out = build_dir(design)
+    record = nodes.read(out / "ladder.json")
+    bias = sizes.read_json(out / "bias.json")
+    try:
+        bias_tt = bias["runs"]["tt"]
+    except (KeyError, TypeError) as error:
+        raise BiasError(f"{out / 'bias.json'} holds no run at tt; run the bias stage first") from error
+    return state.bench_state(record, bias_tt, design.supply_v)
+
+
 def bench_decks(design):
     """Every committed bench, as the benches stage writes it"""
     command = f"python -m hodgmcsizer benches {design.path}"
     _, loop = bench_text(design)
+    guard = block_state(design)
     decks = {cmloop.BENCH: loop,
-             ac_bench.BENCH: ac_bench.deck(design.trim_bits, design.cutoff_hz, design.load_f, command,
+             ac_bench.BENCH: ac_bench.deck(guard, design.trim_bits, design.cutoff_hz, design.load_f, command,
                                            "hodgmcsizer/benches/ac.py"),
-             supply_bench.BENCH: supply_bench.deck(design.trim_bits, design.load_f, command,
+             supply_bench.BENCH: supply_bench.deck(guard, design.trim_bits, design.load_f, command,
                                                    "hodgmcsizer/benches/supply.py")}
-    decks.update(startup.decks(design.trim_bits, design.load_f, command, "hodgmcsizer/benches/startup.py"))
+    decks.update(startup.decks(guard, design.trim_bits, design.load_f, command, "hodgmcsizer/benches/startup.py"))
     for module in (noise_bench, psrr_bench, hd3_bench):
-        decks[module.BENCH] = module.deck(design.trim_bits, design.cutoff_hz, design.load_f, command,
+        decks[module.BENCH] = module.deck(guard, design.trim_bits, design.cutoff_hz, design.load_f, command,
                                           f"hodgmcsizer/benches/{module.BENCH.stem}.py")
     return decks
 
@@ -304,7 +317,7 @@ def cmd_crossings(design):
     c_diff, g_diff, gm, gmt = linear.model_at(record)
     peak_hz = distortion.node_peak(nodes.units_of(record), order, c_diff, g_diff, gm, 1, termination=gmt)
     command = f"python -m hodgmcsizer crossings {design.path}"
-    peak_deck = hd3_bench.deck(design.trim_bits, design.cutoff_hz, design.load_f, command,
+    peak_deck = hd3_bench.deck(block_state(design), design.trim_bits, design.cutoff_hz, design.load_f, command,
                                "hodgmcsizer/benches/hd3.py", tone_hz=peak_hz)
     (out / "hd3_peak.sp").write_text(peak_deck)
     startup_decks = {bench: bench.read_text() for bench in startup.BENCHES}

@@ -32,6 +32,18 @@ def corner_named(name):
     return next(c for c in found if c.name == name)
 
 
+# What ngspice-45 prints for a nodeset on a net that does not exist
+MISSING_NODESET = ("Warning : Nodeset on non-existent node - xdut.n2n, ignored\n"
+                   "   Please check line .nodeset v(xdut.n2n)=0.787\n")
+
+
+def passing_log(deck_text):
+    """The output of a run of a deck in which every check of the block's state passed"""
+    from hodgmcsizer.benches import state
+
+    return f"{state.OK}\n" * state.expected_checks(deck_text)
+
+
 def fourier_dbc(text, vector):
     """HD3 in dBc from ngspice's fourier table of one vector: the third harmonic over the first"""
     import math

@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hodgmcsizer import sim
-from hodgmcsizer.benches import ac
+from hodgmcsizer.benches import ac, state
 from hodgmcsizer.benches.ac import AcError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,7 +107,9 @@ def standin_run(tmp_path, rs, cfix, cstep):
     header = [f".include {STANDIN}", f".param vdd=1.2 rs={rs:g} cfix={cfix:g} cstep={cstep:g}"]
     path = tmp_path / "ac.sp"
     path.write_text(title + "\n" + "\n".join(header) + "\n" + body)
-    return sim.run_deck(path, tmp_path)
+    text = sim.run_deck(path, tmp_path)
+    state.read_log(tmp_path / "ac.log", deck)
+    return text
 
 
 def hand_cutoffs(rs, cfix, cstep):

@@ -11,10 +11,10 @@ import numpy as np
 import pytest
 
 from hodgmcsizer import sim
-from hodgmcsizer.benches import ac, hd3
+from hodgmcsizer.benches import ac, hd3, state
 from hodgmcsizer.benches.hd3 import HarmonicError
 
-from conftest import fourier_dbc
+from conftest import MISSING_NODESET, fourier_dbc, passing_log
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILT = ROOT / "build" / "rxlpf"
@@ -77,6 +77,7 @@ def write_run(folder, shape, out=None):
     time, vout = tone(shape, **(out or {}))
     _, vnode1 = tone(shape, third=shape.amplitude_v * by_db(NODE1_DBC))
     (folder / hd3.WAVE_FILE).write_text(wave_text(time, vout, vnode1))
+    (folder / state.RUN_LOG).write_text(passing_log(BENCH.read_text()))
     deck = folder / "hd3.sp"
     deck.write_text(BENCH.read_text())
     return deck
@@ -335,6 +336,7 @@ def test_a_tone_that_still_grows_is_not_settled(tmp_path, shape, capsys):
     time, vout = tone(shape)
     vout = vout * (1 + 0.01 * time * shape.tone_hz)
     (tmp_path / hd3.WAVE_FILE).write_text(wave_text(time, vout, tone(shape)[1]))
+    (tmp_path / state.RUN_LOG).write_text(passing_log(BENCH.read_text()))
     assert hd3.post([str(BENCH), str(tmp_path)]) == 1
     assert "the output: the fundamental moves by" in capsys.readouterr().err
 
@@ -382,9 +384,22 @@ def spoil_run(folder, shape, how):
     elif how == "missing file":
         wave.unlink()
     elif how == "missing shape":
-        deck.write_text("* hd3: trim search and third harmonic of rxlpf\nvdd avdd 0 {vdd}\n")
+        deck.write_text(BENCH.read_text().replace(SHAPE_LINE + "\n", ""))
     elif how == "garbled shape":
-        deck.write_text(shape_with("settle", "ten"))
+        deck.write_text(BENCH.read_text().replace(SHAPE_LINE, shape_with("settle", "ten").splitlines()[1]))
+    elif how == "missing node":
+        log = folder / state.RUN_LOG
+        log.write_text(MISSING_NODESET + log.read_text())
+    elif how == "failed state":
+        (folder / state.RUN_LOG).write_text(f"{state.OK}\n{state.FAILED} xdut.n2n=-0.562266\n")
+    elif how == "missing state line":
+        log = folder / state.RUN_LOG
+        log.write_text(log.read_text().replace(f"{state.OK}\n", "", 1))
+    elif how == "garbled state line":
+        log = folder / state.RUN_LOG
+        log.write_text(log.read_text().replace(f"{state.OK}\n", "state: o\n", 1))
+    elif how == "missing output":
+        (folder / state.RUN_LOG).unlink()
     return deck
 
 
@@ -396,6 +411,11 @@ POST_FAILURES = [
     ("missing file", "cannot read"),
     ("missing shape", "the bench has no shape line"),
     ("garbled shape", "the bench's shape line is unread"),
+    ("missing node", "a net that does not exist"),
+    ("failed state", "not in its normal state: xdut.n2n at -0.562266"),
+    ("missing state line", "the run printed 8 state lines, but its deck makes 9 checks"),
+    ("garbled state line", "garbled state line 'state: o'"),
+    ("missing output", "run.log"),
 ]
 NO_FOLDER = "no run folder '' (SIGNOFF_DIR)"
 
@@ -450,7 +470,7 @@ def standin_run(folder, shape, slow=0.0):
               ".temp 27"]
     assert body.count("\n.endc\n") == 1
     body = body.replace("\n.endc\n", f"\nfourier {shape.tone_hz:g} vout vnode1\n.endc\n")
-    deck = folder / "hd3.sp"
+    deck = folder / "run.sp"
     deck.write_text(title + "\n" + "\n".join(header) + "\n" + body)
     return deck, sim.run_deck(deck, folder)
 

@@ -9,10 +9,10 @@ import pytest
 from scipy.optimize import brentq
 
 from hodgmcsizer import sim
-from hodgmcsizer.benches import cmloop, runs
+from hodgmcsizer.benches import cmloop, runs, state
 from hodgmcsizer.benches.cmloop import LoopError
 
-from conftest import corner_named
+from conftest import MISSING_NODESET, corner_named
 
 LINEAR_DECK = Path(__file__).parent / "cases" / "linear_loop.sp"
 LINEAR_DONE = "LINEAR LOOP DONE"
@@ -183,6 +183,7 @@ def run_folder(folder):
         write_probe(folder, name, one_pole(dc))
     (folder / cmloop.OP_FILE).write_text("".join(f"cm_error_n{name} = {error:.6e}\n"
                                                  for name, (_, error) in PROBES.items()))
+    (folder / state.RUN_LOG).write_text("CMLOOP DONE\n")
     deck = folder.parent / "cmloop.sp"
     deck.write_text("* cmloop: loop-break AC\n* shape: order=2 codes=0,7\n")
     return deck
@@ -273,6 +274,20 @@ def test_post_prints_every_figure(tmp_path, capsys):
 
 
 # Faults that these cases found in cmloop.py, mended since
+
+def test_post_fails_on_a_missing_node(tmp_path, capsys):
+    deck = run_folder(tmp_path / "run")
+    (tmp_path / "run" / state.RUN_LOG).write_text(MISSING_NODESET)
+    assert cmloop.post([str(tmp_path / "run"), str(deck)]) == 1
+    assert "does not exist" in capsys.readouterr().err
+
+
+def test_post_fails_without_its_output(tmp_path, capsys):
+    deck = run_folder(tmp_path / "run")
+    (tmp_path / "run" / state.RUN_LOG).unlink()
+    assert cmloop.post([str(tmp_path / "run"), str(deck)]) == 1
+    assert "run.log" in capsys.readouterr().err
+
 
 def test_post_fails_on_a_garbled_shape_line(tmp_path):
     deck = run_folder(tmp_path / "run")

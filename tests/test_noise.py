@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from hodgmcsizer import nodes, sim
-from hodgmcsizer.benches import ac, noise, runs
+from hodgmcsizer.benches import ac, noise, runs, state
 from hodgmcsizer.sim import SimError
 
 from conftest import corner_named
@@ -207,6 +207,7 @@ def test_noise_of_the_rc_stand_in_by_hand(tmp_path, rs, say):
     path.write_text(title + "\n" + "\n".join(header) + "\n" + body)
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     found = noise.read(sim.run_deck(path, tmp_path))
+    state.read_log(tmp_path / "noise.log", deck)
 
     capacitance = {code: cfix + load_f(deck) + code * cstep for code in range(8)}
     cutoffs = {code: 1 / (2 * math.pi * rs * c) for code, c in capacitance.items()}

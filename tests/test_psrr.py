@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from hodgmcsizer import nodes, sim
-from hodgmcsizer.benches import ac, psrr, runs
+from hodgmcsizer.benches import ac, psrr, runs, state
 from hodgmcsizer.benches.runs import RunError
 from hodgmcsizer.sim import SimError
 
@@ -131,7 +131,8 @@ def test_a_seed_fixes_the_draw(tmp_path, say):
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     drawn = {}
     for name, seed in (("none", None), ("first", 1), ("again", 1), ("other", 2)):
-        text = runs.run(PAIR_DECK, corner_named("tt"), BUILT, tmp_path / name, "pair", order(), seed=seed)
+        text = runs.run(PAIR_DECK, corner_named("tt"), BUILT, tmp_path / name, "pair", order(), seed=seed,
+                        checked=False)
         found = sim.parse_figures(text, ("vth1", "vth2"), "vth2")
         drawn[name] = (found["vth1"], found["vth2"])
         say(f"{name:5} seed {seed}: vth {found['vth1'] * 1e3:.3f} and {found['vth2'] * 1e3:.3f} mV")
@@ -176,6 +177,7 @@ def test_rejection_of_a_stand_in_by_hand(tmp_path, kp, kn, kl, least_at, say):
     path.write_text(title + "\n" + "\n".join(header) + "\n" + body)
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     found = psrr.read(sim.run_deck(path, tmp_path))
+    state.read_log(tmp_path / "psrr.log", BENCH.read_text())
 
     cutoffs = {code: 1 / (2 * math.pi * rs * (cfix + code * cstep)) for code in range(8)}
     assert found["code"] == ac.closest(cutoffs, 1.5e6)

@@ -5,8 +5,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from hodgmcsizer.benches import startup
+from hodgmcsizer.benches import startup, state
 from hodgmcsizer.benches.startup import StartupError
+
+from conftest import MISSING_NODESET, passing_log
 
 ROOT = Path(__file__).resolve().parents[1]
 OP = 0.1
@@ -122,6 +124,7 @@ def test_read_reference_refuses_a_spoiled_file(tmp_path, text, message):
 
 def write_run(folder, names):
     (folder / startup.OP_FILE).write_text(f"reference_op {OP}\n")
+    (folder / state.RUN_LOG).write_text(passing_log((ROOT / "benches" / "startup.sp").read_text()))
     time, avdd, reference = ramp(100e-6)
     for name in names:
         np.savetxt(folder / f"startup_{name}.txt", np.column_stack([time, avdd, time, reference]))
@@ -139,6 +142,27 @@ def test_post_fails_with_a_case_missing(tmp_path, capsys):
     write_run(tmp_path, ["fast", "dip"])
     assert startup.post([str(ROOT / "benches" / "startup.sp"), str(tmp_path)]) == 1
     assert "startup_slow.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("log, message", [
+    (MISSING_NODESET + f"{state.OK}\n", "a net that does not exist"),
+    (f"{state.FAILED} vcm=1.3\n", "not in its normal state: vcm at 1.3"),
+    ("", "the run printed 0 state lines, but its deck makes 1 checks"),
+    ("state: fine\n", "garbled state line"),
+], ids=["missing_node", "failed", "missing_line", "garbled_line"])
+def test_post_fails_on_the_runs_output(tmp_path, capsys, log, message):
+    write_run(tmp_path, ["fast", "slow", "dip"])
+    (tmp_path / state.RUN_LOG).write_text(log)
+    assert startup.post([str(ROOT / "benches" / "startup.sp"), str(tmp_path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == "" and message in captured.err
+
+
+def test_post_fails_without_the_runs_output(tmp_path, capsys):
+    write_run(tmp_path, ["fast", "slow", "dip"])
+    (tmp_path / state.RUN_LOG).unlink()
+    assert startup.post([str(ROOT / "benches" / "startup.sp"), str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
 
 
 def test_post_fails_without_its_folder(tmp_path, capsys):

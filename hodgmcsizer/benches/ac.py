@@ -26,8 +26,8 @@ def search_measures(bits):
     return [f"f3db_c{code}" for code in code_list(bits)]
 
 
-def deck(bits, aim_hz, load_f, command, generator):
-    return render("ac.sp.j2", command=command, generator=generator, aim_hz=aim_hz,
+def deck(state, bits, aim_hz, load_f, command, generator):
+    return render("ac.sp.j2", command=command, generator=generator, state=state, aim_hz=aim_hz,
                   reference_hz=measure.PASSBAND_HZ, stopband_hz=measure.STOPBAND_HZ, none_hz=NONE_HZ,
                   codes=code_list(bits), bits=bits, load_f=f"{load_f:.6e}", points=POINTS_PER_DECADE,
                   start=f"{START_HZ:g}", stop=f"{STOP_HZ:g}")

@@ -84,7 +84,7 @@ def block_bench(corner, record, bits, build, work, bench=ac.BENCH):
     search = ac.read(runs.run(Path(bench).read_text(), corner, build, work / "search", "ac", order), bits)
     code = search["code"]
     deck = block_deck(code, bits, record["load_f"])
-    text = runs.run(deck, corner, build, work / "response", "block_ac", order, stale=(DATA,))
+    text = runs.run(deck, corner, build, work / "response", "block_ac", order, stale=(DATA,), checked=False)
     if BLOCK_DONE not in text:
         raise sim.SimError(f"ngspice did not reach '{BLOCK_DONE}' in {work / 'response' / 'block_ac.sp'}")
     freq, gain_db = read_response(work / "response" / DATA)

@@ -10,6 +10,7 @@ import numpy as np
 
 from .. import ladder, nodes
 from ..render import render
+from . import state
 
 DONE = "CMLOOP DONE"
 BENCH = Path("benches/cmloop.sp")
@@ -212,6 +213,7 @@ def post(argv=None):
         if not named or not Path(named).is_dir():
             raise LoopError(f"no run folder '{named}' (SIGNOFF_DIR)")
         folder = Path(named)
+        state.refuse_missing_nodes((folder / state.RUN_LOG).read_text())
         order, code_list = bench_shape(deck.read_text())
         results, errors = measure(folder, order, code_list)
         for name, m in results.items():
@@ -219,7 +221,7 @@ def post(argv=None):
                 print(f"cmloop: probe {name} is positive feedback at the sweep's start; its margin is "
                       f"{INVERTED_PM_DEG:g} deg", file=sys.stderr)
         print("\n".join(figure_lines(results, errors)))
-    except (LoopError, OSError) as error:
+    except (LoopError, state.StateError, OSError) as error:
         print(f"cmloop: {error}", file=sys.stderr)
         return 1
     return 0
@@ -283,7 +285,8 @@ def run_bench(deck_text, corner, build, work, timeout=600):
     from . import runs
 
     order, code_list = bench_shape(deck_text)
-    text = runs.run(deck_text, corner, build, work, "cmloop", order, stale=("cmloop_*.txt",), timeout=timeout)
+    text = runs.run(deck_text, corner, build, work, "cmloop", order, stale=("cmloop_*.txt",), timeout=timeout,
+                    checked=False)
     if DONE not in text:
         raise LoopError(f"ngspice did not reach '{DONE}' in {work / 'cmloop.sp'}")
     return measure(work, order, code_list)
@@ -320,7 +323,8 @@ def run_rest(deck_text, corner, build, work, order):
     """Operating point of the probe variant at one corner: static errors and the probes"""
     from . import runs
 
-    text = runs.run(deck_text, corner, build, work, "cmloop_rest", order, stale=(OP_FILE, PROBE_FILE))
+    text = runs.run(deck_text, corner, build, work, "cmloop_rest", order, stale=(OP_FILE, PROBE_FILE),
+                    checked=False)
     if DONE not in text:
         raise LoopError(f"ngspice did not reach '{DONE}' in {work / 'cmloop_rest.sp'}")
     _, code_list = bench_shape(deck_text)

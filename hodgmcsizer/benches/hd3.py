@@ -22,7 +22,6 @@ AMPLITUDE_V = 0.1
 POINTS = 128
 SETTLE = 10
 PERIODS = 14
-NODE1 = ("xdut.n1p", "xdut.n1n")
 
 # Post step
 SIGNALS = (("the output", "hd3_dbc"), ("node 1", "node1_hd3_dbc"))
@@ -44,14 +43,14 @@ class HarmonicError(ValueError):
     pass
 
 
-def deck(bits, aim_hz, load_f, command, generator, tone_hz=TONE_HZ, periods=PERIODS, settle=SETTLE):
+def deck(state, bits, aim_hz, load_f, command, generator, tone_hz=TONE_HZ, periods=PERIODS, settle=SETTLE):
     step = 1 / tone_hz / POINTS
-    return render("hd3.sp.j2", command=command, generator=generator, aim_hz=aim_hz,
+    return render("hd3.sp.j2", command=command, generator=generator, state=state, aim_hz=aim_hz,
                   reference_hz=measure.PASSBAND_HZ, stopband_hz=measure.STOPBAND_HZ, none_hz=ac.NONE_HZ,
                   codes=code_list(bits), bits=bits, load_f=f"{load_f:.6e}", points_per_decade=ac.POINTS_PER_DECADE,
                   search_start=f"{ac.START_HZ:g}", search_stop=f"{ac.STOP_HZ:g}", tone_hz=tone_hz,
                   amplitude=AMPLITUDE_V, points=POINTS, periods=periods, settle=settle, step=f"{step:.9e}",
-                  stop=f"{periods / tone_hz:.9e}", wave_file=WAVE_FILE, node1=NODE1, done=DONE)
+                  stop=f"{periods / tone_hz:.9e}", wave_file=WAVE_FILE, node1=state.pairs[0], done=DONE)
 
 
 def bench_shape(deck_text):

@@ -324,7 +324,7 @@ def bench_run(corner, build, work, order, bits):
 
 def devices_run(deck_text, corner, build, work, order):
     """One run of the per-device deck: the totals and every device's noise"""
-    text = runs.run(deck_text, corner, build, work, "noise_budget", order, stale=(DEVICE_FILE,))
+    text = runs.run(deck_text, corner, build, work, "noise_budget", order, stale=(DEVICE_FILE,), checked=False)
     if DONE not in text:
         raise BudgetError(f"ngspice did not reach '{DONE}' in {work}")
     path = Path(work) / DEVICE_FILE

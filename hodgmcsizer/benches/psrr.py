@@ -17,8 +17,8 @@ FLOOR = 1e-9
 FIGURES = ("psrr_db",)
 
 
-def deck(bits, aim_hz, load_f, command, generator):
-    return render("psrr.sp.j2", command=command, generator=generator, aim_hz=aim_hz,
+def deck(state, bits, aim_hz, load_f, command, generator):
+    return render("psrr.sp.j2", command=command, generator=generator, state=state, aim_hz=aim_hz,
                   reference_hz=measure.PASSBAND_HZ, stopband_hz=measure.STOPBAND_HZ, none_hz=ac.NONE_HZ,
                   codes=code_list(bits), bits=bits, load_f=f"{load_f:.6e}", points=ac.POINTS_PER_DECADE,
                   search_start=f"{ac.START_HZ:g}", search_stop=f"{ac.STOP_HZ:g}", start_hz=START_HZ,

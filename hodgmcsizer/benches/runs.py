@@ -7,6 +7,7 @@ from pathlib import Path
 from .. import sim
 from ..cells.core import CoreError
 from ..cells.top import netlists
+from . import state
 
 # The kit's sections draw every device's mismatch when this switch is 1
 MISMATCH_OFF = ".param MC_MM_SWITCH=0"
@@ -42,8 +43,12 @@ def header(corner, build, order, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed=None):
-    """One run of a deck at a corner in its own folder, with one mismatch sample if seeded; its output text"""
+def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed=None, checked=True):
+    """One run of a deck at a corner in its own folder, with one mismatch sample if seeded; its output text
+
+    A run whose output warns of a net that does not exist fails. A checked deck must also pass every
+    check of the block's state that it makes.
+    """
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     for pattern in stale:
@@ -52,14 +57,24 @@ def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed
     title, _, body = deck_text.partition("\n")
     deck = work / f"{name}.sp"
     deck.write_text(title + "\n" + header(corner, build, order, seed) + body)
-    return sim.run_deck(deck, work, timeout=timeout)
+    text = sim.run_deck(deck, work, timeout=timeout)
+    log = work / f"{name}.log"
+    try:
+        if checked:
+            state.read_log(log, deck_text)
+        else:
+            state.refuse_missing_nodes(log.read_text())
+    except (state.StateError, OSError) as error:
+        raise RunError(f"{deck}: {error}") from error
+    return text
 
 
 def post_step(tool, argv, lines_of, error_kind):
     """signoff's post step: the figure lines that lines_of(folder, deck text) gives for one run
 
-    argv names the deck that ran and, optionally, the run folder, else $SIGNOFF_DIR. Any
-    error_kind or OSError prints one line on stderr and gives exit status 1.
+    argv names the deck that ran and, optionally, the run folder, else $SIGNOFF_DIR. The run's
+    output must pass the deck's checks of the block's state. Any error_kind, StateError or OSError
+    prints one line on stderr and gives exit status 1.
     """
     if not argv:
         print(f"{tool}: name the deck that ran", file=sys.stderr)
@@ -69,8 +84,10 @@ def post_step(tool, argv, lines_of, error_kind):
     try:
         if not named or not Path(named).is_dir():
             raise error_kind(f"no run folder '{named}' (SIGNOFF_DIR)")
-        print("\n".join(lines_of(named, deck.read_text())))
-    except (error_kind, OSError) as error:
+        deck_text = deck.read_text()
+        state.read_log(Path(named) / state.RUN_LOG, deck_text)
+        print("\n".join(lines_of(named, deck_text)))
+    except (error_kind, state.StateError, OSError) as error:
         print(f"{tool}: {error}", file=sys.stderr)
         return 1
     return 0

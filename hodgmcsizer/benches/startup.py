@@ -45,10 +45,10 @@ def cases():
     return ramps, forced
 
 
-def decks(bits, load_f, command, generator):
+def decks(state, bits, load_f, command, generator):
     ramps, forced = cases()
-    values = dict(command=command, generator=generator, band=BAND, threshold_v=THRESHOLD_V, bits=bits,
-                  load_f=f"{load_f:.6e}", done=DONE)
+    values = dict(command=command, generator=generator, state=state, band=BAND, threshold_v=THRESHOLD_V,
+                  bits=bits, load_f=f"{load_f:.6e}", op_file=OP_FILE, done=DONE)
     return {BENCHES[0]: render("startup.sp.j2", name="startup", forced=False, cases=ramps, **values),
             BENCHES[1]: render("startup.sp.j2", name="startup_forced", forced=True, cases=forced, **values)}
 

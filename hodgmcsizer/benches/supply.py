@@ -9,8 +9,9 @@ BENCH = Path("benches/supply.sp")
 FIGURES = ("idd_ua", "vcm_v")
 
 
-def deck(bits, load_f, command, generator):
-    return render("supply.sp.j2", command=command, generator=generator, bits=bits, load_f=f"{load_f:.6e}")
+def deck(state, bits, load_f, command, generator):
+    return render("supply.sp.j2", command=command, generator=generator, state=state, bits=bits,
+                  load_f=f"{load_f:.6e}")
 
 
 def read(text):

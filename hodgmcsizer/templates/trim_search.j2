@@ -1,5 +1,6 @@
+{% import "guess.j2" as guess %}
 {# The trim search that every bench of the filter starts with, and the chosen code's pins #}
-{% macro search(codes, bits, points, start, stop, reference_hz, stopband_hz, none_hz, aim_hz, output="v(outp) - v(outn)") %}
+{% macro search(state, codes, bits, points, start, stop, reference_hz, stopband_hz, none_hz, aim_hz, output="v(outp) - v(outn)") %}
 let vdd_level = @vdd[dc]
 set vdd_level = "$&vdd_level"
 {% for code in codes %}
@@ -9,6 +10,8 @@ set vdd_level = "$&vdd_level"
 alter vtrim{{ b }} dc = {{ "$vdd_level" if (code // 2 ** b) % 2 else "0" }}
 {% endfor %}
 ac dec {{ points }} {{ start }} {{ stop }}
+
+{{ guess.check(state, back=1) }}
 let gain = db({{ output }})
 meas ac ref_c{{ code }} find gain at={{ reference_hz }}
 meas ac stop_c{{ code }} find gain at={{ stopband_hz }}

@@ -4,7 +4,7 @@
 * where the pin is above 0.6 V and 1 pS where it is not.
 * In the transient the cubic's gain is 1 - slow exp(-time / tslow), the step response of a pole at
 * 1 / (2 pi tslow), so slow = 0 holds it at a1 and a3. At the operating point and in the AC search
-* the gain is 1 - slow.
+* the gain is 1 - slow. The other nets that the benches' state check reads sit at vcm.
 * The test sets a1, a3, slow, tslow, rs, cfix and cstep; a side's capacitance at code k is
 * cfix + k cstep plus the bench's load.
 .subckt rxlpf inp inn outp outn vcm trim0 trim1 trim2 avdd avss vsub
@@ -35,4 +35,17 @@ rb1p b1p avss 1e12
 rb1n b1n avss 1e12
 rb2p b2p avss 1e12
 rb2n b2n avss 1e12
+
+* nets that the benches' state check reads, at vcm
+vbias vbn vcm 0
+vnode2p n2p vcm 0
+vnode2n n2n vcm 0
+xcore vcm rxlpf_standin_core
+.ends
+
+.subckt rxlpf_standin_core vcm
+vgate vbp vcm 0
+vamp1 cm1 vcm 0
+vamp2 cm2 vcm 0
+vamp3 cm3 vcm 0
 .ends

@@ -1,7 +1,9 @@
 * Stand-in for rxlpf in the tests of the psrr bench: the trim stand-in's differential RC low-pass,
 * whose RC nodes drive the outputs through ideal buffers that add known shares of avdd. Side p adds
 * kp times avdd and kl times avdd through a 1 kHz low-pass, side n adds kn times avdd, so the gain
-* from avdd to the differential output is kp - kn + kl / (1 + j f / 1 kHz).
+* from avdd to the differential output is kp - kn + kl / (1 + j f / 1 kHz). Each share is taken of
+* avdd less its DC level, so that the outputs rest at vcm. The nets that the benches' state check
+* reads sit at vcm.
 * The test sets rs, cfix, cstep, kp, kn and kl; a side's capacitance at code k is cfix + k cstep,
 * because the buffers keep the bench's load off the RC nodes.
 .subckt rxlpf inp inn outp outn vcm trim0 trim1 trim2 avdd avss vsub
@@ -30,14 +32,30 @@ rb1n b1n avss 1e12
 rb2p b2p avss 1e12
 rb2n b2n avss 1e12
 
-* avdd through a 1 kHz low-pass
+* avdd through a 1 kHz low-pass, and its DC level
 rlow avdd slow 159154.943
 clow slow avss 1e-9
+vlevel_dd level avss {vdd}
 
-* output buffers, each in series with its share of avdd
+* output buffers, each in series with its share of avdd less its DC level
 ebp outp sump rcp avss 1
-ekp sump lowp avdd avss {kp}
-elp lowp avss slow avss {kl}
+ekp sump lowp avdd level {kp}
+elp lowp avss slow level {kl}
 ebn outn sumn rcn avss 1
-ekn sumn avss avdd avss {kn}
+ekn sumn avss avdd level {kn}
+
+* nets that the benches' state check reads, at vcm
+vbias vbn vcm 0
+vnode1p n1p vcm 0
+vnode1n n1n vcm 0
+vnode2p n2p vcm 0
+vnode2n n2n vcm 0
+xcore vcm rxlpf_standin_core
+.ends
+
+.subckt rxlpf_standin_core vcm
+vgate vbp vcm 0
+vamp1 cm1 vcm 0
+vamp2 cm2 vcm 0
+vamp3 cm3 vcm 0
 .ends

@@ -1,6 +1,7 @@
 * Stand-in for rxlpf in the tests of the trim search: a differential RC low-pass whose capacitance
 * the trim pins add in binary steps through ideal conductances, 1 S where the pin is above 0.6 V
-* and 1 pS where it is not, with vcm from a fixed source.
+* and 1 pS where it is not, with vcm from a fixed source. The nets that the benches' state check
+* reads sit at vcm.
 * The test sets rs, cfix and cstep; a side's capacitance at code k is cfix + k cstep plus the
 * bench's load.
 .subckt rxlpf inp inn outp outn vcm trim0 trim1 trim2 avdd avss vsub
@@ -28,4 +29,19 @@ rb1p b1p avss 1e12
 rb1n b1n avss 1e12
 rb2p b2p avss 1e12
 rb2n b2n avss 1e12
+
+* nets that the benches' state check reads, at vcm
+vbias vbn vcm 0
+vnode1p n1p vcm 0
+vnode1n n1n vcm 0
+vnode2p n2p vcm 0
+vnode2n n2n vcm 0
+xcore vcm rxlpf_standin_core
+.ends
+
+.subckt rxlpf_standin_core vcm
+vgate vbp vcm 0
+vamp1 cm1 vcm 0
+vamp2 cm2 vcm 0
+vamp3 cm3 vcm 0
 .ends
