@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from hodgmcsizer import nodes, sizes
-from hodgmcsizer.benches import ac, hd3, noise, noise_budget, runs, supply
+from hodgmcsizer.benches import ac, hd3, noise, noise_budget, psrr, runs, supply
+from hodgmcsizer.benches.runs import RunError
 from hodgmcsizer.cells import caps
 
 from conftest import corner_named, fourier_dbc
@@ -149,3 +150,31 @@ def test_ac_bench_finds_the_conducting_state_with_a_hard_mismatch_draw(record, t
                       BITS)
     say(f"tt, mismatch seed 11: code {figures['code']}, {figures['f3db_mhz']:.4f} MHz, {figures['gain_db']:+.3f} dB")
     assert abs(figures["gain_db"]) < 0.5 and 1.35 < figures["f3db_mhz"] < 1.65
+
+
+# Before the starting guesses and the check of the state, these draws read -15.02, -106.16 and 25.98 dB
+HARD_PSRR_DRAWS = [
+    pytest.param("ss_cold", 1, marks=pytest.mark.xfail(
+        raises=RunError, strict=True,
+        reason="the AC operating point at the search's code 1 puts xdut.n2n at -0.56 V and outn at -0.12 V, "
+               "after code 0 found the normal state")),
+    pytest.param("ss_cold", 15),
+    pytest.param("ff_rchigh", 2, marks=pytest.mark.xfail(
+        raises=RunError, strict=True,
+        reason="the AC operating point at the search's code 1 puts the common mode of nodes 1 and 2 at 94 and "
+               "127 mV above vcm, after code 0 found the normal state")),
+]
+
+
+@pytest.mark.tool
+@pytest.mark.parametrize("corner_name, seed", HARD_PSRR_DRAWS)
+def test_psrr_bench_holds_the_normal_state_with_a_hard_mismatch_draw(record, tmp_path, corner_name, seed, say):
+    say(f"running ngspice: {psrr.BENCH} at {corner_name}, mismatch seed {seed}")
+    try:
+        text = runs.run(psrr.BENCH.read_text(), corner_named(corner_name), BUILT, tmp_path, "psrr", record["order"],
+                        seed=seed)
+    except RunError as error:
+        say(str(error))
+        raise
+    found = psrr.read(text)
+    say(f"code {found['code']}, {found['psrr_db']:.2f} dB, every check of the state passed")
