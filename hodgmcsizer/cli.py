@@ -329,7 +329,8 @@ def cmd_crossings(design):
             text = runs.run(startup_decks[bench], corner, out, folder, bench.stem, order, stale=("startup_*.txt",))
             if startup.DONE not in text:
                 raise StartupError(f"ngspice did not reach '{startup.DONE}' in {folder}")
-            return startup.measure(folder, startup.bench_cases(startup_decks[bench]))
+            return startup.measure(folder, startup.bench_cases(startup_decks[bench]),
+                                   startup.bench_pairs(startup_decks[bench]))
         return run
 
     def hd3_run(deck, name):
@@ -375,8 +376,7 @@ def cmd_crossings(design):
     for bench in startup.BENCHES:
         for name, cases in found[bench.stem].items():
             started.setdefault(name, {}).update(cases)
-    startup_text = startup.describe(started, rows["start_fast"]["min"], rows["start_fast"]["max"],
-                                    rows["start_fast_settle"]["max"], command)
+    startup_text, _ = startup.describe(started, startup.limits(rows), command)
     report = Path("doc/reports") / f"{design.name}_crossings.txt"
     parts = [loops_text, runs_text, noise_text, psrr_text, hd3_text, startup_text]
     report.write_text("\n\n".join(parts) + "\n")

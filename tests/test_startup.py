@@ -1,5 +1,6 @@
-"""Start-up benches: the post step's end and settling figures"""
+"""Start-up benches: the post step's end and settling figures, and the block's state at the end"""
 
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,8 @@ from conftest import MISSING_NODESET, passing_log
 
 ROOT = Path(__file__).resolve().parents[1]
 OP = 0.1
+VCM_OP = 0.787
+PAIRS = 3
 
 
 def wave(time, avdd, reference):
@@ -110,32 +113,62 @@ def test_read_case_refuses_a_missing_file(tmp_path):
 
 
 @pytest.mark.parametrize("text, message", [
-    ("reference_op 0.1 extra", "expected"),
-    ("reference_op x", "not a number"),
-    ("reference_op -0.1", "not a positive drop"),
-    ("level 0.1", "expected"),
+    ("reference_op 0.1 vcm_op 0.787 extra", "expected"),
+    ("reference_op 0.1", "expected"),
+    ("reference_op x vcm_op 0.787", "not a number"),
+    ("reference_op 0.1 vcm_op x", "not a number"),
+    ("reference_op -0.1 vcm_op 0.787", "not a positive drop"),
+    ("reference_op 0.1 vcm_op 0", "not a positive level"),
+    ("level 0.1 vcm_op 0.787", "expected"),
 ])
-def test_read_reference_refuses_a_spoiled_file(tmp_path, text, message):
+def test_read_op_refuses_a_spoiled_file(tmp_path, text, message):
     path = tmp_path / startup.OP_FILE
     path.write_text(text)
     with pytest.raises(StartupError, match=message):
-        startup.read_reference(path)
+        startup.read_op(path)
 
 
-def write_run(folder, names):
-    (folder / startup.OP_FILE).write_text(f"reference_op {OP}\n")
-    (folder / state.RUN_LOG).write_text(passing_log((ROOT / "benches" / "startup.sp").read_text()))
+def test_read_op_takes_both_levels(tmp_path):
+    path = tmp_path / startup.OP_FILE
+    path.write_text(f"reference_op {OP} vcm_op {VCM_OP}\n")
+    assert startup.read_op(path) == (OP, VCM_OP)
+
+
+def nodes_table(time, vcm_end=VCM_OP, errors=(0.0, 0.0, 0.0)):
+    """vcm and three node pairs as wrdata writes them, vcm ramped to its end and each pair's common mode
+    its error off vcm at the end, the pair split by 0.1 V"""
+    vcm = VCM_OP + (vcm_end - VCM_OP) * time / time[-1]
+    columns = [time, vcm]
+    for error in errors:
+        common = vcm + error * time / time[-1]
+        columns += [time, common + 0.05, time, common - 0.05]
+    return np.column_stack(columns)
+
+
+def write_run(folder, names, vcm_end=VCM_OP, errors=(0.0, 0.0, 0.0), deck=ROOT / "benches" / "startup.sp"):
+    (folder / startup.OP_FILE).write_text(f"reference_op {OP} vcm_op {VCM_OP}\n")
+    (folder / state.RUN_LOG).write_text(passing_log(Path(deck).read_text()))
     time, avdd, reference = ramp(100e-6)
     for name in names:
         np.savetxt(folder / f"startup_{name}.txt", np.column_stack([time, avdd, time, reference]))
+        np.savetxt(folder / f"startup_{name}_nodes.txt", nodes_table(time, vcm_end, errors))
 
 
 def test_post_prints_every_case(tmp_path, capsys):
-    write_run(tmp_path, ["fast", "slow", "dip"])
+    write_run(tmp_path, ["fast", "slow", "dip"], vcm_end=VCM_OP * 1.01, errors=(0.002, -0.015, 0.004))
     assert startup.post([str(ROOT / "benches" / "startup.sp"), str(tmp_path)]) == 0
-    printed = capsys.readouterr().out.split()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     for name in ("fast", "slow", "dip"):
-        assert f"{name}_end" in printed and f"{name}_settle_us" in printed
+        assert {f"{name}_end", f"{name}_settle_us", f"{name}_vcm_end", f"{name}_cm_mv"} <= set(figures)
+        assert float(figures[f"{name}_vcm_end"]) == pytest.approx(1.01)
+        assert float(figures[f"{name}_cm_mv"]) == pytest.approx(-15.0)
+
+
+def test_post_prints_the_forced_case(tmp_path, capsys):
+    write_run(tmp_path, ["forced"], deck=ROOT / "benches" / "startup_forced.sp")
+    assert startup.post([str(ROOT / "benches" / "startup_forced.sp"), str(tmp_path)]) == 0
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(figures) == {"forced_end", "forced_settle_us", "forced_vcm_end", "forced_cm_mv"}
 
 
 def test_post_fails_with_a_case_missing(tmp_path, capsys):
@@ -180,3 +213,108 @@ def test_committed_start_up_benches_are_current(bench):
     built = ROOT / "build" / "rxlpf" / bench.name
     assert built.is_file(), "run 'make rxlpf' first"
     assert (ROOT / bench).read_text() == built.read_text(), f"{bench} differs from the benches stage's; copy it over"
+
+
+# The block's state at the end of each case
+
+def config_rows():
+    found = tomllib.loads((ROOT / "signoff" / "rxlpf.toml").read_text())["spec"]
+    return {row["name"]: row for row in found}
+
+
+BOUNDS = startup.limits(config_rows())
+TIME = np.linspace(0, 400e-6, 401)
+
+
+def end_of(tmp_path, vcm_end=VCM_OP, errors=(0.0, 0.0, 0.0)):
+    path = tmp_path / "startup_fast_nodes.txt"
+    np.savetxt(path, nodes_table(TIME, vcm_end, errors))
+    vcm_ratio, cm = startup.end_state(*startup.read_nodes(path, PAIRS, TIME), VCM_OP)
+    return {"end": 1.0, "settle": 0.0, "vcm_end": vcm_ratio, "cm": cm}
+
+
+@pytest.mark.parametrize("error_mv, past", [(21, True), (19, False), (-21, True), (-19, False)])
+def test_common_mode_at_the_end_just_past_the_row(tmp_path, error_mv, past):
+    case = end_of(tmp_path, errors=(0.0, error_mv * 1e-3, 0.0))
+    assert case["cm"] * 1e3 == pytest.approx(error_mv)
+    assert ("cm_mv" in startup.past_rows(case, BOUNDS)) == past
+
+
+@pytest.mark.parametrize("ratio, past", [(1.021, True), (1.019, False), (0.979, True), (0.981, False)])
+def test_vcm_at_the_end_just_past_the_row(tmp_path, ratio, past):
+    case = end_of(tmp_path, vcm_end=VCM_OP * ratio)
+    assert case["vcm_end"] == pytest.approx(ratio)
+    assert ("vcm_end" in startup.past_rows(case, BOUNDS)) == past
+
+
+@pytest.mark.parametrize("errors, worst", [
+    ((0.003, -0.012, 0.008), -0.012),
+    ((0.008, -0.012, 0.003), -0.012),
+    ((-0.003, 0.012, -0.008), 0.012),
+    ((-0.008, 0.012, -0.003), 0.012),
+    ((0.012, 0.0, -0.005), 0.012),
+    ((-0.005, 0.0, 0.012), 0.012),
+])
+def test_the_largest_common_mode_error_keeps_its_sign(tmp_path, errors, worst):
+    assert end_of(tmp_path, errors=errors)["cm"] == pytest.approx(worst)
+
+
+@pytest.mark.parametrize("spoil, message", [
+    (lambda table: "", "expected 401 rows"),
+    (lambda table: table[:-1], "expected 401 rows"),
+    (lambda table: table[:, :-2], "expected 401 rows of 14 columns"),
+    (lambda table: np.where(np.arange(table.shape[1]) == 3, np.nan, table), "not finite"),
+    (lambda table: np.column_stack([table[:, :2], table[:, 2:3] * 1.01, table[:, 3:]]), "times disagree"),
+    (lambda table: "0 x\n", "cannot read"),
+], ids=["empty", "short", "columns", "nan", "times", "garbled"])
+def test_read_nodes_refuses_a_spoiled_file(tmp_path, spoil, message):
+    path = tmp_path / "startup_fast_nodes.txt"
+    spoiled = spoil(nodes_table(TIME))
+    if isinstance(spoiled, str):
+        path.write_text(spoiled)
+    else:
+        np.savetxt(path, spoiled)
+    with pytest.raises(StartupError, match=message):
+        startup.read_nodes(path, PAIRS, TIME)
+
+
+def test_read_nodes_refuses_a_missing_file(tmp_path):
+    with pytest.raises(StartupError, match="cannot read"):
+        startup.read_nodes(tmp_path / "startup_fast_nodes.txt", PAIRS, TIME)
+
+
+def test_post_fails_without_a_cases_nodes(tmp_path, capsys):
+    write_run(tmp_path, ["fast", "slow", "dip"])
+    (tmp_path / "startup_dip_nodes.txt").unlink()
+    assert startup.post([str(ROOT / "benches" / "startup.sp"), str(tmp_path)]) == 1
+    assert "startup_dip_nodes.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("bench, names", [(startup.BENCHES[0], ["fast", "slow", "dip"]),
+                                          (startup.BENCHES[1], ["forced"])])
+def test_every_case_has_its_end_state_rows(bench, names):
+    rows = config_rows()
+    assert startup.bench_cases((ROOT / bench).read_text()) == names
+    assert startup.bench_pairs((ROOT / bench).read_text()) == PAIRS
+    for name in names:
+        vcm, cm = rows[f"start_{name}_vcm"], rows[f"start_{name}_cm"]
+        assert vcm["figure"] == f"{bench.stem}.{name}_vcm_end" and cm["figure"] == f"{bench.stem}.{name}_cm_mv"
+        assert (vcm["min"], vcm["max"]) == BOUNDS["vcm_end"] and (cm["min"], cm["max"]) == BOUNDS["cm_mv"]
+
+
+def test_every_end_state_row_is_pending_on_the_layout():
+    pending = (ROOT / "signoff" / "pending").read_text().split()
+    for name in ("fast", "slow", "dip", "forced"):
+        for row in (f"start_{name}_vcm", f"start_{name}_cm"):
+            assert f"rxlpf:spec:{row}" in pending
+
+
+def test_crossing_report_names_a_case_past_a_row():
+    good = {"end": 1.0, "settle": 1e-6, "vcm_end": 1.0, "cm": 0.002}
+    found = {"tt": {"fast": good, "dip": {**good, "cm": -0.021}},
+             "ss": {"fast": {**good, "vcm_end": 1.021}, "dip": good}}
+    text, past = startup.describe(found, BOUNDS, "test")
+    assert past == ["dip cm_mv at tt", "fast vcm_end at ss"]
+    assert "Past a row: dip cm_mv at tt, fast vcm_end at ss." in text
+    row = next(line for line in text.splitlines() if line.startswith("tt") and " dip " in line)
+    assert row.split()[-2:] == ["1.0000", "-21.00"]

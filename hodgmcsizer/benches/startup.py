@@ -53,33 +53,52 @@ def decks(state, bits, load_f, command, generator):
             BENCHES[1]: render("startup.sp.j2", name="startup_forced", forced=True, cases=forced, **values)}
 
 
-def bench_cases(deck_text):
-    """The case names a deck was written for, from its shape line"""
+def shape_words(deck_text):
     for line in deck_text.splitlines():
         if line.startswith("* shape:"):
-            words = dict(word.split("=", 1) for word in line[len("* shape:"):].split() if "=" in word)
-            names = [name for name in words.get("cases", "").split(",") if name]
-            if not names:
-                raise StartupError(f"the bench's shape line names no case: '{line}'")
-            return names
+            return line, dict(word.split("=", 1) for word in line[len("* shape:"):].split() if "=" in word)
     raise StartupError("the bench has no shape line")
 
 
-def read_reference(path):
+def bench_cases(deck_text):
+    """The case names a deck was written for, from its shape line"""
+    line, words = shape_words(deck_text)
+    names = [name for name in words.get("cases", "").split(",") if name]
+    if not names:
+        raise StartupError(f"the bench's shape line names no case: '{line}'")
+    return names
+
+
+def bench_pairs(deck_text):
+    """How many node pairs each case writes, from the shape line"""
+    line, words = shape_words(deck_text)
+    try:
+        pairs = int(words["pairs"])
+    except (KeyError, ValueError) as error:
+        raise StartupError(f"the bench's shape line gives no count of node pairs: '{line}'") from error
+    if pairs < 1:
+        raise StartupError(f"the bench's shape line gives {pairs} node pairs: '{line}'")
+    return pairs
+
+
+def read_op(path):
+    """The reference and vcm at the deck's operating point"""
     path = Path(path)
     try:
         words = path.read_text().split()
     except OSError as error:
         raise StartupError(f"cannot read {path}: {error}") from error
-    if len(words) != 2 or words[0] != "reference_op":
-        raise StartupError(f"{path}: expected 'reference_op VALUE', found '{' '.join(words)}'")
+    if len(words) != 4 or words[0] != "reference_op" or words[2] != "vcm_op":
+        raise StartupError(f"{path}: expected 'reference_op VALUE vcm_op VALUE', found '{' '.join(words)}'")
     try:
-        value = float(words[1])
+        reference, vcm = float(words[1]), float(words[3])
     except ValueError as error:
-        raise StartupError(f"{path}: '{words[1]}' is not a number") from error
-    if not np.isfinite(value) or value <= 0:
-        raise StartupError(f"{path}: the reference at the operating point is {value}, not a positive drop")
-    return value
+        raise StartupError(f"{path}: '{' '.join(words)}' holds a value that is not a number") from error
+    if not np.isfinite(reference) or reference <= 0:
+        raise StartupError(f"{path}: the reference at the operating point is {reference}, not a positive drop")
+    if not np.isfinite(vcm) or vcm <= 0:
+        raise StartupError(f"{path}: vcm at the operating point is {vcm}, not a positive level")
+    return reference, vcm
 
 
 def read_case(path):
@@ -124,54 +143,110 @@ def settle(time, avdd, reference, reference_op, band=BAND, threshold=THRESHOLD_V
     return reference[-1] / reference_op, max(0.0, settled - start)
 
 
-def measure(folder, names):
+def read_nodes(path, pairs, time):
+    """vcm and each node pair's common mode of one wrdata file: time vcm, then time p and time n of each pair"""
+    path = Path(path)
+    columns = 2 * (1 + 2 * pairs)
+    try:
+        text = path.read_text()
+        data = np.loadtxt(io.StringIO(text), ndmin=2) if text.strip() else np.zeros((0, 0))
+    except (OSError, ValueError) as error:
+        raise StartupError(f"cannot read {path}: {error}") from error
+    if data.shape != (len(time), columns):
+        raise StartupError(f"{path}: expected {len(time)} rows of {columns} columns (time and vcm, then time and "
+                           f"each net of {pairs} node pairs), found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise StartupError(f"{path}: a value is not finite")
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise StartupError(f"{path}: the times disagree with each other or with the case's file")
+    vcm = data[:, 1]
+    common = [(data[:, 3 + 4 * k] + data[:, 5 + 4 * k]) / 2 for k in range(pairs)]
+    return vcm, common
+
+
+def end_state(vcm, common, vcm_op):
+    """vcm at the end over its operating point, and the node pair's common mode minus vcm of largest size
+
+    Equal sizes keep the first pair.
+    """
+    errors = [pair[-1] - vcm[-1] for pair in common]
+    if not errors:
+        raise StartupError("no node pair was written")
+    worst = max(errors, key=abs)
+    return vcm[-1] / vcm_op, worst
+
+
+def measure(folder, names, pairs):
+    """Each case's reference end and settling time, and the block's state at its end"""
     folder = Path(folder)
-    reference_op = read_reference(folder / OP_FILE)
+    reference_op, vcm_op = read_op(folder / OP_FILE)
     found = {}
     for name in names:
-        found[name] = settle(*read_case(folder / f"startup_{name}.txt"), reference_op)
+        time, avdd, reference = read_case(folder / f"startup_{name}.txt")
+        end, seconds = settle(time, avdd, reference, reference_op)
+        vcm_end, cm = end_state(*read_nodes(folder / f"startup_{name}_nodes.txt", pairs, time), vcm_op)
+        found[name] = {"end": end, "settle": seconds, "vcm_end": vcm_end, "cm": cm}
     return found
 
 
 def figure_lines(found):
     lines = []
-    for name, (end, seconds) in found.items():
-        lines.append(f"{name}_end = {end:.5f}")
-        lines.append(f"{name}_settle_us = {seconds * 1e6:.3f}")
+    for name, case in found.items():
+        lines.append(f"{name}_end = {case['end']:.5f}")
+        lines.append(f"{name}_settle_us = {case['settle'] * 1e6:.3f}")
+        lines.append(f"{name}_vcm_end = {case['vcm_end']:.5f}")
+        lines.append(f"{name}_cm_mv = {case['cm'] * 1e3:.3f}")
     return lines
 
 
 def post(argv=None):
     """signoff's post step: figures from the files that one run of a start-up deck wrote"""
     def lines_of(folder, deck_text):
-        return figure_lines(measure(folder, bench_cases(deck_text)))
+        return figure_lines(measure(folder, bench_cases(deck_text), bench_pairs(deck_text)))
 
     return runs.post_step("startup", sys.argv[1:] if argv is None else argv, lines_of, StartupError)
 
 
+def limits(rows):
+    """The start-up rows' bounds, from the rows of the fast case, which the other cases share"""
+    return {"end": (rows["start_fast"]["min"], rows["start_fast"]["max"]),
+            "settle": rows["start_fast_settle"]["max"],
+            "vcm_end": (rows["start_fast_vcm"]["min"], rows["start_fast_vcm"]["max"]),
+            "cm_mv": (rows["start_fast_cm"]["min"], rows["start_fast_cm"]["max"])}
 
-def describe(found, end_min, end_max, settle_max, command):
+
+def past_rows(case, bounds):
+    """The figures of one case that lie past their rows"""
+    figures = {"end": case["end"], "vcm_end": case["vcm_end"], "cm_mv": case["cm"] * 1e3}
+    past = [name for name, value in figures.items() if not bounds[name][0] <= value <= bounds[name][1]]
+    if case["settle"] * 1e6 > bounds["settle"]:
+        past.append("settle")
+    return past
+
+
+def describe(found, bounds, command):
     """Every case at every corner and crossing against the start-up rows"""
-    names = list(next(iter(found.values())))
     lines = ["Start-up",
              f"benches/startup.sp and benches/startup_forced.sp on the schematic, written by '{command}'.",
-             f"End is the reference current at the end over its operating point (rows {end_min:g} to {end_max:g}), "
-             f"settle the time",
-             f"from avdd at {THRESHOLD_V:g} V until it stays within {BAND * 100:g}% (rows at most {settle_max:g} us).",
+             f"End is the reference current at the end over its operating point (rows {bounds['end'][0]:g} to "
+             f"{bounds['end'][1]:g}), settle the time",
+             f"from avdd at {THRESHOLD_V:g} V until it stays within {BAND * 100:g}% (rows at most "
+             f"{bounds['settle']:g} us), vcm end is vcm at the end over its",
+             f"operating point (rows {bounds['vcm_end'][0]:g} to {bounds['vcm_end'][1]:g}), and cm the common mode "
+             f"of a node pair minus vcm at the end, the largest",
+             f"in size (rows {bounds['cm_mv'][0]:g} to {bounds['cm_mv'][1]:g} mV).",
              "",
-             f"{'corner':10} " + " ".join(f"{name + ' end':>10} {name + ' us':>9}" for name in names)]
+             f"{'corner':10} {'case':6} {'end':>7} {'settle':>8} {'vcm end':>8} {'cm':>7}",
+             f"{'':10} {'':6} {'':>7} {'us':>8} {'':>8} {'mV':>7}"]
     past = []
     for corner, cases in found.items():
-        cells = []
-        for name in names:
-            end, seconds = cases[name]
-            cells.append(f"{end:10.4f} {seconds * 1e6:9.3f}")
-            if not end_min <= end <= end_max or seconds * 1e6 > settle_max:
-                past.append(f"{name} at {corner}")
-        lines.append(f"{corner:10} " + " ".join(cells))
+        for name, case in cases.items():
+            lines.append(f"{corner:10} {name:6} {case['end']:7.4f} {case['settle'] * 1e6:8.3f} "
+                         f"{case['vcm_end']:8.4f} {case['cm'] * 1e3:+7.2f}")
+            past += [f"{name} {figure} at {corner}" for figure in past_rows(case, bounds)]
     lines.append("")
     lines.append(f"Past a row: {', '.join(past)}." if past else "Every case meets the rows at every corner and crossing.")
-    return "\n".join(lines)
+    return "\n".join(lines), past
 
 
 if __name__ == "__main__":
