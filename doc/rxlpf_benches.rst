@@ -44,17 +44,150 @@ the normal state, and source stepping finds the normal state for both draws.
 ``tests/test_block.py`` runs the supply bench at ff_rchigh with seed 2 and the
 ac bench at tt with seed 11, and holds both to the normal state.
 
-Source stepping is not proof against such states either. The psrr bench on
-ngspice's seeds 1 to 30 at every corner and crossing (210 runs outside
-sign-off) lands on one at ss_cold with seeds 1 and 15 and at ff_rchigh with
-seed 2, each in a solve after the first, while the supply bench finds the
-normal state there. Three other settings were tried on the same 210 runs. Gmin
-stepping first (``.option noopiter``) fails at tt with seed 11, which sign-off
-runs. Forty source steps fail at ss_cold with seed 3 and did not finish the run
-at ss_cold with seed 8 in 8 minutes. Solving the first operating point by
-source stepping and every later one by the direct solve fails at ten draws.
-The crossings
-that remain stand in ``signoff/pending`` as ``hodgmcsizer:crossings``.
+Source stepping is not proof against such states either. Before the starting
+guesses below, the psrr bench on ngspice's seeds 1 to 30 at every corner and
+crossing (210 runs outside sign-off) landed on one at ss_cold with seeds 1 and
+15 and at ff_rchigh with seed 2, each in a solve after the first, while the
+supply bench found the normal state there. Three other settings were tried on
+the same 210 runs. Gmin stepping first (``.option noopiter``) fails at tt with
+seed 11, which sign-off runs. Forty source steps fail at ss_cold with seed 3
+and did not finish the run at ss_cold with seed 8 in 8 minutes. Solving the
+first operating point by source stepping and every later one by the direct
+solve fails at ten draws.
+
+Starting guesses
+~~~~~~~~~~~~~~~~
+
+Every deck that instantiates ``rxlpf`` (``ac``, ``noise``, ``hd3``,
+``psrr``, ``supply``, ``startup`` and ``startup_forced``) gives the solver the
+tool's operating point at tt as a starting guess, with a ``.nodeset`` on each
+net below. The benches stage takes the values from the sizing record and the
+names from the modules that write ``rxlpf.spice`` and ``rxlpf_core.spice``, so
+the guesses follow a renamed net. The start-up decks do not use source
+stepping.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - net
+     - guess
+   * - ``vcm``
+     - ``vcm`` of the bias cell's run at tt (``build/rxlpf/bias.json``)
+   * - ``xdut.vbn``
+     - ``vbn`` of the same run
+   * - ``xdut.xcore.vbp``
+     - ``{vdd}`` less the fixed loads' VSG of node 1
+       (``build/rxlpf/ladder.json``)
+   * - ``xdut.xcore.cm1`` to ``cm3``
+     - ``{vdd}`` less the steered loads' VSG of each node
+   * - ``xdut.n1p``, ``xdut.n1n``, ``xdut.n2p``, ``xdut.n2n``, ``outp``,
+       ``outn``
+     - ``vcm`` of the bias cell's run
+
+The check of the state
+~~~~~~~~~~~~~~~~~~~~~~
+
+After every operating point, each of these decks checks the state of the block
+with the macro ``check`` of ``guess.j2``. Every net of the table must lie
+between ``avss`` - 50 mV and ``avdd`` + 50 mV, and the common mode of each node
+pair must lie within 50 mV of ``vcm``. A passed check prints ``state: ok``. A
+failed check prints one line that names every net outside the rails with its
+level and every node pair off ``vcm`` with its common mode less ``vcm``, and
+then quits ngspice, so that the run prints no figure and its rows fail::
+
+   state: failed xdut.n2n=-0.562266 outn=-0.120316 cm_error(xdut.n2p,xdut.n2n)=-0.474598
+
+An ac or noise analysis solves its own operating point, and a separate ``op``
+before it is no proxy for that state. At ss_cold with ngspice's mismatch seed
+1, an ``op`` at trim code 0 found the normal state and the AC analysis right
+after it, on the same circuit, gave -66 dB of passband gain, while the same AC
+analysis run first found the normal state. The decks therefore set
+``.option keepopinfo``, which makes ngspice keep the operating point of every
+ac and noise analysis in a plot just before the analysis's own, and the check
+reads that plot. It also requires the plot to hold exactly one point, so that
+it never reads a sweep. The hd3 deck checks the first point of its transient,
+which is the transient's operating point, and the supply and start-up decks
+check after their ``op``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - deck
+     - checks
+     - where
+   * - ``ac``
+     - 8
+     - the AC operating point of every code of the trim search
+   * - ``noise``
+     - 9
+     - the search, then the operating point of ``.noise``
+   * - ``hd3``
+     - 9
+     - the search, then the first point of the transient
+   * - ``psrr``
+     - 10
+     - the search, then each of the two AC runs
+   * - ``supply``
+     - 1
+     - the ``op`` at code 0
+   * - ``startup``, ``startup_forced``
+     - 1
+     - the ``op`` before the cases
+
+ngspice-45 ignores a ``.nodeset`` on a net that does not exist and prints
+``Warning : Nodeset on non-existent node - NET, ignored`` (``IC on
+non-existent node`` for an ``.ic``). A ``let`` of a missing vector fails with
+``Error: RHS "v(NET)" invalid`` and leaves its vector as it was, and an ``if``
+on a missing vector reads false. The check therefore sets each level to 1e9
+before it reads the net, so that a missing net prints as ``NET=missing`` and
+fails.
+
+Two readers hold a run to its checks. The post steps of the hd3 and start-up
+benches read the run's output ``run.log`` in ``$SIGNOFF_DIR``, and
+``runs.run`` of the tool (the tests, ``make crossings`` and the noise budget)
+reads ``NAME.log`` in its work folder. Each fails a run whose output holds the
+warning for a missing net, a failed or garbled state line, or a count of state
+lines other than the number of checks in its deck. The loop bench's post step
+and the tool's runs of decks without the check (the loop bench, the noise
+budget's per-device deck and the response deck of ``tests/test_block_ac.py``)
+fail on the warning alone.
+
+``tests/test_state.py`` runs the committed supply deck on the stand-in
+``tests/cases/state_standin.spice``, whose every net is held by its own
+source. A net 51 mV past either rail fails and one 49 mV inside passes, a node
+pair's common mode 51 mV from ``vcm`` fails and one 49 mV from it passes, two
+nets past a rail are both named with their levels in either order, and a net
+taken out of the stand-in fails both on the warning and as missing. The
+stand-ins of the ac, noise, psrr and hd3 tests pass every check of their decks.
+
+``tests/test_block.py`` runs the psrr bench with ``runs.run`` at the three
+draws above. At ss_cold with seed 15 it now holds the normal state (56.83 dB at
+code 1). At ss_cold with seed 1 and at ff_rchigh with seed 2 the AC analysis of
+the search's code 1 still lands on a wrong state after code 0 found the normal
+one, and the check fails the run. Both cases stay in the test, marked as
+expected failures:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - draw
+     - state line of the failed check
+   * - ss_cold, seed 1
+     - ``xdut.n2n=-0.562266 outn=-0.120316``
+       ``cm_error(xdut.n1p,xdut.n1n)=-0.0760853``
+       ``cm_error(xdut.n2p,xdut.n2n)=-0.474598 cm_error(outp,outn)=-0.253623``
+   * - ff_rchigh, seed 2
+     - ``cm_error(xdut.n1p,xdut.n1n)=0.0937491
+       cm_error(xdut.n2p,xdut.n2n)=0.127337``
+
+The same file holds the ac bench at tt with seed 11 and the supply bench at
+ff_rchigh with seed 2 to the normal state with the check in place, and the
+psrr bench with ``runs.run`` on ngspice's seeds 1 to 30 at tt passed every
+check, with the least figure 47.97 dB at seed 10. The crossings that remain
+stand in ``signoff/pending`` as ``hodgmcsizer:crossings``.
 
 The benches
 -----------
@@ -102,7 +235,7 @@ The benches
    * - ``startup``, ``startup_forced``
      - supply ramps, a dip and the forced zero-current start (see
        ``doc/rxlpf_bias.rst``)
-     - ``*_end``, ``*_settle_us``
+     - ``*_end``, ``*_settle_us``, ``*_vcm_end``, ``*_cm_mv``
      - ``start_*`` of the project's own
 
 The noise sweep runs at 50 points a decade. From 10 kHz it would end at
@@ -113,9 +246,10 @@ The hd3 post step
 ~~~~~~~~~~~~~~~~~
 
 ``python -m hodgmcsizer.benches.hd3 benches/hd3.sp`` reads the deck's shape
-line and the wave file of the run in ``$SIGNOFF_DIR``. It refuses a record that
-is garbled, truncated, not on the tone's grid or shorter than the settling
-periods plus four, and a tone that has not settled. The last two windows of two
+line, the run's output and the wave file of the run in ``$SIGNOFF_DIR``. It
+refuses a run that fails the check of the state (see Operating point), a
+record that is garbled, truncated, not on the tone's grid or shorter than the
+settling periods plus four, and a tone that has not settled. The last two windows of two
 periods each must agree within a thousandth of the fundamental and within 1 dB
 of HD3. It also refuses a fundamental more than 6 dB from the input's, which
 is what a dead block or a missing tone gives. ``hd3_dbc`` and ``node1_hd3_dbc``
@@ -241,9 +375,10 @@ supply current at most 265.9 uA (ss_rclow), and HD3 at 300 kHz at most
 -46.7 dBc (ss_cold). Node 1's own HD3 with the tone at its peak is at most
 -51.8 dBc. PSRR over ngspice's seeds 1 to 30 falls under the 40 dB row with
 seed 10 at ff_hot (39.47 dB) and ss_rclow (35.80 dB), the draw that also gives
-the least at ss (42.47 dB). Those two crossings, and the three draws whose
+the least at ss (42.47 dB). Those two crossings, and the draws whose
 operating point the bench does not find (see Operating point), stand in
-``signoff/pending`` as ``hodgmcsizer:crossings``.
+``signoff/pending`` as ``hodgmcsizer:crossings``. These crossing figures were
+taken before the starting guesses and the check of the state.
 
 Noise budget
 ------------

@@ -195,12 +195,49 @@ is its current times R, and the post step ``hodgmcsizer/benches/startup.py``
 prints for each case the reference current at the end over its operating
 point (``*_end``) and the time from ``avdd`` reaching 1.14 V until it stays
 within 2% of that point (``*_settle_us``, zero where it settles before
-``avdd`` gets there). The rows ``start_*`` of ``signoff/rxlpf.toml`` require
-0.95 to 1.05 and at most 200 us at tt, ss and ff.
+``avdd`` gets there).
 
-``make crossings`` of this revision runs both decks at every corner and
-crossing (``doc/reports/rxlpf_crossings.txt``). Every case ends at 1.0000 of
-its operating point, and the settling times are:
+Each case also judges the whole block at its end. The decks keep ``vcm`` of
+their own operating point, and each case writes ``vcm`` and the six node nets
+to ``startup_CASE_nodes.txt``. The post step prints ``*_vcm_end``, ``vcm`` at
+the end over its operating-point value, and ``*_cm_mv``, the common mode of a
+node pair less ``vcm`` at the end, taken from the pair with the largest error
+and signed. Both decks also carry the filter benches' starting guesses and
+their check of the state after the ``op`` (see ``doc/rxlpf_benches.rst``).
+The rows ``start_*`` of ``signoff/rxlpf.toml`` hold every case to these limits
+at tt, ss and ff:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - rows
+     - figure
+     - limit
+   * - ``start_fast``, ``start_slow``, ``start_dip``, ``start_forced``
+     - ``*_end``
+     - 0.95 to 1.05
+   * - ``start_*_settle``
+     - ``*_settle_us``
+     - at most 200 us
+   * - ``start_*_vcm``
+     - ``*_vcm_end``
+     - 0.98 to 1.02
+   * - ``start_*_cm``
+     - ``*_cm_mv``
+     - -20 to 20 mV
+
+``signoff sim`` of both decks at tt on the schematic gave 1.00003 for
+``vcm_end`` in every case, and -0.236 mV (fast and dip) and -0.237 mV (slow
+and forced) for ``cm_mv``. The forced case still starts from the
+zero-current state with the guesses in place: its reference drop is 0.25 uV at
+the start of the transient, and it settles in 0.097 us, as in the last run of
+``make crossings``.
+
+``make crossings`` runs both decks at every corner and crossing
+(``doc/reports/rxlpf_crossings.txt``). Its last run, before the end-state
+figures existed, ended every case at 1.0000 of its operating point, with these
+settling times:
 
 .. list-table::
    :header-rows: 1

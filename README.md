@@ -41,7 +41,7 @@ The tables stage runs its ngspice decks in parallel, one thread each, and keeps 
 
 ## Sign-off
 
-The project needs `signoff`, the machine's sign-off command. It judges what hodgmcsizer builds against `signoff/rxlpf.toml`, which includes the specification's limits in `signoff/rxlpf.limits.toml` (a copy of the project's lock, never edited). The configuration lists every cell and adds the benches `ac`, `noise`, `hd3` (with its post step `hodgmcsizer.benches.hd3`), `psrr` and `supply` for the specification's rows `f3db`, `stopband`, `noise`, `hd3`, `idd` (each also over mismatch), `psrr` and `gain`, the bench `cmloop` with its post step `hodgmcsizer.benches.cmloop` and six rows of the project's own for the common-mode loops (`cm_pm`, `cm_pm_mc`, `cm_ugf`, `cm_ugf_mc`, `cm_error` and `cm_error_mc`), and the benches `startup` and `startup_forced` with their post step `hodgmcsizer.benches.startup` and eight rows of the project's own (`start_*`). It declares two planted faults: `tests/faults/quarter_reference.patch`, which row `f3db` must catch, and `tests/faults/one_sense_tail.patch`, which row `cm_ugf` must catch. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
+The project needs `signoff`, the machine's sign-off command. It judges what hodgmcsizer builds against `signoff/rxlpf.toml`, which includes the specification's limits in `signoff/rxlpf.limits.toml` (a copy of the project's lock, never edited). The configuration lists every cell and adds the benches `ac`, `noise`, `hd3` (with its post step `hodgmcsizer.benches.hd3`), `psrr` and `supply` for the specification's rows `f3db`, `stopband`, `noise`, `hd3`, `idd` (each also over mismatch), `psrr` and `gain`, the bench `cmloop` with its post step `hodgmcsizer.benches.cmloop` and six rows of the project's own for the common-mode loops (`cm_pm`, `cm_pm_mc`, `cm_ugf`, `cm_ugf_mc`, `cm_error` and `cm_error_mc`), and the benches `startup` and `startup_forced` with their post step `hodgmcsizer.benches.startup` and sixteen rows of the project's own (`start_*`). It declares two planted faults: `tests/faults/quarter_reference.patch`, which row `f3db` must catch, and `tests/faults/one_sense_tail.patch`, which row `cm_ugf` must catch. Only a last line of `SIGNOFF PASS` from `signoff` means signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which is not a sign-off.
 
 ## Tools
 
