@@ -20,10 +20,12 @@ rxlpf: $(VENV)/installed
 	$(PY) -m hodgmcsizer loops $(SPEC)
 	$(PY) -m hodgmcsizer budget $(SPEC)
 
-# The loop, ac, supply and start-up benches at every corner and crossing, outside CI, into
-# doc/reports/rxlpf_crossings.txt and the trim study doc/reports/rxlpf_trim.txt
+# Every bench at every corner and crossing, outside CI, into doc/reports/rxlpf_crossings.txt and
+# the trim study doc/reports/rxlpf_trim.txt, then the supply path study into
+# doc/reports/rxlpf_supply_path.txt
 crossings: rxlpf
 	$(PY) -m hodgmcsizer crossings $(SPEC)
+	$(PY) -m hodgmcsizer supplypath $(SPEC)
 
 # Tests, then the whole sign-off run; the pending list is printed either way
 test: rxlpf

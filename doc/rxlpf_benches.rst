@@ -55,6 +55,11 @@ and did not finish the run at ss_cold with seed 8 in 8 minutes. Solving the
 first operating point by source stepping and every later one by the direct
 solve fails at ten draws.
 
+The loop bench ``cmloop`` sets the same option. With the multiplier's mirror
+at l 8 um, its direct solve at ff put the nodes 0.28 to 1.25 V under ``vcm``,
+and source stepping finds the normal state there. The loop bench carries no
+check of the state, but such a state fails its row ``cm_error``.
+
 Starting guesses
 ~~~~~~~~~~~~~~~~
 

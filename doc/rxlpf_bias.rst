@@ -39,7 +39,9 @@ w 4 / l 2 um), so every device at that density and length has the pair's
 transconductance. Its ratioed device ``XM2`` has eight times the width and
 stands on a resistor string of the degeneration's kind: four res_high_po and
 two res_xhigh_po bars in the unit's order and proportion. A pfet mirror
-(w 8 / l 2 um, 2 fingers a branch) closes the loop. The loop holds
+(w 8 / l 8 um, 8 fingers a branch) closes the loop. Its length sets how far
+the multiplier's current, and with it ``vbn`` and ``vcm``, follows ``avdd``
+(see Supply rejection). The loop holds
 gm R of the diode at about 1.34 (1.344 from the tables at tt in the bias
 stage), so the pair's gm times the degeneration string, and with it the
 unit's Gm times R, holds over the corners, and the cutoff follows 1/(RC).
@@ -109,62 +111,63 @@ current. In the run of this revision:
      - Rout (kOhm)
      - predicted supply (uA)
    * - tt
-     - 6.789
+     - 6.778
      - 0.533
-     - 0.787
-     - +24.2 / +117.4
+     - 0.781
+     - +17.7 / +123.9
      - 48.1
-     - 192.5
+     - 192.1
    * - ss
-     - 6.507
+     - 6.519
      - 0.523
-     - 0.802
-     - +35.8 / +42.2
-     - 53.6
-     - 184.4
+     - 0.798
+     - +31.1 / +46.8
+     - 54.5
+     - 184.6
    * - ff
-     - 6.946
-     - 0.550
-     - 0.770
-     - +13.9 / +194.8
-     - 41.1
-     - 197.2
+     - 6.924
+     - 0.549
+     - 0.763
+     - +7.2 / +201.4
+     - 40.8
+     - 196.4
    * - ss_cold
-     - 4.685
-     - 0.567
+     - 4.820
+     - 0.568
      - 0.766
-     - -5.2 / +78.9
-     - 54.0
-     - 133.0
+     - -4.5 / +78.1
+     - 53.3
+     - 136.6
    * - ff_hot
-     - 9.301
-     - 0.512
-     - 0.811
-     - +38.1 / +33.5
-     - 39.3
-     - 263.4
+     - 9.196
+     - 0.511
+     - 0.804
+     - +31.0 / +40.6
+     - 41.2
+     - 260.4
    * - ss_rclow
-     - 9.349
+     - 9.420
      - 0.553
      - 0.849
      - +22.9 / -4.1
-     - 37.5
-     - 264.7
+     - 39.4
+     - 266.6
    * - ff_rchigh
-     - 4.943
-     - 0.531
-     - 0.738
-     - +13.2 / +226.3
-     - 53.9
-     - 140.5
+     - 4.903
+     - 0.530
+     - 0.731
+     - +5.9 / +233.6
+     - 53.5
+     - 139.3
 
-The tables give 6.784 uA for the multiplier at tt and ngspice 6.789 uA. The
-offset string is 25.0 kOhm at tt, and the drop model of the second pass
-predicts the third run's ``vcm`` within 0.87 mV at every corner and crossing. No string keeps ``vcm`` inside node 1's
-window everywhere: the window at ss_rclow is 18.8 mV wide and lies high, while
-at ss_cold the offset's drop is smallest. The best string leaves ``vcm``
-5.2 mV under node 1's lowest edge at ss_cold and 4.1 mV over its highest edge
-at ss_rclow, and inside every window of nodes 2 and 3. The window is the
+The tables give 6.784 uA for the multiplier at tt and ngspice 6.778 uA. The
+offset string has bars of l 9.19 and 1.3 um, and the drop model of the second
+pass predicts the third run's ``vcm`` within 0.19 mV at every corner and
+crossing. No string keeps ``vcm`` inside node 1's window everywhere: the
+window at ss_rclow is 18.8 mV wide and lies high, while at ss_cold the
+offset's drop is smallest. The best string leaves ``vcm`` 4.5 mV under node
+1's lowest edge at ss_cold and 4.1 mV over its highest edge at ss_rclow, and
+inside every window of nodes 2 and 3. The window is the
 sizing stage's guide, and the hd3 bench decides. At both crossings HD3 holds
 6 dB inside its row, -46.7 dBc at ss_cold and -50.7 dBc at ss_rclow
 (``doc/reports/rxlpf_crossings.txt``).

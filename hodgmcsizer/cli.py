@@ -401,7 +401,7 @@ def cmd_supplypath(design):
     out = build_dir(design)
     order = nodes.read(out / "ladder.json")["order"]
     command = f"python -m hodgmcsizer supplypath {design.path}"
-    deck = supply_path.deck(order, design.trim_bits, design.cutoff_hz, design.load_f, command,
+    deck = supply_path.deck(block_state(design), order, design.trim_bits, design.cutoff_hz, design.load_f, command,
                             "hodgmcsizer/benches/supply_path.py")
     (out / supply_path.DECK).write_text(deck)
     by_name = {corner.name: corner for corner in design_corners(design)}
@@ -412,23 +412,31 @@ def cmd_supplypath(design):
     work = out / "supply_path"
     print(f"running ngspice: {psrr_bench.BENCH} on seeds {CROSSING_SEEDS[0]} to {CROSSING_SEEDS[-1]} at "
           f"{', '.join(PATH_CORNERS)}", flush=True)
+    def sample(corner, seed):
+        try:
+            return psrr_bench.read(runs.run(psrr_deck, corner, out, work / "psrr" / f"{corner.name}_seed{seed}",
+                                            "psrr", order, seed=seed))["psrr_db"]
+        except RunError as error:
+            print(f"refused: {error}", flush=True)
+            return None
+
     with ThreadPoolExecutor(max_workers=8) as pool:
-        futures = {(name, seed): pool.submit(lambda c, s: psrr_bench.read(runs.run(
-            psrr_deck, c, out, work / "psrr" / f"{c.name}_seed{s}", "psrr", order, seed=s)), by_name[name], seed)
-            for name in PATH_CORNERS for seed in CROSSING_SEEDS}
-        found = {key: future.result()["psrr_db"] for key, future in futures.items()}
-        worst = {name: supply_path.worst_seed({seed: found[(name, seed)] for seed in CROSSING_SEEDS})
-                 for name in PATH_CORNERS}
+        futures = {(name, seed): pool.submit(sample, by_name[name], seed)
+                   for name in PATH_CORNERS for seed in CROSSING_SEEDS}
+        found = {key: future.result() for key, future in futures.items()}
+        refused = [key for key, value in found.items() if value is None]
+        worst = {name: supply_path.worst_seed({seed: found[(name, seed)] for seed in CROSSING_SEEDS
+                                               if found[(name, seed)] is not None}) for name in PATH_CORNERS}
         print("running ngspice: the supply path study at " +
               ", ".join(f"{name} seed {seed}" for name, seed in worst.items()), flush=True)
         studies = {(name, seed): pool.submit(supply_path.run, deck, by_name[name], out, work / f"{name}_seed{seed}",
                                              order, seed) for name, seed in worst.items()}
         studies = {key: future.result() for key, future in studies.items()}
-    text = supply_path.describe(studies, command)
-    path = out / "supply_path.txt"
+    text = supply_path.describe(studies, refused, command)
+    path = Path("doc/reports") / f"{design.name}_supply_path.txt"
     path.write_text(text + "\n")
     print(text)
-    print(f"wrote {path}; doc/reports/{design.name}_supply_path.txt is its committed copy")
+    print(f"wrote {path}")
 
 
 def cmd_layout(design):
