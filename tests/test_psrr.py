@@ -22,8 +22,6 @@ FLOOR_DB = -20 * math.log10(psrr.FLOOR)
 # Pole of the stand-in's low-passed coupling: 159154.943 Ohm and 1 nF
 LOW_HZ = 1 / (2 * math.pi * 159154.943 * 1e-9)
 SEED = 1
-# The bench's last line, after which the cross-check adds its transient
-LAST_ECHO = '  echo "psrr_db = $&psrr_db"\n'
 CURVE_FILE = "psrr_curve.txt"
 TONE_FILE = "psrr_tone.txt"
 TONE_V = 0.01
@@ -95,6 +93,19 @@ def test_header_with_a_seed_switches_mismatch_on():
     assert lines[0].endswith("mismatch seed 7")
     assert lines.count(".option seed=7") == 1 and lines.count(runs.MISMATCH_ON) == 1
     assert runs.MISMATCH_OFF not in lines
+
+
+def test_header_takes_a_copy_in_place_of_a_cell(tmp_path):
+    copy = tmp_path / "rxlpf_load1.spice"
+    lines = runs.header(corner_named("tt"), BUILT, order(), cells={"rxlpf_load1": copy}).splitlines()
+    assert f".include {copy.resolve()}" in lines
+    assert not any(line.endswith("/build/rxlpf/rxlpf_load1.spice") for line in lines)
+    assert f".include {(BUILT / 'rxlpf_load2.spice').resolve()}" in lines
+
+
+def test_header_refuses_a_copy_of_a_cell_that_the_design_lacks(tmp_path):
+    with pytest.raises(RunError, match="no schematic of rxlpf_load9 to replace"):
+        runs.header(corner_named("tt"), BUILT, order(), cells={"rxlpf_load9": tmp_path / "rxlpf_load9.spice"})
 
 
 @pytest.mark.parametrize("seed", [0, -3, 1.5, True, "7"])
@@ -212,7 +223,7 @@ def sample(tmp_path_factory):
     Both analyses follow one parse of the netlist, so the transient sees the bench's draw.
     """
     deck = BENCH.read_text()
-    assert deck.count(LAST_ECHO) == 1, "the bench's last echo is not where the cross-check expects it"
+    assert deck.count(psrr.LAST_ECHO) == 1, "the bench's last echo is not where the cross-check expects it"
     second = f"""
   * supply tone at the least rejection's frequency
   wrdata {CURVE_FILE} rejection {{$diffplot}}.gain_diff
@@ -229,8 +240,8 @@ def sample(tmp_path_factory):
     work = tmp_path_factory.mktemp("psrr_sample")
     print(f"\n  running ngspice: {psrr.BENCH} on rxlpf at tt, mismatch seed {SEED}, then a supply tone",
           end="", flush=True)
-    text = runs.run(deck.replace(LAST_ECHO, LAST_ECHO + second), corner_named("tt"), BUILT, work, "psrr", order(),
-                    seed=SEED)
+    text = runs.run(deck.replace(psrr.LAST_ECHO, psrr.LAST_ECHO + second), corner_named("tt"), BUILT, work, "psrr",
+                    order(), seed=SEED)
     found = psrr.read(text)
     worst_hz = sim.parse_figures(text, ("worst_hz",), "worst_hz")["worst_hz"]
     return work, found, worst_hz

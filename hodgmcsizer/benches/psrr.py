@@ -15,6 +15,8 @@ POINTS_PER_DECADE = 20
 # Least supply-path gain, so that a run without mismatch takes no decibels of zero
 FLOOR = 1e-9
 FIGURES = ("psrr_db",)
+# The deck's last line, after which a study or a test may add analyses of its own
+LAST_ECHO = '  echo "psrr_db = $&psrr_db"\n'
 
 
 def deck(state, bits, aim_hz, load_f, command, generator):

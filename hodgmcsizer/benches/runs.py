@@ -27,15 +27,21 @@ def mismatch(lines, seed):
     return [f".option seed={seed}", *(MISMATCH_ON if line == MISMATCH_OFF else line for line in lines)]
 
 
-def header(corner, build, order, seed=None):
+def header(corner, build, order, seed=None, cells=None):
     """What signoff puts before a deck: models, every cell's schematic, temperature and vdd
 
-    With a seed, the models draw one fixed mismatch sample; without, they have none.
+    With a seed, the models draw one fixed mismatch sample; without, they have none. cells maps a
+    cell's name to a netlist that replaces its schematic.
     """
     try:
         includes = netlists({"order": order}, build)
     except CoreError as error:
         raise RunError(str(error)) from error
+    cells = dict(cells or {})
+    unknown = sorted(set(cells) - {path.stem for path in includes})
+    if unknown:
+        raise RunError(f"no schematic of {', '.join(unknown)} to replace")
+    includes = [Path(cells.get(path.stem, path)).resolve() for path in includes]
     models = corner.models() if seed is None else mismatch(corner.models(), seed)
     title = corner.describe() if seed is None else f"{corner.describe()}, mismatch seed {seed}"
     lines = [f"* {title}", *models, *(f".include {path}" for path in includes),
@@ -43,7 +49,7 @@ def header(corner, build, order, seed=None):
     return "\n".join(lines) + "\n"
 
 
-def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed=None, checked=True):
+def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed=None, checked=True, cells=None):
     """One run of a deck at a corner in its own folder, with one mismatch sample if seeded; its output text
 
     A run whose output warns of a net that does not exist fails. A checked deck must also pass every
@@ -56,7 +62,7 @@ def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed
             path.unlink()
     title, _, body = deck_text.partition("\n")
     deck = work / f"{name}.sp"
-    deck.write_text(title + "\n" + header(corner, build, order, seed) + body)
+    deck.write_text(title + "\n" + header(corner, build, order, seed, cells) + body)
     text = sim.run_deck(deck, work, timeout=timeout)
     log = work / f"{name}.log"
     try:
