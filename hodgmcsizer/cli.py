@@ -13,6 +13,7 @@ from .benches import supply_path
 from .benches import hd3 as hd3_bench
 from .benches import noise as noise_bench
 from .benches import psrr as psrr_bench
+from .benches import rejection
 from .benches.ac import AcError
 from .benches import gm as unit_bench
 from .benches.cmloop import LoopError
@@ -289,6 +290,29 @@ def cmd_loops(design):
     print(f"wrote the common mode at rest into {report}")
 
 
+def tt_corner(design):
+    found = [corner for corner in design_corners(design) if corner.name == "tt"]
+    if not found:
+        raise CornerError(f"{limits_path(design)}: no corner named tt")
+    return found[0]
+
+
+def cmd_rejection(design):
+    """The supply gain at DC at tt predicted from the matched groups' mismatch, into the sizing report"""
+    out = build_dir(design)
+    order = nodes.read(out / "ladder.json")["order"]
+    command = f"python -m hodgmcsizer rejection {design.path}"
+    print(f"running ngspice: {psrr_bench.BENCH} at tt with a gate offset on each matched group, then the kit's "
+          "mismatch on every group's fingers", flush=True)
+    found = rejection.study(tt_corner(design), out, out / rejection.STUDY, order, psrr_bench.BENCH.read_text())
+    text = rejection.describe(found, command)
+    (out / rejection.RECORD).write_text(json.dumps(found, indent=2) + "\n")
+    report = out / "sizing_report.txt"
+    report.write_text(rejection.insert(report.read_text(), text))
+    print(text)
+    print(f"wrote {out / rejection.RECORD} and the prediction into {report}")
+
+
 def pair_runs(design, benches, workers=8):
     """Every bench at every corner and crossing, one thread a run, results by bench and corner"""
     from concurrent.futures import ThreadPoolExecutor
@@ -493,13 +517,10 @@ def cmd_budget(design):
     from .benches import noise_budget
 
     out = build_dir(design)
-    tt = [corner for corner in design_corners(design) if corner.name == "tt"]
-    if not tt:
-        raise CornerError(f"{limits_path(design)}: no corner named tt")
     order = nodes.read(out / "ladder.json")["order"]
     command = f"python -m hodgmcsizer budget {design.path}"
     print(f"running ngspice: {noise_bench.BENCH} at tt, then every device's noise at the code it chose", flush=True)
-    found = noise_budget.study(tt[0], out, out / "noise_budget", order, design.trim_bits, command)
+    found = noise_budget.study(tt_corner(design), out, out / "noise_budget", order, design.trim_bits, command)
     text = noise_budget.describe(found, limit(design, "noise", "max"), command)
     path = out / "noise_budget.txt"
     path.write_text(text + "\n")
@@ -509,8 +530,8 @@ def cmd_budget(design):
 
 STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder, "bias": cmd_bias,
           "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core,
-          "benches": cmd_benches, "loops": cmd_loops, "crossings": cmd_crossings,
-          "budget": cmd_budget, "supplypath": cmd_supplypath}
+          "benches": cmd_benches, "loops": cmd_loops, "rejection": cmd_rejection,
+          "crossings": cmd_crossings, "budget": cmd_budget, "supplypath": cmd_supplypath}
 BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
 
 

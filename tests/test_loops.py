@@ -9,7 +9,7 @@ import pytest
 from scipy.optimize import brentq
 
 from hodgmcsizer import sim
-from hodgmcsizer.benches import cmloop, runs, state
+from hodgmcsizer.benches import cmloop, rejection, runs, state
 from hodgmcsizer.benches.cmloop import LoopError
 
 from conftest import MISSING_NODESET, corner_named
@@ -411,7 +411,9 @@ def test_committed_bench_is_current():
 def test_sizing_report_holds_the_common_mode_at_rest():
     text = (BUILT / "sizing_report.txt").read_text()
     assert text.count(cmloop.REST_TITLE) == 1
-    rows = [line.split() for line in text.split(cmloop.REST_TITLE)[1].splitlines()
+    # The rejection stage's section follows this one
+    section = text.split(cmloop.REST_TITLE)[1].split("\n\n" + rejection.TITLE)[0]
+    rows = [line.split() for line in section.splitlines()
             if line[:1].isalpha() and len(line.split()) == 11 and not line.startswith("corner")]
     # Every corner and crossing, three nodes each
     assert len(rows) == 7 * 3
