@@ -308,6 +308,11 @@ with a hand calculation or a second simulation.
        units against the noise budget's units group within 10%, and the
        sizing stage's HD3 at tt against the hd3 bench within 3 dB.
      - ``tests/test_block.py``
+   * - the supply gain at DC
+     - The rejection stage's prediction against the rms of the supply gain
+       at 10 Hz over 30 samples of the psrr bench at tt (see Supply gain
+       from mismatch).
+     - ``tests/test_rejection.py``
 
 Figures of this revision
 ------------------------
@@ -391,6 +396,97 @@ writes each group's share of the output noise power and its input-referred rms
 into ``doc/reports/rxlpf_noise.txt``. The groups must add up to the whole within
 1%. Without mismatch the bias and the amplifiers reach both sides alike, so
 they read as zero in this run.
+
+Supply gain from mismatch
+-------------------------
+
+Without mismatch the gain from ``avdd`` to the differential output is zero,
+so the psrr row rests on how mismatch turns a supply move into a differential
+current. The rejection stage (``python -m hodgmcsizer rejection
+specs/rxlpf.toml``, which ``make rxlpf`` runs after the loops stage) predicts
+the rms of that gain at DC over mismatch at tt. It appends its table to the
+sizing report (``doc/reports/rxlpf_sizing.txt``) and keeps its figures in
+``build/rxlpf/rejection.json``.
+
+A matched group is one kind of device on the P side of one instance against
+the same kind on its N side. The stage reads the groups from the built
+schematics, so a rebuild with other sizes or finger counts changes them too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - group
+     - P side
+     - N side
+   * - ``rxlpf_gm``, ``rxlpf_gmt``
+     - pair
+     - ``XM1*`` (gate ``inp``)
+     - ``XM2*``
+   * -
+     - tail
+     - ``XT1*``
+     - ``XT2*``
+   * - ``rxlpf_load1`` to ``rxlpf_load3``
+     - fixed
+     - ``XFp*``
+     - ``XFn*``
+   * -
+     - steered
+     - ``XSp*``
+     - ``XSn*``
+   * -
+     - sense
+     - ``XAp``
+     - ``XAn``
+   * -
+     - sense vcm
+     - ``XVp``
+     - ``XVn``
+   * -
+     - sense tail
+     - ``XTp*``
+     - ``XTn*``
+
+The kit draws its transistor mismatch as a threshold shift of every instance,
+so a gate offset stands for it exactly. The stage works in four steps:
+
+1. It writes copies of the cells that hold groups into
+   ``build/rxlpf/rejection/cells``, each with a zero-volt source in series
+   with the gates of every group's P side. The copies take the cells' place
+   only in this study.
+2. It runs the committed psrr bench at tt without mismatch on those copies,
+   in four decks at once. After the bench's own trim search and figures, each
+   deck sets every group's source to +1 mV and then -1 mV and takes the
+   supply gain at 10 Hz, the bench's lowest frequency. A group's sensitivity
+   is the change of the gain over the 2 mV.
+3. A second deck draws the kit's mismatch (ngspice's seed 1) on 200 fingers
+   of each group's device, each at the operating point of the group's first
+   P finger, and a finger's sigma is the spread of their currents over its
+   gm. Every finger is an instance of its own with its own draw, so a group
+   of N fingers a side has N times less offset power on each side, and the
+   sigma of the difference is the finger's times the root of 2/N.
+4. The groups are independent, so the predicted rms gain is the root sum of
+   squares of each group's sensitivity times its sigma, and each group's
+   share is its part of that power.
+
+The amplifiers' sense pairs and their tails read as zero. Their drains meet on
+``na`` and ``cmo``, and ``cmo`` drives the steered part of both sides alike, so
+their mismatch moves only the node's common mode. The amplifiers' pfets
+(``XN``, ``XM``, ``XD``), the replica and the bias cell have no P and N sides,
+so they form no group. They reach the output only through the mismatch of a
+group, as when the steered loads turn a common-mode current that follows
+``avdd`` into a differential one, and that path is in the group's
+sensitivity.
+
+In the run of this revision the prediction at tt is 7.24e-4. The units' tails
+take 45.6% of the power, the steered loads 41.5%, the fixed loads 6.5% and the
+units' pairs 6.4%, and the steered loads of node 1 are the largest group
+(25.7%). ``tests/test_rejection.py`` runs the committed psrr bench at tt on
+ngspice's mismatch seeds 1 to 30, five at once, and takes each sample's supply
+gain at 10 Hz. Their rms is 8.39e-4, and the test holds the prediction within
+a factor of 2 of it either way. The same file checks the model's arithmetic
+by hand and refuses a missing or garbled line of every run.
 
 Crossings
 ---------
