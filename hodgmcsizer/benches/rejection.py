@@ -368,6 +368,8 @@ def study(corner, build, work, order, bench_text):
     build, work = Path(build), Path(work)
     groups = design_groups(build)
     cells = study_cells(build, groups, work / "cells")
+
+    # Sensitivities, the groups shared over a few decks
     batches = [groups[k::SENSITIVITY_RUNS] for k in range(min(SENSITIVITY_RUNS, len(groups)))]
 
     def sensitivities(batch):
@@ -385,6 +387,7 @@ def study(corner, build, work, order, bench_text):
     # One finger's sigma of every group
     spread_work = work / "spread"
     spread_work.mkdir(parents=True, exist_ok=True)
+    (spread_work / SPREAD_FILE).unlink(missing_ok=True)
     deck = spread_work / f"{STUDY}.sp"
     deck.write_text(spread_deck(groups, points, corner))
     if SPREAD_DONE not in sim.run_deck(deck, spread_work):
