@@ -304,7 +304,8 @@ def cmd_rejection(design):
     command = f"python -m hodgmcsizer rejection {design.path}"
     print(f"running ngspice: {psrr_bench.BENCH} at tt with a gate offset on each matched group, then the kit's "
           "mismatch on every group's fingers", flush=True)
-    found = rejection.study(tt_corner(design), out, out / rejection.STUDY, order, psrr_bench.BENCH.read_text())
+    found = rejection.study(tt_corner(design), out, out / rejection.STUDY, order, psrr_bench.BENCH.read_text(),
+                            block_state(design))
     text = rejection.describe(found, command)
     (out / rejection.RECORD).write_text(json.dumps(found, indent=2) + "\n")
     report = out / "sizing_report.txt"

@@ -1,5 +1,6 @@
 """Supply gain at DC predicted from mismatch: the model, its readers and copies, and 30 samples of the psrr bench"""
 
+import json
 import math
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
@@ -7,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from hodgmcsizer import nodes, sim
-from hodgmcsizer.benches import psrr, rejection, runs
+from hodgmcsizer.benches import psrr, rejection, runs, state
 from hodgmcsizer.benches.rejection import Group, RejectionError
 
 from conftest import corner_named
@@ -227,10 +228,26 @@ def test_groups_of_the_built_design_follow_the_ladder_record():
     assert len(groups) == len(units) * len(rejection.UNIT_GROUPS) + len(record["loads"]) * len(rejection.LOAD_GROUPS)
 
 
+def block_state():
+    record = nodes.read(built() / "ladder.json")
+    bias = json.loads((BUILT / "bias.json").read_text())
+    return state.bench_state(record, bias["runs"]["tt"], corner_named("tt").vdd)
+
+
+def test_sensitivity_deck_checks_the_state_after_every_analysis():
+    bench = (ROOT / psrr.BENCH).read_text()
+    text = rejection.sensitivity_deck(bench, [FIXED, TAIL], block_state())
+    assert state.expected_checks(text) == state.expected_checks(bench) + 1 + 2 * 2
+    assert text.count(f"ac lin 1 {psrr.START_HZ:g} {psrr.START_HZ:g}") == 1 + 2 * 2
+    assert "alter v.xdut.xcore.xload1.vofs_fixed dc = -0.001" in text
+    assert "let s_xin1_tail = ($up - real(v(outp) - v(outn))) / 0.002" in text
+    assert text.index(psrr.LAST_ECHO) < text.index("let base") < text.index(rejection.SENSITIVITY_DONE)
+
+
 def test_sensitivity_deck_refuses_a_bench_without_its_last_line():
     text = (ROOT / psrr.BENCH).read_text().replace(psrr.LAST_ECHO, "")
     with pytest.raises(RejectionError, match="0 times, expected once"):
-        rejection.sensitivity_deck(text, [FIXED])
+        rejection.sensitivity_deck(text, [FIXED], block_state())
 
 
 def test_sizing_report_holds_the_prediction_of_the_record():

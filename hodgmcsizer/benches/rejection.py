@@ -12,6 +12,7 @@ import numpy as np
 
 from .. import sim
 from ..measure import MeasureError
+from ..render import render
 from . import psrr, runs
 from .noise_budget import instances
 
@@ -220,35 +221,21 @@ def study_cells(build, groups, work):
 
 # The decks
 
-def sensitivity_deck(bench_text, groups, step=STEP_V):
+def sensitivity_deck(bench_text, groups, state, step=STEP_V):
     """The psrr bench, then every group's offset at plus and minus step at the code it chose
 
     The bench's last analysis leaves the supply as the only AC source. A group's sensitivity is
     the change of the supply gain at the bench's lowest frequency over the change of the P side's
-    gate offset.
+    gate offset. The block's state is checked after every analysis, as in the bench.
     """
     if bench_text.count(psrr.LAST_ECHO) != 1:
         raise RejectionError(f"the psrr bench holds '{psrr.LAST_ECHO.strip()}' "
                              f"{bench_text.count(psrr.LAST_ECHO)} times, expected once")
-    analysis = f"ac lin 1 {psrr.START_HZ:g} {psrr.START_HZ:g}"
-    gain = "real(v(outp) - v(outn))"
-    lines = ["", "  * operating point of every group's first P-side finger", "  op"]
-    for group in groups:
-        for name in POINT:
-            vector = f"{name}_{group.key}"
-            lines += [f"  let {vector} = @{group.finger()}[{name}]", f'  echo "{vector} = $&{vector}"']
-    lines += ["", f"  * supply gain at {psrr.START_HZ:g} Hz, without offsets and with each group's offset in turn",
-              f"  {analysis}", f"  let base = {gain}", '  echo "base = $&base"']
-    for group in groups:
-        source = f"v.xdut.xcore.{group.instance}.{group.source}"
-        lines += [f"  alter {source} dc = {step:g}", f"  {analysis}", f"  let up = {gain}", '  set up = "$&up"',
-                  f"  alter {source} dc = {-step:g}", f"  {analysis}",
-                  f"  let s_{group.key} = ($up - {gain}) / {2 * step:g}", f'  echo "s_{group.key} = $&s_{group.key}"',
-                  f"  alter {source} dc = 0"]
-    lines.append(f'  echo "{SENSITIVITY_DONE}"')
+    added = render("rejection.j2", state=state, groups=groups, point=POINT, hz=f"{psrr.START_HZ:g}",
+                   gain="real(v(outp) - v(outn))", step=f"{step:g}", span=f"{2 * step:g}",
+                   step_mv=f"{step * 1e3:g}", done=SENSITIVITY_DONE)
     title, _, body = bench_text.partition("\n")
-    return (title + ", with gate offsets of the matched groups\n"
-            + body.replace(psrr.LAST_ECHO, psrr.LAST_ECHO + "\n".join(lines) + "\n"))
+    return title + ", with gate offsets of the matched groups\n" + body.replace(psrr.LAST_ECHO, psrr.LAST_ECHO + added)
 
 
 def read_sensitivities(text, groups):
@@ -363,7 +350,7 @@ def largest(shares):
 
 # Runs
 
-def study(corner, build, work, order, bench_text):
+def study(corner, build, work, order, bench_text, state):
     """Sensitivities without mismatch at the psrr bench's code, then the sigma of every group"""
     build, work = Path(build), Path(work)
     groups = design_groups(build)
@@ -373,7 +360,7 @@ def study(corner, build, work, order, bench_text):
     batches = [groups[k::SENSITIVITY_RUNS] for k in range(min(SENSITIVITY_RUNS, len(groups)))]
 
     def sensitivities(batch):
-        text = runs.run(sensitivity_deck(bench_text, batch), corner, build, work / f"sensitivity_{batch[0].key}",
+        text = runs.run(sensitivity_deck(bench_text, batch, state), corner, build, work / f"sensitivity_{batch[0].key}",
                         STUDY, order, cells=cells)
         return read_sensitivities(text, batch), psrr.read(text)["code"]
 
