@@ -458,8 +458,9 @@ so a gate offset stands for it exactly. The stage works in four steps:
 2. It runs the committed psrr bench at tt without mismatch on those copies,
    in four decks at once. After the bench's own trim search and figures, each
    deck sets every group's source to +1 mV and then -1 mV and takes the
-   supply gain at 10 Hz, the bench's lowest frequency. A group's sensitivity
-   is the change of the gain over the 2 mV.
+   supply gain at 10 Hz, the bench's lowest frequency, and it checks the
+   block's state after every analysis as the bench does. A group's
+   sensitivity is the change of the gain over the 2 mV.
 3. A second deck draws the kit's mismatch (ngspice's seed 1) on 200 fingers
    of each group's device, each at the operating point of the group's first
    P finger, and a finger's sigma is the spread of their currents over its
@@ -479,12 +480,12 @@ group, as when the steered loads turn a common-mode current that follows
 ``avdd`` into a differential one, and that path is in the group's
 sensitivity.
 
-In the run of this revision the prediction at tt is 7.24e-4. The units' tails
-take 45.6% of the power, the steered loads 41.5%, the fixed loads 6.5% and the
-units' pairs 6.4%, and the steered loads of node 1 are the largest group
-(25.7%). ``tests/test_rejection.py`` runs the committed psrr bench at tt on
+In the run of this revision the prediction at tt is 5.62e-4. The steered
+loads take 47.2% of the power, the units' tails 37.6%, the units' pairs 9.7%
+and the fixed loads 5.6%, and the steered loads of node 1 are the largest
+group (30.1%). ``tests/test_rejection.py`` runs the committed psrr bench at tt on
 ngspice's mismatch seeds 1 to 30, five at once, and takes each sample's supply
-gain at 10 Hz. Their rms is 8.39e-4, and the test holds the prediction within
+gain at 10 Hz. Their rms is 6.42e-4, and the test holds the prediction within
 a factor of 2 of it either way. The same file checks the model's arithmetic
 by hand and refuses a missing or garbled line of every run.
 
