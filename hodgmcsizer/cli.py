@@ -328,6 +328,15 @@ def pair_runs(design, benches, workers=8):
         return found
 
 
+def psrr_sample(deck, corner, out, folder, order, seed):
+    """One mismatch sample of the psrr bench, or None where the check of the state refused its run"""
+    try:
+        return psrr_bench.read(runs.run(deck, corner, out, folder, "psrr", order, seed=seed))
+    except runs.WrongState as error:
+        print(f"refused: {error}", flush=True)
+        return None
+
+
 def cmd_crossings(design):
     """Every bench at every corner and crossing, the HD3 beside each node's window, and the trim study
 
@@ -379,8 +388,8 @@ def cmd_crossings(design):
         "supply": lambda c: supply_bench.read(runs.run(supply_deck, c, out, work / "supply" / c.name, "supply",
                                                        order)),
         "noise": lambda c: noise_bench.read(runs.run(noise_deck, c, out, work / "noise" / c.name, "noise", order)),
-        "psrr": lambda c: [psrr_bench.read(runs.run(psrr_deck, c, out, work / "psrr" / f"{c.name}_seed{seed}", "psrr",
-                                                    order, seed=seed)) for seed in CROSSING_SEEDS],
+        "psrr": lambda c: [psrr_sample(psrr_deck, c, out, work / "psrr" / f"{c.name}_seed{seed}", order, seed)
+                           for seed in CROSSING_SEEDS],
         "hd3": hd3_run(tone_deck, "hd3"),
         "hd3_peak": hd3_run(peak_deck, "hd3_peak"),
         **{bench.stem: startup_run(bench) for bench in startup.BENCHES}}
@@ -438,12 +447,8 @@ def cmd_supplypath(design):
     print(f"running ngspice: {psrr_bench.BENCH} on seeds {CROSSING_SEEDS[0]} to {CROSSING_SEEDS[-1]} at "
           f"{', '.join(PATH_CORNERS)}", flush=True)
     def sample(corner, seed):
-        try:
-            return psrr_bench.read(runs.run(psrr_deck, corner, out, work / "psrr" / f"{corner.name}_seed{seed}",
-                                            "psrr", order, seed=seed))["psrr_db"]
-        except RunError as error:
-            print(f"refused: {error}", flush=True)
-            return None
+        found = psrr_sample(psrr_deck, corner, out, work / "psrr" / f"{corner.name}_seed{seed}", order, seed)
+        return None if found is None else found["psrr_db"]
 
     with ThreadPoolExecutor(max_workers=8) as pool:
         futures = {(name, seed): pool.submit(sample, by_name[name], seed)

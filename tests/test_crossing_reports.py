@@ -51,8 +51,8 @@ def test_psrr_report_takes_the_least_sample_and_its_seed(order):
     samples = [{"psrr_db": 62.5}, {"psrr_db": 55.25}, {"psrr_db": 70.0}][::order]
     text = psrr.describe_runs({"tt": samples}, 40.0, seeds, "test")
     row = next(line for line in text.splitlines() if line.startswith("tt"))
-    assert row.split() == ["tt", "55.25", "2", "62.50", "0", "+15.25"]
-    assert "Every sample holds" in text
+    assert row.split() == ["tt", "55.25", "2", "62.50", "0", "0", "+15.25", "0"]
+    assert "Every sample that ran holds 40 dB" in text and "Every sample that ran holds 46 dB" in text
 
 
 @pytest.mark.parametrize("least, under", [(39.99, 1), (40.0, 0)], ids=["just under", "at the limit"])
@@ -61,6 +61,33 @@ def test_psrr_report_counts_samples_under_the_limit(least, under):
     row = next(line for line in text.splitlines() if line.startswith("ss"))
     assert int(row.split()[4]) == under
     assert ("Some samples lie under 40 dB at ss." in text) == bool(under)
+
+
+@pytest.mark.parametrize("least, below", [(45.99, 1), (46.0, 0)], ids=["just under", "at the budget"])
+def test_psrr_report_counts_samples_under_the_budget(least, below):
+    # The budget is the limit with 6 dB of margin
+    text = psrr.describe_runs({"ss": [{"psrr_db": least}, {"psrr_db": 51.0}]}, 40.0, (1, 2), "test")
+    row = next(line for line in text.splitlines() if line.startswith("ss"))
+    assert int(row.split()[5]) == below
+    assert ("Some samples lie under 46 dB at ss." in text) == bool(below)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["forward", "backward"])
+def test_psrr_report_names_a_refused_sample_and_never_ranks_it(order):
+    seeds = (4, 7, 9)[::order]
+    samples = [{"psrr_db": 52.0}, None, {"psrr_db": 48.0}][::order]
+    text = psrr.describe_runs({"ss_cold": samples}, 40.0, seeds, "test")
+    row = next(line for line in text.splitlines() if line.startswith("ss_cold"))
+    assert row.split() == ["ss_cold", "48.00", "9", "52.00", "0", "0", "+8.00", "1"]
+    assert "The check of the state refused ss_cold seed 7." in text
+
+
+def test_psrr_report_of_a_corner_whose_every_sample_was_refused():
+    text = psrr.describe_runs({"ss_cold": [None, None]}, 40.0, (1, 2), "test")
+    row = next(line for line in text.splitlines() if line.startswith("ss_cold"))
+    assert row.split() == ["ss_cold", "2"]
+    assert "Some samples lie under" not in text
+    assert "refused ss_cold seed 1, ss_cold seed 2." in text
 
 
 def test_noise_report_gives_the_distance_to_the_limit():

@@ -15,6 +15,8 @@ POINTS_PER_DECADE = 20
 # Least supply-path gain, so that a run without mismatch takes no decibels of zero
 FLOOR = 1e-9
 FIGURES = ("psrr_db",)
+# Margin under the limit that the design keeps at every corner and crossing
+MARGIN_DB = 6.0
 # The deck's last line, after which a study or a test may add analyses of its own
 LAST_ECHO = '  echo "psrr_db = $&psrr_db"\n'
 
@@ -35,24 +37,44 @@ def read(text):
     return {"code": int(found["code"]), "psrr_db": found["psrr_db"]}
 
 
-def describe_runs(found, limit, seeds, command):
-    """The least PSRR over the mismatch samples at every corner and crossing, and how many miss the row"""
+def describe_runs(found, limit, seeds, command, margin_db=MARGIN_DB):
+    """The least PSRR over the mismatch samples at every corner and crossing, and how many miss the row
+
+    A sample whose run the check of the state refused is None: it is counted and named, never ranked.
+    """
+    budget = limit + margin_db
     lines = ["psrr bench",
              f"benches/psrr.sp on the schematic, written by '{command}', at ngspice's mismatch seeds "
              f"{min(seeds)} to {max(seeds)} ({len(seeds)} samples a corner).",
+             f"Under budget counts the samples under {budget:g} dB, the limit with {margin_db:g} dB of margin. Refused "
+             "counts the runs that found",
+             "another state than the normal one, which print no figure.",
              "",
-             f"{'corner':10} {'least':>7} {'seed':>5} {'median':>7} {'under':>6} {'to limit':>8}",
-             f"{'':10} {'dB':>7} {'':>5} {'dB':>7} {'limit':>6} {'dB':>8}"]
-    missed = []
+             f"{'corner':10} {'least':>7} {'seed':>5} {'median':>7} {'under':>6} {'under':>6} {'to limit':>8} {'refused':>7}",
+             f"{'':10} {'dB':>7} {'':>5} {'dB':>7} {'limit':>6} {'budget':>6} {'dB':>8} {'':>7}"]
+    missed, short, refused = [], [], []
     for name, samples in found.items():
-        values = [sample["psrr_db"] for sample in samples]
-        k = min(range(len(values)), key=lambda i: (values[i], i))
+        ranked = [(sample["psrr_db"], seed) for sample, seed in zip(samples, seeds) if sample is not None]
+        refused += [f"{name} seed {seed}" for sample, seed in zip(samples, seeds) if sample is None]
+        if not ranked:
+            lines.append(f"{name:10} {'':>7} {'':>5} {'':>7} {'':>6} {'':>6} {'':>8} {len(samples):7d}")
+            continue
+        least, seed = min(ranked)
+        values = sorted(value for value, _ in ranked)
         under = sum(value < limit for value in values)
-        median = sorted(values)[len(values) // 2]
-        lines.append(f"{name:10} {values[k]:7.2f} {seeds[k]:5d} {median:7.2f} {under:6d} {values[k] - limit:+8.2f}")
+        below = sum(value < budget for value in values)
+        median = values[len(values) // 2]
+        lines.append(f"{name:10} {least:7.2f} {seed:5d} {median:7.2f} {under:6d} {below:6d} {least - limit:+8.2f} "
+                     f"{len(samples) - len(ranked):7d}")
         if under:
             missed.append(name)
+        if below:
+            short.append(name)
     lines.append("")
     lines.append(f"Some samples lie under {limit:g} dB at {', '.join(missed)}." if missed
-                 else f"Every sample holds {limit:g} dB at every corner and crossing.")
+                 else f"Every sample that ran holds {limit:g} dB at every corner and crossing.")
+    lines.append(f"Some samples lie under {budget:g} dB at {', '.join(short)}." if short
+                 else f"Every sample that ran holds {budget:g} dB at every corner and crossing.")
+    if refused:
+        lines.append(f"The check of the state refused {', '.join(refused)}.")
     return "\n".join(lines)

@@ -18,6 +18,10 @@ class RunError(RuntimeError):
     pass
 
 
+class WrongState(RunError):
+    """A run whose check of the state found another state than the normal one"""
+
+
 def mismatch(lines, seed):
     """Model lines of one mismatch sample: the switch on and ngspice's seed fixed"""
     if isinstance(seed, bool) or not isinstance(seed, int) or seed < 1:
@@ -70,6 +74,8 @@ def run(deck_text, corner, build, work, name, order, stale=(), timeout=600, seed
             state.read_log(log, deck_text)
         else:
             state.refuse_missing_nodes(log.read_text())
+    except state.WrongState as error:
+        raise WrongState(f"{deck}: {error}") from error
     except (state.StateError, OSError) as error:
         raise RunError(f"{deck}: {error}") from error
     return text

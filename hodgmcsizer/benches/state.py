@@ -27,6 +27,10 @@ class StateError(ValueError):
     pass
 
 
+class WrongState(StateError):
+    """The run found another state than the normal one"""
+
+
 def bench_net(name, instance=INSTANCE):
     """A net of the top as a bench names it"""
     return name if name in (VCM, *top.OUTPUT) else f"{instance}.{name}"
@@ -98,7 +102,7 @@ def read(text, deck_text):
         failing = read_line(line)
         if failing is not None:
             named = ", ".join(f"{name} at {value}" for name, value in failing.items())
-            raise StateError(f"the block is not in its normal state: {named}")
+            raise WrongState(f"the block is not in its normal state: {named}")
     if len(lines) != expected:
         raise StateError(f"the run printed {len(lines)} state lines, but its deck makes {expected} checks")
 
