@@ -6,7 +6,7 @@ from pathlib import Path
 import pytest
 
 from hodgmcsizer import nodes, sizes
-from hodgmcsizer.benches import ac, hd3, noise, noise_budget, psrr, runs, supply
+from hodgmcsizer.benches import ac, hd3, noise, noise_budget, psrr, runs, state, supply
 from hodgmcsizer.benches.runs import RunError
 from hodgmcsizer.cells import caps
 
@@ -152,29 +152,26 @@ def test_ac_bench_finds_the_conducting_state_with_a_hard_mismatch_draw(record, t
     assert abs(figures["gain_db"]) < 0.5 and 1.35 < figures["f3db_mhz"] < 1.65
 
 
-# Before the starting guesses and the check of the state, these draws read -15.02, -106.16 and 25.98 dB
-HARD_PSRR_DRAWS = [
-    pytest.param("ss_cold", 1, marks=pytest.mark.xfail(
-        raises=RunError, strict=True,
-        reason="the AC operating point at the search's code 1 puts xdut.n2n at -0.56 V and outn at -0.12 V, "
-               "after code 0 found the normal state")),
-    pytest.param("ss_cold", 15),
-    pytest.param("ff_rchigh", 2, marks=pytest.mark.xfail(
-        raises=RunError, strict=True,
-        reason="the AC operating point at the search's code 1 puts the common mode of nodes 1 and 2 at 94 and "
-               "127 mV above vcm, after code 0 found the normal state")),
-]
+# Before the starting guesses and the check of the state, the first three draws read -15.02,
+# -106.16 and 25.98 dB. On the multiplier's longer mirror, source stepping lands on another state
+# at ss_cold with seeds 7 and 8, and the second solve from gmin stepping finds the normal one.
+HARD_PSRR_DRAWS = [("ss_cold", 1, False), ("ss_cold", 15, False), ("ff_rchigh", 2, False), ("ss_cold", 7, True),
+                   ("ss_cold", 8, True)]
 
 
 @pytest.mark.tool
-@pytest.mark.parametrize("corner_name, seed", HARD_PSRR_DRAWS)
-def test_psrr_bench_holds_the_normal_state_with_a_hard_mismatch_draw(record, tmp_path, corner_name, seed, say):
+@pytest.mark.parametrize("corner_name, seed, again", HARD_PSRR_DRAWS)
+def test_psrr_bench_holds_the_normal_state_with_a_hard_mismatch_draw(record, tmp_path, corner_name, seed, again,
+                                                                     say):
     say(f"running ngspice: {psrr.BENCH} at {corner_name}, mismatch seed {seed}")
+    deck = psrr.BENCH.read_text()
     try:
-        text = runs.run(psrr.BENCH.read_text(), corner_named(corner_name), BUILT, tmp_path, "psrr", record["order"],
-                        seed=seed)
+        text = runs.run(deck, corner_named(corner_name), BUILT, tmp_path, "psrr", record["order"], seed=seed)
     except RunError as error:
         say(str(error))
         raise
     found = psrr.read(text)
+    retries = state.read(text, deck)
+    say(f"{len(retries)} checks solved a second time")
+    assert bool(retries) == again
     say(f"code {found['code']}, {found['psrr_db']:.2f} dB, every check of the state passed")

@@ -222,10 +222,10 @@ def test_deck_refuses_a_code_out_of_range(code):
 @pytest.mark.parametrize("change, message", [
     (lambda t: t.replace("vtrim2 trim2 0 dc 0\n", ""), "no source vtrim2"),
     (lambda t: t.replace(".control\n", ""), "no .control section"),
-    (lambda t: t.replace("  noise v(outp, outn)", "  * v(outp, outn)"), "0 noise analyses"),
+    (lambda t: t.replace("  noise v(outp, outn)", "  * v(outp, outn)"), "0 different noise analyses"),
     (lambda t: t.replace("else\n  noise v(outp, outn) vin dec 50 9910.401720 1.5e+06",
                          "else\n  noise v(outp, outn) vin dec 50 9910.401720 1.5e+06\n"
-                         "  noise v(outp, outn) vin dec 50 9910.401720 1.5e+06"), "2 noise analyses"),
+                         "  noise v(outp, outn) vin dec 25 9910.401720 1.5e+06"), "2 different noise analyses"),
     (lambda t: t.replace("vin dec 50 9910.401720 1.5e+06", "vin dec 50 10000"), "unread noise analysis"),
 ])
 def test_deck_refuses_a_changed_bench(change, message):

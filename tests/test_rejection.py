@@ -238,7 +238,8 @@ def test_sensitivity_deck_checks_the_state_after_every_analysis():
     bench = (ROOT / psrr.BENCH).read_text()
     text = rejection.sensitivity_deck(bench, [FIXED, TAIL], block_state())
     assert state.expected_checks(text) == state.expected_checks(bench) + 1 + 2 * 2
-    assert text.count(f"ac lin 1 {psrr.START_HZ:g} {psrr.START_HZ:g}") == 1 + 2 * 2
+    # Every analysis stands twice, the second for a state that fails its first solve
+    assert text.count(f"ac lin 1 {psrr.START_HZ:g} {psrr.START_HZ:g}") == 2 * (1 + 2 * 2)
     assert "alter v.xdut.xcore.xload1.vofs_fixed dc = -0.001" in text
     assert "let s_xin1_tail = ($up - real(v(outp) - v(outn))) / 0.002" in text
     assert text.index(psrr.LAST_ECHO) < text.index("let base") < text.index(rejection.SENSITIVITY_DONE)

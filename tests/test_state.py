@@ -51,6 +51,35 @@ def test_read_refuses_a_garbled_line(line):
         state.read(line + "\n", SUPPLY.read_text())
 
 
+RETRY_LINE = f"{state.RETRY} outp=-0.58149 cm_error(outp,outn)=-1.35176\n"
+
+
+def test_read_passes_a_check_whose_second_solve_passed():
+    retries = state.read(RETRY_LINE + f"{state.OK_AGAIN}\n", SUPPLY.read_text())
+    assert retries == [{"outp": "-0.58149", "cm_error(outp,outn)": "-1.35176"}]
+
+
+def test_read_refuses_a_check_whose_second_solve_failed():
+    with pytest.raises(state.WrongState, match=re.escape("not in its normal state: outn at -0.6")):
+        state.read(RETRY_LINE + f"{state.FAILED} outn=-0.6\n", SUPPLY.read_text())
+
+
+def test_read_refuses_a_second_solve_without_a_first():
+    with pytest.raises(StateError, match="no failed first solve preceded"):
+        state.read(f"{state.OK_AGAIN}\n", SUPPLY.read_text())
+
+
+def test_read_refuses_a_first_solve_that_failed_with_no_second():
+    # The retry line alone is no ending of its check
+    with pytest.raises(StateError, match="printed 0 state lines"):
+        state.read(RETRY_LINE, SUPPLY.read_text())
+
+
+def test_read_refuses_a_garbled_retry_line():
+    with pytest.raises(StateError, match="garbled state line"):
+        state.read(f"{state.RETRY} outp\n{state.OK_AGAIN}\n", SUPPLY.read_text())
+
+
 def test_read_refuses_a_missing_line():
     deck = SUPPLY.read_text() + f'echo "{state.OK}"\n'
     with pytest.raises(StateError, match="printed 1 state lines, but its deck makes 2 checks"):

@@ -132,9 +132,10 @@ def bench_parts(text):
     if ".control" not in lines:
         raise BudgetError("the noise deck has no .control section")
     cut = lines.index(".control")
-    analyses = [line.strip() for line in lines[cut:] if line.strip().startswith("noise ")]
+    # The deck repeats its analysis for a second solve of a state that fails its check
+    analyses = sorted({line.strip() for line in lines[cut:] if line.strip().startswith("noise ")})
     if len(analyses) != 1:
-        raise BudgetError(f"the noise deck holds {len(analyses)} noise analyses, expected one")
+        raise BudgetError(f"the noise deck holds {len(analyses)} different noise analyses, expected one")
     if not ANALYSIS.fullmatch(analyses[0]):
         raise BudgetError(f"unread noise analysis '{analyses[0]}'")
     return "\n".join(lines[:cut]).strip("\n"), analyses[0]

@@ -15,6 +15,10 @@ COMMON_MODE_V = 0.05
 # Every check prints exactly one of these
 OK = "state: ok"
 FAILED = "state: failed"
+# A check that failed its first solve prints RETRY with the state, and the second solve's check
+# then prints OK_AGAIN or FAILED
+RETRY = "state: retry"
+OK_AGAIN = "state: ok after retry"
 PREFIX = "state:"
 # ngspice-45 prints "Warning : Nodeset on non-existent node - NET, ignored" and the same for .ic
 MISSING_NODE = re.compile(r"on non-existent node", re.I)
@@ -92,19 +96,32 @@ def read_line(line):
 
 
 def read(text, deck_text):
-    """Refuse a run with a missing node, a failed or garbled check, or fewer or more checks than its deck"""
+    """Refuse a run with a missing node, a failed or garbled check, or fewer or more checks than its deck
+
+    A check whose first solve failed and whose second passed counts as passed; its first state
+    comes back in the list of retries.
+    """
     refuse_missing_nodes(text)
     expected = expected_checks(deck_text)
     if not expected:
         raise StateError("the deck makes no state check")
     lines = [line.strip() for line in text.splitlines() if line.strip().startswith(PREFIX)]
+    retries, ends = [], []
     for line in lines:
-        failing = read_line(line)
+        if line.startswith(RETRY + " "):
+            retries.append(read_line(FAILED + line[len(RETRY):]))
+            continue
+        ends.append(line)
+    for line in ends:
+        failing = None if line == OK_AGAIN else read_line(line)
         if failing is not None:
             named = ", ".join(f"{name} at {value}" for name, value in failing.items())
             raise WrongState(f"the block is not in its normal state: {named}")
-    if len(lines) != expected:
-        raise StateError(f"the run printed {len(lines)} state lines, but its deck makes {expected} checks")
+    if sum(1 for line in ends if line == OK_AGAIN) > len(retries):
+        raise StateError("the run passed a second solve that no failed first solve preceded")
+    if len(ends) != expected:
+        raise StateError(f"the run printed {len(ends)} state lines, but its deck makes {expected} checks")
+    return retries
 
 
 def read_log(path, deck_text):

@@ -22,7 +22,7 @@
 .option keepopinfo
 {% endmacro %}
 {# The check of the block's state in the plot back plots before the current one, at index at of a transient's vectors #}
-{% macro check(state, back=0, at="") %}
+{% macro check(state, back=0, at="", first=False) %}
 * state of the block
 {% for _ in range(back) %}
 setplot previous
@@ -62,13 +62,40 @@ else
   set state_text = "$state_text cm_error({{ p }},{{ n }})=$&state_cm"
 end
 {% endfor %}
+{% if first %}
+set state_again = 0
 if state_good = {{ 1 + state.nets|length + state.pairs|length }}
   echo "state: ok"
+else
+  echo "state: retry$state_text"
+  set state_again = 1
+end
+{% else %}
+if state_good = {{ 1 + state.nets|length + state.pairs|length }}
+  echo "state: ok after retry"
 else
   echo "state: failed$state_text"
   quit
 end
+{% endif %}
 {% for _ in range(back) %}
 setplot next
 {% endfor %}
+{%- endmacro %}
+
+{# An analysis and the check of its state; a state that fails is solved once more from gmin stepping #}
+{% macro solve(state, analysis, back=0, at="") %}
+{{ analysis }}
+
+{{ check(state, back=back, at=at, first=True) }}
+if $state_again = 1
+
+  * Source stepping lands on another state with some mismatch draws, where gmin stepping from the
+  * starting guesses finds the normal one, and the other way round with others
+  optran 0 1 1 100n 50u 0
+  {{ analysis }}
+
+{{ check(state, back=back, at=at)|indent(2, first=True) }}
+  optran 0 0 1 100n 10u 0
+end
 {%- endmacro %}

@@ -1,8 +1,6 @@
 {% import "guess.j2" as guess %}
 {% macro analysis(state) %}
-ac lin 1 {{ hz }} {{ hz }}
-
-{{ guess.check(state, back=1) }}
+{{ guess.solve(state, "ac lin 1 %s %s" % (hz, hz), back=1) }}
 {% endmacro %}
 
   * supply gain at {{ hz }} Hz without offsets, then the operating point of every group's first P-side finger

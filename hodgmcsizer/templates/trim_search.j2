@@ -9,9 +9,7 @@ set vdd_level = "$&vdd_level"
 {% for b in range(bits) %}
 alter vtrim{{ b }} dc = {{ "$vdd_level" if (code // 2 ** b) % 2 else "0" }}
 {% endfor %}
-ac dec {{ points }} {{ start }} {{ stop }}
-
-{{ guess.check(state, back=1) }}
+{{ guess.solve(state, "ac dec %s %s %s" % (points, start, stop), back=1) }}
 let gain = db({{ output }})
 meas ac ref_c{{ code }} find gain at={{ reference_hz }}
 meas ac stop_c{{ code }} find gain at={{ stopband_hz }}
