@@ -341,8 +341,8 @@ architecture.
        and a 1.5 dB allowance for the prediction). It chose gm R 2.75 and a
        pair of w 4 / l 2 um (``doc/reports/rxlpf_sizing.txt``). On the unit
        before, the prediction read 0.2 to 1.0 dB low against the bench at
-       tt, ff, ss_cold and ff_rchigh. ``make crossings`` gives -46.7 dBc at
-       ss_cold, the worst, and -48.3 dBc at ff_rchigh
+       tt, ff, ss_cold and ff_rchigh. ``make crossings`` gives -47.3 dBc at
+       ss_cold, the worst, and -48.1 dBc at ff_rchigh
        (``doc/reports/rxlpf_crossings.txt``), and rows ``hd3`` and
        ``hd3_mc`` hold on the schematic. ``tests/test_block.py`` holds the
        prediction at tt to the bench within 3 dB.
@@ -406,3 +406,78 @@ architecture.
        ss_rclow, as the bias stage predicts (264.7 uA). The unit sized for
        HD3 (R4-2) raised the current by about 12%.
 
+   * - R5-1
+     - On the extracted netlist the benches' guesses, checks and probes name
+       nets that do not exist, and ngspice ignores them with a warning.
+     - A ``.nodeset`` or ``.ic`` on a missing net is ignored, and an ``if``
+       on a missing vector reads false, so a guard passes any state.
+     - serious
+     - Label every net that a deck reads or forces, name every use so that
+       the extracted paths equal the deck's, and fail a run on a missing
+       vector or a "non-existent node" warning.
+     - On the schematic's names: every filter deck sets its starting guesses
+       and checks the state after every operating point (``guess.j2``), and
+       ``tests/test_state.py`` holds the check to a net 49 and 51 mV past
+       a rail, a common mode 49 and 51 mV from ``vcm``, a missing net (on
+       the warning and as missing), a missing or garbled state line and a
+       second solve, and every checked net to a net of the schematic. The
+       post steps and ``runs.run`` refuse the warning. The labels and the
+       test that removes one from a copy of the top wait for the top layout
+       (``hodgmcsizer:top``).
+   * - R5-2
+     - The CI time budget cannot hold once every row runs on the extracted
+       netlist.
+     - The schematic spec check alone takes about 3100 core-seconds.
+     - serious
+     - Time one extracted ac, psrr and hd3 run, rebuild the budget in
+       core-seconds, extract once and rebuild only what a fault changes.
+     - Waits for the top layout (``hodgmcsizer:top``).
+   * - R5-3
+     - The switched units' bottom plates float at code 0, and the supply
+       budget gave layout no share.
+     - 10 fF of P and N difference under node 3 adds about 1.4e-3 of supply
+       gain at 1 MHz at ss.
+     - serious
+     - An avss plane under every switched unit, no avdd or signal wire under
+       the units, the array mirrored about the rows' axis, and a layout
+       share checked after extraction.
+     - The schematic's share: the supply path study
+       (``doc/reports/rxlpf_supply_path.txt``, ``doc/rxlpf_bias.rst``)
+       takes the least psrr sample of ss, ss_rclow and ff_hot apart into the
+       parts through ``vbn``, through ``vcm`` and direct, and the mirror at
+       l 8 um brought the least sample at ss to 49.77 dB at 1 MHz
+       (3.01e-3 of supply gain), which leaves layout about a third of the
+       46 dB budget's gain there. The array's part waits for its layout
+       (``hodgmcsizer:caparray``).
+   * - R5-4
+     - A p+ ring without its contacts passes a check of shapes and LVS.
+     - ``vsub`` ties to nothing on the schematic.
+     - serious
+     - The ring check proves contacts on every side and ``vsub`` as the ring's
+       only net, with a planted fault that removes them.
+     - Waits for the ring check (``hodgmcsizer:ringcheck``) and its faults.
+   * - R5-5
+     - The area budget counted gate area, so the transistors do not fit
+       under the array.
+     - The loads and replica carry about 20300 um2 of gate and about
+       26000 um2 drawn.
+     - minor
+     - Budget drawn area per cell, from the generators.
+     - Waits for the cell layouts (``hodgmcsizer:layout:*``). The bias
+       cell's mirror at l 8 um in 8 fingers a branch adds about 1900 um2 of
+       gate to it.
+   * - R5-6
+     - The noise row of the budget still said 85 uVrms left.
+     - The remainder subtracted rms values.
+     - minor
+     - 164 uVrms left, as in the ladder's budget.
+     - The plan, and ``doc/reports/rxlpf_noise.txt`` for the budget at tt.
+   * - R5-7
+     - 5e-3 of supply gain against a gain of 0.93 is 45.4 dB, not 46 dB.
+     - The budget was stated as a supply gain.
+     - minor
+     - The budget is stated as PSRR in dB.
+     - ``make crossings`` counts the samples under 46 dB, the row's 40 dB
+       with 6 dB of margin (``psrr.MARGIN_DB``), at every corner and
+       crossing, and ``tests/test_crossing_reports.py`` holds the count at
+       45.99 and 46.0 dB.

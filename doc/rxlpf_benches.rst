@@ -68,8 +68,7 @@ Every deck that instantiates ``rxlpf`` (``ac``, ``noise``, ``hd3``,
 tool's operating point at tt as a starting guess, with a ``.nodeset`` on each
 net below. The benches stage takes the values from the sizing record and the
 names from the modules that write ``rxlpf.spice`` and ``rxlpf_core.spice``, so
-the guesses follow a renamed net. The start-up decks do not use source
-stepping.
+the guesses follow a renamed net.
 
 .. list-table::
    :header-rows: 1
@@ -167,32 +166,36 @@ nets past a rail are both named with their levels in either order, and a net
 taken out of the stand-in fails both on the warning and as missing. The
 stand-ins of the ac, noise, psrr and hd3 tests pass every check of their decks.
 
-``tests/test_block.py`` runs the psrr bench with ``runs.run`` at the three
-draws above. At ss_cold with seed 15 it now holds the normal state (56.83 dB at
-code 1). At ss_cold with seed 1 and at ff_rchigh with seed 2 the AC analysis of
-the search's code 1 still lands on a wrong state after code 0 found the normal
-one, and the check fails the run. Both cases stay in the test, marked as
-expected failures:
+A second solve
+~~~~~~~~~~~~~~
 
-.. list-table::
-   :header-rows: 1
-   :widths: 25 75
+Neither way of solving finds the normal state for every draw. On ngspice's
+seeds 1 to 30 of the psrr bench at every corner and crossing (210 runs), with
+the multiplier's mirror at l 8 um, source stepping landed on another state at
+ss_cold with seeds 7, 8, 14, 16, 25 and 27, while the direct solve from the
+starting guesses failed only at ff with seed 13, and gmin stepping first failed
+there too. The start-up deck's ``op`` at ff, without mismatch, failed by the
+direct solve and passed by source stepping. Each deck therefore solves by
+source stepping, and an analysis whose check fails is run once more with
+ngspice's ``optran 0 1 1 100n 50u 0`` (gmin stepping, then source stepping,
+then a transient of 50 us, which lets the common-mode loops settle) and
+checked again. Only the second check can fail the run. The first prints
+``state: retry`` with the state it found, and the second ``state: ok after
+retry`` or ``state: failed``. The deck then returns to source stepping. The
+reader counts one ending a check, so a deck still prints exactly as many
+endings as it has checks, and a second solve that no failed first solve
+preceded is refused.
 
-   * - draw
-     - state line of the failed check
-   * - ss_cold, seed 1
-     - ``xdut.n2n=-0.562266 outn=-0.120316``
-       ``cm_error(xdut.n1p,xdut.n1n)=-0.0760853``
-       ``cm_error(xdut.n2p,xdut.n2n)=-0.474598 cm_error(outp,outn)=-0.253623``
-   * - ff_rchigh, seed 2
-     - ``cm_error(xdut.n1p,xdut.n1n)=0.0937491
-       cm_error(xdut.n2p,xdut.n2n)=0.127337``
-
-The same file holds the ac bench at tt with seed 11 and the supply bench at
-ff_rchigh with seed 2 to the normal state with the check in place, and the
-psrr bench with ``runs.run`` on ngspice's seeds 1 to 30 at tt passed every
-check, with the least figure 47.97 dB at seed 10. The crossings that remain
-stand in ``signoff/pending`` as ``hodgmcsizer:crossings``.
+``tests/test_block.py`` runs the psrr bench with ``runs.run`` at five hard
+draws. At ss_cold with seeds 1 and 15 and at ff_rchigh with seed 2, which had
+read -106.16, -15.02 and 25.98 dB before the starting guesses, every first
+solve now finds the normal state. At ss_cold with seeds 7 and 8 the first
+solve of some analyses fails and the second passes, and the test holds each
+draw to that. The same file holds the ac bench at tt with seed 11 and the
+supply bench at ff_rchigh with seed 2 to the normal state.
+``tests/test_state.py`` reads a retry followed by a pass, a retry followed by
+a failure, a pass after retry with no retry before it, a retry alone and a
+garbled retry line.
 
 The benches
 -----------
@@ -379,16 +382,15 @@ row stay open in ``signoff/pending`` until the block is laid out.
      - +0.065
      - not a row over mismatch
 
-At the four crossings (``make crossings``, ``doc/reports/rxlpf_crossings.txt``)
-the cutoff lies from 1.4548 to 1.4770 MHz, the noise at most 141.1 uVrms, the
-supply current at most 265.9 uA (ss_rclow), and HD3 at 300 kHz at most
--46.7 dBc (ss_cold). Node 1's own HD3 with the tone at its peak is at most
--51.8 dBc. PSRR over ngspice's seeds 1 to 30 falls under the 40 dB row with
-seed 10 at ff_hot (39.47 dB) and ss_rclow (35.80 dB), the draw that also gives
-the least at ss (42.47 dB). Those two crossings, and the draws whose
-operating point the bench does not find (see Operating point), stand in
-``signoff/pending`` as ``hodgmcsizer:crossings``. These crossing figures were
-taken before the starting guesses and the check of the state.
+At the four crossings (``make crossings``, ``doc/reports/rxlpf_crossings.txt``,
+run on this revision) the cutoff lies from 1.4617 to 1.5453 MHz, the noise at
+most 141.0 uVrms, the supply current at most 267.8 uA (ss_rclow), and HD3 at
+300 kHz at most -47.3 dBc (ss_cold). Node 1's own HD3 with the tone at its
+peak is at most -52.4 dBc. PSRR over ngspice's seeds 1 to 30 holds the 40 dB
+row at every corner and crossing, with the least at ss_rclow (40.89 dB) and
+ff_hot (45.94 dB). One sample at ff_hot and five at ss_rclow lie under 46 dB,
+the limit with 6 dB of margin, and stand in ``signoff/pending`` as
+``hodgmcsizer:crossings`` (see ``doc/rxlpf_bias.rst``, Supply rejection).
 
 Noise budget
 ------------

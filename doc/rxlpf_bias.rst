@@ -169,7 +169,7 @@ offset's drop is smallest. The best string leaves ``vcm`` 4.5 mV under node
 1's lowest edge at ss_cold and 4.1 mV over its highest edge at ss_rclow, and
 inside every window of nodes 2 and 3. The window is the
 sizing stage's guide, and the hd3 bench decides. At both crossings HD3 holds
-6 dB inside its row, -46.7 dBc at ss_cold and -50.7 dBc at ss_rclow
+6 dB inside its row, -47.3 dBc at ss_cold and -50.7 dBc at ss_rclow
 (``doc/reports/rxlpf_crossings.txt``).
 
 Checks
@@ -230,67 +230,39 @@ at tt, ss and ff:
      - ``*_cm_mv``
      - -20 to 20 mV
 
-``signoff sim`` of both decks at tt on the schematic gave 1.00003 for
-``vcm_end`` in every case, and -0.236 mV (fast and dip) and -0.237 mV (slow
-and forced) for ``cm_mv``. The forced case still starts from the
-zero-current state with the guesses in place: its reference drop is 0.25 uV at
-the start of the transient, and it settles in 0.097 us, as in the last run of
-``make crossings``.
-
 ``make crossings`` runs both decks at every corner and crossing
-(``doc/reports/rxlpf_crossings.txt``). Its last run, before the end-state
-figures existed, ended every case at 1.0000 of its operating point, with these
-settling times:
+(``doc/reports/rxlpf_crossings.txt``). Its run of this revision ended every
+case with the reference current within 0.0001 of its operating point,
+``vcm`` at 1.0000 of its own, and every node pair's common mode between
+-0.37 and -0.21 mV from ``vcm``. The forced case starts from the zero-current
+state with the guesses in place, and its settling times are these:
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - 10 us ramp (us)
-     - 10 ms ramp (us)
-     - dip (us)
      - forced (us)
    * - tt
-     - 0
-     - 0
-     - 0
-     - 0.097
+     - 0.996
    * - ss
-     - 0
-     - 0
-     - 0
-     - 0.102
+     - 0.916
    * - ff
-     - 0.100
-     - 90
-     - 0.200
-     - 0.088
+     - 0.785
    * - ss_cold
-     - 0
-     - 0
-     - 0
-     - 0.094
+     - 0.889
    * - ff_hot
-     - 0
-     - 0
-     - 0
-     - 0.079
+     - 0.533
    * - ss_rclow
-     - 0
-     - 0
-     - 0
-     - 0.041
+     - 0.432
    * - ff_rchigh
-     - 0.100
-     - 110
-     - 0
-     - 0.079
+     - 0.865
 
-The multiplier settles within a fraction of a microsecond of its start, or
-before ``avdd`` reaches 1.14 V. In the 10 ms ramp at ff and ff_rchigh, whose
-supply is 1.26 V, the reference still moves by more than 2% while ``avdd``
-rises from 1.14 V to its end, so it settles 90 and 110 us after the crossing,
-to the 10 us step of that run. The fast cases run with steps of at most
+The ramps and the dip settle before ``avdd`` reaches 1.14 V at every corner
+and crossing (0 us). With the earlier mirror (l 2 um), the reference in the
+10 ms ramp at ff and ff_rchigh still moved by more than 2% while ``avdd`` rose
+from 1.14 V to 1.26 V and settled 90 and 110 us after the crossing, and the
+forced case settled in 0.04 to 0.10 us. The longer mirror makes the current
+follow ``avdd`` less and start more slowly. The fast cases run with steps of at most
 0.1 us: with 1 us steps, ngspice left the resistor strings' inner nodes at
 tens of volts in the 10 us ramp at ss_cold and the dip at ff_hot, a solution
 that no circuit reaches, and the post step refuses a reference outside the
@@ -299,6 +271,254 @@ supply's range so that such a run fails rather than passes.
 Without its start-up circuit, a run of the cell alone stayed in the
 zero-current state from the forced start at tt and did not start from the
 10 us ramp at ss_cold, so the forced case does test the start-up circuit.
+
+Supply rejection
+----------------
+
+Without mismatch the two sides of the block are equal, and the gain from
+``avdd`` to the differential output is zero. With mismatch, a supply move
+becomes a differential current in three ways: through ``vbn``, which sets
+every tail; through ``vcm``, which sets the node common mode, the amplifiers'
+reference and the input common mode; and directly, through the loads, whose
+sources sit on ``avdd`` and whose gate lines follow it. The multiplier's and
+the mirror's output conductance make ``vbn`` and ``vcm`` follow ``avdd``, and
+the psrr row is judged at the least rejection from 10 Hz to 1 MHz, which lies
+at 1 MHz in every sample taken apart here.
+
+The supply path study (``python -m hodgmcsizer supplypath specs/rxlpf.toml``,
+in ``hodgmcsizer/benches/supply_path.py``, which ``make crossings`` runs last)
+measures each share. It runs the psrr bench on ngspice's seeds 1 to 30 at ss,
+ss_rclow and ff_hot, and at the least sample of each runs a study deck, never
+a signed-off cell. The deck wires ``rxlpf_core``, ``rxlpf_bias`` and
+``rxlpf_caps`` as ``rxlpf`` does, in the same order, so that a seed draws the
+same mismatch as in the benches, and brings the core's ``vbn`` and ``vcm`` out
+through links of 1 mOhm. After the psrr bench's own trim search it takes the
+supply gain four times: as the block has it, with ``vbn`` held at its
+operating value by an ideal source in place of its link, with ``vcm`` held as
+well, and with ``vcm`` held alone. The part through a line is the gain less
+the gain with that line held, and the direct part is the gain with both held.
+A share is a part's projection on the whole gain, so the three add up to one
+where the parts close. ``tests/test_supply_path.py`` runs the study and the
+psrr bench at ss_rclow with seed 10 and holds the study's whole gain to the
+bench's at 10 Hz and 1 MHz within 0.1% (6.2328e-3 and 7.9087e-3 in both), and
+checks the shares on hand cases.
+
+The parts close within 0.1% at 10 Hz. At 1 MHz they leave 6 to 26% of the
+whole, because a held line also loses what the core feeds back into it
+(the replica's resistor current into ``vcm`` and the gate capacitance on
+``vbn``). The first table was taken with the study deck of this revision on the
+netlists of the multiplier with its earlier mirror (w 8 / l 2 um, 2 fingers a
+branch), at seed 10, the least sample of each of these corners in the psrr
+bench then. The second is ``doc/reports/rxlpf_supply_path.txt``.
+
+.. list-table:: Earlier mirror (l 2 um), seed 10
+   :header-rows: 1
+
+   * - corner
+     - point
+     - supply gain
+     - PSRR (dB)
+     - vbn share
+     - vcm share
+     - direct share
+   * - ss
+     - 10 Hz
+     - 3.793e-3
+     - 48.18
+     - +0.177
+     - -0.040
+     - +0.863
+   * - ss
+     - 1 MHz
+     - 6.904e-3
+     - 42.47
+     - +0.174
+     - +0.328
+     - +0.317
+   * - ss_rclow
+     - 10 Hz
+     - 7.898e-3
+     - 41.16
+     - +0.056
+     - -0.211
+     - +1.154
+   * - ss_rclow
+     - 1 MHz
+     - 1.373e-2
+     - 35.80
+     - +0.152
+     - +0.354
+     - +0.479
+   * - ff_hot
+     - 10 Hz
+     - 5.458e-3
+     - 44.72
+     - +0.079
+     - -0.136
+     - +1.058
+   * - ff_hot
+     - 1 MHz
+     - 9.427e-3
+     - 39.47
+     - +0.152
+     - +0.360
+     - +0.433
+
+.. list-table:: Mirror of this revision (l 8 um), least sample of each corner (seed 10)
+   :header-rows: 1
+
+   * - corner
+     - point
+     - supply gain
+     - PSRR (dB)
+     - vbn share
+     - vcm share
+     - direct share
+   * - ss
+     - 10 Hz
+     - 2.583e-3
+     - 51.62
+     - +0.157
+     - +0.003
+     - +0.839
+   * - ss
+     - 1 MHz
+     - 3.012e-3
+     - 49.77
+     - +0.069
+     - +0.314
+     - +0.424
+   * - ss_rclow
+     - 10 Hz
+     - 6.233e-3
+     - 43.48
+     - +0.048
+     - -0.086
+     - +1.038
+   * - ss_rclow
+     - 1 MHz
+     - 7.909e-3
+     - 40.89
+     - +0.073
+     - +0.307
+     - +0.590
+   * - ff_hot
+     - 10 Hz
+     - 3.821e-3
+     - 48.03
+     - +0.073
+     - -0.035
+     - +0.961
+   * - ff_hot
+     - 1 MHz
+     - 4.600e-3
+     - 45.94
+     - +0.055
+     - +0.329
+     - +0.541
+
+With the earlier mirror, ``vbn`` and ``vcm`` carried half of the gain at
+1 MHz at every corner taken apart, and the least rejection lay there. The
+multiplier's and mirror's pfets therefore went from l 2 um to l 8 um, with
+8 fingers a branch so that each branch keeps its W/L of 8 and its headroom
+(``[bias]`` in ``specs/rxlpf.toml``). The gain at 1 MHz fell by 2.3 times at
+ss and 1.7 times at ss_rclow, and at ss it now lies near its DC value. What is
+left is mostly the direct part, which holds the loads' own answer to
+``avdd`` and which neither line carries.
+
+The rejection stage predicts the supply gain at DC at tt from the mismatch of
+the matched groups (see ``doc/rxlpf_benches.rst``, Supply gain from mismatch).
+Its table in ``doc/reports/rxlpf_sizing.txt`` gives 5.62e-4 at DC, of which
+the steered loads take 47% and the units' tails 38% of the power, against an
+rms of 6.42e-4 of the psrr bench over ngspice's seeds 1 to 30 at tt in
+``tests/test_rejection.py``.
+
+The least PSRR over ngspice's seeds 1 to 30 (``make crossings``,
+``doc/reports/rxlpf_crossings.txt``), before and after the change:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - earlier mirror (dB)
+     - this revision (dB)
+   * - tt
+     - 47.97 (seed 10)
+     - 55.81 (seed 10)
+   * - ss
+     - 42.47 (seed 10)
+     - 49.77 (seed 10)
+   * - ff
+     - 50.03 (seed 10)
+     - 57.21 (seed 10)
+   * - ss_cold
+     - two draws on another state
+     - 52.71 (seed 10)
+   * - ff_hot
+     - 39.47 (seed 10)
+     - 45.94 (seed 10)
+   * - ss_rclow
+     - 35.80 (seed 10)
+     - 40.89 (seed 10)
+   * - ff_rchigh
+     - one draw on another state
+     - 56.34 (seed 11)
+
+Every sample now holds the 40 dB row, and every sample at tt, ss and ff holds
+48 dB on the schematic, which leaves layout about a third of the 46 dB budget's
+supply gain at ss (4.64e-3 at 1 MHz against the schematic's 3.01e-3). One
+sample at ff_hot and five at ss_rclow lie under 46 dB. The draw at ss_rclow
+with ngspice's seed 91024, which read 39.81 dB on the earlier mirror, reads
+42.27 dB. The crossings short of 46 dB stand in ``signoff/pending`` as
+``hodgmcsizer:crossings``, with these attempts. Each ran on scratch copies of
+the built netlists, none of which is kept in the repository, as a single-code
+psrr deck with seed 10, at code 7 at ss_rclow (the psrr bench's code there)
+and code 0 at ss (the bench picks code 1 with this draw, where it reads 42.47
+and 49.77 dB before and after the change):
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - ss_rclow (dB)
+     - ss (dB)
+     - verdict
+   * - earlier mirror (l 2 um)
+     - 35.80
+     - 43.04
+     - the starting point
+   * - mirror at l 4 um
+     - 37.29
+     - 45.28
+     - less than l 8 um
+   * - mirror at l 8 um
+     - 40.89
+     - 48.73
+     - taken
+   * - steered loads at l 4 um, twice as wide, with the earlier mirror
+     - 39.58
+     - 47.36
+     - loop margin 55.0 deg at ff_hot, node 2, on the mirror at l 8 um
+   * - steered loads twice as wide
+     - 33.50
+     - 42.17
+     - worse
+   * - sense pairs at l 4 um, twice as wide, on the mirror at l 8 um
+     - 40.52
+     - not run
+     - no gain
+   * - loop target 1.8 MHz, on the mirror at l 8 um
+     - 40.97
+     - 50.32
+     - 0.1 dB, with the loop margin down to 60.8 deg at ff_hot
+
+At ss_rclow the block runs at 1.14 V with ``vcm`` 0.85 V, so its loads have
+0.29 V of VSD and the largest output conductance of any corner. The direct
+part there is the mismatch of the loads' answer to ``avdd``, which the
+steered loads' mismatch and the loops' modest DC gain turn into a
+differential current. Lengthening the steered loads lowers it, but their gate
+capacitance then sits on the loops' second pole, which R3-1 keeps out of the
+loop for the 60 deg row.
 
 What is not built
 -----------------

@@ -251,8 +251,10 @@ def test_every_net_past_a_rail_is_named_with_its_level(tmp_path, levels, say):
     stdout, _ = standin_run(tmp_path, {**NORMAL, **levels})
     lines = state_lines(stdout)
     say(" ".join(lines))
-    assert len(lines) == 1
-    failing = state.read_line(lines[0])
+    # The first solve's check asks for a second, whose check fails on the same levels
+    assert len(lines) == 2 and lines[0].startswith(state.RETRY + " ") and lines[1].startswith(state.FAILED + " ")
+    assert lines[0][len(state.RETRY):] == lines[1][len(state.FAILED):]
+    failing = state.read_line(lines[1])
     assert set(failing) == {"xdut.xcore.cm1", "xdut.xcore.cm3"}
     assert float(failing["xdut.xcore.cm1"]) == pytest.approx(levels["cm1_v"])
     assert float(failing["xdut.xcore.cm3"]) == pytest.approx(levels["cm3_v"])
@@ -280,7 +282,7 @@ def standin_header(monkeypatch, tmp_path):
     """runs.run with the stand-in in place of the models and the block's cells"""
     levels = {}
 
-    def header(corner, build, order, seed=None):
+    def header(corner, build, order, seed=None, cells=None):
         values = " ".join(f"{key}={value:.6g}" for key, value in {**NORMAL, **levels}.items())
         return f".include {STANDIN}\n.param vdd={VDD:g} {values}\n"
 

@@ -121,7 +121,7 @@ def test_worst_seed_refuses_no_sample():
 def test_the_committed_report_closes_at_10_hz(say):
     # The three parts add up to the whole gain within 1% at 10 Hz, where the study is linear
     lines = [line.split() for line in REPORT.read_text().splitlines()]
-    rows = [words for words in lines if len(words) == 15 and words[2].isdigit() and words[3] == "10"]
+    rows = [words for words in lines if len(words) == 14 and words[2].isdigit() and words[3:5] == ["10", "Hz"]]
     assert len(rows) == len(cli.PATH_CORNERS), f"{REPORT} holds {len(rows)} rows at 10 Hz"
     for words in rows:
         say(f"{words[0]} seed {words[1]}: closure {words[-1]} at 10 Hz")

@@ -2,7 +2,7 @@
 
 hodgmcsizer takes a low-pass filter specification and returns a fully differential gm-C filter on SKY130. It sizes the filter from gm/ID tables measured in the kit's ngspice models, writes its netlists and testbenches from Jinja2 templates, draws its layout with Magic Tcl through the kit's device generators, and hands the result to `signoff` for DRC, LVS, extraction and the specification table over corners and mismatch. Every block uses nfet_01v8_lvt and pfet_01v8_lvt (pfet L of at least 0.35 um), cap_mim_m3_1 and poly resistors, at a 1.2 V supply.
 
-The first block is `rxlpf`, the receiver's 1.5 MHz third-order Butterworth channel-select filter. Today the repository measures the gm/ID tables and the passive spread of the kit (see `doc/tables.rst`), sizes the unit transconductor `rxlpf_gm` from them and takes it through schematic, layout and sign-off (see `doc/rxlpf_gm.rst`). It maps the Butterworth prototype onto a leapfrog ladder of units, sizes the load cells, predistorts the node capacitances and the termination cell `rxlpf_gmt` for the node losses, and runs the transistor-level `rxlpf_core` against its lcapy model (see `doc/ladder.rst`). It gives each load cell a common-mode amplifier, sets the fixed loads' gate line with the replica `rxlpf_replica`, and measures every node's common-mode loop with a loop-break bench (see `doc/rxlpf_load.rst`). The bias cell `rxlpf_bias` sets every tail current from a constant-gm beta multiplier with its start-up circuit and makes `vcm` (see `doc/rxlpf_bias.rst`), the capacitor array `rxlpf_caps` carries the 3-bit cutoff trim (see `doc/rxlpf_caps.rst`), and the top cell `rxlpf` joins them with the core on the schematic. Its ac, noise, hd3, psrr, supply and start-up benches search the trim code and measure the cutoff, the attenuation, the input-referred noise, the third harmonic, the supply rejection, the supply current and the start-up at tt, ss and ff and over mismatch (see `doc/rxlpf_benches.rst`). The sizing stage sizes the unit for the worst third harmonic that it predicts over every corner and crossing. Everything of the filter that is not built yet, and every specification row that is not met yet, stands in `signoff/pending`.
+The first block is `rxlpf`, the receiver's 1.5 MHz third-order Butterworth channel-select filter. Today the repository measures the gm/ID tables and the passive spread of the kit (see `doc/tables.rst`), sizes the unit transconductor `rxlpf_gm` from them and takes it through schematic, layout and sign-off (see `doc/rxlpf_gm.rst`). It maps the Butterworth prototype onto a leapfrog ladder of units, sizes the load cells, predistorts the node capacitances and the termination cell `rxlpf_gmt` for the node losses, and runs the transistor-level `rxlpf_core` against its lcapy model (see `doc/ladder.rst`). It gives each load cell a common-mode amplifier, sets the fixed loads' gate line with the replica `rxlpf_replica`, and measures every node's common-mode loop with a loop-break bench (see `doc/rxlpf_load.rst`). The bias cell `rxlpf_bias` sets every tail current from a constant-gm beta multiplier with its start-up circuit and makes `vcm` (see `doc/rxlpf_bias.rst`), the capacitor array `rxlpf_caps` carries the 3-bit cutoff trim (see `doc/rxlpf_caps.rst`), and the top cell `rxlpf` joins them with the core on the schematic. Its ac, noise, hd3, psrr, supply and start-up benches search the trim code and measure the cutoff, the attenuation, the input-referred noise, the third harmonic, the supply rejection, the supply current and the start-up at tt, ss and ff and over mismatch, each from the tool's operating point as a starting guess and with a check of the block's state after every operating point (see `doc/rxlpf_benches.rst`). A study deck takes the supply path apart at the worst mismatch samples, and the tool predicts the supply gain from the matched devices' sensitivities and mismatch (see `doc/rxlpf_bias.rst`). The sizing stage sizes the unit for the worst third harmonic that it predicts over every corner and crossing. Everything of the filter that is not built yet, and every specification row that is not met yet, stands in `signoff/pending`.
 
 ## Commands
 
@@ -15,7 +15,7 @@ You need the machine's tools and the SKY130 PDK under `PDK_ROOT`. Two commands s
 
 `.ci/run` installs what the build uses and calls `make test`.
 
-`make crossings` runs `make rxlpf` and then the loop-break, ac, supply, noise, hd3 (at 300 kHz and at node 1's peak), start-up benches and the psrr bench on 30 mismatch samples at every corner and crossing, and writes the committed reports `doc/reports/rxlpf_crossings.txt` and `doc/reports/rxlpf_trim.txt` (the trim study). CI does not run it.
+`make crossings` runs `make rxlpf` and then the loop-break, ac, supply, noise, hd3 (at 300 kHz and at node 1's peak), start-up benches and the psrr bench on 30 mismatch samples at every corner and crossing, and writes the committed reports `doc/reports/rxlpf_crossings.txt` and `doc/reports/rxlpf_trim.txt` (the trim study). It then runs the supply path study (`python -m hodgmcsizer supplypath specs/rxlpf.toml`): the psrr bench on the same 30 samples at ss, ss_rclow and ff_hot, and at the least of each a study deck that holds `vbn`, `vcm` and both at their operating values, into `doc/reports/rxlpf_supply_path.txt` (see `doc/rxlpf_bias.rst`). CI does not run either.
 
 The stages can also be run one at a time, each reading the files of the one before under `build/rxlpf/`:
 
@@ -34,6 +34,7 @@ python3 -m hodgmcsizer loops specs/rxlpf.toml
 python3 -m hodgmcsizer rejection specs/rxlpf.toml
 python3 -m hodgmcsizer budget specs/rxlpf.toml
 python3 -m hodgmcsizer crossings specs/rxlpf.toml
+python3 -m hodgmcsizer supplypath specs/rxlpf.toml
 ```
 
 `python3 -m hodgmcsizer build specs/rxlpf.toml` runs the stages from tables to layout in one call, as `make rxlpf` does. The benches stage writes `cmloop.sp`, `ac.sp`, `noise.sp`, `hd3.sp`, `psrr.sp`, `supply.sp`, `startup.sp` and `startup_forced.sp` into `build/rxlpf/`, and signoff runs the committed copies in `benches/`. A test fails when a pair differs, so copy a new bench over after a change. The bias stage writes `build/rxlpf/bias_report.txt`, whose committed copy is `doc/reports/rxlpf_bias.txt`. The loops stage appends the common mode at rest to the sizing report, and the rejection stage then appends the supply gain at DC that it predicts from the sensitivities and the mismatch of the matched devices at tt (see `doc/rxlpf_benches.rst`). The budget stage runs the noise bench at tt and every device's noise at the code it chose, and writes `build/rxlpf/noise_budget.txt`, whose committed copy is `doc/reports/rxlpf_noise.txt`.
