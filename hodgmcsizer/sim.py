@@ -43,6 +43,22 @@ def extract(config, cell, timeout=300):
     return netlist
 
 
+def subckt_instances(text, cell):
+    """The words of every instance line inside one subcircuit of a netlist, in netlist order"""
+    inside = False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            yield words
+
+
 def parse_figures(text, names, done):
     """Read 'name = number' lines; every name exactly once, and the end marker present"""
     if done not in text:

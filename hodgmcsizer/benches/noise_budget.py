@@ -59,18 +59,7 @@ class Part:
 
 def instances(text, cell, where):
     """Instance names and cells of one subcircuit of a schematic, in netlist order"""
-    found, inside = [], False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            found.append((keyword, words[-1].lower()))
+    found = [(words[0].lower(), words[-1].lower()) for words in sim.subckt_instances(text, cell)]
     if not found:
         raise BudgetError(f"{where}: no instances in subcircuit {cell}")
     return found

@@ -104,26 +104,17 @@ class Group:
 
 def devices(text, cell, where):
     """The transistors of one subcircuit by name"""
-    found, inside = {}, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
+    found = {}
+    for words in sim.subckt_instances(text, cell):
+        models = [k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
+        if len(models) != 1:
+            raise RejectionError(f"{where}: unread device line '{' '.join(words)[:80]}'")
+        k = models[0]
+        if "fet_" not in words[k]:
             continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == cell
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("x"):
-            models = [k for k, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
-            if len(models) != 1:
-                raise RejectionError(f"{where}: unread device line '{line.strip()[:80]}'")
-            k = models[0]
-            if "fet_" not in words[k]:
-                continue
-            if k != 5:
-                raise RejectionError(f"{where}: {words[0]} has {k - 1} nets, expected 4")
-            found[words[0]] = Device(words[0], tuple(words[1:5]), words[k], " ".join(words[k + 1:]))
+        if k != 5:
+            raise RejectionError(f"{where}: {words[0]} has {k - 1} nets, expected 4")
+        found[words[0]] = Device(words[0], tuple(words[1:5]), words[k], " ".join(words[k + 1:]))
     if not found:
         raise RejectionError(f"{where}: no transistors in subcircuit {cell}")
     return found
