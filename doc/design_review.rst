@@ -284,10 +284,10 @@ rule of DR-3.
      - 200 less 115 uVrms is not what is left for flicker noise and the loads.
      - minor
      - 164 uVrms left, the root of 200 squared less 115 squared.
-     - The noise bench measures the whole block (129.5 uVrms at tt, 155.3 at
+     - The noise bench measures the whole block (129.2 uVrms at tt, 155.0 at
        ss), and the budget stage splits it into its groups
-       (``doc/reports/rxlpf_noise.txt``): at tt the units take 62.8% of the
-       power and the loads 37.2%, and 152 uVrms are left under the row.
+       (``doc/reports/rxlpf_noise.txt``): at tt the units take 62.7% of the
+       power and the loads 37.3%, and 152 uVrms are left under the row.
 
 Review of the bias reference, vcm replica, trim steps, benches and window
 ------------------------------------------------------------------------
@@ -393,7 +393,7 @@ architecture.
      - The loop bench takes ``vcm`` and the bias from ``rxlpf_bias``.
      - ``benches/cmloop.sp`` holds ``rxlpf_bias`` and ``rxlpf_caps``, so
        rows ``cm_pm``, ``cm_ugf`` and ``cm_error`` are judged at the replica's
-       ``vcm`` (0.769 to 0.799 V at tt, ss and ff).
+       ``vcm`` (0.763 to 0.797 V at tt, ss and ff).
    * - R4-8
      - The budget's worst supply current is not at ff, 85 C.
      - The core with its replica draws 228 uA at the ss transistors with
@@ -402,8 +402,8 @@ architecture.
      - About 270 uA there, under 300 uA.
      - Rows ``idd`` and ``idd_mc`` at tt, ss and ff and over the samples;
        ``make crossings`` runs the supply bench at every crossing
-       (``doc/reports/rxlpf_crossings.txt``), where the worst is 265.9 uA at
-       ss_rclow, as the bias stage predicts (264.7 uA). The unit sized for
+       (``doc/reports/rxlpf_crossings.txt``), where the worst is 267.8 uA at
+       ss_rclow, as the bias stage predicts (266.6 uA). The unit sized for
        HD3 (R4-2) raised the current by about 12%.
 
    * - R5-1

@@ -188,7 +188,7 @@ preceded is refused.
 
 ``tests/test_block.py`` runs the psrr bench with ``runs.run`` at five hard
 draws. At ss_cold with seeds 1 and 15 and at ff_rchigh with seed 2, which had
-read -106.16, -15.02 and 25.98 dB before the starting guesses, every first
+read -15.02, -106.16 and 25.98 dB before the starting guesses, every first
 solve now finds the normal state. At ss_cold with seeds 7 and 8 the first
 solve of some analyses fails and the second passes, and the test holds each
 draw to that. The same file holds the ac bench at tt with seed 11 and the
@@ -325,9 +325,12 @@ with a hand calculation or a second simulation.
 Figures of this revision
 ------------------------
 
-The sign-off run of this revision (``signoff run signoff/rxlpf.toml``, on the
-schematic, without a layout) gave these figures. The extracted items of every
-row stay open in ``signoff/pending`` until the block is laid out.
+The sign-off run of this revision (``signoff run signoff/rxlpf.toml`` in
+``make test`` on a clean clone, on the schematic, without a layout) gave these
+figures. The extracted items of every row stay open in ``signoff/pending``
+until the block is laid out. The psrr samples are ngspice's seeds 1 to 30, so
+sample 10 is the draw that ``make crossings`` and the supply path study name
+seed 10.
 
 .. list-table::
    :header-rows: 1
@@ -341,46 +344,52 @@ row stay open in ``signoff/pending`` until the block is laid out.
      - worst of 30 samples at tt
    * - ``f3db``, ``f3db_mc``
      - 1.35 to 1.65 MHz
-     - 1.5303
-     - 1.5644
-     - 1.5513
-     - 1.4444 (sample 14) and 1.5576 (sample 11)
+     - 1.5294
+     - 1.5652
+     - 1.5493
+     - 1.5156 (sample 2) and 1.5536 (sample 19)
    * - ``stopband``, ``stopband_mc``
      - at least 25 dB
-     - 28.11
-     - 27.27
-     - 27.86
-     - 27.72 (sample 11)
+     - 28.12
+     - 27.26
+     - 27.89
+     - 27.80 (sample 17)
    * - ``noise``, ``noise_mc``
      - at most 200 uVrms
-     - 129.45
-     - 155.33
-     - 102.21
-     - 134.94 (sample 27)
+     - 129.16
+     - 155.01
+     - 101.97
+     - 129.96 (sample 7)
    * - ``hd3``, ``hd3_mc``
      - at most -40 dBc
-     - -53.47
-     - -54.45
-     - -50.48
-     - -51.88 (sample 3)
+     - -53.39
+     - -54.57
+     - -50.33
+     - -52.47 (sample 2)
    * - ``idd``, ``idd_mc``
      - at most 300 uA
-     - 192.46
-     - 185.14
-     - 195.57
-     - 217.31 (sample 10)
+     - 191.86
+     - 185.23
+     - 194.60
+     - 200.83 (sample 10)
    * - ``psrr``
      - at least 40 dB
-     - 47.97
-     - 42.47
-     - 50.03
+     - 55.81
+     - 49.77
+     - 57.21
      - least of 30 samples at each corner (sample 10 at each)
    * - ``gain`` (stretch)
      - -0.5 to 0.5 dB
-     - +0.011
-     - -0.141
-     - +0.065
+     - +0.015
+     - -0.129
+     - +0.064
      - not a row over mismatch
+
+The loop rows give at least 74.9 deg of margin and 936 kHz at tt, ss and ff,
+and 75.1 deg and 1167 kHz over the samples, with a static error of at most
+17.1 mV in size (sample 10). Every start-up case ends within 0.0001 of its
+operating point, with ``vcm`` at 1.0000 of its own and every node pair within
+0.26 mV of ``vcm``, and the forced start settles in at most 0.996 us.
 
 At the four crossings (``make crossings``, ``doc/reports/rxlpf_crossings.txt``,
 run on this revision) the cutoff lies from 1.4617 to 1.5453 MHz, the noise at

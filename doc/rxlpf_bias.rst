@@ -183,7 +183,8 @@ resistance of ``vcm`` to the sum of the string, the pair device's 1/gm and the
 tail copy's resistance within 15%, and the injector to no current at every
 corner. ``tests/test_block.py`` runs the supply bench at tt and finds
 ``vcm`` in the whole block within 5 mV of the cell alone, and the block's
-current within 10% of the prediction (192.46 uA against 192.49 uA).
+current within 10% of the prediction (191.86 uA against 192.08 uA in the
+clean-clone run of this revision).
 
 Start-up
 --------
