@@ -446,6 +446,7 @@ def cmd_supplypath(design):
     work = out / "supply_path"
     print(f"running ngspice: {psrr_bench.BENCH} on seeds {CROSSING_SEEDS[0]} to {CROSSING_SEEDS[-1]} at "
           f"{', '.join(PATH_CORNERS)}", flush=True)
+
     def sample(corner, seed):
         found = psrr_sample(psrr_deck, corner, out, work / "psrr" / f"{corner.name}_seed{seed}", order, seed)
         return None if found is None else found["psrr_db"]

@@ -10,8 +10,9 @@
 {% macro nodesets(state) %}
 * Starting guesses of the operating point, from the sizing record at tt. After each operating point
 * the control script checks that these nets lie within {{ "%g" % (state.rail_v * 1e3) }} mV of the rails and every node pair's
-* common mode within {{ "%g" % (state.common_mode_v * 1e3) }} mV of vcm, and a failed check prints the state and quits. A let
-* on a missing vector fails and keeps the value before it, so a missing net reads 1e9 and fails.
+* common mode within {{ "%g" % (state.common_mode_v * 1e3) }} mV of vcm. A failed check solves once more, and a second failure
+* prints the state and quits. A let on a missing vector fails and keeps the value before it, so a
+* missing net reads 1e9 and fails.
 {% for net, value in state.guesses %}
 .nodeset v({{ net }})={{ "%.3f" % value }}
 {% endfor %}
