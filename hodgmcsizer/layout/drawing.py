@@ -44,6 +44,17 @@ class Instance:
 
 
 @dataclass
+class Use:
+    """A placed sub-cell: its origin at (x, y), flipped left to right with flip"""
+
+    name: str
+    cell: str
+    x: float
+    y: float
+    flip: bool = False
+
+
+@dataclass
 class Label:
     name: str
     layer: str
@@ -54,6 +65,7 @@ class Label:
 class Drawing:
     cell: str
     instances: list = field(default_factory=list)
+    uses: list = field(default_factory=list)
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
 
@@ -83,6 +95,15 @@ MCON = 0.17
 SPACE = 0.14
 
 
+# The pfet generator adds its n-well's enclosure of the diffusion (0.18 um) and moves the gate
+# pad 0.045 um further out: offsets of the diffusion from the box origin, with the gate on top
+# and at the bottom, and of the pad's edges from the diffusion
+MOS_KINDS = {
+    "nfet": {"dx": 0.0, "dy_top": 0.13, "dy_bottom": 0.44, "pad": (0.16, 0.39), "margin_y": 0.57},
+    "pfet": {"dx": 0.18, "dy_top": 0.31, "dy_bottom": 0.5, "pad": (0.205, 0.435), "margin_y": 0.81},
+}
+
+
 @dataclass
 class Mos:
     """One generator transistor: bounding box origin and fingers"""
@@ -93,34 +114,44 @@ class Mos:
     l: float
     nf: int
     gate_top: bool
+    kind: str = "nfet"
+
+    @property
+    def shape(self):
+        return MOS_KINDS[self.kind]
 
     @property
     def pitch(self):
         return self.l + MOS_CONTACT_PITCH
 
     @property
+    def diff_x(self):
+        return self.x + self.shape["dx"], self.x + self.shape["dx"] + self.nf * self.pitch + 2 * MOS_EDGE
+
+    @property
     def width(self):
-        return self.nf * self.pitch + 2 * MOS_EDGE
+        return self.nf * self.pitch + 2 * MOS_EDGE + 2 * self.shape["dx"]
 
     @property
     def height(self):
-        return self.w + MOS_POLY_END + MOS_GATE_CONTACT
+        return self.w + self.shape["margin_y"]
 
     @property
     def diff_y(self):
-        bottom = self.y + (MOS_POLY_END if self.gate_top else MOS_GATE_CONTACT)
+        bottom = self.y + (self.shape["dy_top"] if self.gate_top else self.shape["dy_bottom"])
         return bottom, bottom + self.w
 
     def column_x(self, k):
-        return self.x + MOS_EDGE + k * self.pitch
+        return self.diff_x[0] + MOS_EDGE + k * self.pitch
 
     def gate_pad(self, i):
-        x0 = self.x + 2 * MOS_EDGE + i * self.pitch + 0.02
+        x0 = self.diff_x[0] + 2 * MOS_EDGE + i * self.pitch + 0.02
         x1 = x0 + self.l - 0.04
         d0, d1 = self.diff_y
+        near, far = self.shape["pad"]
         if self.gate_top:
-            return x0, d1 + 0.16, x1, d1 + 0.39
-        return x0, d0 - 0.39, x1, d0 - 0.16
+            return x0, d1 + near, x1, d1 + far
+        return x0, d0 - far, x1, d0 - near
 
 
 @dataclass

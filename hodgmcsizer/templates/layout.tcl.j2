@@ -11,6 +11,15 @@ magic::gencell sky130::{{ inst.device }} {{ inst.name }} {% for key, value in in
 load {{ drawing.cell }}
 {% endfor %}
 
+{% if drawing.uses %}
+# Sub-cells, read from the .mag files beside this script
+{% for use in drawing.uses %}
+box {{ "%.3f" % use.x }}um {{ "%.3f" % use.y }}um {{ "%.3f" % use.x }}um {{ "%.3f" % use.y }}um
+getcell {{ use.cell }}{{ " h" if use.flip else "" }} child 0 0
+identify {{ use.name }}
+{% endfor %}
+
+{% endif %}
 # Wiring
 {% for rect in drawing.rects %}
 box {{ "%.3f" % rect.x0 }}um {{ "%.3f" % rect.y0 }}um {{ "%.3f" % rect.x1 }}um {{ "%.3f" % rect.y1 }}um
