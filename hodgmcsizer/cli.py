@@ -36,7 +36,7 @@ from .corners import CornerError
 from .kit import KitError
 from .distortion import DistortionError
 from .ladder import LadderError
-from .layout import magic
+from .layout import area, magic
 from .layout.drawing import LayoutError
 from .measure import MeasureError
 from .nodes import NodeError
@@ -480,6 +480,38 @@ def cmd_layout(design):
         print(f"wrote {script} and {gds}")
 
 
+# Cells of the block whose transistors lie under the capacitor array, and the cells they place
+AREA_CELLS = ("rxlpf_gm", "rxlpf_gmt", "rxlpf_load1", "rxlpf_load2", "rxlpf_load3", "rxlpf_replica", "rxlpf_core",
+              "rxlpf_bias")
+AREA_BLOCK = ("rxlpf_core", "rxlpf_bias")
+
+
+def cmd_area(design):
+    """Each cell's drawn area and devices against the area budget, into the sizing report"""
+    out = build_dir(design)
+    cells = []
+    for name in AREA_CELLS:
+        schematic = out / f"{name}.spice"
+        if not schematic.is_file():
+            raise LayoutError(f"no schematic {schematic}; run the netlist stage first")
+        print(f"reading {out / (name + '.gds')} with klayout", flush=True)
+        cells.append(area.cell_area(name, out / f"{name}.gds", schematic.read_text()))
+    text = area.describe(cells, AREA_BLOCK, area.array_budget(design.path), limit(design, "area", "max"),
+                         f"python -m hodgmcsizer area {design.path}")
+    report = out / "sizing_report.txt"
+    report.write_text(area.insert(report.read_text(), text, cmloop.REST_TITLE))
+    print(text)
+    print(f"wrote the drawn areas into {report}")
+
+
+def cmd_pictures(design):
+    """A picture of every drawn cell from its GDS, into doc/pictures"""
+    out = build_dir(design)
+    for name in AREA_CELLS:
+        png = area.picture(out / f"{name}.gds", Path("doc/pictures") / f"{name}.png")
+        print(f"wrote {png}")
+
+
 def cmd_core(design):
     out = build_dir(design)
     record = nodes.read(out / "ladder.json")
@@ -544,7 +576,7 @@ def cmd_budget(design):
 
 
 STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder, "bias": cmd_bias,
-          "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core,
+          "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "area": cmd_area, "pictures": cmd_pictures, "op": cmd_op, "core": cmd_core,
           "benches": cmd_benches, "loops": cmd_loops, "rejection": cmd_rejection,
           "crossings": cmd_crossings, "budget": cmd_budget, "supplypath": cmd_supplypath}
 BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
