@@ -6,6 +6,7 @@ from pathlib import Path
 
 from .. import kit
 from ..cells import gm
+from ..cells import load, load_layout
 from ..render import render
 from .drawing import LayoutError
 
@@ -13,6 +14,7 @@ from .drawing import LayoutError
 PLACERS = {
     "rxlpf_gm": (gm.gm_from_dict, gm.place),
     "rxlpf_gmt": (gm.gm_from_dict, gm.place),
+    **{f"rxlpf_load{node}": (load.load_from_dict, load_layout.place) for node in (1, 2, 3)},
 }
 
 

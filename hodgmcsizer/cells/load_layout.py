@@ -1,0 +1,276 @@
+"""Layouts of the load cells rxlpf_load1 to rxlpf_load3: one placer for every node
+
+Rows bottom up, each centred on the cell's axis x = 0 with a dummy at both ends:
+
+- two rows of sense-tail nfets, A B over B A, so that each side's tail has its centroid on the axis;
+- the sense row, Vp Ap An Vn: the node-side pair and the vcm-side pair each centred on the axis;
+- the row of the amplifier's pfets and the steered pfets (all of one size): the steered pfets of the
+  two sides mirrored and centred, XN, XM and XD in mirror pairs between them;
+- the rows of the fixed pfets, each row mirrored and centred, A B B A B A A B and its exchange.
+
+The p side (A) and the n side (B) of every node are mirror images about x = 0. Every net runs on a
+met2 bus across the whole cell in each row it reaches, and met1 trunks in the gutters beside the
+rows join the buses of one net, outp's and tp's on the left where outn's and tn's are on the right.
+Each port is labelled once, on one of its buses.
+"""
+
+from dataclasses import dataclass
+
+from .. import kit
+from ..layout import rows
+from ..layout.drawing import WIRE, Drawing, LayoutError, Mos, Rect, check_wires
+from .load import LoadSizes
+
+PORTS = ("outp", "outn", "vcm", "cmo", "vsteer", "vbp", "vbn", "avdd", "avss")
+SIDE = {"A": "p", "B": "n"}
+OTHER = {"outp": "outn", "outn": "outp", "tp": "tn", "tn": "tp"}
+# Source and drain buses nearest the devices first, and gate buses, in the order a row takes those it needs
+SD_ORDER = ("avdd", "avss", "tp", "tn", "na", "cmo", "outp", "outn")
+GATE_ORDER = ("vbn", "vcm", "outp", "outn", "na", "cmo", "vsteer", "vbp")
+# Trunks on the left, from the rows outwards; the right side has the mirror image with p and n exchanged
+TRUNKS = ("avdd", "avss", "vbp", "vbn", "na", "cmo", "outp", "outn", "tp", "tn")
+GUTTER = 0.6
+EDGE = 0.4
+NFET_TO_PFET = 1.0
+# Amplifier groups in the symmetric row: the letters stand for these devices
+AMP = {"N": "XN", "M": "XM", "K": "XD"}
+FINGER_CHOICES = (1, 2, 4)
+
+
+@dataclass
+class Band:
+    """One row to place: its units, orientation and buses"""
+
+    units: list
+    gate_top: bool
+    sd_nets: list
+    gate_nets: list
+
+    @property
+    def kind(self):
+        return self.units[0].kind
+
+    @property
+    def width(self):
+        return rows.row_width(self.units)
+
+
+@dataclass(frozen=True)
+class Plan:
+    """Fingers of each fixed unit and the rows they take"""
+
+    fixed_nf: int
+    fixed_rows: int
+
+
+class Namer:
+    def __init__(self):
+        self.counts = {}
+
+    def __call__(self, prefix):
+        n = self.counts.get(prefix, 0)
+        self.counts[prefix] = n + 1
+        return f"{prefix}{n}"
+
+
+def nets_in(units, gate):
+    found = set()
+    for unit in units:
+        if unit.dummy:
+            found.add(rows.SUPPLY[unit.kind])
+        elif gate:
+            found.add(unit.gate)
+        else:
+            found.update(unit.columns())
+    return found
+
+
+def band(units, gate_top, sd_first=()):
+    """A row with the buses its units need, sd_first nearest the devices after the supply"""
+    sd = nets_in(units, False) | {rows.SUPPLY[units[0].kind]}
+    order = [rows.SUPPLY[units[0].kind]] + [net for net in sd_first if net in sd]
+    order += [net for net in SD_ORDER if net in sd and net not in order]
+    gates = nets_in(units, True) - {rows.SUPPLY[units[0].kind]}
+    return Band(units, gate_top, order, [net for net in GATE_ORDER if net in gates])
+
+
+def units_of(letters, make, dummy):
+    """Units of an order, left to right; a unit right of the axis with an odd finger count is mirrored"""
+    units = []
+    middle = (len(letters) - 1) / 2
+    for k, letter in enumerate(letters):
+        unit = dummy() if letter == "D" else make(letter)
+        unit.drain_first = k > middle and unit.nf % 2 == 1
+        units.append(unit)
+    return units
+
+
+def fixed_bands(sizes, plan, name):
+    per_side = sizes.fixed_fingers // plan.fixed_nf
+    bands = []
+    for r, letters in enumerate(rows.mirrored_order(per_side, plan.fixed_rows)):
+        def make(letter):
+            side = SIDE[letter]
+            return rows.Unit(name(f"XF{side}"), "pfet", sizes.fixed_w, sizes.fixed_l, plan.fixed_nf,
+                             drain=f"out{side}", gate="vbp", source="avdd")
+
+        def dummy():
+            return rows.Unit(name("XDUMF"), "pfet", sizes.fixed_w, sizes.fixed_l, 1, dummy=True)
+
+        # Alternate rows put the other side's bus nearer, so that both sides see the same wiring
+        first = ("outp", "outn") if r % 2 == 0 else ("outn", "outp")
+        bands.append(band(units_of(letters, make, dummy), True, first))
+    return bands
+
+
+def amp_band(sizes, name):
+    groups = {"N": sizes.amp_fingers, "M": sizes.mirror_fingers, "K": sizes.diode_fingers}
+    letters = rows.symmetric_row(sizes.steered_fingers, {k: v for k, v in groups.items() if v})
+
+    def make(letter):
+        if letter in SIDE:
+            side = SIDE[letter]
+            return rows.Unit(name(f"XS{side}"), "pfet", sizes.steered_w, sizes.steered_l, 1,
+                             drain=f"out{side}", gate="vsteer", source="avdd")
+        drain, gate = {"N": ("na", "na"), "M": ("cmo", "na"), "K": ("cmo", "cmo")}[letter]
+        return rows.Unit(name(AMP[letter]), "pfet", sizes.steered_w, sizes.steered_l, 1,
+                         drain=drain, gate=gate, source="avdd")
+
+    def dummy():
+        return rows.Unit(name("XDUMS"), "pfet", sizes.steered_w, sizes.steered_l, 1, dummy=True)
+
+    return band(units_of(letters, make, dummy), True, ("na", "cmo"))
+
+
+def sense_band(sizes, name):
+    """Vp Ap An Vn: the pairs against vcm and the node's sides, each pair centred"""
+    def make(letter):
+        pair, side = letter[0], letter[1]
+        drain, gate = ("na", f"out{side}") if pair == "A" else ("cmo", "vcm")
+        return rows.Unit(f"X{pair}{side}", "nfet", sizes.sense_w, sizes.sense_l, 1,
+                         drain=drain, gate=gate, source=f"t{side}")
+
+    def dummy():
+        return rows.Unit(name("XDUMV"), "nfet", sizes.sense_w, sizes.sense_l, 1, dummy=True)
+
+    return band(units_of(["D", "Vp", "Ap", "An", "Vn", "D"], make, dummy), False, ("tp", "tn"))
+
+
+def tail_orders(count):
+    """The tails of the two sides: mirrored rows, two when the count allows each side's centroid on the axis"""
+    for n_rows in (2, 1, 4):
+        try:
+            return rows.mirrored_order(count, n_rows)
+        except LayoutError:
+            continue
+    # Too few to centre: the two sides side by side, still mirror images
+    half = ["A" if k % 2 == 0 else "B" for k in range(2 * count)]
+    return [["D"] + half + ["D"]]
+
+
+def tail_bands(sizes, name):
+    bands = []
+    for r, letters in enumerate(tail_orders(sizes.sense_tail_fingers)):
+        def make(letter):
+            side = SIDE[letter]
+            return rows.Unit(name(f"XT{side}"), "nfet", sizes.tail_w, sizes.tail_l, 1,
+                             drain=f"t{side}", gate="vbn", source="avss")
+
+        def dummy():
+            return rows.Unit(name("XDUMT"), "nfet", sizes.tail_w, sizes.tail_l, 1, dummy=True)
+
+        first = ("tp", "tn") if r % 2 == 0 else ("tn", "tp")
+        bands.append(band(units_of(letters, make, dummy), False, first))
+    return bands
+
+
+def bands_of(sizes, plan):
+    """Every row, bottom up"""
+    name = Namer()
+    return tail_bands(sizes, name) + [sense_band(sizes, name), amp_band(sizes, name)] + fixed_bands(sizes, plan, name)
+
+
+def plans(sizes):
+    """Every way of cutting the fixed pfets into units and rows that keeps each row mirrored and centred"""
+    found = []
+    for nf in FINGER_CHOICES:
+        if sizes.fixed_fingers % nf:
+            continue
+        per_side = sizes.fixed_fingers // nf
+        for n_rows in range(1, per_side + 1):
+            if per_side % n_rows:
+                continue
+            try:
+                rows.mirrored_order(per_side, n_rows)
+            except LayoutError:
+                continue
+            found.append(Plan(nf, n_rows))
+    if not found:
+        raise LayoutError(f"{sizes.cell}: no mirrored rows hold {sizes.fixed_fingers} fixed pfets a side")
+    return found
+
+
+def draw(sizes: LoadSizes, plan: Plan, cell):
+    bands = bands_of(sizes, plan)
+    drawing = Drawing(cell)
+    half = max(b.width for b in bands) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
+    trunk_x = [half + GUTTER + k * rows.BUS_PITCH for k in range(len(TRUNKS))]
+    edge = trunk_x[-1] + WIRE / 2 + EDGE
+    span = (-edge, edge)
+
+    placed = []
+    y = 0.0
+    for k, b in enumerate(bands):
+        if k:
+            y = placed[-1].y1 + (NFET_TO_PFET if b.kind != bands[k - 1].kind else rows.ROW_GAP)
+        placed.append(rows.place_row(drawing, b.units, -b.width / 2, y, b.gate_top, b.sd_nets, b.gate_nets, span))
+
+    # Trunks: each net with buses in more than one place, on both sides of the rows
+    for k, net in enumerate(TRUNKS):
+        if sum(len(row.bus_ys(net)) for row in placed) < 2:
+            continue
+        rows.trunk(drawing, net, -trunk_x[k], placed)
+        rows.trunk(drawing, OTHER.get(net, net), trunk_x[k], placed)
+
+    # Ports: one label on one bus of each, the bus across the whole cell
+    for port in PORTS:
+        row = next((row for row in reversed(placed) if row.bus_ys(port)), None)
+        if row is None:
+            raise LayoutError(f"{cell}: no bus of port {port}")
+        y = row.bus_ys(port)[0]
+        drawing.label(port, Rect("metal2", span[0], y - WIRE / 2, span[1], y + WIRE / 2, port))
+    return drawing
+
+
+def extent(drawing):
+    rects = drawing.rects
+    return (min(r.x0 for r in rects), min(r.y0 for r in rects), max(r.x1 for r in rects), max(r.y1 for r in rects))
+
+
+def choose(sizes: LoadSizes, cell):
+    """The plan whose cell is nearest a square, the smaller area first among equals"""
+    scored = []
+    for plan in plans(sizes):
+        x0, y0, x1, y1 = extent(draw(sizes, plan, cell))
+        w, h = x1 - x0, y1 - y0
+        scored.append((max(w, h) ** 2, w * h, plan.fixed_nf, plan))
+    return min(scored, key=lambda item: item[:3])[3]
+
+
+def place(sizes: LoadSizes, kit_name="sky130", cell=None, plan=None):
+    """Place and wire one load cell, its two sides mirrored about x = 0"""
+    kit.check_kit(kit_name)
+    sizes.check()
+    cell = cell or sizes.cell
+    if cell != sizes.cell:
+        raise LayoutError(f"the sizes of {sizes.cell} do not draw {cell}")
+    plan = plan or choose(sizes, cell)
+    drawing = draw(sizes, plan, cell)
+    check_wires(drawing)
+    return drawing
+
+
+def mos_of(inst):
+    p = inst.params
+    kind = "pfet" if inst.device == rows.PFET else "nfet"
+    return Mos(inst.x, inst.y, p["w"], p["l"], p["nf"], bool(p["topc"]), kind)
