@@ -18,7 +18,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..layout import rows
-from ..layout.drawing import WIRE, Drawing, LayoutError, Mos, Rect, check_wires
+from ..layout.drawing import WIRE, Drawing, LayoutError, check_wires, via1
 from .load import LoadSizes
 
 PORTS = ("outp", "outn", "vcm", "cmo", "vsteer", "vbp", "vbn", "avdd", "avss")
@@ -30,7 +30,7 @@ GATE_ORDER = ("vbn", "vcm", "outp", "outn", "na", "cmo", "vsteer", "vbp")
 # Trunks on the left, from the rows outwards; the right side has the mirror image with p and n exchanged
 TRUNKS = ("avdd", "avss", "vbp", "vbn", "na", "cmo", "outp", "outn", "tp", "tn")
 GUTTER = 0.6
-EDGE = 0.4
+RING_GAP = 0.6
 NFET_TO_PFET = 1.0
 # Amplifier groups in the symmetric row: the letters stand for these devices
 AMP = {"N": "XN", "M": "XM", "K": "XD"}
@@ -85,13 +85,16 @@ def nets_in(units, gate):
     return found
 
 
-def band(units, gate_top, sd_first=()):
-    """A row with the buses its units need, sd_first nearest the devices after the supply"""
-    sd = nets_in(units, False) | {rows.SUPPLY[units[0].kind]}
-    order = [rows.SUPPLY[units[0].kind]] + [net for net in sd_first if net in sd]
+def band(units, gate_top, sd_first=(), gate_first=()):
+    """A row with the buses its units need, those named first nearest the devices"""
+    supply = rows.SUPPLY[units[0].kind]
+    sd = nets_in(units, False) | {supply}
+    order = [net for net in (*sd_first, supply) if net in sd]
     order += [net for net in SD_ORDER if net in sd and net not in order]
-    gates = nets_in(units, True) - {rows.SUPPLY[units[0].kind]}
-    return Band(units, gate_top, order, [net for net in GATE_ORDER if net in gates])
+    gates = nets_in(units, True) - {supply}
+    gate_order = [net for net in gate_first if net in gates]
+    gate_order += [net for net in GATE_ORDER if net in gates and net not in gate_order]
+    return Band(units, gate_top, order, gate_order)
 
 
 def units_of(letters, make, dummy):
@@ -117,8 +120,9 @@ def fixed_bands(sizes, plan, name):
         def dummy():
             return rows.Unit(name("XDUMF"), "pfet", sizes.fixed_w, sizes.fixed_l, 1, dummy=True)
 
-        # Alternate rows put the other side's bus nearer, so that both sides see the same wiring
-        first = ("outp", "outn") if r % 2 == 0 else ("outn", "outp")
+        # The avdd bus shields the two sides' buses from each other; alternate rows put the
+        # other side nearer, so that both sides see the same wiring
+        first = ("outp", "avdd", "outn") if r % 2 == 0 else ("outn", "avdd", "outp")
         bands.append(band(units_of(letters, make, dummy), True, first))
     return bands
 
@@ -139,7 +143,7 @@ def amp_band(sizes, name):
     def dummy():
         return rows.Unit(name("XDUMS"), "pfet", sizes.steered_w, sizes.steered_l, 1, dummy=True)
 
-    return band(units_of(letters, make, dummy), True, ("na", "cmo"))
+    return band(units_of(letters, make, dummy), True, ("outp", "avdd", "outn"))
 
 
 def sense_band(sizes, name):
@@ -153,7 +157,8 @@ def sense_band(sizes, name):
     def dummy():
         return rows.Unit(name("XDUMV"), "nfet", sizes.sense_w, sizes.sense_l, 1, dummy=True)
 
-    return band(units_of(["D", "Vp", "Ap", "An", "Vn", "D"], make, dummy), False, ("tp", "tn"))
+    return band(units_of(["D", "Vp", "Ap", "An", "Vn", "D"], make, dummy), False, ("avss", "tp", "tn"),
+                ("outp", "vcm", "outn"))
 
 
 def tail_orders(count):
@@ -179,7 +184,7 @@ def tail_bands(sizes, name):
         def dummy():
             return rows.Unit(name("XDUMT"), "nfet", sizes.tail_w, sizes.tail_l, 1, dummy=True)
 
-        first = ("tp", "tn") if r % 2 == 0 else ("tn", "tp")
+        first = ("avss", "tp", "tn") if r % 2 == 0 else ("avss", "tn", "tp")
         bands.append(band(units_of(letters, make, dummy), False, first))
     return bands
 
@@ -215,30 +220,38 @@ def draw(sizes: LoadSizes, plan: Plan, cell):
     drawing = Drawing(cell)
     half = max(b.width for b in bands) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
     trunk_x = [half + GUTTER + k * rows.BUS_PITCH for k in range(len(TRUNKS))]
-    edge = trunk_x[-1] + WIRE / 2 + EDGE
-    span = (-edge, edge)
+    inner = trunk_x[-1] + WIRE / 2
+    ring_x = inner + RING_GAP
+    edge = ring_x + rows.TAP
+    span = (-inner, inner)
 
+    # Rows bottom up above the ring
     placed = []
-    y = 0.0
+    y = rows.TAP + RING_GAP
     for k, b in enumerate(bands):
         if k:
             y = placed[-1].y1 + (NFET_TO_PFET if b.kind != bands[k - 1].kind else rows.ROW_GAP)
         placed.append(rows.place_row(drawing, b.units, -b.width / 2, y, b.gate_top, b.sd_nets, b.gate_nets, span))
+    top = placed[-1].y1 + RING_GAP + rows.TAP
 
-    # Trunks: each net with buses in more than one place, on both sides of the rows
+    # Trunks of each net with buses in more than one place, on both sides of the rows
     for k, net in enumerate(TRUNKS):
         if sum(len(row.bus_ys(net)) for row in placed) < 2:
             continue
         rows.trunk(drawing, net, -trunk_x[k], placed)
         rows.trunk(drawing, OTHER.get(net, net), trunk_x[k], placed)
 
-    # Ports: one label on one bus of each, the bus across the whole cell
+    # Ports: one bus of each runs on over the ring to the cell's edges and carries the label
     for port in PORTS:
         row = next((row for row in reversed(placed) if row.bus_ys(port)), None)
         if row is None:
             raise LayoutError(f"{cell}: no bus of port {port}")
         y = row.bus_ys(port)[0]
-        drawing.label(port, Rect("metal2", span[0], y - WIRE / 2, span[1], y + WIRE / 2, port))
+        drawing.label(port, drawing.add("metal2", -edge, y - WIRE / 2, edge, y + WIRE / 2, port))
+        if port == "avss":
+            for x in (-ring_x - rows.TAP / 2, ring_x + rows.TAP / 2):
+                via1(drawing, x, y, port)
+    rows.tap_ring(drawing, -edge, 0.0, edge, top, "avss")
     return drawing
 
 
@@ -268,9 +281,3 @@ def place(sizes: LoadSizes, kit_name="sky130", cell=None, plan=None):
     drawing = draw(sizes, plan, cell)
     check_wires(drawing)
     return drawing
-
-
-def mos_of(inst):
-    p = inst.params
-    kind = "pfet" if inst.device == rows.PFET else "nfet"
-    return Mos(inst.x, inst.y, p["w"], p["l"], p["nf"], bool(p["topc"]), kind)
