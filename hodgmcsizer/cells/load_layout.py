@@ -2,8 +2,9 @@
 
 Rows bottom up, each centred on the cell's axis x = 0 with a dummy at both ends:
 
-- two rows of sense-tail nfets, A B over B A, so that each side's tail has its centroid on the axis;
-- the sense row, Vp Ap An Vn: the node-side pair and the vcm-side pair each centred on the axis;
+- two rows of sense-tail nfets, A B over B A, so that each side's tail has its centroid on the axis,
+  the top one with the sense quad Vp Ap An Vn in its middle, which centres the node-side pair and
+  the vcm-side pair alike;
 - the row of the amplifier's pfets and the steered pfets (all of one size): the steered pfets of the
   two sides mirrored and centred, XN, XM and XD in mirror pairs between them;
 - the rows of the fixed pfets, each row mirrored and centred, A B B A B A A B and its exchange.
@@ -23,6 +24,7 @@ from .load import LoadSizes
 
 PORTS = ("outp", "outn", "vcm", "cmo", "vsteer", "vbp", "vbn", "avdd", "avss")
 SIDE = {"A": "p", "B": "n"}
+SENSE = ["Vp", "Ap", "An", "Vn"]
 OTHER = {"outp": "outn", "outn": "outp", "tp": "tn", "tn": "tp"}
 # Source and drain buses nearest the devices first, and gate buses, in the order a row takes those it needs
 SD_ORDER = ("avdd", "avss", "tp", "tn", "na", "cmo", "outp", "outn")
@@ -35,6 +37,7 @@ NFET_TO_PFET = 1.0
 # Amplifier groups in the symmetric row: the letters stand for these devices
 AMP = {"N": "XN", "M": "XM", "K": "XD"}
 FINGER_CHOICES = (1, 2, 4)
+SQUARE_SLACK = 1.05
 
 
 @dataclass
@@ -146,21 +149,6 @@ def amp_band(sizes, name):
     return band(units_of(letters, make, dummy), True, ("outp", "avdd", "outn"))
 
 
-def sense_band(sizes, name):
-    """Vp Ap An Vn: the pairs against vcm and the node's sides, each pair centred"""
-    def make(letter):
-        pair, side = letter[0], letter[1]
-        drain, gate = ("na", f"out{side}") if pair == "A" else ("cmo", "vcm")
-        return rows.Unit(f"X{pair}{side}", "nfet", sizes.sense_w, sizes.sense_l, 1,
-                         drain=drain, gate=gate, source=f"t{side}")
-
-    def dummy():
-        return rows.Unit(name("XDUMV"), "nfet", sizes.sense_w, sizes.sense_l, 1, dummy=True)
-
-    return band(units_of(["D", "Vp", "Ap", "An", "Vn", "D"], make, dummy), False, ("avss", "tp", "tn"),
-                ("outp", "vcm", "outn"))
-
-
 def tail_orders(count):
     """The tails of the two sides: mirrored rows, two when the count allows each side's centroid on the axis"""
     for n_rows in (2, 1, 4):
@@ -173,26 +161,43 @@ def tail_orders(count):
     return [["D"] + half + ["D"]]
 
 
-def tail_bands(sizes, name):
+def nfet_bands(sizes, name):
+    """The tails' mirrored rows, the sense quad Vp Ap An Vn in the middle of the top one
+
+    The quad centres the node-side pair and the vcm-side pair alike; the other tail rows hold
+    dummies of the sense devices' size there, so that the tails stand in the same columns.
+    """
     bands = []
     for r, letters in enumerate(tail_orders(sizes.sense_tail_fingers)):
+        inner = letters[1:-1]
+        half = len(inner) // 2
+        middle = SENSE if r == 0 else ["d"] * len(SENSE)
+
         def make(letter):
-            side = SIDE[letter]
-            return rows.Unit(name(f"XT{side}"), "nfet", sizes.tail_w, sizes.tail_l, 1,
-                             drain=f"t{side}", gate="vbn", source="avss")
+            if letter in SIDE:
+                side = SIDE[letter]
+                return rows.Unit(name(f"XT{side}"), "nfet", sizes.tail_w, sizes.tail_l, 1,
+                                 drain=f"t{side}", gate="vbn", source="avss")
+            if letter == "d":
+                return rows.Unit(name("XDUMV"), "nfet", sizes.sense_w, sizes.sense_l, 1, dummy=True)
+            pair, side = letter
+            drain, gate = ("na", f"out{side}") if pair == "A" else ("cmo", "vcm")
+            return rows.Unit(f"X{pair}{side}", "nfet", sizes.sense_w, sizes.sense_l, 1,
+                             drain=drain, gate=gate, source=f"t{side}")
 
         def dummy():
             return rows.Unit(name("XDUMT"), "nfet", sizes.tail_w, sizes.tail_l, 1, dummy=True)
 
+        order = ["D"] + inner[:half] + middle + inner[half:] + ["D"]
         first = ("avss", "tp", "tn") if r % 2 == 0 else ("avss", "tn", "tp")
-        bands.append(band(units_of(letters, make, dummy), False, first))
-    return bands
+        bands.append(band(units_of(order, make, dummy), False, first, ("outp", "vcm", "outn")))
+    return bands[::-1]
 
 
 def bands_of(sizes, plan):
     """Every row, bottom up"""
     name = Namer()
-    return tail_bands(sizes, name) + [sense_band(sizes, name), amp_band(sizes, name)] + fixed_bands(sizes, plan, name)
+    return nfet_bands(sizes, name) + [amp_band(sizes, name)] + fixed_bands(sizes, plan, name)
 
 
 def plans(sizes):
@@ -215,29 +220,50 @@ def plans(sizes):
     return found
 
 
-def draw(sizes: LoadSizes, plan: Plan, cell):
-    bands = bands_of(sizes, plan)
-    drawing = Drawing(cell)
-    half = max(b.width for b in bands) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
-    trunk_x = [half + GUTTER + k * rows.BUS_PITCH for k in range(len(TRUNKS))]
-    inner = trunk_x[-1] + WIRE / 2
-    ring_x = inner + RING_GAP
-    edge = ring_x + rows.TAP
-    span = (-inner, inner)
-
-    # Rows bottom up above the ring
+def place_rows(drawing, bands, span):
+    """Rows bottom up above the ring, each centred on the axis"""
     placed = []
     y = rows.TAP + RING_GAP
     for k, b in enumerate(bands):
         if k:
             y = placed[-1].y1 + (NFET_TO_PFET if b.kind != bands[k - 1].kind else rows.ROW_GAP)
         placed.append(rows.place_row(drawing, b.units, -b.width / 2, y, b.gate_top, b.sd_nets, b.gate_nets, span))
+    return placed
+
+
+def trunk_columns(placed):
+    """Gutter column of each net that needs a trunk, from the rows out; trunks apart in y share one"""
+    columns, where = [], {}
+    for net in TRUNKS:
+        ys = [y for row in placed for y in row.bus_ys(net)]
+        if len(ys) < 2:
+            continue
+        lo, hi = min(ys), max(ys)
+        for k, taken in enumerate(columns):
+            if all(hi + rows.BUS_PITCH <= a or b + rows.BUS_PITCH <= lo for a, b in taken):
+                taken.append((lo, hi))
+                where[net] = k
+                break
+        else:
+            columns.append([(lo, hi)])
+            where[net] = len(columns) - 1
+    return where, len(columns)
+
+
+def draw(sizes: LoadSizes, plan: Plan, cell):
+    bands = bands_of(sizes, plan)
+    where, count = trunk_columns(place_rows(Drawing(cell), bands, (-1.0, 1.0)))
+    drawing = Drawing(cell)
+    half = max(b.width for b in bands) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
+    trunk_x = [half + GUTTER + k * rows.BUS_PITCH for k in range(count)]
+    inner = trunk_x[-1] + WIRE / 2
+    ring_x = inner + RING_GAP
+    edge = ring_x + rows.TAP
+    placed = place_rows(drawing, bands, (-inner, inner))
     top = placed[-1].y1 + RING_GAP + rows.TAP
 
-    # Trunks of each net with buses in more than one place, on both sides of the rows
-    for k, net in enumerate(TRUNKS):
-        if sum(len(row.bus_ys(net)) for row in placed) < 2:
-            continue
+    # Trunks on both sides of the rows, the right side's the mirror image with p and n exchanged
+    for net, k in where.items():
         rows.trunk(drawing, net, -trunk_x[k], placed)
         rows.trunk(drawing, OTHER.get(net, net), trunk_x[k], placed)
 
@@ -261,13 +287,14 @@ def extent(drawing):
 
 
 def choose(sizes: LoadSizes, cell):
-    """The plan whose cell is nearest a square, the smaller area first among equals"""
+    """The plan nearest a square; within 5% of it the finest interleave, then the least area"""
     scored = []
     for plan in plans(sizes):
         x0, y0, x1, y1 = extent(draw(sizes, plan, cell))
-        w, h = x1 - x0, y1 - y0
-        scored.append((max(w, h) ** 2, w * h, plan.fixed_nf, plan))
-    return min(scored, key=lambda item: item[:3])[3]
+        scored.append((max(x1 - x0, y1 - y0), (x1 - x0) * (y1 - y0), plan))
+    best = min(side for side, _, _ in scored)
+    near = [item for item in scored if item[0] <= SQUARE_SLACK * best]
+    return min(near, key=lambda item: (item[2].fixed_nf, item[1]))[2]
 
 
 def place(sizes: LoadSizes, kit_name="sky130", cell=None, plan=None):
