@@ -92,7 +92,7 @@ def band(units, gate_top, sd_first=(), gate_first=()):
     """A row with the buses its units need, those named first nearest the devices"""
     supply = rows.SUPPLY[units[0].kind]
     sd = nets_in(units, False) | {supply}
-    order = [net for net in (*sd_first, supply) if net in sd]
+    order = [net for net in dict.fromkeys((*sd_first, supply)) if net in sd]
     order += [net for net in SD_ORDER if net in sd and net not in order]
     gates = nets_in(units, True) - {supply}
     gate_order = [net for net in gate_first if net in gates]
@@ -113,8 +113,13 @@ def units_of(letters, make, dummy):
 
 def fixed_bands(sizes, plan, name):
     per_side = sizes.fixed_fingers // plan.fixed_nf
+    first_row = rows.mirrored_order(per_side, plan.fixed_rows)[0]
     bands = []
-    for r, letters in enumerate(rows.mirrored_order(per_side, plan.fixed_rows)):
+    for r in range(plan.fixed_rows):
+        # Rows that share their source and drain buses hold the same order, so that their columns
+        # meet; the rows between alternate with the exchange
+        letters = first_row if (r + 1) // 2 % 2 == 0 else [rows.SWAP.get(x, x) for x in first_row]
+
         def make(letter):
             side = SIDE[letter]
             return rows.Unit(name(f"XF{side}"), "pfet", sizes.fixed_w, sizes.fixed_l, plan.fixed_nf,
@@ -123,10 +128,11 @@ def fixed_bands(sizes, plan, name):
         def dummy():
             return rows.Unit(name("XDUMF"), "pfet", sizes.fixed_w, sizes.fixed_l, 1, dummy=True)
 
-        # The avdd bus shields the two sides' buses from each other; alternate rows put the
-        # other side nearer, so that both sides see the same wiring
+        # The avdd bus shields the two sides' buses from each other. Rows face each other in turn
+        # and share their buses, so alternate rows put the other side nearer and both sides see
+        # the same wiring
         first = ("outp", "avdd", "outn") if r % 2 == 0 else ("outn", "avdd", "outp")
-        bands.append(band(units_of(letters, make, dummy), True, first))
+        bands.append(band(units_of(letters, make, dummy), r % 2 == 0, first))
     return bands
 
 
@@ -220,14 +226,34 @@ def plans(sizes):
     return found
 
 
+def facing(band):
+    """Nets of a band's buses below and above its devices, bottom up"""
+    below, above = (band.sd_nets, band.gate_nets) if band.gate_top else (band.gate_nets, band.sd_nets)
+    return list(reversed(below)), list(above)
+
+
 def place_rows(drawing, bands, span):
-    """Rows bottom up above the ring, each centred on the axis"""
+    """Rows bottom up above the ring, each centred on the axis
+
+    A row whose buses below are those above the row under it, in the same order, shares them.
+    """
     placed = []
     y = rows.TAP + RING_GAP
     for k, b in enumerate(bands):
         if k:
-            y = placed[-1].y1 + (NFET_TO_PFET if b.kind != bands[k - 1].kind else rows.ROW_GAP)
+            previous = bands[k - 1]
+            shared = facing(previous)[1]
+            if b.kind == previous.kind and shared and facing(b)[0] == shared:
+                y = placed[-1].bus_ys(shared[0])[-1] - WIRE / 2
+            else:
+                y = placed[-1].y1 + (NFET_TO_PFET if b.kind != previous.kind else rows.ROW_GAP)
         placed.append(rows.place_row(drawing, b.units, -b.width / 2, y, b.gate_top, b.sd_nets, b.gate_nets, span))
+
+    # One n-well over the pfet rows, which lie closer than the well spacing where they share buses
+    wells = [rect for rect in drawing.rects if rect.layer == "nwell"]
+    if len(wells) > 1:
+        drawing.add("nwell", min(r.x0 for r in wells), min(r.y0 for r in wells), max(r.x1 for r in wells),
+                    max(r.y1 for r in wells), "avdd")
     return placed
 
 
