@@ -1,19 +1,4 @@
-"""Layouts of the load cells rxlpf_load1 to rxlpf_load3: one placer for every node
-
-Rows bottom up, each centred on the cell's axis x = 0 with a dummy at both ends:
-
-- two rows of sense-tail nfets, A B over B A, so that each side's tail has its centroid on the axis,
-  the top one with the sense quad Vp Ap An Vn in its middle, which centres the node-side pair and
-  the vcm-side pair alike;
-- the row of the amplifier's pfets and the steered pfets (all of one size): the steered pfets of the
-  two sides mirrored and centred, XN, XM and XD in mirror pairs between them;
-- the rows of the fixed pfets, each row mirrored and centred, A B B A B A A B and its exchange.
-
-The p side (A) and the n side (B) of every node are mirror images about x = 0. Every net runs on a
-met2 bus across the whole cell in each row it reaches, and met1 trunks in the gutters beside the
-rows join the buses of one net, outp's and tp's on the left where outn's and tn's are on the right.
-Each port is labelled once, on one of its buses.
-"""
+"""Load cell layouts: rxlpf_load1 to rxlpf_load3 from one placer"""
 
 from dataclasses import dataclass
 
@@ -117,8 +102,8 @@ def fixed_bands(sizes, plan, name):
     bands = []
     for r in range(plan.fixed_rows):
         # Rows that share their source and drain buses hold the same order, so that their columns
-        # meet; the rows between alternate with the exchange
-        letters = first_row if (r + 1) // 2 % 2 == 0 else [rows.SWAP.get(x, x) for x in first_row]
+        # meet; the pairs alternate with the exchange
+        letters = first_row if r // 2 % 2 == 0 else [rows.SWAP.get(x, x) for x in first_row]
 
         def make(letter):
             side = SIDE[letter]
@@ -128,11 +113,11 @@ def fixed_bands(sizes, plan, name):
         def dummy():
             return rows.Unit(name("XDUMF"), "pfet", sizes.fixed_w, sizes.fixed_l, 1, dummy=True)
 
-        # The avdd bus shields the two sides' buses from each other. Rows face each other in turn
-        # and share their buses, so alternate rows put the other side nearer and both sides see
-        # the same wiring
+        # Rows face each other in turn and share their buses. The avdd bus shields the two sides'
+        # buses from each other, and each side's bus has the same neighbours: avdd and the space
+        # over a tap strip
         first = ("outp", "avdd", "outn") if r % 2 == 0 else ("outn", "avdd", "outp")
-        bands.append(band(units_of(letters, make, dummy), r % 2 == 0, first))
+        bands.append(band(units_of(letters, make, dummy), r % 2 == 1, first))
     return bands
 
 
@@ -152,7 +137,7 @@ def amp_band(sizes, name):
     def dummy():
         return rows.Unit(name("XDUMS"), "pfet", sizes.steered_w, sizes.steered_l, 1, dummy=True)
 
-    return band(units_of(letters, make, dummy), True, ("outp", "avdd", "outn"))
+    return band(units_of(letters, make, dummy), True, ("na", "outp", "avdd", "outn", "cmo"))
 
 
 def tail_orders(count):
@@ -195,13 +180,25 @@ def nfet_bands(sizes, name):
             return rows.Unit(name("XDUMT"), "nfet", sizes.tail_w, sizes.tail_l, 1, dummy=True)
 
         order = ["D"] + inner[:half] + middle + inner[half:] + ["D"]
-        first = ("avss", "tp", "tn") if r % 2 == 0 else ("avss", "tn", "tp")
-        bands.append(band(units_of(order, make, dummy), False, first, ("outp", "vcm", "outn")))
+        # The sense row's gate buses have quiet neighbours: vcm by outp, vbn by outn, and below
+        # outn the avss bus of the tail row under it
+        if r == 0:
+            first = ("avss", "tp", "tn")
+        else:
+            first = ("tn", "tp", "avss") if r % 2 else ("tp", "tn", "avss")
+        bands.append(band(units_of(order, make, dummy), False, first, ("outp", "vcm", "vbn", "outn")))
     return bands[::-1]
 
 
 def bands_of(sizes, plan):
-    """Every row, bottom up"""
+    """Every row, bottom up, each centred on the axis x = 0 with a dummy at both ends
+
+    The sense-tail nfets lie in mirrored rows, with the sense quad in the middle of the top one.
+    Above them the steered pfets of the two sides share one row with the amplifier's pfets, all of
+    one size: the steered pfets mirrored and centred, XN, XM and XD in mirror pairs between them.
+    The fixed pfets fill the rows on top, each row mirrored and centred. The p side (A) and the
+    n side (B) of every node are mirror images about the axis.
+    """
     name = Namer()
     return nfet_bands(sizes, name) + [amp_band(sizes, name)] + fixed_bands(sizes, plan, name)
 
