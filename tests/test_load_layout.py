@@ -268,6 +268,25 @@ def test_one_gencell_per_instance(cell, tmp_path):
     assert [tokens[2] for tokens in lines] == [inst.name for inst in drawing.instances]
 
 
+def test_shared_buses_need_meeting_columns():
+    def fixed_row(letters, gate_top, first):
+        units = [rows.Unit(f"X{k}", "pfet", 8.0, 8.0, 1, drain=f"out{load_layout.SIDE[x]}", gate="vbp",
+                           source="avdd") for k, x in enumerate(letters)]
+        return load_layout.band(units, gate_top, first)
+
+    # Rows sharing source and drain buses: the same order shares, the exchange must not
+    lower = fixed_row("ABBA", False, ("outp", "avdd", "outn"))
+    same = fixed_row("ABBA", True, ("outn", "avdd", "outp"))
+    exchanged = fixed_row("BAAB", True, ("outn", "avdd", "outp"))
+    assert load_layout.can_share(lower, same)
+    assert not load_layout.can_share(lower, exchanged)
+
+    # A single gate bus is shared whatever the order; buses in another order are not
+    above = fixed_row("BAAB", False, ("outp", "avdd", "outn"))
+    assert load_layout.can_share(same, above)
+    assert not load_layout.can_share(lower, fixed_row("ABBA", True, ("outp", "avdd", "outn")))
+
+
 def test_registered_placer(tmp_path):
     sizes = LOADS["rxlpf_load2"]
     script, gds = magic.write(asdict(sizes), "sky130", tmp_path, cell="rxlpf_load2", run=False)

@@ -229,18 +229,34 @@ def facing(band):
     return list(reversed(below)), list(above)
 
 
-def place_rows(drawing, bands, span):
-    """Rows bottom up above the ring, each centred on the axis
+def can_share(lower, upper):
+    """Whether upper may take lower's top buses as its bottom ones
 
-    A row whose buses below are those above the row under it, in the same order, shares them.
+    The nets must match in order, and where there are several, the wires that reach them from
+    both rows must meet in the same columns on the same nets.
     """
+    shared = facing(lower)[1]
+    if upper.kind != lower.kind or not shared or facing(upper)[0] != shared:
+        return False
+    if len(shared) == 1:
+        return True
+
+    def wires(b, sd):
+        return [(u.w, u.l, u.nf, tuple(u.columns()) if sd or u.dummy else u.gate) for u in b.units]
+
+    sd = not lower.gate_top
+    return wires(lower, sd) == wires(upper, sd)
+
+
+def place_rows(drawing, bands, span):
+    """Rows bottom up above the ring, each centred on the axis; a row shares the buses it can"""
     placed = []
     y = rows.TAP + RING_GAP
     for k, b in enumerate(bands):
         if k:
             previous = bands[k - 1]
             shared = facing(previous)[1]
-            if b.kind == previous.kind and shared and facing(b)[0] == shared:
+            if can_share(previous, b):
                 y = placed[-1].bus_ys(shared[0])[-1] - WIRE / 2
             else:
                 y = placed[-1].y1 + (NFET_TO_PFET if b.kind != previous.kind else rows.ROW_GAP)
