@@ -370,12 +370,97 @@ lies 4 mV over it there; at ss_cold it lies 6 mV under node 1's window. The
 hd3 bench decides, and HD3 holds 6 dB inside its row at both
 (``doc/rxlpf_benches.rst``).
 
+Layout
+------
+
+``hodgmcsizer/cells/load_layout.py`` places all three load cells from the
+sizes of the ladder record, the same sizes that the netlist stage writes into
+the schematics, and ``python -m hodgmcsizer layout specs/rxlpf.toml`` writes
+their Magic Tcl and GDS into ``build/rxlpf``. Rows of the kit's generator
+devices come from ``hodgmcsizer/layout/rows.py``, each with a tap strip, met2
+buses and a dummy at both ends. Every row is centred on the cell's axis
+``x = 0``, and the p and n devices of every node are mirror images about it.
+From the bottom up the cell contains:
+
+* two rows of sense-tail nfets in the order A B over B A, so that each
+  side's tail has its centroid on the axis,
+* the sense quad Vp Ap An Vn in the middle of the upper tail row, which
+  centres the node-side pair (XAp, XAn) and the vcm-side pair (XVp, XVn)
+  alike, with dummies of the sense size in the same columns of the lower row,
+* one row of the steered pfets and the amplifier's pfets, which all have the
+  steered size. The steered pfets of the two sides are mirrored and centred,
+  and XN, XM and XD lie in mirror pairs between them,
+* the rows of the fixed pfets. Each row is mirrored and has each side's
+  centroid on the axis (A B B A B A A B for four a side), and the rows face
+  each other in turn, sharing their source, drain and gate buses under one
+  n-well.
+
+The placer picks the finger count of the fixed units (1, 2 or 4) and their
+number of rows that make the cell nearest a square, and within 5% of that the
+finest interleave. A group of odd count in the amplifier's row puts its odd
+device in the centre slot. Where two groups are odd, their odd devices share
+the pair of slots nearest the centre. The single XM of ``rxlpf_load1`` therefore
+lies half a pitch (1.62 um) off the axis and the centroid of its XD 0.18 um
+off it, and the centroid of XM in ``rxlpf_load2`` lies 0.46 um off it.
+
+Met1 trunks in the gutters beside the rows join the buses of each net, with
+outp's and tp's on the left where outn's and tn's are on the right. The avdd
+bus lies between the two sides' buses in every fixed row, and each side's bus
+has neighbours of the same kind, so that the extracted wiring loads both
+sides alike. A substrate tap ring on avss closes the cell, and its bottom
+edge lies at ``y = 0``. Each port is labelled once on met2, in the
+schematic's port order, on a bus that runs over the ring to the cell's left
+and right edges. No other met2 reaches those edges.
+
+.. list-table:: Drawn load cells in the run of this revision
+   :header-rows: 1
+
+   * - cell
+     - fixed units
+     - drawn devices
+     - schematic devices
+     - size (um)
+     - area (um2)
+     - wiring (fF)
+   * - ``rxlpf_load1``
+     - 32 a side of 2 fingers in 8 rows
+     - 130
+     - 168
+     - 170.1 x 131.5
+     - 22440
+     - 3037
+   * - ``rxlpf_load2``
+     - 32 a side of 1 finger in 8 rows
+     - 125
+     - 98
+     - 105.4 x 131.5
+     - 13911
+     - 1899
+   * - ``rxlpf_load3``
+     - 32 a side of 1 finger in 8 rows
+     - 125
+     - 98
+     - 105.4 x 131.5
+     - 13911
+     - 1899
+
+The drawn devices include the dummies. The area and the wiring capacitance
+are the sign-off figures. ``signoff run signoff/rxlpf.toml --only
+drc,lvs,pex`` passed DRC, LVS and extraction for all three cells, and LVS
+matched every device and the nine ports in the configured order. Of the
+wiring capacitance, outp of ``rxlpf_load1`` carries 272 fF and outn 276 fF,
+most of it to avdd and vbp.
+
+The three cells together draw about 50000 um2, about twice the estimate of
+the area budget for the loads and the replica. The fixed pfets' gates cover
+51 to 60% of the block of fixed rows and 30 to 37% of the cell, and the nfet
+rows fill only the middle of their band.
+
 What is not built
 -----------------
 
-The load cells, the replica, the bias cell and the capacitor array have no
-layout yet, so the rows hold on the schematic and their extracted items are
-pending. The bench holds all four kinds of cell beside the transconductors, so
+The replica, the bias cell and the capacitor array have no layout yet, so
+the rows hold on the schematic and their extracted items are pending. The bench holds all four kinds of cell beside the transconductors, so
 sign-off gives the loop rows an extracted item only once every one of them is
 drawn. The bench runs on the extracted cells unchanged then, because it breaks
 each loop at two ports of the load cell.
