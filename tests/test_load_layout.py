@@ -152,6 +152,14 @@ def test_symmetric_row(count, groups):
         assert abs(rows.centroid(row, letter)) <= 0.5
 
 
+def test_symmetric_row_unbalanced():
+    row = rows.symmetric_row(2, {"N": 4}, balanced=False)
+    print(f"two a side, unbalanced: {''.join(row)}")
+    mirror = rows.mirror_swap(row)
+    assert row.count("A") == row.count("B") == 2
+    assert all(mirror[k] == letter for k, letter in enumerate(row) if letter in "AB")
+
+
 @pytest.mark.parametrize("count, groups, message", [
     (2, {"N": 4}, "centroid"),
     (1, {"N": 4}, "centroid"),
@@ -304,8 +312,9 @@ def test_unknown_kit_refused():
 
 
 @pytest.mark.parametrize("values", [dict(sense_tail_fingers=1), dict(sense_tail_fingers=4),
-                                    dict(steered_fingers=5, mirror_fingers=0), dict(fixed_fingers=24)],
-                         ids=["one_tail", "four_tails", "five_steered", "24_fixed"])
+                                    dict(steered_fingers=5, mirror_fingers=0), dict(steered_fingers=2),
+                                    dict(fixed_fingers=24)],
+                         ids=["one_tail", "four_tails", "five_steered", "two_steered", "24_fixed"])
 def test_other_counts(values):
     sizes = load(2, **values)
     drawing = load_layout.place(sizes)

@@ -123,7 +123,9 @@ def fixed_bands(sizes, plan, name):
 
 def amp_band(sizes, name):
     groups = {"N": sizes.amp_fingers, "M": sizes.mirror_fingers, "K": sizes.diode_fingers}
-    letters = rows.symmetric_row(sizes.steered_fingers, {k: v for k, v in groups.items() if v})
+    # One or two steered pfets a side cannot be centred; they stay mirrored
+    letters = rows.symmetric_row(sizes.steered_fingers, {k: v for k, v in groups.items() if v},
+                                 balanced=sizes.steered_fingers > 2)
 
     def make(letter):
         if letter in SIDE:

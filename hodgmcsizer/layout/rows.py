@@ -77,6 +77,8 @@ def centroid(order, letter, pitch=1.0):
 
 
 SWAP = {"A": "B", "B": "A"}
+# Slots that a symmetric row may move its A and B pairs in all, away from an even interleave
+MAX_SHIFT = 8
 
 
 def mirror_swap(order):
@@ -168,18 +170,21 @@ def mirrored_order(count, rows=1, dummies=1, centre=None):
                       f"number of rows cannot pair them")
 
 
-def symmetric_row(count, groups, dummies=1):
+def symmetric_row(count, groups, dummies=1, balanced=True):
     """One row of count A and count B devices with groups that are their own mirror images
 
     The A and B devices are placed as mirrored_order does; every other group (letter to count)
     lies in mirror pairs, so that its centroid is the centre. A group of odd count puts its odd
-    device in the centre slot, or, when two groups are odd, the two odd devices share the pair
-    nearest the centre, each half a pitch off it. A slot left over takes a dummy D. Groups
-    interleave from the centre out.
+    device in the centre slot, or, when two groups are odd, the two odd devices share the pair of
+    slots nearest the centre. A slot left over takes a dummy D. Groups interleave from the centre
+    out. One or two devices a side cannot have their centroid at the centre: they are refused,
+    or with balanced false placed as mirror images nearest the centre.
     """
     for letter in groups:
         if letter in ("A", "B", "D") or len(letter) != 1:
             raise LayoutError(f"group names are single letters other than A, B and D, not {letter!r}")
+    if count in (1, 2) and balanced:
+        raise LayoutError(f"no symmetric row of {count} devices a side has each side's centroid at its centre")
     odd = [letter for letter in sorted(groups) if groups[letter] % 2]
     centre_slot = count % 2 == 1 or len(odd) % 2 == 1
     centre = odd.pop(0) if centre_slot and odd else ("D" if centre_slot else None)
@@ -219,8 +224,8 @@ def symmetric_row(count, groups, dummies=1):
             for rest in shifted(k + 1, budget - abs(delta)):
                 yield [ideal[k] + delta] + rest
 
-    found = None
-    for budget in range(0, 2 * count + 3):
+    found = None if count > 2 else (ideal, preferred_signs(count))
+    for budget in range(MAX_SHIFT + 1 if found is None else 0):
         for slots in shifted(0, budget):
             if len(set(slots)) < count or min(slots, default=first) < first or max(slots, default=0) >= size:
                 continue
