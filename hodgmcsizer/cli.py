@@ -24,6 +24,7 @@ from .benches.supply_path import PathError
 from .cells import bias as bias_cell
 from .cells import caps as caps_cell
 from .cells import core as core_cells
+from .cells import core_layout
 from .cells import top as top_cell
 from .cells.bias import BiasError
 from .cells.caps import CapsError
@@ -478,6 +479,12 @@ def cmd_layout(design):
         print(f"running magic on {cell}", flush=True)
         script, gds = magic.write(cell_sizes, design.kit, out, cell=cell)
         print(f"wrote {script} and {gds}")
+
+    # The core last: Magic reads its cells' .mag files written above
+    netlist = "".join(path.read_text() for path in core_cells.netlists(nodes.read(out / "ladder.json"), out))
+    print("running magic on rxlpf_core", flush=True)
+    script, gds = magic.write(core_layout.CoreParts(netlist, cells), design.kit, out, cell="rxlpf_core")
+    print(f"wrote {script} and {gds}")
 
 
 def cmd_core(design):

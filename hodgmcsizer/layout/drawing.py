@@ -56,9 +56,12 @@ class Use:
 
 @dataclass
 class Label:
+    """A net's name on a rect; a port label is also made a port of the cell, in the order given"""
+
     name: str
     layer: str
     rect: Rect
+    port: bool = True
 
 
 @dataclass
@@ -74,8 +77,8 @@ class Drawing:
         self.rects.append(rect)
         return rect
 
-    def label(self, name, rect):
-        self.labels.append(Label(name, rect.layer, rect))
+    def label(self, name, rect, port=True):
+        self.labels.append(Label(name, rect.layer, rect, port))
 
 
 # Drawn geometry of the kit's Magic generators, measured from their output with guard 0

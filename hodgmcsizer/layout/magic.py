@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from ..cells import gm
+from ..cells import core_layout, gm
 from ..render import render
 from .drawing import LayoutError
 
@@ -13,6 +13,7 @@ from .drawing import LayoutError
 PLACERS = {
     "rxlpf_gm": (gm.gm_from_dict, gm.place),
     "rxlpf_gmt": (gm.gm_from_dict, gm.place),
+    "rxlpf_core": (core_layout.parts_from_dict, core_layout.place),
 }
 
 

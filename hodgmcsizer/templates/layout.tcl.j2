@@ -26,11 +26,14 @@ box {{ "%.3f" % rect.x0 }}um {{ "%.3f" % rect.y0 }}um {{ "%.3f" % rect.x1 }}um {
 paint {{ rect.layer }}
 {% endfor %}
 
-# Ports
-{% for label in drawing.labels %}
+# Ports, then labels of internal nets
+{% set ports = drawing.labels | selectattr("port") | list %}
+{% for label in ports + (drawing.labels | rejectattr("port") | list) %}
 box {{ "%.3f" % label.rect.x0 }}um {{ "%.3f" % label.rect.y0 }}um {{ "%.3f" % label.rect.x1 }}um {{ "%.3f" % label.rect.y1 }}um
 label {{ label.name }} c {{ label.layer }}
+{% if label.port %}
 port make {{ loop.index }}
+{% endif %}
 {% endfor %}
 
 select top cell
