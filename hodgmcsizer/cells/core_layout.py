@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from .. import kit, ladder
 from ..layout.drawing import SPACE, WIRE, Drawing, LayoutError, Rect, Use, check_wires, snap, via1
 from ..sim import subckt_instances
+from .core import GATE_LINE, amplifier_output
 
 CELL = "rxlpf_core"
 PITCH = 0.7
@@ -12,8 +13,6 @@ CHANNEL_MARGIN = 1.0
 TIER_GAP = 2.0
 JOG_MARGIN = 0.8
 BIN = 10.0
-# Internal nets that the benches read by name
-INTERNAL = ("vbp", "cm1", "cm2", "cm3")
 
 
 @dataclass
@@ -50,6 +49,11 @@ def pairs(order):
     return [ladder.nets(k) for k in range(order + 1)]
 
 
+def internal_nets(order):
+    """Nets inside the core that the benches read by name"""
+    return [GATE_LINE] + [amplifier_output(k) for k in range(1, order + 1)]
+
+
 @dataclass
 class Placed:
     """One placed sub-cell: its use, drawing, and core net of each local port"""
@@ -73,11 +77,6 @@ class Placed:
             x0, x1 = self.span(rect)
             found.append((net, self.use.y + (rect.y0 + rect.y1) / 2, x0, x1))
         return found
-
-    def extent(self):
-        xs = [v for r in self.drawing.rects for v in self.span(r)]
-        ys = [v for r in self.drawing.rects for v in (r.y0, r.y1)]
-        return min(xs), self.use.y + min(ys), max(xs), self.use.y + max(ys)
 
 
 def port_rect(drawing, port):
@@ -239,7 +238,7 @@ def place(parts: CoreParts, kit_name="sky130", cell=CELL):
         if abs(x0 + x1) > 1e-6:
             raise LayoutError(f"{sub} is not drawn about x = 0 ({x0:.3f} to {x1:.3f})")
         if len(row) == 2:
-            crossings = crossing_count(drawings[sub], by_name[row[0]][1], by_name[row[1]][1], order)
+            crossings = crossing_count(by_name[row[0]][1], by_name[row[1]][1], order)
             gap = snap(2 * (JOG_MARGIN + crossings * PITCH))
             gaps.append(gap)
             widths.append(2 * x1 + gap / 2)
@@ -266,28 +265,30 @@ def place(parts: CoreParts, kit_name="sky130", cell=CELL):
 
     # Channels beside the widest row; cm1 to cm3 share one track a side
     shared = [net for net in ports if net not in {n for pair in pairs(order) for n in pair}]
-    shared += [net for net in INTERNAL if net not in shared]
+    used = {net for name, sub, nets in instances for net in nets.values()}
+    internal = [net for net in internal_nets(order) if net in used and net not in ports]
+    shared += internal
     router = Router(drawing, order, shared)
-    cm_nets = {f"cm{k}": "cm" for k in range(1, order + 1)}
+    cm_nets = {amplifier_output(k): "cm" for k in range(1, order + 1)}
     router.plan(snap(max(widths) + CHANNEL_MARGIN), order, shared, cm_nets)
 
-    # Rows on the axis, then mirrored pairs
-    for row, gap in zip(rows, gaps):
+    # Route each row
+    for row in rows:
         cells = [placed[name] for name in row]
         if len(cells) == 1:
             route_single(router, cells[0])
         else:
-            route_pair(router, cells[0], cells[1], gap)
+            route_pair(router, *cells)
     router.trunks()
     match_lengths(router, order)
-    label_nets(router, ports, order)
+    label_nets(router, ports, internal)
 
     check_wires(drawing)
     check_against(drawing, placed.values())
     return drawing
 
 
-def crossing_count(sub_drawing, nets_a, nets_b, order):
+def crossing_count(nets_a, nets_b, order):
     """Most buses of one cell of a pair whose net must cross to the far side"""
     left = {p for p, n in pairs(order)}
     right = {n for p, n in pairs(order)}
@@ -302,7 +303,7 @@ def route_single(router, cell):
             router.reach(net, side, y, x0 if side == "left" else x1)
 
 
-def route_pair(router, a, b, gap):
+def route_pair(router, a, b):
     """A left and B right, B flipped: a net joins across the gap where both buses carry it, and
     otherwise one that belongs to the far side crosses the partner on met2 in its free band"""
     drawing = router.drawing
@@ -357,10 +358,10 @@ def match_lengths(router, order):
             trunk.y0 = snap(trunk.y0 - extra)
 
 
-def label_nets(router, ports, order):
+def label_nets(router, ports, internal):
     """A met2 stub from the trunk to the core's edge for each port, and a label on each net once"""
     drawing = router.drawing
-    for net in ports + [net for net in INTERNAL if net in {n for side, n in router.points}]:
+    for net in ports + internal:
         sides = [side for side in router.sides[net] if (side, net) in router.points]
         if not sides:
             raise LayoutError(f"{CELL}: net {net} reaches no trunk")

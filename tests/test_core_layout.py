@@ -1,0 +1,238 @@
+"""Placement, routing and labels of the rxlpf_core drawing"""
+
+import pytest
+
+from hodgmcsizer import firstcut, ladder, nodes, sizes
+from hodgmcsizer.cells import core as core_cells
+from hodgmcsizer.cells import core_layout
+from hodgmcsizer.cells import gm as unit_cell
+from hodgmcsizer.layout import magic, rows
+from hodgmcsizer.layout.drawing import WIRE, Drawing, LayoutError, Use, check_wires, via1
+
+from conftest import ROOT
+
+BUILT = ROOT / "build" / "rxlpf"
+LOAD_PORTS = "outp outn vcm cmo vsteer vbp vbn avdd avss"
+REPLICA_PORTS = "vcm vbp vbn avdd avss"
+PORTS = ["inp", "inn", "n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "vcm", "vbn", "avdd", "avss"]
+INTERNAL = ["vbp", "cm1", "cm2", "cm3"]
+PAIRS = [("inp", "inn"), ("n1p", "n1n"), ("n2p", "n2n"), ("n3p", "n3n")]
+STAND_INS = {"rxlpf_load1": (LOAD_PORTS, 120.0, 90.0), "rxlpf_load2": (LOAD_PORTS, 120.0, 50.0),
+             "rxlpf_load3": (LOAD_PORTS, 120.0, 50.0), "rxlpf_replica": (REPLICA_PORTS, 70.0, 40.0)}
+
+
+def stand_in(ports, width, height, offset=0.0):
+    """A cell of the port convention: a tap ring and one labelled met2 bus a port"""
+    def place(sizes, kit_name, cell):
+        drawing = Drawing(cell)
+        rows.tap_ring(drawing, offset - width / 2, 0, offset + width / 2, height, "avss")
+        for i, port in enumerate(ports.split()):
+            y = 2 + i
+            rect = drawing.add("metal2", offset - width / 2, y - WIRE / 2, offset + width / 2, y + WIRE / 2, port)
+            drawing.label(port, rect)
+        via1(drawing, offset - width / 2 + 0.25, 2 + ports.split().index("avss"), "avss")
+        return drawing
+    return place
+
+
+def stand_in_netlist():
+    gm = firstcut.first_cut().sizes
+    text = unit_cell.gm_schematic(gm) + unit_cell.gm_schematic(gm, "rxlpf_gmt")
+    for cell, (ports, width, height) in STAND_INS.items():
+        text += f".subckt {cell} {ports}\n.ends\n"
+    return text + core_cells.core_schematic(ladder.mapping(3), 3), {"rxlpf_gm": gm, "rxlpf_gmt": gm}
+
+
+@pytest.fixture
+def stand_ins():
+    with pytest.MonkeyPatch.context() as patch:
+        for cell, (ports, width, height) in STAND_INS.items():
+            patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height)))
+        yield
+
+
+@pytest.fixture(scope="module")
+def stand_in_core():
+    netlist, cell_sizes = stand_in_netlist()
+    with pytest.MonkeyPatch.context() as patch:
+        for cell, (ports, width, height) in STAND_INS.items():
+            patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height)))
+        parts = core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)})
+        return netlist, core_layout.place(parts)
+
+
+@pytest.fixture(scope="module")
+def built_core():
+    """The core from the build tree with every cell's own placer"""
+    assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
+    record = nodes.read(BUILT / "ladder.json")
+    netlist = "".join(path.read_text() for path in core_cells.netlists(record, BUILT))
+    cell_sizes = {"rxlpf_gm": sizes.load(BUILT / "sizing.json"),
+                  "rxlpf_gmt": unit_cell.gm_from_dict(record["rxlpf_gmt"], "rxlpf_gmt"),
+                  **{f"rxlpf_load{k}": record["loads"][str(k)] for k in (1, 2, 3)},
+                  "rxlpf_replica": record["replica"]}
+    missing = [cell for cell in cell_sizes if cell not in magic.PLACERS]
+    assert not missing, f"no placer for {', '.join(missing)}"
+    parts = core_layout.parts_from_dict({"netlist": netlist, "sizes": cell_sizes})
+    return netlist, core_layout.place(parts)
+
+
+@pytest.fixture(params=["stand_in_core", "built_core"])
+def core(request):
+    return request.getfixturevalue(request.param)
+
+
+def test_every_instance_placed_once_by_name(core):
+    netlist, drawing = core
+    expected = {name: cell for name, cell, nets in core_layout.instances_of(netlist)}
+    names = [use.name for use in drawing.uses]
+    print(f"uses: {', '.join(names)}")
+    assert sorted(names) == sorted(expected)
+    for use in drawing.uses:
+        assert use.cell == expected[use.name]
+
+
+def test_placement_mirrored_about_axis(core):
+    netlist, drawing = core
+    for use in drawing.uses:
+        if use.x == 0:
+            assert not use.flip, f"{use.name} on the axis is flipped"
+            print(f"{use.name} on the axis at y {use.y:.3f}")
+            continue
+        partners = [other.name for other in drawing.uses
+                    if other.cell == use.cell and other.y == use.y and other.x == -use.x and other.flip != use.flip]
+        print(f"{use.name} at x {use.x:.3f} mirrors {partners}")
+        assert len(partners) == 1
+        assert use.flip == (use.x > 0), f"{use.name}: the right cell of a pair is the flipped one"
+
+
+def test_node_pairs_matched(core):
+    netlist, drawing = core
+    for p, n in PAIRS:
+        a, b = core_layout.wire_length(drawing, p), core_layout.wire_length(drawing, n)
+        print(f"{p} {a:.3f} um, {n} {b:.3f} um")
+        assert a > 0 and b > 0
+        assert abs(a - b) <= 0.01 * max(a, b)
+
+
+def test_labels_once_on_metal2(core):
+    netlist, drawing = core
+    names = [label.name for label in drawing.labels]
+    print(f"labels: {', '.join(names)}")
+    ports = [label.name for label in drawing.labels if label.port]
+    assert ports == PORTS
+    assert sorted(label.name for label in drawing.labels if not label.port) == sorted(INTERNAL)
+    for label in drawing.labels:
+        assert label.layer == "metal2"
+        assert label.rect.net == label.name
+        assert label.rect in drawing.rects
+
+
+def test_ports_reach_the_edge(core):
+    netlist, drawing = core
+    edge = max(rect.x1 for rect in drawing.rects)
+    for label in drawing.labels:
+        if label.port:
+            assert max(abs(label.rect.x0), abs(label.rect.x1)) == pytest.approx(edge), label.name
+
+
+def test_wires_clear(core):
+    netlist, drawing = core
+    check_wires(drawing)
+    layers = {rect.layer for rect in drawing.rects}
+    print(f"layers: {', '.join(sorted(layers))}")
+    assert layers <= {"metal1", "metal2", "via1"}
+
+
+def test_tcl_names_every_use(core, tmp_path):
+    netlist, drawing = core
+    lines = magic.tcl(drawing, tmp_path / "rxlpf_core.gds").splitlines()
+    for use in drawing.uses:
+        getcell = f"getcell {use.cell}{' h' if use.flip else ''} child 0 0"
+        at = lines.index(f"identify {use.name}")
+        assert lines[at - 1] == getcell
+
+
+@pytest.mark.parametrize("gap, clash", [(0.135, True), (0.14, False)])
+def test_core_metal_against_cell_metal(gap, clash):
+    drawing = Drawing("rxlpf_core")
+    drawing.add("metal2", 0, 0, 5, WIRE, "n1p")
+    cell = Drawing("cell")
+    cell.add("metal2", -2, WIRE + gap, 2, 2 * WIRE + gap, "outp")
+    placed = core_layout.Placed(Use("x1", "cell", 2.5, 0.0), cell, {"outp": "n1n"})
+    if clash:
+        with pytest.raises(LayoutError, match="n1p"):
+            core_layout.check_against(drawing, [placed])
+    else:
+        core_layout.check_against(drawing, [placed])
+    placed.nets["outp"] = "n1p"
+    core_layout.check_against(drawing, [placed])
+
+
+def test_flipped_cell_metal_is_mirrored():
+    drawing = Drawing("rxlpf_core")
+    drawing.add("metal1", 3.0, 0, 3.32, 5, "n1p")
+    cell = Drawing("cell")
+    cell.add("metal1", -3.5, 0, -3.2, 5, "sa")
+    core_layout.check_against(drawing, [core_layout.Placed(Use("x1", "cell", 0.0, 0.0), cell, {})])
+    with pytest.raises(LayoutError, match="x1/sa"):
+        core_layout.check_against(drawing, [core_layout.Placed(Use("x1", "cell", 0.0, 0.0, True), cell, {})])
+
+
+def test_wire_length_counts_long_sides():
+    drawing = Drawing("rxlpf_core")
+    drawing.add("metal2", 0, 0, 10, WIRE, "n1p")
+    drawing.add("metal1", 0, 0, WIRE, 4, "n1p")
+    drawing.add("via1", 0, 0, 0.26, 0.26, "n1p")
+    drawing.add("metal2", 0, 5, 10, 5 + WIRE, "n1n")
+    assert core_layout.wire_length(drawing, "n1p") == pytest.approx(14)
+    assert core_layout.wire_length(drawing, "n2p") == 0
+
+
+def test_free_band():
+    drawing = Drawing("cell")
+    for y in (1.0, 5.0, 6.0):
+        drawing.add("metal2", -1, y, 1, y + WIRE, "a")
+    drawing.add("metal1", -1, 2, 1, 4, "b")
+    assert core_layout.free_band(drawing) == pytest.approx((1.0 + WIRE, 5.0))
+
+
+def test_refuses_a_cell_without_placer(stand_ins):
+    netlist, cell_sizes = stand_in_netlist()
+    with pytest.raises(LayoutError, match="rxlpf_load1"):
+        core_layout.place(core_layout.CoreParts(netlist, cell_sizes))
+
+
+def test_refuses_a_garbled_instance(stand_ins):
+    netlist, cell_sizes = stand_in_netlist()
+    netlist = netlist.replace("xt1 n1p n1n n1n n1p vbn avss rxlpf_gm", "xt1 n1p n1n n1n vbn avss rxlpf_gm")
+    with pytest.raises(LayoutError, match="xt1 has 5 nets"):
+        core_layout.place(core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)}))
+
+
+def test_refuses_a_netlist_without_the_core():
+    with pytest.raises(LayoutError, match="no subcircuit rxlpf_core"):
+        core_layout.place(core_layout.CoreParts(".subckt other a b\n.ends\n", {}))
+
+
+def test_refuses_a_cell_off_the_axis():
+    netlist, cell_sizes = stand_in_netlist()
+    with pytest.MonkeyPatch.context() as patch:
+        for cell, (ports, width, height) in STAND_INS.items():
+            patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height, 0.5 if cell == "rxlpf_load2"
+                                                                 else 0.0)))
+        with pytest.raises(LayoutError, match="rxlpf_load2 is not drawn about x = 0"):
+            core_layout.place(core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)}))
+
+
+def test_refuses_a_pair_of_two_cells():
+    instances = [("xa", "rxlpf_gm", {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n"}),
+                 ("xb", "rxlpf_gmt", {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n"})]
+    with pytest.raises(LayoutError, match="mirrored pair"):
+        core_layout.tiers(instances, 1)
+
+
+def test_refuses_a_unit_off_the_ladder():
+    instances = [("xa", "rxlpf_gm", {"inp": "n1p", "inn": "n1n", "outp": "n3p", "outn": "n3n"})]
+    with pytest.raises(LayoutError, match="xa"):
+        core_layout.tiers(instances, 3)
