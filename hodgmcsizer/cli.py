@@ -474,6 +474,7 @@ def cmd_layout(design):
     out = build_dir(design)
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
              "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
+    cells["rxlpf_replica"] = {"replica": nodes.read(out / "ladder.json")["replica"], "unit": vars(cells["rxlpf_gm"])}
     for cell, cell_sizes in cells.items():
         print(f"running magic on {cell}", flush=True)
         script, gds = magic.write(cell_sizes, design.kit, out, cell=cell)

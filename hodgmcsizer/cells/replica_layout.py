@@ -1,0 +1,247 @@
+"""rxlpf_replica: placement"""
+
+from dataclasses import dataclass
+
+from .. import kit
+from ..layout import rows
+from ..layout.drawing import WIRE, Drawing, Instance, LayoutError, Res, Use, check_wires, via1
+from . import gm
+from .replica import ReplicaSizes, replica_from_dict
+
+PORTS = ("vcm", "vbp", "vbn", "avdd", "avss")
+RES_XHIGH = "sky130_fd_pr__res_xhigh_po_1p41"
+RES_W = 1.41
+
+TRUNK_PITCH = WIRE + 0.3
+BAND_GAP = 1.5
+RES_GAP = 1.0
+RING = 0.5
+
+# Trunks beside the rows, innermost first
+LEFT = ("r", "vcm", "vbn")
+RIGHT = ("vbp", "avdd", "sg", "ma")
+
+# The unit's buses and the nets of the replica that they join
+UNIT_NETS = {"inp": "vcm", "inn": "vcm", "outp": "r", "outn": "r", "vbn": "vbn"}
+
+
+@dataclass(frozen=True)
+class ReplicaLayoutSizes:
+    """The replica's sizes and those of the unit it holds"""
+
+    replica: ReplicaSizes
+    unit: gm.GmSizes
+
+
+def layout_from_dict(data, where="rxlpf_replica"):
+    if not isinstance(data, dict) or set(data) != {"replica", "unit"}:
+        raise LayoutError(f"{where}: expected a table with replica and unit, found {data!r:.80}")
+    return ReplicaLayoutSizes(replica_from_dict(data["replica"], f"{where}: replica"),
+                              gm.gm_from_dict(data["unit"], f"{where}: unit"))
+
+
+def spread_order(counts):
+    """Order of group letters, each group spread evenly along the row"""
+    total = sum(counts.values())
+    placed = {letter: 0 for letter in counts}
+    order = []
+    for k in range(total):
+        # The group furthest behind its even share goes next
+        letter = min(counts, key=lambda g: ((placed[g] + 0.5) / counts[g], sorted(counts).index(g)))
+        placed[letter] += 1
+        order.append(letter)
+    return order
+
+
+def named(groups, order):
+    """Units for an order of letters, each letter taking its group's next unit"""
+    taken = {letter: iter(units) for letter, units in groups.items()}
+    return [next(taken[letter]) for letter in order]
+
+
+def gate_alias(net):
+    # place_row keeps one bus a net, so a diode's gate bus carries a name of its own until it is placed
+    return net + ".g"
+
+
+def rename(drawing, start, alias, net):
+    for rect in drawing.rects[start:]:
+        if rect.net == alias:
+            rect.net = net
+
+
+def join(drawing, net, x, ys):
+    """A met1 trunk at x with a via1 at each bus height"""
+    drawing.add("metal1", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2, net)
+    for y in ys:
+        via1(drawing, x, y, net)
+
+
+def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
+    """Place and wire the replica around a use of rxlpf_gm, centred on x = 0"""
+    kit.check_kit(kit_name)
+    s = sizes.replica.check()
+    unit = gm.place(sizes.unit.check(), kit_name, "rxlpf_gm")
+    drawing = Drawing(cell)
+
+    # Fixed loads: rows of eight between dummies
+    per_row = 8
+    if s.fixed_fingers % per_row:
+        raise LayoutError(f"{cell}: {s.fixed_fingers} fixed fingers do not fill rows of {per_row}")
+    fixed_rows = []
+    for k in range(s.fixed_fingers // per_row):
+        units = [rows.Unit(f"XFD{2 * k}", "pfet", s.fixed_w, s.fixed_l, 1, dummy=True)]
+        units += [rows.Unit(f"XF{k * per_row + i}", "pfet", s.fixed_w, s.fixed_l, 1, drain="r", gate="vbp",
+                            source="avdd") for i in range(per_row)]
+        units.append(rows.Unit(f"XFD{2 * k + 1}", "pfet", s.fixed_w, s.fixed_l, 1, dummy=True))
+        fixed_rows.append(units)
+
+    # Stand-ins with their diode spread along one row, then the mirror in common centroid
+    sg_gate, ma_gate = gate_alias("sg"), gate_alias("ma")
+    steered = dict(w=s.steered_w, l=s.steered_l, nf=1)
+    groups = {
+        "S": [rows.Unit(f"XS{i}", "pfet", **steered, drain="r", gate=sg_gate, source="avdd")
+              for i in range(s.standin_fingers)],
+        "G": [rows.Unit(f"XD{i}", "pfet", **steered, drain="sg", gate=sg_gate, source="avdd")
+              for i in range(s.standin_diode)],
+        "N": [rows.Unit(f"XN{i}", "pfet", **steered, drain="ma", gate=ma_gate, source="avdd")
+              for i in range(s.mirror_fingers)],
+        "M": [rows.Unit(f"XM{i}", "pfet", **steered, drain="vbp", gate=ma_gate, source="avdd")
+              for i in range(s.mirror_fingers)],
+    }
+    mirror = rows.centroid_order({"N": s.mirror_fingers, "M": s.mirror_fingers}, dummies=0)
+    order = spread_order({"S": s.standin_fingers, "G": s.standin_diode}) + mirror
+    steered_units = ([rows.Unit("XSD0", "pfet", **steered, dummy=True)] + named(groups, order)
+                     + [rows.Unit("XSD1", "pfet", **steered, dummy=True)])
+
+    # Amplifier pair at the row's centre between the sense device and the tails
+    sense = dict(w=s.sense_w, l=s.sense_l, nf=1)
+    tail = dict(w=s.tail_w, l=s.tail_l, nf=1)
+    nfet_units = [
+        rows.Unit("XND0", "nfet", **tail, dummy=True),
+        rows.Unit("XK", "nfet", **tail, drain="tc", gate="vbn", source="avss"),
+        rows.Unit("XC", "nfet", **sense, drain="sg", gate="vcm", source="tc"),
+        rows.Unit("XA", "nfet", **sense, drain="ma", gate="r", source="ta", drain_first=True),
+        rows.Unit("XV", "nfet", **sense, drain="vbp", gate="vcm", source="ta"),
+        rows.Unit("XND1", "nfet", **sense, dummy=True),
+        rows.Unit("XT", "nfet", **tail, drain="ta", gate="vbn", source="avss"),
+        rows.Unit("XND2", "nfet", **tail, dummy=True),
+    ]
+
+    # Unit and resistor bars side by side, the pair centred on x = 0
+    unit_box = extent(unit)
+    bar = Res(0, 0, RES_W, s.r_l)
+    bars_width = s.r_bars * RES_W + (s.r_bars - 1) * RES_GAP
+    band_width = unit_box[2] - unit_box[0] + RES_GAP + bars_width
+    x_unit = -band_width / 2 - unit_box[0]
+
+    # Channels of trunks beside the widest row or band
+    half = max(max(rows.row_width(units) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
+                   for units in fixed_rows + [steered_units, nfet_units]), band_width / 2)
+    x_trunk = {net: -(half + 0.6 + k * TRUNK_PITCH) for k, net in enumerate(LEFT)}
+    x_trunk.update({net: half + 0.6 + k * TRUNK_PITCH for k, net in enumerate(RIGHT)})
+    reach = half + 0.6 + (max(len(LEFT), len(RIGHT)) - 1) * TRUNK_PITCH + WIRE / 2 + 0.3
+    span = (-reach, reach)
+    x_ring = reach + 0.4 + RING
+
+    # Amplifier row at the bottom, its gate buses below
+    y = RING + 0.8
+    nfet_row = rows.place_row(drawing, nfet_units, -rows.row_width(nfet_units) / 2, y, False,
+                              ["avss", "tc", "ta", "sg", "ma", "vbp"], ["r", "vcm", "vbn"], span)
+
+    # Unit and bars
+    y_band = nfet_row.y1 + BAND_GAP
+    drawing.uses.append(Use("xunit", "rxlpf_gm", x_unit, y_band))
+    x = x_unit + unit_box[2] + RES_GAP
+    bars = []
+    for i in range(s.r_bars):
+        res = Res(x, y_band, RES_W, s.r_l)
+        bars.append(res)
+        drawing.instances.append(Instance(f"XR{i}", RES_XHIGH, res.x, res.y, dict(w=RES_W, l=s.r_l)))
+        x += RES_W + RES_GAP
+    band_top = y_band + max(unit_box[3], bar.height)
+
+    # Bars in series, bottom and top in turn; the ends reach r and vcm above the unit
+    for i in range(s.r_bars - 1):
+        top = i % 2 == 1
+        a, b = bars[i].pad(top), bars[i + 1].pad(top)
+        y0, y1 = (a[3] - WIRE, a[3]) if top else (a[1], a[1] + WIRE)
+        drawing.add("metal1", a[0], y0, b[2], y1, f"rr{i + 1}")
+    if s.r_bars % 2:
+        raise LayoutError(f"{cell}: {s.r_bars} bars in series leave one end at the bottom, under the unit's side")
+    ends = {}
+    for res, net, drop in ((bars[0], "r", 0.6), (bars[-1], "vcm", 1.5)):
+        pad = res.pad(True)
+        x = (pad[0] + pad[2]) / 2
+        y = pad[3] - drop
+        via1(drawing, x, y, net)
+        drawing.add("metal2", x_trunk[net], y - WIRE / 2, x, y + WIRE / 2, net)
+        ends[net] = [y]
+    if min(ys[0] for ys in ends.values()) < y_band + unit_box[3] + WIRE:
+        raise LayoutError(f"{cell}: the bars' ends do not clear the unit")
+
+    # Unit's buses out over its ring to the trunks, and its avss to the ring
+    for label in unit.labels:
+        if label.name not in UNIT_NETS:
+            continue
+        net = UNIT_NETS[label.name]
+        y = y_band + (label.rect.y0 + label.rect.y1) / 2
+        drawing.add("metal2", x_trunk[net], y - WIRE / 2, x_unit + label.rect.x0 + 0.3, y + WIRE / 2, net)
+        ends.setdefault(net, []).append(y)
+    unit_avss = min((rect for rect in unit.rects if rect.layer == "metal2" and rect.net == "avss"),
+                    key=lambda rect: rect.x0)
+    y = y_band + (unit_avss.y0 + unit_avss.y1) / 2
+    drawing.add("metal2", -x_ring + RING / 2, y - WIRE / 2, x_unit + unit_avss.x0 + 0.3, y + WIRE / 2, "avss")
+    via1(drawing, -x_ring + RING / 2, y, "avss")
+
+    # Steered row and fixed rows under one n-well
+    start = len(drawing.rects)
+    steered_row = rows.place_row(drawing, steered_units, -rows.row_width(steered_units) / 2, band_top + BAND_GAP,
+                                 True, ["avdd", "r", "sg", "ma", "vbp"], [sg_gate, ma_gate], span)
+    rename(drawing, start, sg_gate, "sg")
+    rename(drawing, start, ma_gate, "ma")
+    placed = []
+    y = steered_row.y1 + rows.ROW_GAP
+    for units in fixed_rows:
+        row = rows.place_row(drawing, units, -rows.row_width(units) / 2, y, True, ["r", "avdd"], ["vbp"], span)
+        placed.append(row)
+        y = row.y1 + rows.ROW_GAP
+    wells = [rect for rect in drawing.rects[start:] if rect.layer == "nwell"]
+    drawing.add("nwell", min(r.x0 for r in wells), min(r.y0 for r in wells), max(r.x1 for r in wells),
+                max(r.y1 for r in wells), "avdd")
+
+    # Trunks
+    pfet_rows = [steered_row] + placed
+    join(drawing, "r", x_trunk["r"], [nfet_row.buses["r"]] + ends["r"] + [row.buses["r"] for row in pfet_rows])
+    join(drawing, "vcm", x_trunk["vcm"], [nfet_row.buses["vcm"]] + ends["vcm"])
+    join(drawing, "vbn", x_trunk["vbn"], [nfet_row.buses["vbn"]] + ends["vbn"])
+    join(drawing, "vbp", x_trunk["vbp"], [nfet_row.buses["vbp"]] + [row.buses["vbp"] for row in pfet_rows])
+    join(drawing, "avdd", x_trunk["avdd"], [row.buses["avdd"] for row in pfet_rows])
+    for net in ("sg", "ma"):
+        join(drawing, net, x_trunk[net], [nfet_row.buses[net], steered_row.buses[net],
+                                          steered_row.buses[gate_alias(net)]])
+
+    # Substrate tap ring
+    y_top = placed[-1].y1 + 0.8 + RING
+    rows.tap_ring(drawing, -x_ring, 0, x_ring, y_top, "avss")
+
+    # Ports across the cell to the ring's outer edges, in the schematic's order
+    port_rows = {"vcm": nfet_row, "vbp": placed[-1], "vbn": nfet_row, "avdd": placed[-1], "avss": nfet_row}
+    for net in PORTS:
+        y = port_rows[net].buses[net]
+        drawing.label(net, drawing.add("metal2", -x_ring, y - WIRE / 2, x_ring, y + WIRE / 2, net))
+    for x in (-x_ring + RING / 2, x_ring - RING / 2):
+        via1(drawing, x, nfet_row.buses["avss"], "avss")
+
+    # Label the internal net r on the amplifier row's gate bus
+    y = nfet_row.buses["r"]
+    drawing.label("r", drawing.add("metal2", -1.0, y - WIRE / 2, 1.0, y + WIRE / 2, "r"))
+
+    check_wires(drawing)
+    return drawing
+
+
+def extent(drawing):
+    """Bounding box of a drawing's rectangles: x0, y0, x1, y1"""
+    return (min(r.x0 for r in drawing.rects), min(r.y0 for r in drawing.rects),
+            max(r.x1 for r in drawing.rects), max(r.y1 for r in drawing.rects))
