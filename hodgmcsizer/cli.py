@@ -471,22 +471,24 @@ def cmd_supplypath(design):
     print(f"wrote {path}")
 
 
-def cmd_layout(design):
-    out = build_dir(design)
+def layout_cells(out):
+    """Sizes of each cell that the layout stage draws, by cell, the core last"""
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
              "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
     cells.update({load.cell: load for load in core_cells.load_sizes(nodes.read(out / "ladder.json")).values()})
     cells["rxlpf_replica"] = {"replica": nodes.read(out / "ladder.json")["replica"], "unit": vars(cells["rxlpf_gm"])}
-    for cell, cell_sizes in cells.items():
+    netlist = "".join(path.read_text() for path in core_cells.netlists(nodes.read(out / "ladder.json"), out))
+    cells["rxlpf_core"] = core_layout.CoreParts(netlist, dict(cells))
+    return cells
+
+
+def cmd_layout(design):
+    out = build_dir(design)
+    # The core comes last, because Magic reads its cells' .mag files written before it
+    for cell, cell_sizes in layout_cells(out).items():
         print(f"running magic on {cell}", flush=True)
         script, gds = magic.write(cell_sizes, design.kit, out, cell=cell)
         print(f"wrote {script} and {gds}")
-
-    # The core last: Magic reads its cells' .mag files written above
-    netlist = "".join(path.read_text() for path in core_cells.netlists(nodes.read(out / "ladder.json"), out))
-    print("running magic on rxlpf_core", flush=True)
-    script, gds = magic.write(core_layout.CoreParts(netlist, cells), design.kit, out, cell="rxlpf_core")
-    print(f"wrote {script} and {gds}")
 
 
 def cmd_core(design):

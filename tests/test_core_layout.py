@@ -2,7 +2,7 @@
 
 import pytest
 
-from hodgmcsizer import firstcut, ladder, nodes, sizes
+from hodgmcsizer import cli, firstcut, ladder
 from hodgmcsizer.cells import core as core_cells
 from hodgmcsizer.cells import core_layout
 from hodgmcsizer.cells import gm as unit_cell
@@ -65,16 +65,10 @@ def stand_in_core():
 def built_core():
     """The core from the build tree with every cell's own placer"""
     assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
-    record = nodes.read(BUILT / "ladder.json")
-    netlist = "".join(path.read_text() for path in core_cells.netlists(record, BUILT))
-    cell_sizes = {"rxlpf_gm": sizes.load(BUILT / "sizing.json"),
-                  "rxlpf_gmt": unit_cell.gm_from_dict(record["rxlpf_gmt"], "rxlpf_gmt"),
-                  **{f"rxlpf_load{k}": record["loads"][str(k)] for k in (1, 2, 3)},
-                  "rxlpf_replica": record["replica"]}
-    missing = [cell for cell in cell_sizes if cell not in magic.PLACERS]
+    parts = cli.layout_cells(BUILT)["rxlpf_core"]
+    missing = [cell for cell in parts.sizes if cell not in magic.PLACERS]
     assert not missing, f"no placer for {', '.join(missing)}"
-    parts = core_layout.parts_from_dict({"netlist": netlist, "sizes": cell_sizes})
-    return netlist, core_layout.place(parts)
+    return parts.netlist, core_layout.place(parts)
 
 
 @pytest.fixture(params=["stand_in_core", "built_core"])

@@ -221,7 +221,9 @@ def place(parts: CoreParts, kit_name="sky130", cell=CELL):
         if sub not in drawings:
             if sub not in magic.PLACERS or sub not in parts.sizes:
                 raise LayoutError(f"{cell}: no placer or no sizes for {sub}")
-            drawings[sub] = magic.PLACERS[sub][1](parts.sizes[sub], kit_name, sub)
+            read, place_cell = magic.PLACERS[sub]
+            cell_sizes = parts.sizes[sub]
+            drawings[sub] = place_cell(read(cell_sizes) if isinstance(cell_sizes, dict) else cell_sizes, kit_name, sub)
     by_name = {name: (sub, nets) for name, sub, nets in instances}
     rows = tiers(instances, order)
     drawing = Drawing(cell)
