@@ -7,7 +7,7 @@ from hodgmcsizer.cells import core as core_cells
 from hodgmcsizer.cells import core_layout
 from hodgmcsizer.cells import gm as unit_cell
 from hodgmcsizer.layout import magic, rows
-from hodgmcsizer.layout.drawing import WIRE, Drawing, LayoutError, Use, check_wires, via1
+from hodgmcsizer.layout.drawing import WIRE, Drawing, LayoutError, Rect, Use, check_wires, via1
 
 from conftest import ROOT
 
@@ -58,7 +58,7 @@ def stand_in_core():
         for cell, (ports, width, height) in STAND_INS.items():
             patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height)))
         parts = core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)})
-        return netlist, core_layout.place(parts)
+        return (netlist, *core_layout.layout(parts))
 
 
 @pytest.fixture(scope="module")
@@ -68,7 +68,7 @@ def built_core():
     parts = cli.layout_cells(BUILT)["rxlpf_core"]
     missing = [cell for cell in parts.sizes if cell not in magic.PLACERS]
     assert not missing, f"no placer for {', '.join(missing)}"
-    return parts.netlist, core_layout.place(parts)
+    return (parts.netlist, *core_layout.layout(parts))
 
 
 @pytest.fixture(params=["stand_in_core", "built_core"])
@@ -77,7 +77,7 @@ def core(request):
 
 
 def test_every_instance_placed_once_by_name(core):
-    netlist, drawing = core
+    netlist, drawing, cells = core
     expected = {name: cell for name, cell, nets in core_layout.instances_of(netlist)}
     names = [use.name for use in drawing.uses]
     print(f"uses: {', '.join(names)}")
@@ -87,21 +87,25 @@ def test_every_instance_placed_once_by_name(core):
 
 
 def test_placement_mirrored_about_axis(core):
-    netlist, drawing = core
+    """Each use on the axis, or mirrored by one of the same cell; the load cells of two nodes may pair
+    when their outlines agree"""
+    netlist, drawing, cells = core
     for use in drawing.uses:
         if use.x == 0:
             assert not use.flip, f"{use.name} on the axis is flipped"
             print(f"{use.name} on the axis at y {use.y:.3f}")
             continue
         partners = [other.name for other in drawing.uses
-                    if other.cell == use.cell and other.y == use.y and other.x == -use.x and other.flip != use.flip]
+                    if other.y == use.y and other.x == -use.x and other.flip != use.flip
+                    and core_layout.outline(cells[other.name].drawing) == core_layout.outline(cells[use.name].drawing)
+                    and (other.cell == use.cell or {other.cell[:-1], use.cell[:-1]} == {"rxlpf_load"})]
         print(f"{use.name} at x {use.x:.3f} mirrors {partners}")
         assert len(partners) == 1
         assert use.flip == (use.x > 0), f"{use.name}: the right cell of a pair is the flipped one"
 
 
 def test_node_pairs_matched(core):
-    netlist, drawing = core
+    netlist, drawing, cells = core
     for p, n in PAIRS:
         a, b = core_layout.wire_length(drawing, p), core_layout.wire_length(drawing, n)
         print(f"{p} {a:.3f} um, {n} {b:.3f} um")
@@ -110,7 +114,7 @@ def test_node_pairs_matched(core):
 
 
 def test_labels_once_on_metal2(core):
-    netlist, drawing = core
+    netlist, drawing, cells = core
     names = [label.name for label in drawing.labels]
     print(f"labels: {', '.join(names)}")
     ports = [label.name for label in drawing.labels if label.port]
@@ -123,15 +127,17 @@ def test_labels_once_on_metal2(core):
 
 
 def test_ports_reach_the_edge(core):
-    netlist, drawing = core
+    netlist, drawing, cells = core
     edge = max(rect.x1 for rect in drawing.rects)
+    for cell in cells.values():
+        assert max(x for rect in cell.drawing.rects for x in cell.span(rect)) < edge
     for label in drawing.labels:
         if label.port:
             assert max(abs(label.rect.x0), abs(label.rect.x1)) == pytest.approx(edge), label.name
 
 
 def test_wires_clear(core):
-    netlist, drawing = core
+    netlist, drawing, cells = core
     check_wires(drawing)
     layers = {rect.layer for rect in drawing.rects}
     print(f"layers: {', '.join(sorted(layers))}")
@@ -139,7 +145,7 @@ def test_wires_clear(core):
 
 
 def test_tcl_names_every_use(core, tmp_path):
-    netlist, drawing = core
+    netlist, drawing, cells = core
     lines = magic.tcl(drawing, tmp_path / "rxlpf_core.gds").splitlines()
     for use in drawing.uses:
         getcell = f"getcell {use.cell}{' h' if use.flip else ''} child 0 0"
@@ -183,14 +189,6 @@ def test_wire_length_counts_long_sides():
     assert core_layout.wire_length(drawing, "n2p") == 0
 
 
-def test_free_band():
-    drawing = Drawing("cell")
-    for y in (1.0, 5.0, 6.0):
-        drawing.add("metal2", -1, y, 1, y + WIRE, "a")
-    drawing.add("metal1", -1, 2, 1, 4, "b")
-    assert core_layout.free_band(drawing) == pytest.approx((1.0 + WIRE, 5.0))
-
-
 def test_refuses_a_cell_without_placer(stand_ins):
     netlist, cell_sizes = stand_in_netlist()
     with pytest.raises(LayoutError, match="rxlpf_load1"):
@@ -220,13 +218,25 @@ def test_refuses_a_cell_off_the_axis():
 
 
 def test_refuses_a_pair_of_two_cells():
-    instances = [("xa", "rxlpf_gm", {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n"}),
-                 ("xb", "rxlpf_gmt", {"inp": "inp", "inn": "inn", "outp": "n1p", "outn": "n1n"})]
-    with pytest.raises(LayoutError, match="mirrored pair"):
-        core_layout.tiers(instances, 1)
+    netlist, cell_sizes = stand_in_netlist()
+    instances = core_layout.instances_of(netlist.replace("xin2 inp inn n1p n1n vbn avss rxlpf_gm",
+                                                         "xin2 inp inn n1p n1n vbn avss rxlpf_gmt"))
+    with pytest.raises(LayoutError, match="xin1 and xin2 are no mirrored pair"):
+        core_layout.floorplan(instances, 3)
 
 
 def test_refuses_a_unit_off_the_ladder():
-    instances = [("xa", "rxlpf_gm", {"inp": "n1p", "inn": "n1n", "outp": "n3p", "outn": "n3n"})]
-    with pytest.raises(LayoutError, match="xa"):
-        core_layout.tiers(instances, 3)
+    netlist, cell_sizes = stand_in_netlist()
+    instances = core_layout.instances_of(netlist.replace("xt1 n1p n1n n1n n1p", "xt1 n1p n1n n3n n3p"))
+    with pytest.raises(LayoutError, match="xt1"):
+        core_layout.floorplan(instances, 3)
+
+
+def test_every_bus_reached(core):
+    """Each port bus of each use meets core met2 of its net"""
+    netlist, drawing, cells = core
+    metal = [rect for rect in drawing.rects if rect.layer == "metal2"]
+    for cell in cells.values():
+        for net, y, x0, x1 in cell.buses():
+            bus = Rect("metal2", x0, y - WIRE / 2, x1, y + WIRE / 2, net)
+            assert any(rect.net == net and rect.overlaps(bus) for rect in metal), f"{cell.use.name}: {net} at {y:.3f}"

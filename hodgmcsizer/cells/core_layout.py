@@ -1,18 +1,20 @@
 """rxlpf_core: placement and routing of the units, the load cells and the replica"""
 
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from .. import kit, ladder
-from ..layout.drawing import SPACE, WIRE, Drawing, LayoutError, Rect, Use, check_wires, snap, via1
+from ..layout.drawing import GRID, SPACE, WIRE, Drawing, LayoutError, Rect, Use, check_wires, snap, via1
 from ..sim import subckt_instances
 from .core import GATE_LINE, amplifier_output
 
 CELL = "rxlpf_core"
 PITCH = 0.7
 CHANNEL_MARGIN = 1.0
-TIER_GAP = 2.0
-JOG_MARGIN = 0.8
+CELL_GAP = 2.0
+STREET_MARGIN = 1.0
 BIN = 10.0
+SHIFT_SPAN = 5.0
+SIDES = ("left", "right")
 
 
 @dataclass
@@ -23,17 +25,10 @@ class CoreParts:
     sizes: dict
 
 
-def parts_from_dict(data, where="rxlpf_core"):
-    from ..layout import magic
-
+def parts_from_dict(data, where=CELL):
     if not isinstance(data, dict) or not isinstance(data.get("netlist"), str) or not isinstance(data.get("sizes"), dict):
         raise LayoutError(f"{where}: expected a table with the netlist text and the cells' sizes")
-    sizes = {}
-    for cell, value in data["sizes"].items():
-        if cell not in magic.PLACERS:
-            raise LayoutError(f"{where}: no placer for cell {cell}")
-        sizes[cell] = magic.PLACERS[cell][0](value) if isinstance(value, dict) else value
-    return CoreParts(data["netlist"], sizes)
+    return CoreParts(data["netlist"], dict(data["sizes"]))
 
 
 def subckt_ports(text, cell):
@@ -42,6 +37,18 @@ def subckt_ports(text, cell):
         if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
             return words[2:]
     raise LayoutError(f"no subcircuit {cell} in the netlist")
+
+
+def instances_of(netlist):
+    """Name, cell and the core net of each local port, for every instance of rxlpf_core"""
+    found = []
+    for words in subckt_instances(netlist, CELL):
+        cell = words[-1].lower()
+        ports = subckt_ports(netlist, cell)
+        if len(ports) != len(words) - 2:
+            raise LayoutError(f"{words[0]} has {len(words) - 2} nets and {cell} {len(ports)} ports")
+        found.append((words[0].lower(), cell, dict(zip(ports, words[1:-1]))))
+    return found
 
 
 def pairs(order):
@@ -92,21 +99,28 @@ def port_rect(drawing, port):
     return max(metal, key=lambda rect: rect.x1 - rect.x0)
 
 
-def free_band(drawing):
-    """The tallest y interval, in the cell's own y, that no met2 of the cell crosses"""
-    spans = sorted((r.y0, r.y1) for r in drawing.rects if r.layer == "metal2")
-    best = (0.0, 0.0)
-    top = None
-    for y0, y1 in spans:
-        if top is not None and y0 - top > best[1] - best[0]:
-            best = (top, y0)
-        top = y1 if top is None else max(top, y1)
-    return best
+def outline(drawing):
+    """Half width and height of a cell drawn about x = 0 from y = 0"""
+    x0 = min(r.x0 for r in drawing.rects)
+    x1 = max(r.x1 for r in drawing.rects)
+    if abs(x0 + x1) > 1e-6:
+        raise LayoutError(f"{drawing.cell} is not drawn about x = 0 ({x0:.3f} to {x1:.3f})")
+    if abs(min(r.y0 for r in drawing.rects)) > 1e-6:
+        raise LayoutError(f"{drawing.cell} does not start at y = 0")
+    return x1, max(r.y1 for r in drawing.rects)
 
 
-def tiers(instances, order):
-    """Rows of instance names from the top down: each node's load, the units that land on it, and
-    the forward unit beside its back unit"""
+@dataclass
+class Row:
+    """Cells on the axis, stacked from the bottom, and mirrored pairs beside them, outside the channels"""
+
+    center: list
+    sides: list = field(default_factory=list)
+
+
+def floorplan(instances, order):
+    """Rows from the top down: the other loads in mirrored pairs beside the replica and the later
+    terminations, then the units in mirrored pairs beside the first load and its termination"""
     units = {name: nets for name, cell, nets in instances if cell.startswith("rxlpf_gm")}
     by_cell = {name: cell for name, cell, nets in instances}
 
@@ -114,100 +128,122 @@ def tiers(instances, order):
         return [name for name, nets in units.items()
                 if nets["inp"] in ladder.nets(source) and {nets["outp"], nets["outn"]} == set(ladder.nets(node))]
 
-    rows = []
-    for k in range(1, order + 1):
-        rows += [[name] for name, cell, nets in instances if cell == f"rxlpf_load{k}"]
-        inputs = units_between(0, k)
-        if len(inputs) == 2 and units[inputs[0]] == units[inputs[1]]:
-            rows.append(inputs)
-        else:
-            rows += [[name] for name in inputs]
-        rows += [[name] for name in units_between(k, k)]
-        forward, back = units_between(k, k + 1), units_between(k + 1, k)
-        if len(forward) == 1 and len(back) == 1:
-            rows.append(forward + back)
-        else:
-            rows += [[name] for name in forward + back]
-    rows += [[name] for name, cell, nets in instances if cell == "rxlpf_replica"]
+    def one(cell):
+        found = [name for name, kind, nets in instances if kind == cell]
+        if len(found) != 1:
+            raise LayoutError(f"{CELL}: expected one {cell}, found {len(found)}")
+        return found[0]
 
-    placed = [name for row in rows for name in row]
+    loads = [one(f"rxlpf_load{k}") for k in range(1, order + 1)]
+    top = Row([one("rxlpf_replica")] + [name for k in range(2, order + 1) for name in units_between(k, k)])
+    top.sides = [(loads[k], loads[k + 1]) for k in range(1, len(loads) - 1, 2)]
+    if len(loads) % 2 == 0:
+        top.center.append(loads[-1])
+    bottom = Row([loads[0]] + units_between(1, 1))
+    inputs = units_between(0, 1)
+    if len(inputs) != 2:
+        raise LayoutError(f"{CELL}: expected two input units, found {', '.join(inputs) or 'none'}")
+    bottom.sides.append(tuple(inputs))
+    for k in range(1, order):
+        forward, back = units_between(k, k + 1), units_between(k + 1, k)
+        if len(forward) != 1 or len(back) != 1:
+            raise LayoutError(f"{CELL}: expected one forward and one back unit between nodes {k} and {k + 1}")
+        bottom.sides.append((forward[0], back[0]))
+    rows = [top, bottom]
+
+    placed = [name for row in rows for name in row.center + [n for pair in row.sides for n in pair]]
     missing = sorted(set(by_cell) - set(placed))
     if missing or len(placed) != len(set(placed)):
         raise LayoutError(f"{CELL}: the floorplan places {', '.join(missing) or 'a cell twice'} wrongly")
     for row in rows:
-        if len(row) == 2 and by_cell[row[0]] != by_cell[row[1]]:
-            raise LayoutError(f"{CELL}: a mirrored pair holds one cell twice, not {by_cell[row[0]]} and "
-                              f"{by_cell[row[1]]}")
+        for left, right in row.sides:
+            if by_cell[left] != by_cell[right] and not (by_cell[left].startswith("rxlpf_load")
+                                                        and by_cell[right].startswith("rxlpf_load")):
+                raise LayoutError(f"{CELL}: {left} and {right} are no mirrored pair")
     return rows
 
 
-class Router:
-    """Met1 trunks in a channel on each side, met2 from the cells' buses to them"""
+class Plan:
+    """Geometry of one row: where its cells sit above the row's base, its channel tracks and extent"""
 
-    def __init__(self, drawing, order, shared):
-        self.drawing = drawing
-        self.sides = {}
-        for p, n in pairs(order):
-            self.sides[p] = ("left",)
-            self.sides[n] = ("right",)
-        for net in shared:
-            self.sides.setdefault(net, ("left", "right"))
-        self.tracks = {}
-        self.points = {}
+    def __init__(self, row, drawings, by_name, track_order):
+        self.row = row
 
-    def side_nets(self, order, shared):
-        nodes = [net for k in list(range(1, order + 1)) + [0] for net in ladder.nets(k)]
-        left = [net for net in nodes if self.sides[net] == ("left",)] + list(shared)
-        right = [net for net in nodes if self.sides[net] == ("right",)] + list(shared)
-        return left, right
+        def size(name):
+            return outline(drawings[by_name[name][0]])
 
-    def plan(self, x_inner, order, shared, track_of=None):
-        track_of = track_of or {}
-        left, right = self.side_nets(order, shared)
-        for side, nets, sign in (("left", left, -1), ("right", right, 1)):
-            slot = 0
-            taken = {}
-            for net in nets:
-                key = track_of.get(net, net)
-                if key not in taken:
-                    taken[key] = slot
-                    slot += 1
-                self.tracks[(side, net)] = sign * snap(x_inner + PITCH / 2 + taken[key] * PITCH)
-        self.edge = snap(x_inner + (max(len(set(track_of.get(n, n) for n in left)),
-                                        len(set(track_of.get(n, n) for n in right)))) * PITCH + PITCH)
+        def buses(name):
+            cell = Placed(Use(name, by_name[name][0], 0.0, 0.0), drawings[by_name[name][0]], by_name[name][1])
+            return [(net, y) for net, y, x0, x1 in cell.buses()]
 
-    def reach(self, net, side, y, x_from):
-        """Met2 from a bus end at x_from to the net's trunk on one side, with its via"""
-        x = self.tracks[(side, net)]
-        sign = -1 if side == "left" else 1
-        rect = self.drawing.add("metal2", x_from - sign * WIRE, y - WIRE / 2, x + sign * WIRE / 2, y + WIRE / 2, net)
-        via1(self.drawing, x, y, net)
-        self.points.setdefault((side, net), []).append(y)
-        return rect
+        # Stacks from the bottom: the centre's cells, and the side pairs
+        center, y = {}, 0.0
+        for name in row.center:
+            center[name] = y
+            y = snap(y + size(name)[1] + CELL_GAP)
+        center_height = y - CELL_GAP
+        sides, y = [], 0.0
+        for pair in row.sides:
+            sides.append(y)
+            y = snap(y + max(size(name)[1] for name in pair) + CELL_GAP)
+        side_height = max(y - CELL_GAP, 0.0)
 
-    def trunks(self):
-        """One met1 trunk a side for each net, as tall as its via where it has one"""
-        self.trunk_rects = {}
-        for (side, net), ys in self.points.items():
-            x = self.tracks[(side, net)]
-            self.trunk_rects[(side, net)] = self.drawing.add(
-                "metal1", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2, max(ys) + WIRE / 2, net)
+        # Offset the shorter stack so that no two nets' buses meet in a channel at one height
+        center_buses = [(net, y0 + y) for name, y0 in center.items() for net, y in buses(name)]
+        side_buses = {side: [(net, y0 + y) for (pair, y0) in zip(row.sides, sides) for net, y in buses(pair[index])]
+                      for index, side in enumerate(SIDES)}
+        move_center = center_height <= side_height
+        shift = clear_shift(center_buses, side_buses, move_center, abs(center_height - side_height))
+        self.center_y = {name: snap(y + (shift if move_center else 0.0)) for name, y in center.items()}
+        self.side_y = [snap(y + (0.0 if move_center else shift)) for y in sides]
+        self.height = max(center_height + (shift if move_center else 0.0),
+                          side_height + (0.0 if move_center else shift))
+
+        # Nets each side's channel carries: the centre's on both sides, a side cell's on its own
+        self.center_nets = {net for name in row.center for net in by_name[name][1].values()}
+        self.present = {side: set(self.center_nets) for side in SIDES}
+        for left, right in row.sides:
+            self.present["left"] |= set(by_name[left][1].values())
+            self.present["right"] |= set(by_name[right][1].values())
+        used = self.present["left"] | self.present["right"]
+        keys = []
+        for net in track_order:
+            key = track_order[net]
+            if net in used and key not in keys:
+                keys.append(key)
+        self.slot = {net: keys.index(track_order[net]) for net in used}
+        self.center_half = max(size(name)[0] for name in row.center)
+        self.side_half = max((size(name)[0] for pair in row.sides for name in pair), default=0.0)
+        self.channel_in = snap(self.center_half + CHANNEL_MARGIN)
+        self.channel_out = snap(self.channel_in + len(keys) * PITCH)
+        self.side_x = snap(self.channel_out + CHANNEL_MARGIN + self.side_half) if row.sides else 0.0
+        self.half = self.side_x + self.side_half if row.sides else self.channel_out
+
+    def track(self, side, net):
+        x = snap(self.channel_in + PITCH / 2 + self.slot[net] * PITCH)
+        return -x if side == "left" else x
 
 
-def instances_of(netlist):
-    """Name, cell and the core net of each local port, for every instance of rxlpf_core"""
-    found = []
-    for words in subckt_instances(netlist, CELL):
-        cell = words[-1].lower()
-        ports = subckt_ports(netlist, cell)
-        if len(ports) != len(words) - 2:
-            raise LayoutError(f"{words[0]} has {len(words) - 2} nets and {cell} {len(ports)} ports")
-        found.append((words[0].lower(), cell, dict(zip(ports, words[1:-1]))))
-    return found
+def clear_shift(center, sides, move_center, slack):
+    """Least offset of one stack that keeps every bus of another net a wire and a space away in each channel"""
+    gap = WIRE + SPACE + 2 * GRID
+    steps = int(round((slack + SHIFT_SPAN) / GRID))
+    for step in range(steps + 1):
+        shift = step * GRID
+        moved = [(net, y + (shift if move_center else 0.0)) for net, y in center]
+        if all(abs(y_a - (y_b + (0.0 if move_center else shift))) >= gap
+               for side in SIDES for net_a, y_a in moved for net_b, y_b in sides[side] if net_a != net_b):
+            return shift
+    raise LayoutError(f"{CELL}: no offset up to {slack + SHIFT_SPAN:.2f} um keeps the buses of a row apart")
 
 
 def place(parts: CoreParts, kit_name="sky130", cell=CELL):
-    """Stack the rows about x = 0 and route each net to the trunks beside them"""
+    return layout(parts, kit_name, cell)[0]
+
+
+def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
+    """Two rows about x = 0, a met1 channel each side of each row's centre, and streets between;
+    returns the drawing and the placed cells by name"""
     from ..layout import magic
 
     kit.check_kit(kit_name)
@@ -225,159 +261,176 @@ def place(parts: CoreParts, kit_name="sky130", cell=CELL):
             cell_sizes = parts.sizes[sub]
             drawings[sub] = place_cell(read(cell_sizes) if isinstance(cell_sizes, dict) else cell_sizes, kit_name, sub)
     by_name = {name: (sub, nets) for name, sub, nets in instances}
-    rows = tiers(instances, order)
-    drawing = Drawing(cell)
-
-    # Rows from the top down, each cell's bottom edge at y = 0 of its own
-    placed = {}
-    widths = []
-    gaps = []
-    for row in rows:
-        sub = by_name[row[0]][0]
-        sub_drawing = drawings[sub]
-        x0 = min(r.x0 for r in sub_drawing.rects)
-        x1 = max(r.x1 for r in sub_drawing.rects)
-        if abs(x0 + x1) > 1e-6:
-            raise LayoutError(f"{sub} is not drawn about x = 0 ({x0:.3f} to {x1:.3f})")
-        if len(row) == 2:
-            crossings = crossing_count(by_name[row[0]][1], by_name[row[1]][1], order)
-            gap = snap(2 * (JOG_MARGIN + crossings * PITCH))
-            gaps.append(gap)
-            widths.append(2 * x1 + gap / 2)
-        else:
-            gaps.append(0.0)
-            widths.append(x1)
-    y = 0.0
-    for row, gap in zip(reversed(rows), reversed(gaps)):
-        sub = by_name[row[0]][0]
-        sub_drawing = drawings[sub]
-        y_low = min(r.y0 for r in sub_drawing.rects)
-        y_base = snap(y - y_low)
-        half = max(r.x1 for r in sub_drawing.rects)
-        if len(row) == 1:
-            uses = [Use(row[0], sub, 0.0, y_base)]
-        else:
-            uses = [Use(row[0], sub, -snap(gap / 2 + half), y_base),
-                    Use(row[1], sub, snap(gap / 2 + half), y_base, True)]
-        for use in uses:
-            drawing.uses.append(use)
-            placed[use.name] = Placed(use, sub_drawing, by_name[use.name][1])
-        y = snap(y_base + max(r.y1 for r in sub_drawing.rects) + TIER_GAP)
-    drawing.uses.sort(key=lambda use: [name for name, sub, nets in instances].index(use.name))
-
-    # Channels beside the widest row; cm1 to cm3 share one track a side
-    shared = [net for net in ports if net not in {n for pair in pairs(order) for n in pair}]
+    node_nets = [net for pair in pairs(order) for net in pair]
     used = {net for name, sub, nets in instances for net in nets.values()}
     internal = [net for net in internal_nets(order) if net in used and net not in ports]
-    shared += internal
-    router = Router(drawing, order, shared)
-    cm_nets = {amplifier_output(k): "cm" for k in range(1, order + 1)}
-    router.plan(snap(max(widths) + CHANNEL_MARGIN), order, shared, cm_nets)
+    unknown = sorted(used - set(ports) - set(internal))
+    if unknown:
+        raise LayoutError(f"{cell}: nets {', '.join(unknown)} are neither ports nor known internal nets")
 
-    # Route each row
-    for row in rows:
-        cells = [placed[name] for name in row]
-        if len(cells) == 1:
-            route_single(router, cells[0])
-        else:
-            route_pair(router, *cells)
-    router.trunks()
-    match_lengths(router, order)
-    label_nets(router, ports, internal)
+    # Track order, the same mirrored on both sides; the amplifier outputs share one track
+    track_order = {net: net for net in node_nets + [net for net in ports if net not in node_nets] + [GATE_LINE]}
+    track_order.update({amplifier_output(k): "cm" for k in range(1, order + 1)})
+    rows = floorplan(instances, order)
+    plans = [Plan(row, drawings, by_name, track_order) for row in rows]
+
+    # Jumps between rows on each side, then bridges across the centre where a net is still split
+    jumps = [sorted({net for side in SIDES for net in upper.present[side] & lower.present[side]},
+                    key=list(track_order).index) for upper, lower in zip(plans, plans[1:])]
+    bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index))
+    streets = [len(j) + len(b) for j, b in zip(jumps, bridges)]
+    port_nets = [net for net in ports]
+
+    # Rows from the bottom up, above the street of the port stubs
+    y = snap(STREET_MARGIN + len(port_nets) * PITCH + STREET_MARGIN)
+    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(port_nets)}
+    bases = [0.0] * len(plans)
+    street_y = [0.0] * len(jumps)
+    for index in reversed(range(len(plans))):
+        bases[index] = y
+        y = snap(y + plans[index].height)
+        if index > 0:
+            street_y[index - 1] = snap(y + STREET_MARGIN)
+            y = snap(y + 2 * STREET_MARGIN + streets[index - 1] * PITCH)
+
+    drawing = Drawing(cell)
+    placed = {}
+    for plan, base in zip(plans, bases):
+        for name, y in plan.center_y.items():
+            sub = by_name[name][0]
+            placed[name] = Placed(Use(name, sub, 0.0, snap(base + y)), drawings[sub], by_name[name][1])
+        for (left, right), y in zip(plan.row.sides, plan.side_y):
+            for name, x, flip in ((left, -plan.side_x, False), (right, plan.side_x, True)):
+                sub = by_name[name][0]
+                placed[name] = Placed(Use(name, sub, x, snap(base + y), flip), drawings[sub], by_name[name][1])
+    order_of = [name for name, sub, nets in instances]
+    drawing.uses = sorted((cell.use for cell in placed.values()), key=lambda use: order_of.index(use.name))
+    edge = snap(max(plan.half for plan in plans) + CHANNEL_MARGIN)
+
+    # Buses to the channel each end faces
+    points = {}
+
+    def reach(index, side, net, y, x_from):
+        x = plans[index].track(side, net)
+        ahead = 1 if x > x_from else -1
+        drawing.add("metal2", x_from - ahead * WIRE, y - WIRE / 2, x + ahead * WIRE / 2, y + WIRE / 2, net)
+        via1(drawing, x, y, net)
+        points.setdefault((index, side, net), []).append(y)
+
+    for index, plan in enumerate(plans):
+        for name in plan.row.center:
+            for net, y, x0, x1 in placed[name].buses():
+                reach(index, "left", net, y, x0)
+                reach(index, "right", net, y, x1)
+        for left, right in plan.row.sides:
+            for net, y, x0, x1 in placed[left].buses():
+                reach(index, "left", net, y, x1)
+            for net, y, x0, x1 in placed[right].buses():
+                reach(index, "right", net, y, x0)
+
+    # Streets: jumps between the rows' tracks, bridges across the centre
+    def join(net, a, b, y):
+        xa, xb = plans[a[0]].track(a[1], net), plans[b[0]].track(b[1], net)
+        drawing.add("metal2", min(xa, xb) - WIRE / 2, y - WIRE / 2, max(xa, xb) + WIRE / 2, y + WIRE / 2, net)
+        for index, side, x in ((a[0], a[1], xa), (b[0], b[1], xb)):
+            via1(drawing, x, y, net)
+            points.setdefault((index, side, net), []).append(y)
+
+    for index, (nets, crossing) in enumerate(zip(jumps, bridges)):
+        y = street_y[index]
+        for net in nets:
+            for side in SIDES:
+                if net in plans[index].present[side] and net in plans[index + 1].present[side]:
+                    join(net, (index, side), (index + 1, side), y)
+            y = snap(y + PITCH)
+        for net, row in crossing:
+            join(net, (row, "left"), (row, "right"), y)
+            y = snap(y + PITCH)
+
+    # Ports: a met2 stub from the bottom row's track to the core's edge
+    bottom = len(plans) - 1
+    stubs = {}
+    for net in port_nets:
+        sides = ["right"] if net in [n for p, n in pairs(order)] else ["left"] if net in node_nets else list(SIDES)
+        for side in sides:
+            if net not in plans[bottom].present[side]:
+                raise LayoutError(f"{cell}: port {net} has no track in the bottom row's {side} channel")
+            x = plans[bottom].track(side, net)
+            y = port_y[net]
+            sign = -1 if side == "left" else 1
+            stubs.setdefault(net, drawing.add("metal2", x - sign * WIRE / 2, y - WIRE / 2, sign * edge, y + WIRE / 2,
+                                              net))
+            via1(drawing, x, y, net)
+            points.setdefault((bottom, side, net), []).append(y)
+
+    # Trunks, then the shorter net of each pair lengthened at its lowest end
+    trunks = {}
+    for (index, side, net), ys in points.items():
+        x = plans[index].track(side, net)
+        trunks[(index, side, net)] = drawing.add("metal1", x - WIRE / 2, min(ys) - WIRE / 2, x + WIRE / 2,
+                                                 max(ys) + WIRE / 2, net)
+    for p, n in pairs(order):
+        lengths = {p: wire_length(drawing, p), n: wire_length(drawing, n)}
+        short = min(lengths, key=lengths.get)
+        extra = snap(abs(lengths[p] - lengths[n]))
+        if extra > 0:
+            lowest = min((key for key in trunks if key[2] == short), key=lambda key: (-key[0], trunks[key].y0))
+            trunks[lowest].y0 = snap(trunks[lowest].y0 - extra)
+
+    # Labels: each port on its stub, each internal net on a via of its trunk
+    for net in port_nets:
+        drawing.label(net, stubs[net])
+    for net in internal:
+        index, side, _ = min(key for key in points if key[2] == net)
+        x, y = plans[index].track(side, net), max(points[(index, side, net)])
+        drawing.label(net, drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net), False)
 
     check_wires(drawing)
     check_against(drawing, placed.values())
-    return drawing
+    return drawing, placed
 
 
-def crossing_count(nets_a, nets_b, order):
-    """Most buses of one cell of a pair whose net must cross to the far side"""
-    left = {p for p, n in pairs(order)}
-    right = {n for p, n in pairs(order)}
-    a = sum(1 for port, net in nets_a.items() if net in right and nets_b.get(port) != net)
-    b = sum(1 for port, net in nets_b.items() if net in left and nets_a.get(port) != net)
-    return max(a, b, 1)
+def split_nets(plans, jumps, nets):
+    """Bridges (net, row) in each street that join what the centres and the jumps leave apart"""
+    parent = {}
 
+    def find(node):
+        while parent.setdefault(node, node) != node:
+            node = parent[node]
+        return node
 
-def route_single(router, cell):
-    for net, y, x0, x1 in cell.buses():
-        for side in router.sides[net]:
-            router.reach(net, side, y, x0 if side == "left" else x1)
-
-
-def route_pair(router, a, b):
-    """A left and B right, B flipped: a net joins across the gap where both buses carry it, and
-    otherwise one that belongs to the far side crosses the partner on met2 in its free band"""
-    drawing = router.drawing
-    buses_a = {round(y, 3): (net, x0, x1) for net, y, x0, x1 in a.buses()}
-    buses_b = {round(y, 3): (net, x0, x1) for net, y, x0, x1 in b.buses()}
-    if set(buses_a) != set(buses_b):
-        raise LayoutError(f"{a.use.name} and {b.use.name} have buses at different heights")
-    band0, band1 = free_band(a.drawing)
-    y_band = a.use.y + band0 + SPACE + WIRE / 2
-    jog = {"a": 0, "b": 0}
-    for y in sorted(buses_a):
-        net_a, ax0, ax1 = buses_a[y]
-        net_b, bx0, bx1 = buses_b[y]
-        if net_a == net_b:
-            drawing.add("metal2", ax1 - WIRE, y - WIRE / 2, bx0 + WIRE, y + WIRE / 2, net_a)
-            for side in router.sides[net_a]:
-                router.reach(net_a, side, y, ax0 if side == "left" else bx1)
-            continue
-        for net, key, x_inner, x_outer, near, far, sign in (
-                (net_a, "a", ax1, ax0, "left", "right", -1), (net_b, "b", bx0, bx1, "right", "left", 1)):
-            if near in router.sides[net]:
-                router.reach(net, near, y, x_outer)
+    for index, plan in enumerate(plans):
+        for side in SIDES:
+            for net in plan.present[side]:
+                find((index, side, net))
+        for net in plan.center_nets:
+            parent[find((index, "left", net))] = find((index, "right", net))
+    for index, nets_jumped in enumerate(jumps):
+        for net in nets_jumped:
+            for side in SIDES:
+                if net in plans[index].present[side] and net in plans[index + 1].present[side]:
+                    parent[find((index, side, net))] = find((index + 1, side, net))
+    bridges = [[] for _ in jumps]
+    for net in nets:
+        for index, plan in enumerate(plans):
+            if net not in plan.present["left"] or net not in plan.present["right"]:
                 continue
-            x_jog = sign * snap(PITCH / 2 + jog[key] * PITCH)
-            jog[key] += 1
-            if y_band + WIRE / 2 + SPACE > a.use.y + band1:
-                raise LayoutError(f"{a.use.name} and {b.use.name}: no room left in the free band for {net}")
-            drawing.add("metal2", x_inner + sign * WIRE, y - WIRE / 2, x_jog, y + WIRE / 2, net)
-            via1(drawing, x_jog, y, net)
-            drawing.add("metal1", x_jog - WIRE / 2, min(y, y_band) - WIRE / 2, x_jog + WIRE / 2,
-                        max(y, y_band) + WIRE / 2, net)
-            via1(drawing, x_jog, y_band, net)
-            router.reach(net, far, y_band, x_jog)
-            y_band += PITCH
+            if find((index, "left", net)) != find((index, "right", net)):
+                if not jumps:
+                    raise LayoutError(f"{CELL}: {net} is split and there is no street to join it")
+                street = min(index, len(jumps) - 1)
+                bridges[street].append((net, index))
+                parent[find((index, "left", net))] = find((index, "right", net))
+        roots = {find(node) for node in list(parent) if node[2] == net}
+        if len(roots) > 1:
+            raise LayoutError(f"{CELL}: {net} stays split across the rows")
+    return bridges
 
 
 def wire_length(drawing, net):
     """Drawn length of a net: the long side of each of its met1 and met2 rects"""
     return sum(max(r.x1 - r.x0, r.y1 - r.y0) for r in drawing.rects
                if r.net == net and r.layer in ("metal1", "metal2"))
-
-
-def match_lengths(router, order):
-    """Lengthen the shorter trunk of each node pair downwards by the difference"""
-    drawing = router.drawing
-    for p, n in pairs(order):
-        lengths = {p: wire_length(drawing, p), n: wire_length(drawing, n)}
-        short = min(lengths, key=lengths.get)
-        extra = snap(abs(lengths[p] - lengths[n]))
-        if extra > 0:
-            trunk = router.trunk_rects[(router.sides[short][0], short)]
-            trunk.y0 = snap(trunk.y0 - extra)
-
-
-def label_nets(router, ports, internal):
-    """A met2 stub from the trunk to the core's edge for each port, and a label on each net once"""
-    drawing = router.drawing
-    for net in ports + internal:
-        sides = [side for side in router.sides[net] if (side, net) in router.points]
-        if not sides:
-            raise LayoutError(f"{CELL}: net {net} reaches no trunk")
-        rect = None
-        for side in sides:
-            y = max(router.points[(side, net)])
-            x = router.tracks[(side, net)]
-            sign = -1 if side == "left" else 1
-            if net in ports:
-                stub = drawing.add("metal2", x, y - WIRE / 2, sign * router.edge, y + WIRE / 2, net)
-            else:
-                stub = drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net)
-            rect = rect or stub
-        drawing.label(net, rect, net in ports)
 
 
 def check_against(drawing, cells):
