@@ -385,6 +385,13 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
         x, y = plans[index].track(side, net), max(points[(index, side, net)])
         drawing.label(net, drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net), False)
 
+    # Bottom edge at y = 0, where a lengthened trunk may have gone below the port stubs
+    low = min([rect.y0 for rect in drawing.rects] + [cell.use.y for cell in placed.values()])
+    for rect in drawing.rects:
+        rect.y0, rect.y1 = snap(rect.y0 - low), snap(rect.y1 - low)
+    for cell in placed.values():
+        cell.use.y = snap(cell.use.y - low)
+
     check_wires(drawing)
     check_against(drawing, placed.values())
     return drawing, placed
