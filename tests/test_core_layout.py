@@ -240,3 +240,36 @@ def test_every_bus_reached(core):
         for net, y, x0, x1 in cell.buses():
             bus = Rect("metal2", x0, y - WIRE / 2, x1, y + WIRE / 2, net)
             assert any(rect.net == net and rect.overlaps(bus) for rect in metal), f"{cell.use.name}: {net} at {y:.3f}"
+
+
+def test_refuses_loads_of_two_outlines():
+    netlist, cell_sizes = stand_in_netlist()
+    with pytest.MonkeyPatch.context() as patch:
+        for cell, (ports, width, height) in STAND_INS.items():
+            patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width + (1 if cell == "rxlpf_load3" else 0),
+                                                               height)))
+        with pytest.raises(LayoutError, match="xload2 and xload3 differ in outline"):
+            core_layout.place(core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)}))
+
+
+@pytest.mark.parametrize("y_side, moved", [(1.47, False), (1.465, True), (0.53, False), (0.535, True)])
+def test_buses_of_two_nets_kept_apart(y_side, moved):
+    shift = core_layout.clear_shift([("a", 1.0)], {"left": [("b", y_side)], "right": []}, True, 0.0)
+    print(f"side bus at {y_side}: centre moved {shift:.3f} um")
+    assert (shift > 0) == moved
+    assert abs(1.0 + shift - y_side) >= 0.47 - 1e-9
+
+
+def test_buses_of_one_net_may_meet():
+    assert core_layout.clear_shift([("a", 1.0)], {"left": [("a", 1.0)], "right": []}, True, 0.0) == 0.0
+
+
+def test_side_stack_moves_when_the_centre_is_taller():
+    shift = core_layout.clear_shift([("a", 1.0)], {"left": [], "right": [("b", 1.2)]}, False, 3.0)
+    assert abs(1.0 - (1.2 + shift)) >= 0.47 - 1e-9
+
+
+def test_refuses_buses_that_cannot_part():
+    crowded = [("b", 0.1 * k) for k in range(120)]
+    with pytest.raises(LayoutError, match="keeps the buses of a row apart"):
+        core_layout.clear_shift([("a", 1.0)], {"left": crowded, "right": []}, True, 0.0)

@@ -184,6 +184,8 @@ class Plan:
         center_height = y - CELL_GAP
         sides, y = [], 0.0
         for pair in row.sides:
+            if size(pair[0]) != size(pair[1]):
+                raise LayoutError(f"{CELL}: {pair[0]} and {pair[1]} differ in outline, so they cannot mirror each other")
             sides.append(y)
             y = snap(y + max(size(name)[1] for name in pair) + CELL_GAP)
         side_height = max(y - CELL_GAP, 0.0)
@@ -231,13 +233,14 @@ def clear_shift(center, sides, move_center, slack):
     for step in range(steps + 1):
         shift = step * GRID
         moved = [(net, y + (shift if move_center else 0.0)) for net, y in center]
-        if all(abs(y_a - (y_b + (0.0 if move_center else shift))) >= gap
+        if all(abs(y_a - (y_b + (0.0 if move_center else shift))) >= gap - 1e-9
                for side in SIDES for net_a, y_a in moved for net_b, y_b in sides[side] if net_a != net_b):
             return shift
     raise LayoutError(f"{CELL}: no offset up to {slack + SHIFT_SPAN:.2f} um keeps the buses of a row apart")
 
 
 def place(parts: CoreParts, kit_name="sky130", cell=CELL):
+    """The drawing of rxlpf_core, for the table of placers"""
     return layout(parts, kit_name, cell)[0]
 
 
@@ -279,11 +282,10 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
                     key=list(track_order).index) for upper, lower in zip(plans, plans[1:])]
     bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index))
     streets = [len(j) + len(b) for j, b in zip(jumps, bridges)]
-    port_nets = [net for net in ports]
 
     # Rows from the bottom up, above the street of the port stubs
-    y = snap(STREET_MARGIN + len(port_nets) * PITCH + STREET_MARGIN)
-    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(port_nets)}
+    y = snap(STREET_MARGIN + len(ports) * PITCH + STREET_MARGIN)
+    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(ports)}
     bases = [0.0] * len(plans)
     street_y = [0.0] * len(jumps)
     for index in reversed(range(len(plans))):
@@ -350,7 +352,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     # Ports: a met2 stub from the bottom row's track to the core's edge
     bottom = len(plans) - 1
     stubs = {}
-    for net in port_nets:
+    for net in ports:
         sides = ["right"] if net in [n for p, n in pairs(order)] else ["left"] if net in node_nets else list(SIDES)
         for side in sides:
             if net not in plans[bottom].present[side]:
@@ -378,7 +380,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
             trunks[lowest].y0 = snap(trunks[lowest].y0 - extra)
 
     # Labels: each port on its stub, each internal net on a via of its trunk
-    for net in port_nets:
+    for net in ports:
         drawing.label(net, stubs[net])
     for net in internal:
         index, side, _ = min(key for key in points if key[2] == net)
