@@ -2,8 +2,9 @@
 
 Rows bottom up, each centred on the cell's axis x = 0 with a dummy at both ends:
 
-- two rows of sense-tail nfets, A B over B A, so that each side's tail has its centroid on the axis;
-- the sense row, Vp Ap An Vn: the node-side pair and the vcm-side pair each centred on the axis;
+- two rows of sense-tail nfets, A B over B A, so that each side's tail has its centroid on the axis,
+  the top one with the sense quad Vp Ap An Vn in its middle, which centres the node-side pair and
+  the vcm-side pair alike;
 - the row of the amplifier's pfets and the steered pfets (all of one size): the steered pfets of the
   two sides mirrored and centred, XN, XM and XD in mirror pairs between them;
 - the rows of the fixed pfets, each row mirrored and centred, A B B A B A A B and its exchange.
@@ -18,11 +19,12 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..layout import rows
-from ..layout.drawing import WIRE, Drawing, LayoutError, Mos, Rect, check_wires
+from ..layout.drawing import WIRE, Drawing, LayoutError, check_wires, via1
 from .load import LoadSizes
 
 PORTS = ("outp", "outn", "vcm", "cmo", "vsteer", "vbp", "vbn", "avdd", "avss")
 SIDE = {"A": "p", "B": "n"}
+SENSE = ["Vp", "Ap", "An", "Vn"]
 OTHER = {"outp": "outn", "outn": "outp", "tp": "tn", "tn": "tp"}
 # Source and drain buses nearest the devices first, and gate buses, in the order a row takes those it needs
 SD_ORDER = ("avdd", "avss", "tp", "tn", "na", "cmo", "outp", "outn")
@@ -30,11 +32,12 @@ GATE_ORDER = ("vbn", "vcm", "outp", "outn", "na", "cmo", "vsteer", "vbp")
 # Trunks on the left, from the rows outwards; the right side has the mirror image with p and n exchanged
 TRUNKS = ("avdd", "avss", "vbp", "vbn", "na", "cmo", "outp", "outn", "tp", "tn")
 GUTTER = 0.6
-EDGE = 0.4
+RING_GAP = 0.6
 NFET_TO_PFET = 1.0
 # Amplifier groups in the symmetric row: the letters stand for these devices
 AMP = {"N": "XN", "M": "XM", "K": "XD"}
 FINGER_CHOICES = (1, 2, 4)
+SQUARE_SLACK = 1.05
 
 
 @dataclass
@@ -85,13 +88,16 @@ def nets_in(units, gate):
     return found
 
 
-def band(units, gate_top, sd_first=()):
-    """A row with the buses its units need, sd_first nearest the devices after the supply"""
-    sd = nets_in(units, False) | {rows.SUPPLY[units[0].kind]}
-    order = [rows.SUPPLY[units[0].kind]] + [net for net in sd_first if net in sd]
+def band(units, gate_top, sd_first=(), gate_first=()):
+    """A row with the buses its units need, those named first nearest the devices"""
+    supply = rows.SUPPLY[units[0].kind]
+    sd = nets_in(units, False) | {supply}
+    order = [net for net in dict.fromkeys((*sd_first, supply)) if net in sd]
     order += [net for net in SD_ORDER if net in sd and net not in order]
-    gates = nets_in(units, True) - {rows.SUPPLY[units[0].kind]}
-    return Band(units, gate_top, order, [net for net in GATE_ORDER if net in gates])
+    gates = nets_in(units, True) - {supply}
+    gate_order = [net for net in gate_first if net in gates]
+    gate_order += [net for net in GATE_ORDER if net in gates and net not in gate_order]
+    return Band(units, gate_top, order, gate_order)
 
 
 def units_of(letters, make, dummy):
@@ -107,8 +113,13 @@ def units_of(letters, make, dummy):
 
 def fixed_bands(sizes, plan, name):
     per_side = sizes.fixed_fingers // plan.fixed_nf
+    first_row = rows.mirrored_order(per_side, plan.fixed_rows)[0]
     bands = []
-    for r, letters in enumerate(rows.mirrored_order(per_side, plan.fixed_rows)):
+    for r in range(plan.fixed_rows):
+        # Rows that share their source and drain buses hold the same order, so that their columns
+        # meet; the rows between alternate with the exchange
+        letters = first_row if (r + 1) // 2 % 2 == 0 else [rows.SWAP.get(x, x) for x in first_row]
+
         def make(letter):
             side = SIDE[letter]
             return rows.Unit(name(f"XF{side}"), "pfet", sizes.fixed_w, sizes.fixed_l, plan.fixed_nf,
@@ -117,9 +128,11 @@ def fixed_bands(sizes, plan, name):
         def dummy():
             return rows.Unit(name("XDUMF"), "pfet", sizes.fixed_w, sizes.fixed_l, 1, dummy=True)
 
-        # Alternate rows put the other side's bus nearer, so that both sides see the same wiring
-        first = ("outp", "outn") if r % 2 == 0 else ("outn", "outp")
-        bands.append(band(units_of(letters, make, dummy), True, first))
+        # The avdd bus shields the two sides' buses from each other. Rows face each other in turn
+        # and share their buses, so alternate rows put the other side nearer and both sides see
+        # the same wiring
+        first = ("outp", "avdd", "outn") if r % 2 == 0 else ("outn", "avdd", "outp")
+        bands.append(band(units_of(letters, make, dummy), r % 2 == 0, first))
     return bands
 
 
@@ -139,21 +152,7 @@ def amp_band(sizes, name):
     def dummy():
         return rows.Unit(name("XDUMS"), "pfet", sizes.steered_w, sizes.steered_l, 1, dummy=True)
 
-    return band(units_of(letters, make, dummy), True, ("na", "cmo"))
-
-
-def sense_band(sizes, name):
-    """Vp Ap An Vn: the pairs against vcm and the node's sides, each pair centred"""
-    def make(letter):
-        pair, side = letter[0], letter[1]
-        drain, gate = ("na", f"out{side}") if pair == "A" else ("cmo", "vcm")
-        return rows.Unit(f"X{pair}{side}", "nfet", sizes.sense_w, sizes.sense_l, 1,
-                         drain=drain, gate=gate, source=f"t{side}")
-
-    def dummy():
-        return rows.Unit(name("XDUMV"), "nfet", sizes.sense_w, sizes.sense_l, 1, dummy=True)
-
-    return band(units_of(["D", "Vp", "Ap", "An", "Vn", "D"], make, dummy), False, ("tp", "tn"))
+    return band(units_of(letters, make, dummy), True, ("outp", "avdd", "outn"))
 
 
 def tail_orders(count):
@@ -168,26 +167,43 @@ def tail_orders(count):
     return [["D"] + half + ["D"]]
 
 
-def tail_bands(sizes, name):
+def nfet_bands(sizes, name):
+    """The tails' mirrored rows, the sense quad Vp Ap An Vn in the middle of the top one
+
+    The quad centres the node-side pair and the vcm-side pair alike; the other tail rows hold
+    dummies of the sense devices' size there, so that the tails stand in the same columns.
+    """
     bands = []
     for r, letters in enumerate(tail_orders(sizes.sense_tail_fingers)):
+        inner = letters[1:-1]
+        half = len(inner) // 2
+        middle = SENSE if r == 0 else ["d"] * len(SENSE)
+
         def make(letter):
-            side = SIDE[letter]
-            return rows.Unit(name(f"XT{side}"), "nfet", sizes.tail_w, sizes.tail_l, 1,
-                             drain=f"t{side}", gate="vbn", source="avss")
+            if letter in SIDE:
+                side = SIDE[letter]
+                return rows.Unit(name(f"XT{side}"), "nfet", sizes.tail_w, sizes.tail_l, 1,
+                                 drain=f"t{side}", gate="vbn", source="avss")
+            if letter == "d":
+                return rows.Unit(name("XDUMV"), "nfet", sizes.sense_w, sizes.sense_l, 1, dummy=True)
+            pair, side = letter
+            drain, gate = ("na", f"out{side}") if pair == "A" else ("cmo", "vcm")
+            return rows.Unit(f"X{pair}{side}", "nfet", sizes.sense_w, sizes.sense_l, 1,
+                             drain=drain, gate=gate, source=f"t{side}")
 
         def dummy():
             return rows.Unit(name("XDUMT"), "nfet", sizes.tail_w, sizes.tail_l, 1, dummy=True)
 
-        first = ("tp", "tn") if r % 2 == 0 else ("tn", "tp")
-        bands.append(band(units_of(letters, make, dummy), False, first))
-    return bands
+        order = ["D"] + inner[:half] + middle + inner[half:] + ["D"]
+        first = ("avss", "tp", "tn") if r % 2 == 0 else ("avss", "tn", "tp")
+        bands.append(band(units_of(order, make, dummy), False, first, ("outp", "vcm", "outn")))
+    return bands[::-1]
 
 
 def bands_of(sizes, plan):
     """Every row, bottom up"""
     name = Namer()
-    return tail_bands(sizes, name) + [sense_band(sizes, name), amp_band(sizes, name)] + fixed_bands(sizes, plan, name)
+    return nfet_bands(sizes, name) + [amp_band(sizes, name)] + fixed_bands(sizes, plan, name)
 
 
 def plans(sizes):
@@ -210,35 +226,84 @@ def plans(sizes):
     return found
 
 
-def draw(sizes: LoadSizes, plan: Plan, cell):
-    bands = bands_of(sizes, plan)
-    drawing = Drawing(cell)
-    half = max(b.width for b in bands) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
-    trunk_x = [half + GUTTER + k * rows.BUS_PITCH for k in range(len(TRUNKS))]
-    edge = trunk_x[-1] + WIRE / 2 + EDGE
-    span = (-edge, edge)
+def facing(band):
+    """Nets of a band's buses below and above its devices, bottom up"""
+    below, above = (band.sd_nets, band.gate_nets) if band.gate_top else (band.gate_nets, band.sd_nets)
+    return list(reversed(below)), list(above)
 
+
+def place_rows(drawing, bands, span):
+    """Rows bottom up above the ring, each centred on the axis
+
+    A row whose buses below are those above the row under it, in the same order, shares them.
+    """
     placed = []
-    y = 0.0
+    y = rows.TAP + RING_GAP
     for k, b in enumerate(bands):
         if k:
-            y = placed[-1].y1 + (NFET_TO_PFET if b.kind != bands[k - 1].kind else rows.ROW_GAP)
+            previous = bands[k - 1]
+            shared = facing(previous)[1]
+            if b.kind == previous.kind and shared and facing(b)[0] == shared:
+                y = placed[-1].bus_ys(shared[0])[-1] - WIRE / 2
+            else:
+                y = placed[-1].y1 + (NFET_TO_PFET if b.kind != previous.kind else rows.ROW_GAP)
         placed.append(rows.place_row(drawing, b.units, -b.width / 2, y, b.gate_top, b.sd_nets, b.gate_nets, span))
 
-    # Trunks: each net with buses in more than one place, on both sides of the rows
-    for k, net in enumerate(TRUNKS):
-        if sum(len(row.bus_ys(net)) for row in placed) < 2:
+    # One n-well over the pfet rows, which lie closer than the well spacing where they share buses
+    wells = [rect for rect in drawing.rects if rect.layer == "nwell"]
+    if len(wells) > 1:
+        drawing.add("nwell", min(r.x0 for r in wells), min(r.y0 for r in wells), max(r.x1 for r in wells),
+                    max(r.y1 for r in wells), "avdd")
+    return placed
+
+
+def trunk_columns(placed):
+    """Gutter column of each net that needs a trunk, from the rows out; trunks apart in y share one"""
+    columns, where = [], {}
+    for net in TRUNKS:
+        ys = [y for row in placed for y in row.bus_ys(net)]
+        if len(ys) < 2:
             continue
+        lo, hi = min(ys), max(ys)
+        for k, taken in enumerate(columns):
+            if all(hi + rows.BUS_PITCH <= a or b + rows.BUS_PITCH <= lo for a, b in taken):
+                taken.append((lo, hi))
+                where[net] = k
+                break
+        else:
+            columns.append([(lo, hi)])
+            where[net] = len(columns) - 1
+    return where, len(columns)
+
+
+def draw(sizes: LoadSizes, plan: Plan, cell):
+    bands = bands_of(sizes, plan)
+    where, count = trunk_columns(place_rows(Drawing(cell), bands, (-1.0, 1.0)))
+    drawing = Drawing(cell)
+    half = max(b.width for b in bands) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
+    trunk_x = [half + GUTTER + k * rows.BUS_PITCH for k in range(count)]
+    inner = trunk_x[-1] + WIRE / 2
+    ring_x = inner + RING_GAP
+    edge = ring_x + rows.TAP
+    placed = place_rows(drawing, bands, (-inner, inner))
+    top = placed[-1].y1 + RING_GAP + rows.TAP
+
+    # Trunks on both sides of the rows, the right side's the mirror image with p and n exchanged
+    for net, k in where.items():
         rows.trunk(drawing, net, -trunk_x[k], placed)
         rows.trunk(drawing, OTHER.get(net, net), trunk_x[k], placed)
 
-    # Ports: one label on one bus of each, the bus across the whole cell
+    # Ports: one bus of each runs on over the ring to the cell's edges and carries the label
     for port in PORTS:
         row = next((row for row in reversed(placed) if row.bus_ys(port)), None)
         if row is None:
             raise LayoutError(f"{cell}: no bus of port {port}")
         y = row.bus_ys(port)[0]
-        drawing.label(port, Rect("metal2", span[0], y - WIRE / 2, span[1], y + WIRE / 2, port))
+        drawing.label(port, drawing.add("metal2", -edge, y - WIRE / 2, edge, y + WIRE / 2, port))
+        if port == "avss":
+            for x in (-ring_x - rows.TAP / 2, ring_x + rows.TAP / 2):
+                via1(drawing, x, y, port)
+    rows.tap_ring(drawing, -edge, 0.0, edge, top, "avss")
     return drawing
 
 
@@ -248,13 +313,14 @@ def extent(drawing):
 
 
 def choose(sizes: LoadSizes, cell):
-    """The plan whose cell is nearest a square, the smaller area first among equals"""
+    """The plan nearest a square; within 5% of it the finest interleave, then the least area"""
     scored = []
     for plan in plans(sizes):
         x0, y0, x1, y1 = extent(draw(sizes, plan, cell))
-        w, h = x1 - x0, y1 - y0
-        scored.append((max(w, h) ** 2, w * h, plan.fixed_nf, plan))
-    return min(scored, key=lambda item: item[:3])[3]
+        scored.append((max(x1 - x0, y1 - y0), (x1 - x0) * (y1 - y0), plan))
+    best = min(side for side, _, _ in scored)
+    near = [item for item in scored if item[0] <= SQUARE_SLACK * best]
+    return min(near, key=lambda item: (item[2].fixed_nf, item[1]))[2]
 
 
 def place(sizes: LoadSizes, kit_name="sky130", cell=None, plan=None):
@@ -268,9 +334,3 @@ def place(sizes: LoadSizes, kit_name="sky130", cell=None, plan=None):
     drawing = draw(sizes, plan, cell)
     check_wires(drawing)
     return drawing
-
-
-def mos_of(inst):
-    p = inst.params
-    kind = "pfet" if inst.device == rows.PFET else "nfet"
-    return Mos(inst.x, inst.y, p["w"], p["l"], p["nf"], bool(p["topc"]), kind)
