@@ -13,13 +13,13 @@ RES_XHIGH = "sky130_fd_pr__res_xhigh_po_1p41"
 RES_W = 1.41
 
 TRUNK_PITCH = WIRE + 0.3
-BAND_GAP = 1.5
 RES_GAP = 1.0
 RING = 0.5
 
-# Trunks beside the rows, innermost first
-LEFT = ("r", "vcm", "vbn")
-RIGHT = ("vbp", "avdd", "sg", "ma")
+# Trunks beside the rows, innermost first, and between the steered row and the unit
+LEFT = ("r", "vbp", "avdd")
+RIGHT = ("r", "vcm", "vbn")
+MIDDLE = ("sg", "ma")
 
 # The unit's buses and the nets of the replica that they join
 UNIT_NETS = {"inp": "vcm", "inn": "vcm", "outp": "r", "outn": "r", "vbn": "vbn"}
@@ -83,6 +83,8 @@ def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
     s = sizes.replica.check()
     unit = gm.place(sizes.unit.check(), kit_name, "rxlpf_gm")
     drawing = Drawing(cell)
+    if s.r_bars % 2:
+        raise LayoutError(f"{cell}: {s.r_bars} bars in series leave one end at the bottom, under the amplifier's buses")
 
     # Fixed loads: rows of eight between dummies
     per_row = 8
@@ -128,114 +130,133 @@ def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
         rows.Unit("XND2", "nfet", **tail, dummy=True),
     ]
 
-    # Unit and resistor bars side by side, the pair centred on x = 0
+    # Plan across, left to right: ring, trunks, the fixed rows over the amplifier and steered rows,
+    # their own trunks, the unit and its bars, trunks, ring
+    edge = rows.STRIP_END + rows.NWELL_ENCLOSURE
+    side = RING + 0.4 + WIRE / 2 + 0.3 + (len(LEFT) - 1) * TRUNK_PITCH + WIRE / 2 + 0.6
+    fixed_width = max(rows.row_width(units) for units in fixed_rows) + 2 * edge
+    group_width = max(rows.row_width(units) for units in (steered_units, nfet_units)) + 2 * edge
     unit_box = extent(unit)
     bar = Res(0, 0, RES_W, s.r_l)
-    bars_width = s.r_bars * RES_W + (s.r_bars - 1) * RES_GAP
-    band_width = unit_box[2] - unit_box[0] + RES_GAP + bars_width
-    x_unit = -band_width / 2 - unit_box[0]
+    x_left = -(2 * side + fixed_width) / 2
+    x_in = x_left + side
+    x_mid = [x_in + group_width + 0.6 + WIRE / 2 + k * TRUNK_PITCH for k in range(len(MIDDLE))]
+    group_span = (x_left + RING + 0.4, x_mid[-1] + WIRE / 2 + 0.3)
+    x_unit = group_span[1] + 0.6 - unit_box[0]
+    x_bars = x_unit + unit_box[2] + RES_GAP
+    bars_right = x_bars + s.r_bars * RES_W + (s.r_bars - 1) * RES_GAP
+    if bars_right > x_in + fixed_width:
+        raise LayoutError(f"{cell}: the unit and its bars run {bars_right - x_in - fixed_width:.2f} um past the "
+                          f"fixed rows")
+    x_trunk = {("left", net): x_in - 0.6 - WIRE / 2 - k * TRUNK_PITCH for k, net in enumerate(LEFT)}
+    x_trunk.update({("right", net): -x_trunk[("left", LEFT[k])] for k, net in enumerate(RIGHT)})
+    x_trunk.update({("middle", net): x for net, x in zip(MIDDLE, x_mid)})
+    x_ring = -x_left
+    span = (x_left + RING + 0.4, x_ring - RING - 0.4)
 
-    # Channels of trunks beside the widest row or band
-    half = max(max(rows.row_width(units) / 2 + rows.STRIP_END + rows.NWELL_ENCLOSURE
-                   for units in fixed_rows + [steered_units, nfet_units]), band_width / 2)
-    x_trunk = {net: -(half + 0.6 + k * TRUNK_PITCH) for k, net in enumerate(LEFT)}
-    x_trunk.update({net: half + 0.6 + k * TRUNK_PITCH for k, net in enumerate(RIGHT)})
-    reach = half + 0.6 + (max(len(LEFT), len(RIGHT)) - 1) * TRUNK_PITCH + WIRE / 2 + 0.3
-    span = (-reach, reach)
-    x_ring = reach + 0.4 + RING
-
-    # Amplifier row at the bottom, its gate buses below
+    # Amplifier row, its gate buses below and out under the unit
     y = RING + 0.8
-    nfet_row = rows.place_row(drawing, nfet_units, -rows.row_width(nfet_units) / 2, y, False,
-                              ["avss", "tc", "ta", "sg", "ma", "vbp"], ["r", "vcm", "vbn"], span)
+    nfet_x0 = x_in + (group_width - rows.row_width(nfet_units)) / 2
+    nfet_row = rows.place_row(drawing, nfet_units, nfet_x0, y, False,
+                              ["avss", "tc", "ta", "sg", "ma", "vbp"], ["r", "vcm", "vbn"], group_span)
+    for net in ("r", "vcm", "vbn"):
+        y = nfet_row.buses[net]
+        drawing.add("metal2", group_span[1] - WIRE, y - WIRE / 2, x_trunk[("right", net)] + WIRE / 2, y + WIRE / 2,
+                    net)
 
-    # Unit and bars
-    y_band = nfet_row.y1 + BAND_GAP
-    drawing.uses.append(Use("xunit", "rxlpf_gm", x_unit, y_band))
-    x = x_unit + unit_box[2] + RES_GAP
+    # Steered row above it
+    start = len(drawing.rects)
+    steered_x0 = x_in + (group_width - rows.row_width(steered_units)) / 2
+    steered_row = rows.place_row(drawing, steered_units, steered_x0, nfet_row.y1 + rows.ROW_GAP, True,
+                                 ["avdd", "r", "sg", "ma", "vbp"], [sg_gate, ma_gate], group_span)
+    rename(drawing, start, sg_gate, "sg")
+    rename(drawing, start, ma_gate, "ma")
+
+    # Unit clear of the amplifier's buses, bars from the bottom of the amplifier row
+    y_unit = nfet_row.buses["r"] + WIRE / 2 + 0.6
+    drawing.uses.append(Use("xunit", "rxlpf_gm", x_unit, y_unit))
     bars = []
+    x = x_bars
     for i in range(s.r_bars):
-        res = Res(x, y_band, RES_W, s.r_l)
+        res = Res(x, RING + 1.0, RES_W, s.r_l)
         bars.append(res)
         drawing.instances.append(Instance(f"XR{i}", RES_XHIGH, res.x, res.y, dict(w=RES_W, l=s.r_l)))
         x += RES_W + RES_GAP
-    band_top = y_band + max(unit_box[3], bar.height)
+    band_top = max(steered_row.y1, y_unit + unit_box[3], bars[0].y + bar.height)
 
-    # Bars in series, bottom and top in turn; the ends reach r and vcm above the unit
+    # Bars in series, bottom and top in turn; the ends reach r and vcm on the right
     for i in range(s.r_bars - 1):
         top = i % 2 == 1
         a, b = bars[i].pad(top), bars[i + 1].pad(top)
         y0, y1 = (a[3] - WIRE, a[3]) if top else (a[1], a[1] + WIRE)
         drawing.add("metal1", a[0], y0, b[2], y1, f"rr{i + 1}")
-    if s.r_bars % 2:
-        raise LayoutError(f"{cell}: {s.r_bars} bars in series leave one end at the bottom, under the unit's side")
     ends = {}
     for res, net, drop in ((bars[0], "r", 0.6), (bars[-1], "vcm", 1.5)):
         pad = res.pad(True)
         x = (pad[0] + pad[2]) / 2
         y = pad[3] - drop
         via1(drawing, x, y, net)
-        drawing.add("metal2", x_trunk[net], y - WIRE / 2, x, y + WIRE / 2, net)
+        drawing.add("metal2", x, y - WIRE / 2, x_trunk[("right", net)], y + WIRE / 2, net)
         ends[net] = [y]
-    if min(ys[0] for ys in ends.values()) < y_band + unit_box[3] + WIRE:
-        raise LayoutError(f"{cell}: the bars' ends do not clear the unit")
 
     # Unit's buses out over its ring to the trunks, and its avss to the ring
     for label in unit.labels:
         if label.name not in UNIT_NETS:
             continue
         net = UNIT_NETS[label.name]
-        y = y_band + (label.rect.y0 + label.rect.y1) / 2
-        drawing.add("metal2", x_trunk[net], y - WIRE / 2, x_unit + label.rect.x0 + 0.3, y + WIRE / 2, net)
+        y = y_unit + (label.rect.y0 + label.rect.y1) / 2
+        drawing.add("metal2", x_unit + label.rect.x1 - 0.3, y - WIRE / 2, x_trunk[("right", net)], y + WIRE / 2, net)
         ends.setdefault(net, []).append(y)
-    unit_avss = min((rect for rect in unit.rects if rect.layer == "metal2" and rect.net == "avss"),
-                    key=lambda rect: rect.x0)
-    y = y_band + (unit_avss.y0 + unit_avss.y1) / 2
-    drawing.add("metal2", -x_ring + RING / 2, y - WIRE / 2, x_unit + unit_avss.x0 + 0.3, y + WIRE / 2, "avss")
+    unit_avss = max((rect for rect in unit.rects if rect.layer == "metal2" and rect.net == "avss"),
+                    key=lambda rect: rect.x1)
+    y = y_unit + (unit_avss.y0 + unit_avss.y1) / 2
+    drawing.add("metal2", x_unit + unit_avss.x1 - 0.3, y - WIRE / 2, x_ring - RING / 2, y + WIRE / 2, "avss")
+    via1(drawing, x_ring - RING / 2, y, "avss")
+
+    # Amplifier row's avss to the ring
+    y = nfet_row.buses["avss"]
+    drawing.add("metal2", -x_ring + RING / 2, y - WIRE / 2, group_span[0] + WIRE, y + WIRE / 2, "avss")
     via1(drawing, -x_ring + RING / 2, y, "avss")
 
-    # Steered row and fixed rows under one n-well
-    start = len(drawing.rects)
-    steered_row = rows.place_row(drawing, steered_units, -rows.row_width(steered_units) / 2, band_top + BAND_GAP,
-                                 True, ["avdd", "r", "sg", "ma", "vbp"], [sg_gate, ma_gate], span)
-    rename(drawing, start, sg_gate, "sg")
-    rename(drawing, start, ma_gate, "ma")
+    # Fixed rows on top
     placed = []
-    y = steered_row.y1 + rows.ROW_GAP
+    y = band_top + rows.ROW_GAP
     for units in fixed_rows:
-        row = rows.place_row(drawing, units, -rows.row_width(units) / 2, y, True, ["r", "avdd"], ["vbp"], span)
+        row = rows.place_row(drawing, units, x_in + edge, y, True, ["r", "avdd"], ["vbp"], span)
         placed.append(row)
         y = row.y1 + rows.ROW_GAP
-    wells = [rect for rect in drawing.rects[start:] if rect.layer == "nwell"]
-    drawing.add("nwell", min(r.x0 for r in wells), min(r.y0 for r in wells), max(r.x1 for r in wells),
-                max(r.y1 for r in wells), "avdd")
 
     # Trunks
-    pfet_rows = [steered_row] + placed
-    join(drawing, "r", x_trunk["r"], [nfet_row.buses["r"]] + ends["r"] + [row.buses["r"] for row in pfet_rows])
-    join(drawing, "vcm", x_trunk["vcm"], [nfet_row.buses["vcm"]] + ends["vcm"])
-    join(drawing, "vbn", x_trunk["vbn"], [nfet_row.buses["vbn"]] + ends["vbn"])
-    join(drawing, "vbp", x_trunk["vbp"], [nfet_row.buses["vbp"]] + [row.buses["vbp"] for row in pfet_rows])
-    join(drawing, "avdd", x_trunk["avdd"], [row.buses["avdd"] for row in pfet_rows])
-    for net in ("sg", "ma"):
-        join(drawing, net, x_trunk[net], [nfet_row.buses[net], steered_row.buses[net],
-                                          steered_row.buses[gate_alias(net)]])
+    join(drawing, "r", x_trunk[("left", "r")], [nfet_row.buses["r"], steered_row.buses["r"]]
+         + [row.buses["r"] for row in placed])
+    join(drawing, "vbp", x_trunk[("left", "vbp")], [nfet_row.buses["vbp"], steered_row.buses["vbp"]]
+         + [row.buses["vbp"] for row in placed])
+    join(drawing, "avdd", x_trunk[("left", "avdd")], [steered_row.buses["avdd"]]
+         + [row.buses["avdd"] for row in placed])
+    for net in MIDDLE:
+        join(drawing, net, x_trunk[("middle", net)], [nfet_row.buses[net], steered_row.buses[net],
+                                                      steered_row.buses[gate_alias(net)]])
+    join(drawing, "r", x_trunk[("right", "r")], [nfet_row.buses["r"]] + ends["r"]
+         + [row.buses["r"] for row in placed])
+    join(drawing, "vcm", x_trunk[("right", "vcm")], [nfet_row.buses["vcm"]] + ends["vcm"])
+    join(drawing, "vbn", x_trunk[("right", "vbn")], [nfet_row.buses["vbn"]] + ends["vbn"])
 
     # Substrate tap ring
     y_top = placed[-1].y1 + 0.8 + RING
-    rows.tap_ring(drawing, -x_ring, 0, x_ring, y_top, "avss")
+    ring = rows.tap_ring(drawing, -x_ring, 0, x_ring, y_top, "avss")
 
-    # Ports across the cell to the ring's outer edges, in the schematic's order
-    port_rows = {"vcm": nfet_row, "vbp": placed[-1], "vbn": nfet_row, "avdd": placed[-1], "avss": nfet_row}
+    # Ports across the cell to the ring's outer edges, in the schematic's order; avss on the ring's bottom side
+    port_rows = {"vcm": nfet_row, "vbp": placed[-1], "vbn": nfet_row, "avdd": placed[-1]}
     for net in PORTS:
-        y = port_rows[net].buses[net]
+        y = port_rows[net].buses[net] if net in port_rows else (ring.y0 + ring.y1) / 2
         drawing.label(net, drawing.add("metal2", -x_ring, y - WIRE / 2, x_ring, y + WIRE / 2, net))
     for x in (-x_ring + RING / 2, x_ring - RING / 2):
-        via1(drawing, x, nfet_row.buses["avss"], "avss")
+        via1(drawing, x, (ring.y0 + ring.y1) / 2, "avss")
 
     # Label the internal net r on the amplifier row's gate bus
     y = nfet_row.buses["r"]
-    drawing.label("r", drawing.add("metal2", -1.0, y - WIRE / 2, 1.0, y + WIRE / 2, "r"))
+    x = (group_span[0] + group_span[1]) / 2
+    drawing.label("r", drawing.add("metal2", x - 1.0, y - WIRE / 2, x + 1.0, y + WIRE / 2, "r"))
 
     check_wires(drawing)
     return drawing
