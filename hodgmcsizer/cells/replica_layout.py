@@ -80,6 +80,8 @@ def join(drawing, net, x, ys):
 def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
     """Place and wire the replica around a use of rxlpf_gm, centred on x = 0"""
     kit.check_kit(kit_name)
+    if not isinstance(sizes, ReplicaLayoutSizes):
+        raise LayoutError(f"{cell}: expected ReplicaLayoutSizes, found {type(sizes).__name__}")
     s = sizes.replica.check()
     unit = gm.place(sizes.unit.check(), kit_name, "rxlpf_gm")
     drawing = Drawing(cell)
