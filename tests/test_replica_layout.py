@@ -1,5 +1,6 @@
 """Placement of rxlpf_replica"""
 
+import shutil
 from dataclasses import asdict, replace
 
 import pytest
@@ -249,3 +250,27 @@ def test_sizes_that_are_not_a_table_refused():
         replica_layout.layout_from_dict([asdict(REPLICA), asdict(UNIT)])
     with pytest.raises(LayoutError, match="ReplicaLayoutSizes"):
         replica_layout.place(REPLICA)
+
+
+@pytest.mark.tool
+def test_magic_writes_the_replica_around_the_unit(tmp_path, say):
+    assert shutil.which("magic"), "magic is not on PATH"
+
+    say(f"running magic on rxlpf_gm in {tmp_path}")
+    magic.write(UNIT, "sky130", tmp_path, cell="rxlpf_gm")
+    say("running magic on rxlpf_replica")
+    script, gds = magic.write(SIZES, "sky130", tmp_path, cell="rxlpf_replica")
+    say(f"wrote {script.name} and {gds.name}, {gds.stat().st_size} bytes")
+
+    # The unit's use and the port labels in the saved cell
+    lines = (tmp_path / "rxlpf_replica.mag").read_text().splitlines()
+    assert "use rxlpf_gm  xunit" in lines
+    labels = [line.split()[-1] for line in lines if line.startswith(("rlabel", "flabel"))]
+    say(f"labels in rxlpf_replica.mag: {', '.join(labels)}")
+    assert labels == PORTS + ["r"]
+
+
+def test_magic_refused_without_the_unit(tmp_path):
+    with pytest.raises(LayoutError, match="rxlpf_gm, which has no .mag"):
+        magic.write(SIZES, "sky130", tmp_path, cell="rxlpf_replica")
+    assert not (tmp_path / "rxlpf_gm.mag").exists()

@@ -51,6 +51,11 @@ def write(sizes, kit_name, out_dir, cell="rxlpf_gm", run=True):
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{cell}.gds"
     script = out_dir / f"{cell}.tcl"
+
+    # Magic makes an empty sub-cell where its .mag is missing, so refuse the run instead
+    missing = [use.cell for use in drawing.uses if not (out_dir / f"{use.cell}.mag").is_file()]
+    if run and missing:
+        raise LayoutError(f"{cell} uses {', '.join(missing)}, which has no .mag in {out_dir}; write it first")
     script.write_text(tcl(drawing, gds.resolve()))
     if run:
         run_magic(script, out_dir)
