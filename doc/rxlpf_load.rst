@@ -183,6 +183,58 @@ the pole at ``r`` well above that loop's crossing. The fixed loads of every
 node then carry 85% of their units' current at every corner, and each
 node's loop corrects only what mismatch and output conductance leave.
 
+Replica layout
+--------------
+
+``hodgmcsizer/cells/replica_layout.py`` places ``rxlpf_replica``, and the
+layout stage writes ``build/rxlpf/rxlpf_replica.gds`` after ``rxlpf_gm``,
+because the replica holds the unit as a use of ``build/rxlpf/rxlpf_gm.mag``
+named ``xunit``. The layout writer refuses to run when that file is missing,
+since Magic would otherwise save an empty ``rxlpf_gm`` in its place.
+
+Inside its substrate tap ring the cell is 100.6 um wide and 88.3 um high
+(8881 um2, or 8928 um2 in the GDS, where the ring's implant adds 0.125 um at
+each side). Its axis is x = 0 and its bottom edge y = 0. From the bottom up it
+holds the following parts.
+
+* The amplifier row of nfets in the order dummy, XK, XC, XA, XV, dummy, XT,
+  dummy. The pair XA and XV sits at the row's centre with its sources
+  towards each other, and the devices on its two sides have the same widths.
+* The steered row of pfets. Between its two dummies the 3 stand-ins are
+  spread through their diode of 5 (XD, XS, XD, XD, XS, XD, XS, XD), and the
+  mirror follows in common centroid (XN, XM, XM, XN).
+* The unit to the right of these two rows, and its two resistor bars to the
+  right of the unit. The bars start at the amplifier row's bottom and their
+  free ends are at the top.
+* Four rows of eight fixed pfets, each row between two dummies.
+
+The ports ``vcm``, ``vbp``, ``vbn`` and ``avdd`` are met2 buses that run
+across the cell to the ring's outer edges. The amplifier row's gate buses
+carry ``vcm`` and ``vbn``, and the top fixed row's buses carry ``vbp`` and
+``avdd``. The port ``avss`` runs on met2 over the ring's bottom side, with a
+via at each end. The internal net ``r`` is labelled on the amplifier row's
+gate bus, so it keeps its name in the extracted netlist. No other met2
+reaches the cell's sides, and the cell uses no metal above met2.
+
+Met1 trunks join the rows' buses. The trunks of ``r``, ``vbp`` and ``avdd``
+run to the left of the rows, those of ``sg`` and ``ma`` between the steered
+row and the unit, and those of ``r``, ``vcm`` and ``vbn`` to the right of the
+bars. The unit's buses end inside its tap ring, so met2 stubs reach their
+ends from the right over the ring. ``place_row`` keeps one bus for each net,
+which a diode would need twice. The placer therefore names the gate buses
+of XD and XN apart while it places the steered row, renames them to ``sg``
+and ``ma``, and joins them to the drain buses with the middle trunks.
+
+``signoff run signoff/rxlpf.toml --only drc,lvs,pex`` passed the cell in
+DRC, LVS (65 devices, the unit's 14 among them, and 5 ports in the
+configured order) and extraction, with 961 fF of extracted wiring
+capacitance, of which 183 fF is on ``r``. The full sign-off run was not made
+for this cell, so no bench has run on its extracted netlist yet.
+
+The schematic gives XA and XV one finger each, so the pair is drawn side by
+side and not in common centroid. Both the stand-ins and their diode have odd
+counts, so their centroids lie about a quarter of a device pitch apart.
+
 Loop-break bench
 ----------------
 
@@ -373,9 +425,9 @@ hd3 bench decides, and HD3 holds 6 dB inside its row at both
 What is not built
 -----------------
 
-The load cells, the replica, the bias cell and the capacitor array have no
-layout yet, so the rows hold on the schematic and their extracted items are
-pending. The bench holds all four kinds of cell beside the transconductors, so
+The load cells, the bias cell and the capacitor array have no layout yet,
+so the rows hold on the schematic and their extracted items are pending.
+The bench holds all four kinds of cell beside the transconductors, so
 sign-off gives the loop rows an extracted item only once every one of them is
 drawn. The bench runs on the extracted cells unchanged then, because it breaks
 each loop at two ports of the load cell.

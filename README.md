@@ -10,7 +10,7 @@ You need the machine's tools and the SKY130 PDK under `PDK_ROOT`. Two commands s
 
 | command | what it does |
 |---|---|
-| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: the gm/ID tables and passive spread, the ladder prototype, the sizing of `rxlpf_gm` with its report, the ladder with its loss report and lcapy check, the bias cell with its report, the schematics of the units, load cells, `rxlpf_replica`, `rxlpf_core`, `rxlpf_bias`, `rxlpf_caps` and `rxlpf`, the benches that signoff runs, the Magic layouts and GDS of `rxlpf_gm` and `rxlpf_gmt`, the unit's checking runs on the schematic and on the extracted netlist, the core's AC runs at tt, ss and ff with every node's conductance at every corner and crossing, the common mode at rest at every corner and crossing, the supply gain at DC that it predicts from mismatch at tt, and the noise budget at tt |
+| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: the gm/ID tables and passive spread, the ladder prototype, the sizing of `rxlpf_gm` with its report, the ladder with its loss report and lcapy check, the bias cell with its report, the schematics of the units, load cells, `rxlpf_replica`, `rxlpf_core`, `rxlpf_bias`, `rxlpf_caps` and `rxlpf`, the benches that signoff runs, the Magic layouts and GDS of `rxlpf_gm`, `rxlpf_gmt` and `rxlpf_replica`, the unit's checking runs on the schematic and on the extracted netlist, the core's AC runs at tt, ss and ff with every node's conductance at every corner and crossing, the common mode at rest at every corner and crossing, the supply gain at DC that it predicts from mismatch at tt, and the noise budget at tt |
 | `make test` | runs `make rxlpf`, the pytest tests, and `signoff run signoff/rxlpf.toml` whole, then prints `signoff/pending`; it fails when pytest or signoff fails |
 
 `.ci/run` installs what the build uses and calls `make test`.
