@@ -188,6 +188,12 @@ def test_spread_order(counts, expected):
     assert "".join(replica_layout.spread_order(counts)) == expected
 
 
+@pytest.mark.parametrize("counts", [{}, {"S": 3, "G": 0}, {"S": 1.5}])
+def test_spread_order_refuses_empty_groups(counts):
+    with pytest.raises(LayoutError, match="spread row"):
+        replica_layout.spread_order(counts)
+
+
 def test_unit_from_the_first_cut_fits(drawing):
     sketch = replica_layout.place(replica_layout.ReplicaLayoutSizes(REPLICA, firstcut.first_cut().sizes))
     check_wires(sketch)

@@ -42,10 +42,11 @@ def layout_from_dict(data, where="rxlpf_replica"):
 
 def spread_order(counts):
     """Order of group letters, each group spread evenly along the row"""
-    total = sum(counts.values())
+    if not counts or any(not isinstance(count, int) or count < 1 for count in counts.values()):
+        raise LayoutError(f"a spread row needs groups of at least one device, not {counts}")
     placed = {letter: 0 for letter in counts}
     order = []
-    for k in range(total):
+    for _ in range(sum(counts.values())):
         # The group furthest behind its even share goes next
         letter = min(counts, key=lambda g: ((placed[g] + 0.5) / counts[g], sorted(counts).index(g)))
         placed[letter] += 1
@@ -132,8 +133,7 @@ def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
         rows.Unit("XND2", "nfet", **tail, dummy=True),
     ]
 
-    # Plan across, left to right: ring, trunks, the fixed rows over the amplifier and steered rows,
-    # their own trunks, the unit and its bars, trunks, ring
+    # Plan across the cell
     edge = rows.STRIP_END + rows.NWELL_ENCLOSURE
     side = RING + 0.4 + WIRE / 2 + 0.3 + (len(LEFT) - 1) * TRUNK_PITCH + WIRE / 2 + 0.6
     fixed_width = max(rows.row_width(units) for units in fixed_rows) + 2 * edge
