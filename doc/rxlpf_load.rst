@@ -197,9 +197,12 @@ Inside its substrate tap ring the cell is 100.6 um wide and 88.3 um high
 each side). Its axis is x = 0 and its bottom edge y = 0. From the bottom up it
 holds the following parts.
 
-* The amplifier row of nfets in the order dummy, XK, XC, XA, XV, dummy, XT,
-  dummy. The pair XA and XV sits at the row's centre with its sources
-  towards each other, and the devices on its two sides have the same widths.
+* The amplifier row of nfets in the order dummy, XK, XC, the pair, dummy,
+  XT, dummy. The schematic gives XA and XV one finger each, so the layout
+  draws each of them as two halves of 4 um (XA_1 and XA_2, XV_1 and XV_2) in
+  the order XA, XV, XV, XA, mirrored about the pair's centre. LVS merges the
+  halves into the schematic's devices again. The pair sits at the row's
+  centre, and the devices on its two sides have the same widths.
 * The steered row of pfets. Between its two dummies the 3 stand-ins are
   spread through their diode of 5 (XD, XS, XD, XD, XS, XD, XS, XD), and the
   mirror follows in common centroid (XN, XM, XM, XN).
@@ -227,13 +230,12 @@ and ``ma``, and joins them to the drain buses with the middle trunks.
 
 ``signoff run signoff/rxlpf.toml --only drc,lvs,pex`` passed the cell in
 DRC, LVS (65 devices, the unit's 14 among them, and 5 ports in the
-configured order) and extraction, with 961 fF of extracted wiring
+configured order) and extraction, with 965 fF of extracted wiring
 capacitance, of which 183 fF is on ``r``. The full sign-off run was not made
 for this cell, so no bench has run on its extracted netlist yet.
 
-The schematic gives XA and XV one finger each, so the pair is drawn side by
-side and not in common centroid. Both the stand-ins and their diode have odd
-counts, so their centroids lie about a quarter of a device pitch apart.
+Both the stand-ins and their diode have odd counts, so their centroids lie
+about a quarter of a device pitch apart.
 
 Loop-break bench
 ----------------

@@ -48,14 +48,24 @@ def edges(drawing):
 
 def test_every_schematic_device_once(drawing):
     devices = schematic_devices(REPLICA)
-    drawn = [inst for inst in drawing.instances if not inst.name.startswith(DUMMIES)]
-    names = [inst.name for inst in drawn]
-    print(f"{len(devices)} schematic devices, {len(names)} drawn, {len(drawing.instances) - len(names)} dummies")
-    assert sorted(names) == sorted(devices)
-    for inst in drawn:
-        model, params = devices[inst.name]
-        assert inst.device == model, inst.name
-        assert {key: inst.params[key] for key in params} == params, inst.name
+    drawn = {}
+    for inst in drawing.instances:
+        if not inst.name.startswith(DUMMIES):
+            drawn.setdefault(replica_layout.device_of(inst.name), []).append(inst)
+    print(f"{len(devices)} schematic devices, drawn in {sum(len(parts) for parts in drawn.values())} instances")
+    assert sorted(drawn) == sorted(devices)
+
+    # A device drawn in parts: its model and length, and widths that add up to its own
+    for name, parts in drawn.items():
+        model, params = devices[name]
+        names = [inst.name for inst in parts]
+        assert names == [name] or names == [replica_layout.part(name, k + 1) for k in range(len(parts))], names
+        for inst in parts:
+            assert inst.device == model, inst.name
+            assert {key: inst.params[key] for key in params if key != "w"} == \
+                {key: value for key, value in params.items() if key != "w"}, inst.name
+        if "w" in params:
+            assert sum(inst.params["w"] * inst.params["nf"] for inst in parts) == pytest.approx(params["w"])
 
 
 def test_unit_is_one_use_named_xunit(drawing):
@@ -149,8 +159,9 @@ def test_rows_end_in_dummies(drawing):
 
 
 def centre(drawing, group):
-    """Mean centre of the devices named group, or of group followed by a number"""
-    boxes = [inst for inst in drawing.instances if group in (inst.name, inst.name.rstrip("0123456789"))]
+    """Mean centre of the devices named group, of its parts, or of group followed by a number"""
+    boxes = [inst for inst in drawing.instances
+             if group in (inst.name, inst.name.rstrip("0123456789"), replica_layout.device_of(inst.name))]
     widths = [rows.Unit(inst.name, "pfet" if "pfet" in inst.device else "nfet", inst.params["w"], inst.params["l"],
                         inst.params["nf"]) for inst in boxes]
     return sum(inst.x + rows.row_width([unit]) / 2 for inst, unit in zip(boxes, widths)) / len(boxes)
@@ -163,12 +174,26 @@ def test_mirror_shares_its_centroid_and_interleaves(drawing):
     assert letters in ("NMMN", "MNNM")
 
 
-def test_amplifier_pair_side_by_side_at_the_row_centre(drawing):
-    row = next(row for row in rows_of(drawing) if any(inst.name == "XA" for inst in row))
-    names = [inst.name for inst in row]
-    assert names.index("XV") == names.index("XA") + 1
+def test_amplifier_pair_in_common_centroid_at_the_row_centre(drawing):
+    row = next(row for row in rows_of(drawing) if any(inst.name.startswith("XA") for inst in row))
+    pair = [inst.name for inst in row if inst.name.startswith(("XA", "XV"))]
+    print(" ".join(inst.name for inst in row))
+    assert pair == ["XA_1", "XV_1", "XV_2", "XA_2"]
     middle = (centre(drawing, "XND0") + centre(drawing, "XND2")) / 2
-    assert (centre(drawing, "XA") + centre(drawing, "XV")) / 2 == pytest.approx(middle, abs=1e-6)
+    assert centre(drawing, "XA") == pytest.approx(middle, abs=1e-6)
+    assert centre(drawing, "XV") == pytest.approx(middle, abs=1e-6)
+
+
+@pytest.mark.parametrize("sense_w, error", [(0.84, None), (0.83, KitError), (8.005, LayoutError)],
+                         ids=["least", "under_the_least", "off_grid"])
+def test_pair_halves_within_the_kit_and_grid(sense_w, error):
+    sizes = replica_layout.ReplicaLayoutSizes(replace(REPLICA, sense_w=sense_w), UNIT)
+    if error is None:
+        drawn = replica_layout.place(sizes)
+        assert [inst.params["w"] for inst in drawn.instances if inst.name.startswith("XA")] == [0.42, 0.42]
+    else:
+        with pytest.raises(error):
+            replica_layout.place(sizes)
 
 
 def test_standins_spread_through_their_diode(drawing):

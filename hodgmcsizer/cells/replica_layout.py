@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from .. import kit
 from ..layout import rows
-from ..layout.drawing import WIRE, Drawing, Instance, LayoutError, Res, Use, check_wires, via1
+from ..layout.drawing import GRID, WIRE, Drawing, Instance, LayoutError, Res, Use, check_wires, snap, via1
 from . import gm
 from .replica import ReplicaSizes, replica_from_dict
 
@@ -58,6 +58,16 @@ def named(groups, order):
     """Units for an order of letters, each letter taking its group's next unit"""
     taken = {letter: iter(units) for letter, units in groups.items()}
     return [next(taken[letter]) for letter in order]
+
+
+def part(device, k):
+    """Name of the k-th drawn part of a schematic device"""
+    return f"{device}_{k}"
+
+
+def device_of(name):
+    """Schematic device of a drawn instance or part"""
+    return name.split("_")[0]
 
 
 def gate_alias(net):
@@ -119,15 +129,22 @@ def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
     steered_units = ([rows.Unit("XSD0", "pfet", **steered, dummy=True)] + named(groups, order)
                      + [rows.Unit("XSD1", "pfet", **steered, dummy=True)])
 
-    # Amplifier pair at the row's centre between the sense device and the tails
+    # Amplifier pair in halves, mirrored about the row's centre between the sense device and the tails.
+    # The schematic gives XA and XV one finger each; LVS merges the halves again.
     sense = dict(w=s.sense_w, l=s.sense_l, nf=1)
+    half = dict(w=s.sense_w / 2, l=s.sense_l, nf=1)
+    if abs(snap(half["w"]) - half["w"]) > 1e-9:
+        raise LayoutError(f"{cell}: half of sense_w = {s.sense_w} um is off the {GRID} um grid")
+    kit.check_device(rows.NFET, half["w"], half["l"])
     tail = dict(w=s.tail_w, l=s.tail_l, nf=1)
     nfet_units = [
         rows.Unit("XND0", "nfet", **tail, dummy=True),
         rows.Unit("XK", "nfet", **tail, drain="tc", gate="vbn", source="avss"),
         rows.Unit("XC", "nfet", **sense, drain="sg", gate="vcm", source="tc"),
-        rows.Unit("XA", "nfet", **sense, drain="ma", gate="r", source="ta", drain_first=True),
-        rows.Unit("XV", "nfet", **sense, drain="vbp", gate="vcm", source="ta"),
+        rows.Unit(part("XA", 1), "nfet", **half, drain="ma", gate="r", source="ta", drain_first=True),
+        rows.Unit(part("XV", 1), "nfet", **half, drain="vbp", gate="vcm", source="ta"),
+        rows.Unit(part("XV", 2), "nfet", **half, drain="vbp", gate="vcm", source="ta", drain_first=True),
+        rows.Unit(part("XA", 2), "nfet", **half, drain="ma", gate="r", source="ta"),
         rows.Unit("XND1", "nfet", **sense, dummy=True),
         rows.Unit("XT", "nfet", **tail, drain="ta", gate="vbn", source="avss"),
         rows.Unit("XND2", "nfet", **tail, dummy=True),
