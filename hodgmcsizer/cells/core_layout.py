@@ -166,8 +166,9 @@ def floorplan(instances, order):
 class Plan:
     """Geometry of one row: where its cells sit above the row's base, its channel tracks and extent"""
 
-    def __init__(self, row, drawings, by_name, track_order):
+    def __init__(self, row, drawings, by_name, track_order, partner):
         self.row = row
+        self.partner = partner
 
         def size(name):
             return outline(drawings[by_name[name][0]])
@@ -208,6 +209,7 @@ class Plan:
             self.present["left"] |= set(by_name[left][1].values())
             self.present["right"] |= set(by_name[right][1].values())
         used = self.present["left"] | self.present["right"]
+        used |= {partner[net] for net in used if net in partner}
         keys = []
         for net in track_order:
             key = track_order[net]
@@ -222,8 +224,11 @@ class Plan:
         self.half = self.side_x + self.side_half if row.sides else self.channel_out
 
     def track(self, side, net):
-        x = snap(self.channel_in + PITCH / 2 + self.slot[net] * PITCH)
-        return -x if side == "left" else x
+        """A node net's right track is its partner's left one, so that each side of a pair sees the
+        same neighbours on the far side as the other sees on the near side"""
+        if side == "left":
+            return -snap(self.channel_in + PITCH / 2 + self.slot[net] * PITCH)
+        return snap(self.channel_in + PITCH / 2 + self.slot[self.partner.get(net, net)] * PITCH)
 
 
 def clear_shift(center, sides, move_center, slack):
@@ -275,7 +280,8 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     track_order = {net: net for net in node_nets + [net for net in ports if net not in node_nets] + [GATE_LINE]}
     track_order.update({amplifier_output(k): "cm" for k in range(1, order + 1)})
     rows = floorplan(instances, order)
-    plans = [Plan(row, drawings, by_name, track_order) for row in rows]
+    partner = {net: other for p, n in pairs(order) for net, other in ((p, n), (n, p))}
+    plans = [Plan(row, drawings, by_name, track_order, partner) for row in rows]
 
     # Jumps between rows on each side, then bridges across the centre where a net is still split
     jumps = [sorted({net for side in SIDES for net in upper.present[side] & lower.present[side]},
