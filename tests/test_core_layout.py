@@ -273,3 +273,35 @@ def test_refuses_buses_that_cannot_part():
     crowded = [("b", 0.1 * k) for k in range(120)]
     with pytest.raises(LayoutError, match="keeps the buses of a row apart"):
         core_layout.clear_shift([("a", 1.0)], {"left": crowded, "right": []}, True, 0.0)
+
+
+def test_layout_stage_builds_the_core_last():
+    assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
+    assert list(cli.layout_cells(BUILT))[-1] == "rxlpf_core"
+
+
+@pytest.mark.tool
+def test_magic_writes_the_core(tmp_path, say):
+    assert (BUILT / "ladder.json").is_file(), "run 'make rxlpf' first"
+    for cell, cell_sizes in cli.layout_cells(BUILT).items():
+        say(f"running magic on {cell} in {tmp_path}")
+        magic.write(cell_sizes, "sky130", tmp_path, cell=cell)
+
+    # Uses by instance name, then labels: "rlabel layer x0 y0 x1 y1 position name", a port line after a port
+    lines = (tmp_path / "rxlpf_core.mag").read_text().splitlines()
+    uses = {line.split()[2]: line.split()[1] for line in lines if line.startswith("use ")}
+    say(f"uses in rxlpf_core.mag: {', '.join(sorted(uses))}")
+    netlist = cli.layout_cells(BUILT)["rxlpf_core"].netlist
+    assert uses == {name: cell for name, cell, nets in core_layout.instances_of(netlist)}
+    labels, indices = {}, {}
+    for i, line in enumerate(lines):
+        tokens = line.split()
+        if tokens and tokens[0] in ("rlabel", "flabel"):
+            assert tokens[1] == "metal2", line
+            assert tokens[-1] not in labels, f"{tokens[-1]} labelled twice"
+            labels[tokens[-1]] = lines[i + 1].startswith("port ")
+            if labels[tokens[-1]]:
+                indices[tokens[-1]] = int(lines[i + 1].split()[1])
+    assert sorted(indices, key=indices.get) == PORTS
+    say(f"labels: {', '.join(name + (' (port)' if port else '') for name, port in labels.items())}")
+    assert labels == {**dict.fromkeys(PORTS, True), **dict.fromkeys(INTERNAL, False)}
