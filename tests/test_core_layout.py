@@ -305,3 +305,19 @@ def test_magic_writes_the_core(tmp_path, say):
     assert sorted(indices, key=indices.get) == PORTS
     say(f"labels: {', '.join(name + (' (port)' if port else '') for name, port in labels.items())}")
     assert labels == {**dict.fromkeys(PORTS, True), **dict.fromkeys(INTERNAL, False)}
+
+
+@pytest.mark.parametrize("data", ["rxlpf_core", {"netlist": 3, "sizes": {}}, {"netlist": ""}])
+def test_refuses_garbled_parts(data):
+    with pytest.raises(LayoutError, match="netlist text"):
+        core_layout.parts_from_dict(data)
+
+
+def test_refuses_an_unknown_net():
+    netlist, cell_sizes = stand_in_netlist()
+    netlist = netlist.replace("xload2 n2p n2n vcm cm2 cm2", "xload2 n2p n2n vcm cm2 stray")
+    with pytest.MonkeyPatch.context() as patch:
+        for cell, (ports, width, height) in STAND_INS.items():
+            patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height)))
+        with pytest.raises(LayoutError, match="stray"):
+            core_layout.place(core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)}))

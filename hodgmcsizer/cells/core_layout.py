@@ -26,7 +26,8 @@ class CoreParts:
 
 
 def parts_from_dict(data, where=CELL):
-    if not isinstance(data, dict) or not isinstance(data.get("netlist"), str) or not isinstance(data.get("sizes"), dict):
+    if not isinstance(data, dict) or not isinstance(data.get("netlist"), str) \
+            or not isinstance(data.get("sizes"), dict):
         raise LayoutError(f"{where}: expected a table with the netlist text and the cells' sizes")
     return CoreParts(data["netlist"], dict(data["sizes"]))
 
@@ -186,7 +187,8 @@ class Plan:
         sides, y = [], 0.0
         for pair in row.sides:
             if size(pair[0]) != size(pair[1]):
-                raise LayoutError(f"{CELL}: {pair[0]} and {pair[1]} differ in outline, so they cannot mirror each other")
+                raise LayoutError(f"{CELL}: {pair[0]} and {pair[1]} differ in outline, so they cannot mirror "
+                                  f"each other")
             sides.append(y)
             y = snap(y + max(size(name)[1] for name in pair) + CELL_GAP)
         side_height = max(y - CELL_GAP, 0.0)
@@ -359,8 +361,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     bottom = len(plans) - 1
     stubs = {}
     for net in ports:
-        sides = ["right"] if net in [n for p, n in pairs(order)] else ["left"] if net in node_nets else list(SIDES)
-        for side in sides:
+        for side in port_sides(net, order):
             if net not in plans[bottom].present[side]:
                 raise LayoutError(f"{cell}: port {net} has no track in the bottom row's {side} channel")
             x = plans[bottom].track(side, net)
@@ -403,6 +404,14 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     check_wires(drawing)
     check_against(drawing, placed.values())
     return drawing, placed
+
+
+def port_sides(net, order):
+    """Edges that a port leaves by: a node pair's P net the left, its N net the right, others both"""
+    for p, n in pairs(order):
+        if net in (p, n):
+            return ["left"] if net == p else ["right"]
+    return list(SIDES)
 
 
 def split_nets(plans, jumps, nets):
