@@ -2,7 +2,7 @@
 
 hodgmcsizer takes a low-pass filter specification and returns a fully differential gm-C filter on SKY130. It sizes the filter from gm/ID tables measured in the kit's ngspice models, writes its netlists and testbenches from Jinja2 templates, draws its layout with Magic Tcl through the kit's device generators, and hands the result to `signoff` for DRC, LVS, extraction and the specification table over corners and mismatch. Every block uses nfet_01v8_lvt and pfet_01v8_lvt (pfet L of at least 0.35 um), cap_mim_m3_1 and poly resistors, at a 1.2 V supply.
 
-The first block is `rxlpf`, the receiver's 1.5 MHz third-order Butterworth channel-select filter. Today the repository measures the gm/ID tables and the passive spread of the kit (see `doc/tables.rst`), sizes the unit transconductor `rxlpf_gm` from them and takes it through schematic, layout and sign-off (see `doc/rxlpf_gm.rst`). It maps the Butterworth prototype onto a leapfrog ladder of units, sizes the load cells, predistorts the node capacitances and the termination cell `rxlpf_gmt` for the node losses, and runs the transistor-level `rxlpf_core` against its lcapy model (see `doc/ladder.rst`). It gives each load cell a common-mode amplifier, sets the fixed loads' gate line with the replica `rxlpf_replica`, and measures every node's common-mode loop with a loop-break bench (see `doc/rxlpf_load.rst`). The bias cell `rxlpf_bias` sets every tail current from a constant-gm beta multiplier with its start-up circuit and makes `vcm` (see `doc/rxlpf_bias.rst`), the capacitor array `rxlpf_caps` carries the 3-bit cutoff trim (see `doc/rxlpf_caps.rst`), and the top cell `rxlpf` joins them with the core on the schematic. Its ac, noise, hd3, psrr, supply and start-up benches search the trim code and measure the cutoff, the attenuation, the input-referred noise, the third harmonic, the supply rejection, the supply current and the start-up at tt, ss and ff and over mismatch, each from the tool's operating point as a starting guess and with a check of the block's state after every operating point (see `doc/rxlpf_benches.rst`). A study deck takes the supply path apart at the worst mismatch samples, and the tool predicts the supply gain from the matched devices' sensitivities and mismatch (see `doc/rxlpf_bias.rst`). The sizing stage sizes the unit for the worst third harmonic that it predicts over every corner and crossing. Everything of the filter that is not built yet, and every specification row that is not met yet, stands in `signoff/pending`.
+The first block is `rxlpf`, the receiver's 1.5 MHz third-order Butterworth channel-select filter. Today the repository measures the gm/ID tables and the passive spread of the kit (see `doc/tables.rst`), sizes the unit transconductor `rxlpf_gm` from them and takes it through schematic, layout and sign-off (see `doc/rxlpf_gm.rst`). It maps the Butterworth prototype onto a leapfrog ladder of units, sizes the load cells, predistorts the node capacitances and the termination cell `rxlpf_gmt` for the node losses, and runs the transistor-level `rxlpf_core` against its lcapy model (see `doc/ladder.rst`). It gives each load cell a common-mode amplifier, sets the fixed loads' gate line with the replica `rxlpf_replica`, and measures every node's common-mode loop with a loop-break bench (see `doc/rxlpf_load.rst`). It places and routes `rxlpf_core` from the units, the load cells and the replica in two rows about one axis (see `doc/rxlpf_core_layout.rst`). The bias cell `rxlpf_bias` sets every tail current from a constant-gm beta multiplier with its start-up circuit and makes `vcm` (see `doc/rxlpf_bias.rst`), the capacitor array `rxlpf_caps` carries the 3-bit cutoff trim (see `doc/rxlpf_caps.rst`), and the top cell `rxlpf` joins them with the core on the schematic. Its ac, noise, hd3, psrr, supply and start-up benches search the trim code and measure the cutoff, the attenuation, the input-referred noise, the third harmonic, the supply rejection, the supply current and the start-up at tt, ss and ff and over mismatch, each from the tool's operating point as a starting guess and with a check of the block's state after every operating point (see `doc/rxlpf_benches.rst`). A study deck takes the supply path apart at the worst mismatch samples, and the tool predicts the supply gain from the matched devices' sensitivities and mismatch (see `doc/rxlpf_bias.rst`). The sizing stage sizes the unit for the worst third harmonic that it predicts over every corner and crossing. Everything of the filter that is not built yet, and every specification row that is not met yet, stands in `signoff/pending`.
 
 ## Commands
 
@@ -10,7 +10,7 @@ You need the machine's tools and the SKY130 PDK under `PDK_ROOT`. Two commands s
 
 | command | what it does |
 |---|---|
-| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: the gm/ID tables and passive spread, the ladder prototype, the sizing of `rxlpf_gm` with its report, the ladder with its loss report and lcapy check, the bias cell with its report, the schematics of the units, load cells, `rxlpf_replica`, `rxlpf_core`, `rxlpf_bias`, `rxlpf_caps` and `rxlpf`, the benches that signoff runs, the Magic layouts and GDS of `rxlpf_gm`, `rxlpf_gmt` and `rxlpf_replica`, the unit's checking runs on the schematic and on the extracted netlist, the core's AC runs at tt, ss and ff with every node's conductance at every corner and crossing, the common mode at rest at every corner and crossing, the supply gain at DC that it predicts from mismatch at tt, and the noise budget at tt |
+| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: the gm/ID tables and passive spread, the ladder prototype, the sizing of `rxlpf_gm` with its report, the ladder with its loss report and lcapy check, the bias cell with its report, the schematics of the units, load cells, `rxlpf_replica`, `rxlpf_core`, `rxlpf_bias`, `rxlpf_caps` and `rxlpf`, the benches that signoff runs, the Magic layouts and GDS of `rxlpf_gm`, `rxlpf_gmt`, the load cells, `rxlpf_replica` and `rxlpf_core`, the unit's checking runs on the schematic and on the extracted netlist, the core's AC runs at tt, ss and ff with every node's conductance at every corner and crossing, the common mode at rest at every corner and crossing, the supply gain at DC that it predicts from mismatch at tt, and the noise budget at tt |
 | `make test` | runs `make rxlpf`, the pytest tests, and `signoff run signoff/rxlpf.toml` whole, then prints `signoff/pending`; it fails when pytest or signoff fails |
 
 `.ci/run` installs what the build uses and calls `make test`.
