@@ -321,3 +321,21 @@ def test_refuses_an_unknown_net():
             patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height)))
         with pytest.raises(LayoutError, match="stray"):
             core_layout.place(core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)}))
+
+
+@pytest.mark.parametrize("flip, clash", [(False, False), (True, True)])
+def test_metal_of_a_cell_inside_a_cell(flip, clash):
+    drawing = Drawing("rxlpf_core")
+    drawing.add("metal2", 3.6, 0, 5.0, WIRE, "n1p")
+    inner = Drawing("inner")
+    inner.add("metal2", -1.0, 0, 0.5, WIRE, "a")
+    outer = Drawing("outer")
+    outer.uses.append(Use("xunit", "inner", -3.0, 0.0, True))
+    placed = core_layout.Placed(Use("xreplica", "outer", 0.0, 0.0, flip), outer, {})
+    if clash:
+        with pytest.raises(LayoutError, match="xreplica/xunit/a"):
+            core_layout.check_against(drawing, [placed], {"inner": inner})
+    else:
+        core_layout.check_against(drawing, [placed], {"inner": inner})
+    with pytest.raises(LayoutError, match="inner, whose drawing is not known"):
+        core_layout.check_against(drawing, [placed], {})

@@ -402,7 +402,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
         cell.use.y = snap(cell.use.y - low)
 
     check_wires(drawing)
-    check_against(drawing, placed.values())
+    check_against(drawing, placed.values(), drawings)
     return drawing, placed
 
 
@@ -457,8 +457,9 @@ def wire_length(drawing, net):
                if r.net == net and r.layer in ("metal1", "metal2"))
 
 
-def check_against(drawing, cells):
-    """Refuse core metal that comes closer than the spacing rule to a cell's metal of another net"""
+def check_against(drawing, cells, drawings=None):
+    """Refuse core metal that comes closer than the spacing rule to a cell's metal of another net,
+    the metal of the cells that a cell places itself included where their drawings are known"""
     bins = {}
     for rect in drawing.rects:
         if rect.layer not in ("metal1", "metal2"):
@@ -466,17 +467,28 @@ def check_against(drawing, cells):
         for key in bin_keys(rect):
             bins.setdefault(key, []).append(rect)
     for cell in cells:
-        for rect in cell.drawing.rects:
-            if rect.layer not in ("metal1", "metal2"):
-                continue
-            x0, x1 = cell.span(rect)
-            net = cell.nets.get(rect.net, f"{cell.use.name}/{rect.net}")
-            moved = Rect(rect.layer, x0, cell.use.y + rect.y0, x1, cell.use.y + rect.y1, net)
+        for moved in cell_metal(cell, drawings or {}):
             for key in bin_keys(moved):
                 for other in bins.get(key, ()):
-                    if other.layer == moved.layer and other.net != net and other.near(moved, SPACE - 1e-6):
+                    if other.layer == moved.layer and other.net != moved.net and other.near(moved, SPACE - 1e-6):
                         raise LayoutError(f"{drawing.cell}: {other.layer} of {other.net} comes within {SPACE} um "
-                                          f"of {net} in {cell.use.name} near ({moved.x0:.3f}, {moved.y0:.3f})")
+                                          f"of {moved.net} in {cell.use.name} near ({moved.x0:.3f}, {moved.y0:.3f})")
+
+
+def cell_metal(cell, drawings):
+    """A placed cell's met1 and met2 in core coordinates, named by core net or by path"""
+    for rect in cell.drawing.rects:
+        if rect.layer in ("metal1", "metal2"):
+            x0, x1 = cell.span(rect)
+            net = cell.nets.get(rect.net, f"{cell.use.name}/{rect.net}")
+            yield Rect(rect.layer, x0, cell.use.y + rect.y0, x1, cell.use.y + rect.y1, net)
+    for use in cell.drawing.uses:
+        if use.cell not in drawings:
+            raise LayoutError(f"{cell.use.name} places {use.cell}, whose drawing is not known")
+        x = cell.x(use.x)
+        inner = Placed(Use(f"{cell.use.name}/{use.name}", use.cell, x, cell.use.y + use.y, use.flip != cell.use.flip),
+                       drawings[use.cell], {})
+        yield from cell_metal(inner, drawings)
 
 
 def bin_keys(rect):
