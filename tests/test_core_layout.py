@@ -126,14 +126,18 @@ def test_labels_once_on_metal2(core):
         assert label.rect in drawing.rects
 
 
-def test_ports_reach_the_edge(core):
+def test_ports_cross_the_core(core):
+    """Each port is a met2 bus from the core's left edge to its right edge, as the cells' ports are"""
     netlist, drawing, cells = core
     edge = max(rect.x1 for rect in drawing.rects)
     for cell in cells.values():
         assert max(x for rect in cell.drawing.rects for x in cell.span(rect)) < edge
+    assert min(rect.x0 for rect in drawing.rects) == -edge
     for label in drawing.labels:
         if label.port:
-            assert max(abs(label.rect.x0), abs(label.rect.x1)) == pytest.approx(edge), label.name
+            assert (label.rect.x0, label.rect.x1) == (-edge, edge), label.name
+    crossing = [rect.net for rect in drawing.rects if rect.layer == "metal2" and rect.x1 - rect.x0 >= 2 * edge]
+    assert sorted(crossing) == sorted(PORTS)
 
 
 def test_wires_clear(core):

@@ -212,11 +212,14 @@ class Plan:
             self.present["right"] |= set(by_name[right][1].values())
         used = self.present["left"] | self.present["right"]
         used |= {partner[net] for net in used if net in partner}
+        # Tracks that both sides use come first, so that a node pair sees mirrored neighbours
         keys = []
         for net in track_order:
             key = track_order[net]
             if net in used and key not in keys:
                 keys.append(key)
+        both = {track_order[net] for net in self.present["left"]} & {track_order[net] for net in self.present["right"]}
+        keys.sort(key=lambda key: key not in both)
         self.slot = {net: keys.index(track_order[net]) for net in used}
         self.center_half = max(size(name)[0] for name in row.center)
         self.side_half = max((size(name)[0] for pair in row.sides for name in pair), default=0.0)
@@ -288,12 +291,13 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     # Jumps between rows on each side, then bridges across the centre where a net is still split
     jumps = [sorted({net for side in SIDES for net in upper.present[side] & lower.present[side]},
                     key=list(track_order).index) for upper, lower in zip(plans, plans[1:])]
-    bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index))
+    bottom = len(plans) - 1
+    bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index), {(bottom, net) for net in ports})
     streets = [len(j) + len(b) for j, b in zip(jumps, bridges)]
 
     # Rows from the bottom up, above the street of the port stubs
-    y = snap(STREET_MARGIN + len(ports) * PITCH + STREET_MARGIN)
-    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(ports)}
+    lines = port_lines(ports, order)
+    y = snap(STREET_MARGIN + len(lines) * PITCH + STREET_MARGIN)
     bases = [0.0] * len(plans)
     street_y = [0.0] * len(jumps)
     for index in reversed(range(len(plans))):
@@ -357,19 +361,20 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
             join(net, (row, "left"), (row, "right"), y)
             y = snap(y + PITCH)
 
-    # Ports: a met2 stub from the bottom row's track to the core's edge
-    bottom = len(plans) - 1
+    # Ports: a met2 bus across the whole core under the bottom row, on each side's trunk; a shield
+    # stops short of the edges, where only ports may reach
     stubs = {}
-    for net in ports:
-        for side in port_sides(net, order):
-            if net not in plans[bottom].present[side]:
-                raise LayoutError(f"{cell}: port {net} has no track in the bottom row's {side} channel")
-            x = plans[bottom].track(side, net)
-            y = port_y[net]
-            sign = -1 if side == "left" else 1
-            stubs.setdefault(net, drawing.add("metal2", x - sign * WIRE / 2, y - WIRE / 2, sign * edge, y + WIRE / 2,
-                                              net))
-            via1(drawing, x, y, net)
+    for k, (net, port) in enumerate(lines):
+        y = snap(STREET_MARGIN + PITCH / 2 + k * PITCH)
+        sides = [side for side in SIDES if net in plans[bottom].present[side]]
+        if not sides:
+            raise LayoutError(f"{cell}: port {net} has no track in the bottom row")
+        reach = edge if port else snap(edge - CHANNEL_MARGIN)
+        rect = drawing.add("metal2", -reach, y - WIRE / 2, reach, y + WIRE / 2, net)
+        if port:
+            stubs[net] = rect
+        for side in sides:
+            via1(drawing, plans[bottom].track(side, net), y, net)
             points.setdefault((bottom, side, net), []).append(y)
 
     # Trunks, then the shorter net of each pair lengthened at its lowest end
@@ -406,16 +411,23 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     return drawing, placed
 
 
-def port_sides(net, order):
-    """Edges that a port leaves by: a node pair's P net the left, its N net the right, others both"""
-    for p, n in pairs(order):
-        if net in (p, n):
-            return ["left"] if net == p else ["right"]
-    return list(SIDES)
+def port_lines(ports, order):
+    """Lines of the port street from the bottom up, as (net, is a port): each node pair between two
+    other lines, P below N, so that both sides of a pair have one neighbour of their own kind; avss
+    shields fill in where the other ports run short"""
+    node_pairs = pairs(order)
+    node_nets = {net for pair in node_pairs for net in pair}
+    others = [(net, True) for net in ports if net not in node_nets]
+    others += [("avss", False)] * max(0, len(node_pairs) + 1 - len(others))
+    lines = []
+    for k, (p, n) in enumerate(node_pairs):
+        lines += [others[k], (p, True), (n, True)]
+    return lines + others[len(node_pairs):]
 
 
-def split_nets(plans, jumps, nets):
-    """Bridges (net, row) in each street that join what the centres and the jumps leave apart"""
+def split_nets(plans, jumps, nets, joined=()):
+    """Bridges (net, row) in each street that join what the centres, the jumps and the port buses,
+    given as (row, net) in joined, leave apart"""
     parent = {}
 
     def find(node):
@@ -427,7 +439,7 @@ def split_nets(plans, jumps, nets):
         for side in SIDES:
             for net in plan.present[side]:
                 find((index, side, net))
-        for net in plan.center_nets:
+        for net in plan.center_nets | {net for row, net in joined if row == index}:
             parent[find((index, "left", net))] = find((index, "right", net))
     for index, nets_jumped in enumerate(jumps):
         for net in nets_jumped:
