@@ -37,37 +37,46 @@ Routing uses li, met1 and met2 only, so that met3 and up stay free for the
 capacitor array. Each row has a channel of vertical met1 trunks on each side
 of its centre. A cell on the axis reaches both channels with met2 from both
 ends of every bus, and a cell beside the centre reaches the channel next to its
-inner end. The tracks are mirrored, except that a node net's right track is
-its partner's left track, so that the two sides of a pair see the same
-neighbours.
+inner end. A node net's right track is its partner's left track, and the
+tracks that both sides of a row use lie nearest the centre, so that the two
+nets of a pair see the same neighbours.
 
-A street of met2 between the rows joins each net's trunks in the two rows, and
-it also bridges the input and node 2 nets across the centre, because no cell
-on the axis carries them. A street under the lower row takes every port to
-the core's left or right edge on met2, where the port is labelled. The P nets
-leave on the left, the N nets on the right, and ``vcm``, ``vbn``, ``avdd`` and
-``avss`` on both sides. ``vbp`` and ``cm1`` to ``cm3`` are labelled once on
-a trunk and are not ports.
+A street of met2 between the rows joins each net's trunks in the two rows.
+Where a net's trunks on the two sides of a row stay apart, because neither a
+cell on the axis nor a port bus joins them, the street also bridges them
+across the centre. This revision needs no such bridge.
+
+Under the lower row every port is a met2 bus across the whole core, from its
+left edge to its right edge, as the ports of the core's cells are, so the top
+cell can reach it from either side. Each node pair lies between two other
+lines with its P net below its N net, so both nets of a pair have their
+partner on one side and another line on the other. An avss shield above the
+last pair stops short of the edges, where only ports reach. ``vbp`` and
+``cm1`` to ``cm3`` are labelled once on a trunk and are not ports.
 
 The placer measures each node net's drawn length as the sum of the long sides
 of its met1 and met2 rectangles. It lengthens the lowest trunk of the shorter
 net of each pair until the two are equal. Before Magic runs, it refuses a
 drawing in which core metal of one net comes within 0.14 um of metal of
-another net, in the core or in one of its cells.
+another net, in the core, in one of its cells or in a cell that one of its
+cells places.
 
 Figures of this revision
 ------------------------
 
-In the run of this revision the core measured 331.38 um by 318.62 um
-(105584 um2 by its bounding box). The drawn lengths were 604.36 um for ``inp``
-and ``inn``, 739.11 um for ``n1p`` and ``n1n``, 782.07 um for ``n2p`` and
-``n2n``, and 857.92 um for ``n3p`` and ``n3n``. ``signoff run
+In the run of this revision the core measured 331.38 um by 313.31 um
+(103825 um2 by its bounding box). The drawn lengths were 430.44 um for ``inp``
+and ``inn``, 1017.14 um for ``n1p`` and ``n1n``, 788.67 um for ``n2p`` and
+``n2n``, and 1180.07 um for ``n3p`` and ``n3n``. ``signoff run
 signoff/rxlpf.toml --only drc,lvs,pex`` passed DRC, LVS and extraction for
 the core and its cells. In ``build/extracted/rxlpf_core.spice``, which
 ``signoff extract signoff/rxlpf.toml rxlpf_core`` wrote, the port order is
-the schematic's, and ``vbp`` and ``cm1`` to ``cm3`` keep their names. The
-capacitance that Magic extracted on ``n1n`` exceeded that on ``n1p`` by
-16.8 fF, and the load cell ``rxlpf_load1`` extracted alone gives 17.4 fF more
-on its outn bus than on its outp bus. Summed over the cells of each node, the
-cells' own figures account for all but about 1 fF of each node pair's
-difference and all but about 5 fF of the input pair's difference.
+the schematic's, and ``vbp`` and ``cm1`` to ``cm3`` keep their names.
+
+The capacitance that Magic extracted on each net, summed over its capacitors
+in that netlist, came to 84.57 fF on ``inp`` and 83.42 fF on ``inn``,
+459.98 fF on ``n1p`` and 465.87 fF on ``n1n``, 355.50 fF on ``n2p`` and
+357.34 fF on ``n2n``, and 407.98 fF on ``n3p`` and 408.10 fF on ``n3n``. The
+load cells extracted alone carry more on their outn bus than on their outp
+bus, 17.4 fF more in ``rxlpf_load1`` and 10.1 fF more in ``rxlpf_load2`` and
+``rxlpf_load3``.
