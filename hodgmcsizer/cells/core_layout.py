@@ -257,6 +257,7 @@ def place(parts: CoreParts, kit_name="sky130", cell=CELL):
 def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     """Two rows about x = 0, a met1 channel each side of each row's centre, and streets between;
     returns the drawing and the placed cells by name"""
+    # Imported here because magic.py imports this module for its table of placers
     from ..layout import magic
 
     kit.check_kit(kit_name)
