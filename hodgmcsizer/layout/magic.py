@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from ..cells import gm
+from ..cells import core_layout, gm, replica_layout
 from ..cells import load, load_layout
 from ..render import render
 from .drawing import LayoutError
@@ -15,6 +15,8 @@ PLACERS = {
     "rxlpf_gm": (gm.gm_from_dict, gm.place),
     "rxlpf_gmt": (gm.gm_from_dict, gm.place),
     **{f"rxlpf_load{node}": (load.load_from_dict, load_layout.place) for node in (1, 2, 3)},
+    "rxlpf_replica": (replica_layout.layout_from_dict, replica_layout.place),
+    "rxlpf_core": (core_layout.parts_from_dict, core_layout.place),
 }
 
 
@@ -52,6 +54,11 @@ def write(sizes, kit_name, out_dir, cell="rxlpf_gm", run=True):
     out_dir.mkdir(parents=True, exist_ok=True)
     gds = out_dir / f"{cell}.gds"
     script = out_dir / f"{cell}.tcl"
+
+    # Magic makes an empty sub-cell where its .mag is missing, so refuse the run instead
+    missing = [use.cell for use in drawing.uses if not (out_dir / f"{use.cell}.mag").is_file()]
+    if run and missing:
+        raise LayoutError(f"{cell} uses {', '.join(missing)}, which has no .mag in {out_dir}; write it first")
     script.write_text(tcl(drawing, gds.resolve()))
     if run:
         run_magic(script, out_dir)
