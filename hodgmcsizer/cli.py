@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import corners, distortion, firstcut, nodes, passives, prototype, runner, sizes, sizing, spec, tables
 from .benches import ac as ac_bench
-from .benches import cmloop, core_ac, core_nodes, hd3_report, linear, runs, startup, state
+from .benches import cmloop, core_ac, core_nodes, extracted, hd3_report, linear, runs, startup, state
 from .benches import supply as supply_bench
 from .benches import supply_path
 from .benches import hd3 as hd3_bench
@@ -17,6 +17,7 @@ from .benches import rejection
 from .benches.ac import AcError
 from .benches import gm as unit_bench
 from .benches.cmloop import LoopError
+from .benches.extracted import ExtractError
 from .benches.hd3 import HarmonicError
 from .benches.runs import RunError
 from .benches.startup import StartupError
@@ -512,6 +513,27 @@ def cmd_core(design):
                         f"{missed['tt']}")
 
 
+def cmd_extracted(design, named=None):
+    """The core's AC and node conductances and the loop bench on extracted cells, beside the schematic"""
+    out = build_dir(design)
+    record = nodes.read(out / "ladder.json")
+    config = f"signoff/{design.name}.toml"
+    cells = extracted.choose(config, record["order"], named)
+    command = f"python -m hodgmcsizer extracted {design.path}" + (f" --cells {','.join(named)}" if named else "")
+    netlists = extracted.extract(config, cells, out)
+    corner_list = [corner for corner in design_corners(design) if corner.name in extracted.CORNERS]
+    if [corner.name for corner in corner_list] != list(extracted.CORNERS):
+        raise CornerError(f"{limits_path(design)}: the corners {', '.join(extracted.CORNERS)} are not all listed")
+    found = extracted.study(corner_list, record, sizes.load(out / "sizing.json"), out, cmloop.BENCH.read_text(),
+                            netlists, out / "extracted")
+    text = extracted.describe(found, record, extracted.CORNERS, list(cells), extracted.held(record["order"]),
+                              command)
+    path = Path("doc/reports") / f"{design.name}_extracted.txt"
+    path.write_text(text + "\n")
+    print(text)
+    print(f"wrote {path}")
+
+
 def cmd_op(design):
     out = build_dir(design)
     gm = sizes.load(out / "sizing.json")
@@ -546,7 +568,8 @@ def cmd_budget(design):
 STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing, "ladder": cmd_ladder, "bias": cmd_bias,
           "firstcut": cmd_firstcut, "netlist": cmd_netlist, "layout": cmd_layout, "op": cmd_op, "core": cmd_core,
           "benches": cmd_benches, "loops": cmd_loops, "rejection": cmd_rejection,
-          "crossings": cmd_crossings, "budget": cmd_budget, "supplypath": cmd_supplypath}
+          "crossings": cmd_crossings, "budget": cmd_budget, "supplypath": cmd_supplypath,
+          "extracted": cmd_extracted}
 BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
 
 
@@ -554,15 +577,22 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="hodgmcsizer", description="gm-C filters on SKY130")
     parser.add_argument("stage", choices=[*STAGES, "build"])
     parser.add_argument("spec", nargs="?", default="specs/rxlpf.toml")
+    parser.add_argument("--cells", help="extracted stage: the cells to extract, by commas; the rest stay schematic")
     args = parser.parse_args(argv)
+    if args.cells is not None and args.stage != "extracted":
+        parser.error("--cells belongs to the extracted stage")
     try:
         design = spec.load(args.spec)
+        if args.stage == "extracted":
+            cmd_extracted(design, None if args.cells is None else [c for c in args.cells.split(",") if c])
+            return 0
         stages = BUILD if args.stage == "build" else [args.stage]
         for stage in stages:
             STAGES[stage](design)
     except (SpecError, SizeError, KitError, LayoutError, SimError, CornerError, TableError, SizingError,
             SpreadError, PrototypeError, LadderError, LoadError, NodeError, MeasureError, CoreError, LoopError,
-            BiasError, CapsError, AcError, RunError, StartupError, DistortionError, HarmonicError, PathError) as error:
+            BiasError, CapsError, AcError, RunError, StartupError, DistortionError, HarmonicError, PathError,
+            ExtractError) as error:
         print(f"hodgmcsizer: {error}", file=sys.stderr)
         return 1
     return 0

@@ -280,13 +280,16 @@ if __name__ == "__main__":
 
 # Runs of the bench outside signoff: the crossings, the tests and the sizing report
 
-def run_bench(deck_text, corner, build, work, timeout=600):
-    """One run of the bench at a corner: margins of every probe and every node's static error"""
+def run_bench(deck_text, corner, build, work, timeout=600, cells=None):
+    """One run of the bench at a corner: margins of every probe and every node's static error
+
+    cells maps a cell's name to a netlist that replaces its schematic.
+    """
     from . import runs
 
     order, code_list = bench_shape(deck_text)
     text = runs.run(deck_text, corner, build, work, "cmloop", order, stale=("cmloop_*.txt",), timeout=timeout,
-                    checked=False)
+                    checked=False, cells=cells)
     if DONE not in text:
         raise LoopError(f"ngspice did not reach '{DONE}' in {work / 'cmloop.sp'}")
     return measure(work, order, code_list)

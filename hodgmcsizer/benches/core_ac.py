@@ -25,9 +25,12 @@ def core_deck(corner, record, gm, includes):
                   data="core_ac.txt", done=CORE_DONE, **frequencies())
 
 
-def core_bench(corner, record, gm, build, work):
-    """f3db, gain at 100 kHz, attenuation at 4.5 MHz and supply current at one corner"""
-    deck = core_deck(corner, record, gm, netlists(record, build))
+def core_bench(corner, record, gm, build, work, includes=None):
+    """f3db, gain at 100 kHz, attenuation at 4.5 MHz and supply current at one corner
+
+    includes, where given, replaces the schematics of the core and its cells.
+    """
+    deck = core_deck(corner, record, gm, netlists(record, build) if includes is None else includes)
     text, freq, gain_db = run_response(deck, work, CORE_DONE, "core_ac")
     names = ("idd", *(f"cm_error_n{k}" for k in range(1, record["order"] + 1)))
     figures = sim.parse_figures(text, names, CORE_DONE)

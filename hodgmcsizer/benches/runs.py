@@ -31,6 +31,15 @@ def mismatch(lines, seed):
     return [f".option seed={seed}", *(MISMATCH_ON if line == MISMATCH_OFF else line for line in lines)]
 
 
+def substitute(includes, cells):
+    """The include list with each named cell's schematic replaced by the netlist that cells maps it to"""
+    cells = dict(cells or {})
+    unknown = sorted(set(cells) - {Path(path).stem for path in includes})
+    if unknown:
+        raise RunError(f"no schematic of {', '.join(unknown)} to replace")
+    return [Path(cells.get(Path(path).stem, path)).resolve() for path in includes]
+
+
 def header(corner, build, order, seed=None, cells=None):
     """What signoff puts before a deck: models, every cell's schematic, temperature and vdd
 
@@ -41,11 +50,7 @@ def header(corner, build, order, seed=None, cells=None):
         includes = netlists({"order": order}, build)
     except CoreError as error:
         raise RunError(str(error)) from error
-    cells = dict(cells or {})
-    unknown = sorted(set(cells) - {path.stem for path in includes})
-    if unknown:
-        raise RunError(f"no schematic of {', '.join(unknown)} to replace")
-    includes = [Path(cells.get(path.stem, path)).resolve() for path in includes]
+    includes = substitute(includes, cells)
     models = corner.models() if seed is None else mismatch(corner.models(), seed)
     title = corner.describe() if seed is None else f"{corner.describe()}, mismatch seed {seed}"
     lines = [f"* {title}", *models, *(f".include {path}" for path in includes),
