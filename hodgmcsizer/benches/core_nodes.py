@@ -30,9 +30,12 @@ def read_nodes(text, order):
     return [found[name] for name in names]
 
 
-def node_conductances(corner, record, gm, build, work):
-    """Conductance per side of every node at one corner, by a differential current into each in turn"""
-    deck = nodes_deck(corner, record, gm, netlists(record, build))
+def node_conductances(corner, record, gm, build, work, includes=None):
+    """Conductance per side of every node at one corner, by a differential current into each in turn
+
+    includes, where given, replaces the schematics of the cells.
+    """
+    deck = nodes_deck(corner, record, gm, netlists(record, build) if includes is None else includes)
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     (work / "nodes.sp").write_text(deck)

@@ -6,7 +6,7 @@ from types import SimpleNamespace
 
 import numpy as np
 
-from .. import ladder, sim, spec
+from .. import ladder, nodes, sim, spec
 from ..cells.core import CoreError, netlists
 from ..render import render
 from . import cmloop, core_ac, core_nodes, runs, state
@@ -18,6 +18,8 @@ REPLICA = "rxlpf_replica"
 UNITS = ("rxlpf_gm", "rxlpf_gmt")
 CORNERS = ("tt", "ss", "ff")
 MATRIX_DONE = "CORE MATRIX DONE"
+# Agreement of the core's matrix with the node bench where no unit terminates the node
+MATRIX_LIMIT = 0.01
 # Runs of ngspice at once, each on one thread
 WORKERS = 3
 
@@ -199,10 +201,10 @@ def matrix_run(corner, record, gm, includes, work):
     return self_conductance(z)
 
 
-def loss_run(corner, record, gm, build, work):
-    """The node bench's loss of each node on the schematic cells"""
+def loss_run(corner, record, gm, includes, work):
+    """The node bench's loss of each node on the given netlists of the cells"""
     try:
-        found = core_nodes.node_conductances(corner, record, gm, build, work)
+        found = core_nodes.node_conductances(corner, record, gm, None, work, includes=includes)
     except (sim.SimError, CoreError) as error:
         raise ExtractError(f"{work}: {error}") from error
     refuse_log(Path(work) / "nodes.log")
@@ -228,19 +230,21 @@ def study(corner_list, record, gm, build, loop_deck, cells, work, say=print, wor
     core holds, the loop runs every one but rxlpf_core.
     """
     build, work = Path(build), Path(work)
-    core_only = {cell: path for cell, path in cells.items() if cell in core_cells(record["order"])}
-    loop_only = {cell: path for cell, path in cells.items() if cell in loop_cells(record["order"])}
-    views = {"schematic": core_includes(record, build, {}), "extracted": core_includes(record, build, core_only)}
+    order = record["order"]
+    inside = {cell: path for cell, path in cells.items() if cell in core_cells(order)}
+    parts = {cell: path for cell, path in inside.items() if cell != CORE}
+    looped = {cell: path for cell, path in cells.items() if cell in loop_cells(order)}
+    views = {"schematic": ({}, {}, {}), "extracted": (inside, parts, looped)}
     jobs = {}
     for corner in corner_list:
-        for view, includes in views.items():
+        for view, (core_set, part_set, loop_set) in views.items():
             folder = work / view / corner.name
+            includes = core_includes(record, build, core_set)
             jobs[("core", view, corner.name)] = (core_run, corner, record, gm, includes, folder / "core")
             jobs[("matrix", view, corner.name)] = (matrix_run, corner, record, gm, includes, folder / "matrix")
-            jobs[("loop", view, corner.name)] = (loop_run, loop_deck, corner, build, folder / "cmloop",
-                                                 loop_only if view == "extracted" else {})
-        jobs[("loss", "schematic", corner.name)] = (loss_run, corner, record, gm, build,
-                                                    work / "schematic" / corner.name / "nodes")
+            jobs[("loss", view, corner.name)] = (loss_run, corner, record, gm, core_includes(record, build, part_set),
+                                                 folder / "nodes")
+            jobs[("loop", view, corner.name)] = (loop_run, loop_deck, corner, build, folder / "cmloop", loop_set)
     say(f"running ngspice: {len(jobs)} runs at {', '.join(c.name for c in corner_list)}, {workers} at once")
     found = {}
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -249,6 +253,49 @@ def study(corner_list, record, gm, build, loop_deck, cells, work, say=print, wor
             found[key] = future.result()
             say(f"done: {' '.join(key)}")
     return found
+
+
+def terminated(record):
+    """Nodes that a unit terminates, its inputs on its own node, each with that unit's cell"""
+    return {unit.node: unit.cell for unit in nodes.units_of(record) if unit.source == unit.node}
+
+
+def method_check(found, record, corner_names):
+    """The core's matrix against the node bench on the schematic at every node and corner
+
+    At a node that no unit terminates, self and loss are one conductance and must agree within
+    MATRIX_LIMIT; at a terminated one, self less loss is twice the termination's Gm, held beside
+    the ladder record's.
+    """
+    ends = terminated(record)
+    rows = []
+    for name in corner_names:
+        loss, self_g = found[("loss", "schematic", name)], found[("matrix", "schematic", name)]
+        values = record["corners"][name]
+        for k in range(1, record["order"] + 1):
+            if k in ends:
+                model = values["gmt"] if ends[k] == ladder.TERMINATION else values["gm"]
+                rows.append((name, k, ends[k], (self_g[k - 1] - loss[k - 1]) / 2, model))
+            else:
+                rows.append((name, k, None, self_g[k - 1], loss[k - 1]))
+    past = [(name, k) for name, k, cell, a, b in rows if cell is None and not abs(shift(b, a)) <= MATRIX_LIMIT * 100]
+    if past:
+        named = ", ".join(f"node {k} at {name}" for name, k in past)
+        raise ExtractError(f"the core's matrix and the node bench disagree by more than {MATRIX_LIMIT * 100:g}% on "
+                           f"the schematic at {named}")
+    return rows
+
+
+def describe_method(rows):
+    lines = ["The matrix against the node bench on the schematic: at a node without termination self and loss "
+             "must agree within",
+             f"{MATRIX_LIMIT * 100:g}%, and at a terminated one half of self less loss is the termination's Gm, "
+             "beside the ladder record's.",
+             f"{'corner':8} {'node':>4} {'figure':22} {'matrix':>7} {'other':>7} {'diff %':>7}"]
+    for name, k, cell, a, b in rows:
+        label = f"Gm of {cell}, record" if cell else "self and loss, uS"
+        lines.append(f"{name:8} {k:4d} {label:22} {a * 1e6:7.3f} {b * 1e6:7.3f} {shift(b, a):+7.2f}")
+    return lines
 
 
 def shift(schematic, extracted):
@@ -278,23 +325,29 @@ def describe(found, record, corner_names, cells, everything, command):
         lines.append(f"{name:8} {s['f3db_hz'] / 1e6:9.4f} {e['f3db_hz'] / 1e6:9.4f} "
                      f"{shift(s['f3db_hz'], e['f3db_hz']):+7.2f} {s['att_db']:7.2f} {e['att_db']:7.2f} "
                      f"{e['att_db'] - s['att_db']:+6.2f} {s['idd'] * 1e6:7.1f} {e['idd'] * 1e6:7.1f}")
-    terminated = (1, order)
+    ends = terminated(record)
     lines += ["",
-              f"Node conductance per side at {core_nodes.NODE_HZ / 1e3:g} kHz in uS. Self is the real diagonal of "
-              "the inverse of rxlpf_core's",
-              "impedance matrix, from a differential current into each node in turn with the inputs at vcm. "
-              f"At nodes {terminated[0]} and {terminated[1]}",
-              "it holds the Gm of the termination unit as well as the loss. Loss is the node bench's figure "
-              "on the schematic cells",
-              "(hodgmcsizer/benches/core_nodes.py), which holds the terminations' inputs at vcm.",
-              f"{'corner':8} {'node':>4} {'loss':>7} {'self':>7} {'self':>7} {'shift':>7} {'shift':>7}",
-              f"{'':8} {'':>4} {'sch':>7} {'sch':>7} {'ext':>7} {'uS':>7} {'%':>7}"]
+              f"Node conductance per side at {core_nodes.NODE_HZ / 1e3:g} kHz in uS. Loss is the node bench's figure "
+              "(hodgmcsizer/benches/core_nodes.py):",
+              "each node's load cell, the units that land on it with their inputs at vcm and the replica, on the "
+              "schematic cells",
+              "and on the extracted ones. Self is the real diagonal of the inverse of rxlpf_core's impedance "
+              "matrix, from a",
+              "differential current into each node of the core in turn with the inputs at vcm, on the schematic "
+              "core and on the",
+              f"core with its extracted cells. At node{'s' * (len(ends) > 1)} "
+              f"{' and '.join(str(k) for k in ends)} self also holds twice the Gm of the termination unit.",
+              f"{'corner':8} {'node':>4} {'loss':>7} {'loss':>7} {'shift':>6} {'self':>7} {'self':>7} {'shift':>7} "
+              f"{'shift':>6}",
+              f"{'':8} {'':>4} {'sch':>7} {'ext':>7} {'%':>6} {'sch':>7} {'ext':>7} {'uS':>7} {'%':>6}"]
     for name in corner_names:
-        loss = found[("loss", "schematic", name)]
+        ls, le = found[("loss", "schematic", name)], found[("loss", "extracted", name)]
         s, e = found[("matrix", "schematic", name)], found[("matrix", "extracted", name)]
         for k in range(1, order + 1):
-            lines.append(f"{name:8} {k:4d} {loss[k - 1] * 1e6:7.3f} {s[k - 1] * 1e6:7.3f} {e[k - 1] * 1e6:7.3f} "
-                         f"{(e[k - 1] - s[k - 1]) * 1e6:+7.3f} {shift(s[k - 1], e[k - 1]):+7.2f}")
+            lines.append(f"{name:8} {k:4d} {ls[k - 1] * 1e6:7.3f} {le[k - 1] * 1e6:7.3f} "
+                         f"{shift(ls[k - 1], le[k - 1]):+6.2f} {s[k - 1] * 1e6:7.3f} {e[k - 1] * 1e6:7.3f} "
+                         f"{(e[k - 1] - s[k - 1]) * 1e6:+7.3f} {shift(s[k - 1], e[k - 1]):+6.2f}")
+    lines += ["", *describe_method(method_check(found, record, corner_names))]
     lines += ["",
               "Common-mode loops: benches/cmloop.sp with rxlpf_caps schematic at trim codes 0 and 7",
               f"{'corner':8} {'node':>4} {'code':>4} {'PM deg':>7} {'':>7} {'diff':>6} {'UGF kHz':>8} {'':>8} "
