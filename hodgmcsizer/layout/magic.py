@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from ..cells import gm
+from ..cells import gm, replica_layout
 from ..cells import load, load_layout
 from ..render import render
 from .drawing import LayoutError
@@ -15,6 +15,7 @@ PLACERS = {
     "rxlpf_gm": (gm.gm_from_dict, gm.place),
     "rxlpf_gmt": (gm.gm_from_dict, gm.place),
     **{f"rxlpf_load{node}": (load.load_from_dict, load_layout.place) for node in (1, 2, 3)},
+    "rxlpf_replica": (replica_layout.layout_from_dict, replica_layout.place),
 }
 
 
