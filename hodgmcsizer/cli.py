@@ -473,7 +473,8 @@ def cmd_supplypath(design):
 def cmd_layout(design):
     out = build_dir(design)
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
-             "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
+             "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt"),
+             "rxlpf_bias": bias_cell.from_dict(sizes.read_json(out / "bias.json").get("sizes"), str(out / "bias.json"))}
     for cell, cell_sizes in cells.items():
         print(f"running magic on {cell}", flush=True)
         script, gds = magic.write(cell_sizes, design.kit, out, cell=cell)

@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from ..cells import gm
+from ..cells import bias, bias_layout, gm
 from ..render import render
 from .drawing import LayoutError
 
@@ -13,6 +13,7 @@ from .drawing import LayoutError
 PLACERS = {
     "rxlpf_gm": (gm.gm_from_dict, gm.place),
     "rxlpf_gmt": (gm.gm_from_dict, gm.place),
+    "rxlpf_bias": (bias.from_dict, bias_layout.place),
 }
 
 

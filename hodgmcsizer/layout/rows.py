@@ -243,3 +243,54 @@ def tap_ring(drawing, x0, y0, x1, y1, net="avss", width=TAP):
              (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
     metal = [tap_strip(drawing, *side, net) for side in sides]
     return metal[0]
+
+
+def centre_order(counts, dummies=1):
+    """One row's mirrored order in which one group may have an odd count and takes the centre
+
+    The odd group leads each half, so that it alternates with the others across the centre,
+    as in D K B K B K D.
+    """
+    odd = [letter for letter, count in counts.items() if count % 2]
+    if len(odd) > 1:
+        raise LayoutError(f"a mirrored row holds at most one group of odd count, not {', '.join(sorted(odd))}")
+    if not odd:
+        return centroid_order(counts, dummies)
+    centre = odd[0]
+    for letter, count in counts.items():
+        if letter == "D" or len(letter) != 1:
+            raise LayoutError(f"group names are single letters other than D, not {letter!r}")
+        if count < 1 or (letter != centre and count < 2):
+            raise LayoutError(f"group {letter} has {count} devices; too few for a mirrored row")
+    left = {letter: count // 2 for letter, count in counts.items() if count // 2}
+    placed = {letter: 0 for letter in left}
+    rank = sorted(left, key=lambda g: (g != centre, g))
+    half = []
+    for _ in range(sum(left.values())):
+        letter = min(left, key=lambda g: ((placed[g] + 0.5) / left[g], rank.index(g)))
+        placed[letter] += 1
+        half.append(letter)
+    return ["D"] * dummies + half + [centre] + half[::-1] + ["D"] * dummies
+
+
+def centroid_rows(groups, rows, dummies=1):
+    """Orders of several mirrored rows that each hold every group equally
+
+    groups maps each letter to its count over all rows. Each row is mirrored about its centre,
+    and the groups' order in the half row turns by one place from row to row, so that every
+    group takes every place equally often and its centroid is the block's centre.
+    """
+    if rows < 1:
+        raise LayoutError(f"a block needs at least one row, not {rows}")
+    for letter, count in groups.items():
+        if letter == "D" or len(letter) != 1:
+            raise LayoutError(f"group names are single letters other than D, not {letter!r}")
+        if count < 2 * rows or count % (2 * rows):
+            raise LayoutError(f"group {letter} has {count} devices; {rows} mirrored rows need a multiple of {2 * rows}")
+    base = centroid_order({letter: count // rows for letter, count in groups.items()}, dummies=0)
+    half = base[:len(base) // 2]
+    orders = []
+    for r in range(rows):
+        turned = half[r % len(half):] + half[:r % len(half)]
+        orders.append(["D"] * dummies + turned + turned[::-1] + ["D"] * dummies)
+    return orders
