@@ -77,9 +77,11 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
         return rows.Unit(f"XM2_{index}", "nfet", s.pair_w, s.pair_l, 1, "pg", "ng", "rs")
 
     order_m = rows.centroid_order({"A": s.pair_fingers, "B": s.pair_fingers * s.ratio})
-    units_m = ([rows.Unit("XS", "nfet", s.sense_w, s.sense_l, 1, "x", "ng", "avss")]
-               + mirrored_units(order_m, multiplier)
-               + [rows.Unit("XI", "nfet", s.inject_w, s.inject_l, 1, "pg", "x" + DRAIN, "avss", drain_first=True)])
+    sense = rows.Unit("XS", "nfet", s.sense_w, s.sense_l, 1, "x", "ng", "avss")
+    inject = rows.Unit("XI", "nfet", s.inject_w, s.inject_l, 1, "pg", "x" + DRAIN, "avss", drain_first=True)
+    pair_m = mirrored_units(order_m, multiplier)
+    units_m = [sense] + pair_m + [inject]
+    x_m = -rows.row_width(pair_m) / 2 - rows.row_width([sense]) - rows.DEVICE_GAP["nfet"]
 
     # Reference and tail copies interdigitated, the replica's pair devices beside them
     def reference(letter, index):
@@ -129,7 +131,7 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
     string_width = [sum(widths[bar.model] for bar in bars) + RES_GAP * (len(bars) - 1) for bars in strings]
 
     # Widths and the trunk columns beside the widest row
-    width = max(rows.row_width(units) for units in [units_m, units_k] + units_p)
+    width = max([2 * max(-x_m, x_m + rows.row_width(units_m))] + [rows.row_width(units) for units in [units_k] + units_p])
     band_left = -width / 2
     startup_width = rows.row_width(units_u)
     if band_left + sum(string_width) + STRING_GAP + 2.5 > width / 2 - startup_width:
@@ -155,7 +157,7 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
     ports.y1 = y - rows.BUS_PITCH + WIRE
 
     # Rows of nfets
-    row_m = rows.place_row(drawing, units_m, -rows.row_width(units_m) / 2, ports.y1 + rows.ROW_GAP, True,
+    row_m = rows.place_row(drawing, units_m, x_m, ports.y1 + rows.ROW_GAP, True,
                            ["avss", "rs", "pg", "ng" + DRAIN, "x"], ["ng", "x" + DRAIN], span)
     row_k = rows.place_row(drawing, units_k, -rows.row_width(units_k) / 2, row_m.y1 + rows.ROW_GAP, True,
                            ["avss", "rc", "vbn" + DRAIN, "rg" + DRAIN], ["vbn", "rg"], span)
