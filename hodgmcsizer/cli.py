@@ -474,7 +474,8 @@ def cmd_supplypath(design):
 def cmd_layout(design):
     out = build_dir(design)
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
-             "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
+             "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt"),
+             "rxlpf_bias": bias_cell.from_dict(sizes.read_json(out / "bias.json").get("sizes"), str(out / "bias.json"))}
     cells.update({load.cell: load for load in core_cells.load_sizes(nodes.read(out / "ladder.json")).values()})
     cells["rxlpf_replica"] = {"replica": nodes.read(out / "ladder.json")["replica"], "unit": vars(cells["rxlpf_gm"])}
     for cell, cell_sizes in cells.items():
