@@ -294,8 +294,13 @@ def describe_method(rows):
              f"{'corner':8} {'node':>4} {'figure':22} {'matrix':>7} {'other':>7} {'diff %':>7}"]
     for name, k, cell, a, b in rows:
         label = f"Gm of {cell}, record" if cell else "self and loss, uS"
-        lines.append(f"{name:8} {k:4d} {label:22} {a * 1e6:7.3f} {b * 1e6:7.3f} {shift(b, a):+7.2f}")
+        lines.append(f"{name:8} {k:4d} {label:22} {a * 1e6:7.3f} {b * 1e6:7.3f} {signed(shift(b, a), 7, 2)}")
     return lines
+
+
+def signed(value, width, digits):
+    """A signed figure that never reads -0"""
+    return f"{round(value, digits) + 0.0:+{width}.{digits}f}"
 
 
 def shift(schematic, extracted):
@@ -323,8 +328,8 @@ def describe(found, record, corner_names, cells, everything, command):
     for name in corner_names:
         s, e = found[("core", "schematic", name)], found[("core", "extracted", name)]
         lines.append(f"{name:8} {s['f3db_hz'] / 1e6:9.4f} {e['f3db_hz'] / 1e6:9.4f} "
-                     f"{shift(s['f3db_hz'], e['f3db_hz']):+7.2f} {s['att_db']:7.2f} {e['att_db']:7.2f} "
-                     f"{e['att_db'] - s['att_db']:+6.2f} {s['idd'] * 1e6:7.1f} {e['idd'] * 1e6:7.1f}")
+                     f"{signed(shift(s['f3db_hz'], e['f3db_hz']), 7, 2)} {s['att_db']:7.2f} {e['att_db']:7.2f} "
+                     f"{signed(e['att_db'] - s['att_db'], 6, 2)} {s['idd'] * 1e6:7.1f} {e['idd'] * 1e6:7.1f}")
     ends = terminated(record)
     lines += ["",
               f"Node conductance per side at {core_nodes.NODE_HZ / 1e3:g} kHz in uS. Loss is the node bench's figure "
@@ -345,8 +350,8 @@ def describe(found, record, corner_names, cells, everything, command):
         s, e = found[("matrix", "schematic", name)], found[("matrix", "extracted", name)]
         for k in range(1, order + 1):
             lines.append(f"{name:8} {k:4d} {ls[k - 1] * 1e6:7.3f} {le[k - 1] * 1e6:7.3f} "
-                         f"{shift(ls[k - 1], le[k - 1]):+6.2f} {s[k - 1] * 1e6:7.3f} {e[k - 1] * 1e6:7.3f} "
-                         f"{(e[k - 1] - s[k - 1]) * 1e6:+7.3f} {shift(s[k - 1], e[k - 1]):+6.2f}")
+                         f"{signed(shift(ls[k - 1], le[k - 1]), 6, 2)} {s[k - 1] * 1e6:7.3f} {e[k - 1] * 1e6:7.3f} "
+                         f"{signed((e[k - 1] - s[k - 1]) * 1e6, 7, 3)} {signed(shift(s[k - 1], e[k - 1]), 6, 2)}")
     lines += ["", *describe_method(method_check(found, record, corner_names))]
     lines += ["",
               "Common-mode loops: benches/cmloop.sp with rxlpf_caps schematic at trim codes 0 and 7",
@@ -361,6 +366,6 @@ def describe(found, record, corner_names, cells, everything, command):
             node, code = probe_name.split("_")
             a, b = s[probe_name], e[probe_name]
             lines.append(f"{name:8} {node:>4} {code:>4} {a['pm_deg']:7.2f} {b['pm_deg']:7.2f} "
-                         f"{b['pm_deg'] - a['pm_deg']:+6.2f} {a['ugf_hz'] / 1e3:8.1f} {b['ugf_hz'] / 1e3:8.1f} "
-                         f"{shift(a['ugf_hz'], b['ugf_hz']):+6.2f}")
+                         f"{signed(b['pm_deg'] - a['pm_deg'], 6, 2)} {a['ugf_hz'] / 1e3:8.1f} {b['ugf_hz'] / 1e3:8.1f} "
+                         f"{signed(shift(a['ugf_hz'], b['ugf_hz']), 6, 2)}")
     return "\n".join(lines)
