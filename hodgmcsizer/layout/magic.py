@@ -5,7 +5,7 @@ import subprocess
 from pathlib import Path
 
 from .. import kit
-from ..cells import bias, bias_layout, gm, replica_layout
+from ..cells import bias, bias_layout, core_layout, gm, replica_layout
 from ..cells import load, load_layout
 from ..render import render
 from .drawing import LayoutError
@@ -17,6 +17,7 @@ PLACERS = {
     **{f"rxlpf_load{node}": (load.load_from_dict, load_layout.place) for node in (1, 2, 3)},
     "rxlpf_replica": (replica_layout.layout_from_dict, replica_layout.place),
     "rxlpf_bias": (bias.from_dict, bias_layout.place),
+    "rxlpf_core": (core_layout.parts_from_dict, core_layout.place),
 }
 
 
