@@ -2,11 +2,13 @@
 
 import json
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
 from hodgmcsizer import kit
+from hodgmcsizer.kit import KitError
 from hodgmcsizer.cells import bias, bias_layout
 from hodgmcsizer.layout import magic, rows
 from hodgmcsizer.layout.drawing import Drawing, LayoutError, Mos, Res, check_wires
@@ -184,8 +186,32 @@ def test_mim_beside_its_pad(sizes, drawing):
 
 
 def test_wrong_kit_refused(sizes):
-    with pytest.raises(Exception, match="nokit"):
+    with pytest.raises(KitError, match="nokit"):
         bias_layout.place(sizes, "nokit")
+
+
+@pytest.mark.parametrize("count, fits", [(7, True), (8, False)])
+def test_start_up_row_beside_the_strings(sizes, count, fits):
+    longer = replace(sizes, pullup_count=count)
+    if fits:
+        placed = bias_layout.place(longer)
+        assert len(named(placed, "XU")) == count
+    else:
+        with pytest.raises(LayoutError, match="do not fit"):
+            bias_layout.place(longer)
+
+
+@pytest.mark.parametrize("fingers, rows_", [(8, 4), (4, 2), (2, 1)])
+def test_mirror_rows_from_its_fingers(sizes, fingers, rows_):
+    placed = bias_layout.place(replace(sizes, mirror_fingers=fingers))
+    origins = {inst.y for inst in named(placed, "XP1_")}
+    print(f"{fingers} fingers a mirror output in {len(origins)} rows")
+    assert len(origins) == rows_
+
+
+def test_mirror_of_odd_fingers_refused(sizes):
+    with pytest.raises(LayoutError, match="do not fill"):
+        bias_layout.place(replace(sizes, mirror_fingers=3))
 
 
 # Orders of the rows

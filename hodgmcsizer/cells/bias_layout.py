@@ -3,7 +3,7 @@
 from .. import kit
 from ..layout import rows
 from ..layout.drawing import WIRE, Drawing, Instance, LayoutError, Res, check_wires, via1
-from .bias import NFET, PFET, RES_HIGH, RES_XHIGH, BiasSizes, string
+from .bias import RES_HIGH, RES_XHIGH, BiasSizes, string
 
 CAP = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ("vbn", "vcm", "avdd", "avss")
@@ -21,16 +21,24 @@ RING = rows.TAP
 RING_GAP = 0.3
 RES_GAP = 0.8
 STRING_GAP = 2.0
+BUS_END = 1.0
+MIRROR_ROWS = (4, 2, 1)
 
-# Drawn extent of the MIM generator's output from its box origin, measured on w 30 l 30: the
-# met3 bottom plate, the mimcap layer and the met4 over its contact; the bottom plate's
-# met4 strip lies at its right end
-MIM_M3 = (1.86, 0.4)
+# The MIM generator's output from its box origin, measured on w 30 l 30 and w 12 l 20: the
+# met3 bottom plate reaches 1.86 um past the cap's side in x, where its via3 strip lies, the
+# mimcap layer starts 0.2 um in and the met4 over the contact 0.4 um in
+MIM_M3_RIGHT = 1.86
 MIM_CAP = 0.2
 MIM_TOP = 0.4
-MIM_M3_SPACE = 1.34
+
+# Unrelated met3 keeps 1.34 um from the mimcap (capm.11); the pad of the top plate keeps more
+MIM_PAD_SPACE = 1.74
+MIM_PAD = 1.2
+MIM_GAP = 0.6
+MIM_LEAD = 1.0
 VIA2 = 0.28
 VIA3 = 0.32
+CUT_PITCH = 1.0
 
 
 def base(net):
@@ -106,7 +114,10 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
             return rows.Unit(f"XDP{index}", "pfet", s.mirror_w, s.mirror_l, 1, dummy=True)
         return rows.Unit(f"XP{letter}_{index}", "pfet", s.mirror_w, s.mirror_l, 1, groups[letter], "pg", "avdd")
 
-    orders_p = rows.centroid_rows({letter: s.mirror_fingers for letter in groups}, 4)
+    count_p = next((r for r in MIRROR_ROWS if s.mirror_fingers % (2 * r) == 0), None)
+    if count_p is None:
+        raise LayoutError(f"{cell}: {s.mirror_fingers} mirror fingers do not fill mirrored rows")
+    orders_p = rows.centroid_rows({letter: s.mirror_fingers for letter in groups}, count_p)
     count = {}
     units_p = []
     for order in orders_p:
@@ -133,8 +144,9 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
     # Widths and the trunk columns beside the widest row
     width = max([2 * max(-x_m, x_m + rows.row_width(units_m))] + [rows.row_width(units) for units in [units_k] + units_p])
     band_left = -width / 2
-    startup_width = rows.row_width(units_u)
-    if band_left + sum(string_width) + STRING_GAP + 2.5 > width / 2 - startup_width:
+    x_startup = width / 2 - rows.row_width(units_u)
+    band_end = band_left + sum(string_width) + STRING_GAP + BUS_END
+    if band_end + rows.ROW_GAP > x_startup - BUS_END:
         raise LayoutError(f"{cell}: the resistor strings and the start-up row do not fit beside each other")
     trunk_x = {}
     for side, nets in ((-1, LEFT), (1, RIGHT)):
@@ -190,13 +202,10 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
             xc = (pad[0] + pad[2]) / 2
             drawing.add("metal1", pad[0], band.buses[net] - WIRE / 2, pad[2], pad[1] + WIRE, net)
             via1(drawing, xc, band.buses[net], net)
-    band_span = (span[0], x_res + 1.0)
     for net, y in band.buses.items():
-        drawing.add("metal2", band_span[0], y - WIRE / 2, band_span[1], y + WIRE / 2, net)
-
-    x_startup = width / 2 - startup_width
+        drawing.add("metal2", span[0], y - WIRE / 2, band_end, y + WIRE / 2, net)
     row_u = rows.place_row(drawing, units_u, x_startup, y_band, True, chain, ["avss"],
-                           (x_startup - 1.0, span[1]))
+                           (x_startup - BUS_END, span[1]))
     band.y1 = max(top_res, row_u.y1)
 
     # Mirror rows
@@ -229,26 +238,29 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
     y_top = row_p[-1].y1 + rows.ROW_GAP + RING
     rows.tap_ring(drawing, -ring_out, 0.0, ring_out, y_top, "avss")
 
-    # Decoupling MIM over the nfet rows: bottom plate to the avss port, top plate to vcm
+    # Decoupling MIM over the nfet rows, its cap centred on the axis
     side = s.decap_side
+    y_avss, y_vcm = ports.buses["avss"], ports.buses["vcm"]
     x_mim = -(side / 2 + MIM_CAP)
-    y_mim = ports.buses["avss"] + 0.6
-    m3_right = x_mim + side + MIM_M3[0]
+    y_mim = y_avss + MIM_GAP
     drawing.instances.append(Instance("XC", CAP, x_mim, y_mim, dict(w=side, l=side)))
-    y_avss = ports.buses["avss"]
-    drawing.add("metal3", x_mim, y_avss - WIRE / 2 - 0.05, m3_right, y_mim + 0.1, "avss")
-    x = x_mim + 0.5
-    while x < m3_right - 0.4:
-        cut(drawing, "via2", VIA2, x, y_avss, "avss")
-        x += 1.0
-    x_pad = x_mim - MIM_M3_SPACE - 1.0
-    y_vcm = ports.buses["vcm"]
-    drawing.add("metal3", x_pad - 0.6, y_vcm - 0.3, x_pad + 0.6, y_vcm + 1.6, "vcm")
+
+    # Bottom plate: a met3 apron down over the avss port, with via2 along it
+    m3_right = x_mim + side + MIM_M3_RIGHT
+    drawing.add("metal3", x_mim, y_avss - VIA2 / 2 - 0.05, m3_right, y_mim + 0.1, "avss")
+    for k in range(int((m3_right - x_mim - CUT_PITCH) / CUT_PITCH) + 1):
+        cut(drawing, "via2", VIA2, x_mim + CUT_PITCH / 2 + k * CUT_PITCH, y_avss, "avss")
+
+    # Top plate: a met4 lead out to the left, down through a met3 pad to the vcm port
+    x_pad = x_mim - MIM_PAD_SPACE - MIM_PAD / 2
+    y_via3 = y_vcm + MIM_PAD - 0.1
+    drawing.add("metal3", x_pad - MIM_PAD / 2, y_vcm - VIA2 / 2 - 0.05, x_pad + MIM_PAD / 2, y_via3 + 0.5, "vcm")
     cut(drawing, "via2", VIA2, x_pad, y_vcm, "vcm")
-    cut(drawing, "via3", VIA3, x_pad, y_vcm + 1.1, "vcm")
-    y_lead = y_mim + 2.0
-    drawing.add("metal4", x_pad - 0.6, y_vcm + 0.7, x_pad + 0.6, y_lead + 0.5, "vcm")
-    drawing.add("metal4", x_pad - 0.6, y_lead - 0.5, x_mim + MIM_TOP + 0.3, y_lead + 0.5, "vcm")
+    cut(drawing, "via3", VIA3, x_pad, y_via3, "vcm")
+    y_lead = y_mim + 2 * MIM_LEAD
+    drawing.add("metal4", x_pad - MIM_PAD / 2, y_via3 - 0.4, x_pad + MIM_PAD / 2, y_lead + MIM_LEAD / 2, "vcm")
+    drawing.add("metal4", x_pad - MIM_PAD / 2, y_lead - MIM_LEAD / 2, x_mim + MIM_TOP + 0.3, y_lead + MIM_LEAD / 2,
+                "vcm")
 
     # Diodes' drain buses take their net's name back
     for rect in drawing.rects:
