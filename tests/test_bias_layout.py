@@ -190,15 +190,15 @@ def test_wrong_kit_refused(sizes):
         bias_layout.place(sizes, "nokit")
 
 
-@pytest.mark.parametrize("count, fits", [(7, True), (8, False)])
-def test_start_up_row_beside_the_strings(sizes, count, fits):
-    longer = replace(sizes, pullup_count=count)
+@pytest.mark.parametrize("count, fits", [(3, True), (4, False)])
+def test_strings_beside_the_reference_row(sizes, count, fits):
+    wider = replace(sizes, copy_fingers=count)
     if fits:
-        placed = bias_layout.place(longer)
-        assert len(named(placed, "XU")) == count
+        placed = bias_layout.place(wider)
+        assert len(named(placed, "XK")) == count
     else:
         with pytest.raises(LayoutError, match="do not fit"):
-            bias_layout.place(longer)
+            bias_layout.place(wider)
 
 
 @pytest.mark.parametrize("fingers, rows_", [(8, 4), (4, 2), (2, 1)])

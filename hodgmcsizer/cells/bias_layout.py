@@ -21,7 +21,6 @@ RING = rows.TAP
 RING_GAP = 0.3
 RES_GAP = 0.8
 STRING_GAP = 2.0
-BUS_END = 1.0
 MIRROR_ROWS = (4, 2, 1)
 
 # The MIM generator's output from its box origin, measured on w 30 l 30 and w 12 l 20: the
@@ -142,12 +141,12 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
     string_width = [sum(widths[bar.model] for bar in bars) + RES_GAP * (len(bars) - 1) for bars in strings]
 
     # Widths and the trunk columns beside the widest row
-    width = max([2 * max(-x_m, x_m + rows.row_width(units_m))] + [rows.row_width(units) for units in [units_k] + units_p])
-    band_left = -width / 2
-    x_startup = width / 2 - rows.row_width(units_u)
-    band_end = band_left + sum(string_width) + STRING_GAP + BUS_END
-    if band_end + rows.ROW_GAP > x_startup - BUS_END:
-        raise LayoutError(f"{cell}: the resistor strings and the start-up row do not fit beside each other")
+    x_k = -rows.row_width(units_k) / 2
+    width = max([2 * max(-x_m, x_m + rows.row_width(units_m))]
+                + [rows.row_width(units) for units in [units_k, units_u] + units_p])
+    x_strings = -width / 2
+    if x_strings + sum(string_width) + 2 * STRING_GAP > x_k - rows.STRIP_END:
+        raise LayoutError(f"{cell}: the resistor strings and the reference row do not fit beside each other")
     trunk_x = {}
     for side, nets in ((-1, LEFT), (1, RIGHT)):
         for k, net in enumerate(nets):
@@ -168,18 +167,16 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
         y += rows.BUS_PITCH
     ports.y1 = y - rows.BUS_PITCH + WIRE
 
-    # Rows of nfets
+    # Rows of nfets; the reference row's buses also take the strings' ends
     row_m = rows.place_row(drawing, units_m, x_m, ports.y1 + rows.ROW_GAP, True,
                            ["avss", "rs", "pg", "ng" + DRAIN, "x"], ["ng", "x" + DRAIN], span)
-    row_k = rows.place_row(drawing, units_k, -rows.row_width(units_k) / 2, row_m.y1 + rows.ROW_GAP, True,
-                           ["avss", "rc", "vbn" + DRAIN, "rg" + DRAIN], ["vbn", "rg"], span)
+    row_k = rows.place_row(drawing, units_k, x_k, row_m.y1 + rows.ROW_GAP, True,
+                           ["avss", "rc", "vbn" + DRAIN, "rg" + DRAIN, "rs", "vcm"], ["vbn", "rg"], span)
 
-    # Resistor band: the strings on the left over buses of their ends, the start-up row on the right
-    y_band = row_k.y1 + rows.ROW_GAP
-    ends = ["avss", "rs", "rg", "vcm"]
-    band = rows.Row([], [], y_band, 0, {net: y_band + WIRE / 2 + i * rows.BUS_PITCH for i, net in enumerate(ends)})
-    x_res = band_left
-    y_res = max(band.buses.values()) + WIRE / 2 + rows.ROW_GAP
+    # Resistor strings left of the reference row, over its buses
+    ends = {"rs": "rs", "vcm": "vcm", "rg": "rg" + DRAIN, "avss": "avss"}
+    x_res = x_strings
+    y_res = max(row_k.buses[net] for net in ends.values()) + WIRE / 2 + rows.ROW_GAP
     top_res = y_res
     for bars in strings:
         placed = []
@@ -199,18 +196,17 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
             drawing.add("metal1", a[0], y0, b[2], y1, bars[i].b)
         for res, net in ((placed[0], bars[0].a), (placed[-1], bars[-1].b)):
             pad = res.pad(False)
-            xc = (pad[0] + pad[2]) / 2
-            drawing.add("metal1", pad[0], band.buses[net] - WIRE / 2, pad[2], pad[1] + WIRE, net)
-            via1(drawing, xc, band.buses[net], net)
-    for net, y in band.buses.items():
-        drawing.add("metal2", span[0], y - WIRE / 2, band_end, y + WIRE / 2, net)
-    row_u = rows.place_row(drawing, units_u, x_startup, y_band, True, chain, ["avss"],
-                           (x_startup - BUS_END, span[1]))
-    band.y1 = max(top_res, row_u.y1)
+            y_bus = row_k.buses[ends[net]]
+            drawing.add("metal1", pad[0], y_bus - WIRE / 2, pad[2], pad[1] + WIRE, net)
+            via1(drawing, (pad[0] + pad[2]) / 2, y_bus, net)
+
+    # Start-up pull-ups at the right, near the trunks of avdd and x
+    row_u = rows.place_row(drawing, units_u, width / 2 - rows.row_width(units_u), row_k.y1 + rows.ROW_GAP, True,
+                           chain, ["avss"], span)
 
     # Mirror rows
     row_p = []
-    y = band.y1 + rows.ROW_GAP
+    y = max(top_res, row_u.y1) + rows.ROW_GAP
     for units in units_p:
         row = rows.place_row(drawing, units, -rows.row_width(units) / 2, y, True,
                              ["avdd", "pg" + DRAIN, "ng", "vbn", "vcm"], ["pg"], span)
@@ -219,20 +215,15 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
 
     # Trunks: each joins every bus of its net, a diode's drain side included
     for net, x in trunk_x.items():
-        ys = [row.buses[key] for row in [ports, row_m, row_k, band, row_u] + row_p
+        ys = [row.buses[key] for row in [ports, row_m, row_k, row_u] + row_p
               for key in row.buses if base(key) == net]
         join(drawing, net, x, ys)
 
-    # Supply buses of the nfet rows reach the ring on both sides, the band's on the left and
-    # the start-up gates' on the right
-    for y in (ports.buses["avss"], row_m.buses["avss"], row_k.buses["avss"]):
+    # The avss buses reach the ring on both sides
+    for y in (ports.buses["avss"], row_m.buses["avss"], row_k.buses["avss"], row_u.buses["avss"]):
         drawing.add("metal2", -ring_mid - WIRE / 2, y - WIRE / 2, ring_mid + WIRE / 2, y + WIRE / 2, "avss")
         for x in (-ring_mid, ring_mid):
             via1(drawing, x, y, "avss")
-    for y, x, end in ((band.buses["avss"], -ring_mid, span[0]), (row_u.buses["avss"], ring_mid, span[1])):
-        reach = x + WIRE / 2 if x > 0 else x - WIRE / 2
-        drawing.add("metal2", reach, y - WIRE / 2, end, y + WIRE / 2, "avss")
-        via1(drawing, x, y, "avss")
 
     # Ring
     y_top = row_p[-1].y1 + rows.ROW_GAP + RING
