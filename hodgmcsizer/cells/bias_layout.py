@@ -3,7 +3,7 @@
 from .. import kit
 from ..layout import rows
 from ..layout.drawing import WIRE, Drawing, Instance, LayoutError, Res, check_wires, via1
-from .bias import NFET, PFET, RES_HIGH, RES_XHIGH, BiasSizes, string
+from .bias import RES_HIGH, RES_XHIGH, BiasSizes, string
 
 CAP = "sky130_fd_pr__cap_mim_m3_1"
 PORTS = ("vbn", "vcm", "avdd", "avss")
@@ -21,16 +21,23 @@ RING = rows.TAP
 RING_GAP = 0.3
 RES_GAP = 0.8
 STRING_GAP = 2.0
+MIRROR_ROWS = (4, 2, 1)
 
-# Drawn extent of the MIM generator's output from its box origin, measured on w 30 l 30: the
-# met3 bottom plate, the mimcap layer and the met4 over its contact; the bottom plate's
-# met4 strip lies at its right end
-MIM_M3 = (1.86, 0.4)
+# The MIM generator's output from its box origin, measured on w 30 l 30 and w 12 l 20: the
+# met3 bottom plate reaches 1.86 um past the cap's side in x, where its via3 strip lies, the
+# mimcap layer starts 0.2 um in and the met4 over the contact 0.4 um in
+MIM_M3_RIGHT = 1.86
 MIM_CAP = 0.2
 MIM_TOP = 0.4
-MIM_M3_SPACE = 1.34
+
+# Unrelated met3 keeps 1.34 um from the mimcap (capm.11); the pad of the top plate keeps more
+MIM_PAD_SPACE = 1.74
+MIM_PAD = 1.2
+MIM_GAP = 0.6
+MIM_LEAD = 1.0
 VIA2 = 0.28
 VIA3 = 0.32
+CUT_PITCH = 1.0
 
 
 def base(net):
@@ -106,7 +113,10 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
             return rows.Unit(f"XDP{index}", "pfet", s.mirror_w, s.mirror_l, 1, dummy=True)
         return rows.Unit(f"XP{letter}_{index}", "pfet", s.mirror_w, s.mirror_l, 1, groups[letter], "pg", "avdd")
 
-    orders_p = rows.centroid_rows({letter: s.mirror_fingers for letter in groups}, 4)
+    count_p = next((r for r in MIRROR_ROWS if s.mirror_fingers % (2 * r) == 0), None)
+    if count_p is None:
+        raise LayoutError(f"{cell}: {s.mirror_fingers} mirror fingers do not fill mirrored rows")
+    orders_p = rows.centroid_rows({letter: s.mirror_fingers for letter in groups}, count_p)
     count = {}
     units_p = []
     for order in orders_p:
@@ -131,11 +141,12 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
     string_width = [sum(widths[bar.model] for bar in bars) + RES_GAP * (len(bars) - 1) for bars in strings]
 
     # Widths and the trunk columns beside the widest row
-    width = max([2 * max(-x_m, x_m + rows.row_width(units_m))] + [rows.row_width(units) for units in [units_k] + units_p])
-    band_left = -width / 2
-    startup_width = rows.row_width(units_u)
-    if band_left + sum(string_width) + STRING_GAP + 2.5 > width / 2 - startup_width:
-        raise LayoutError(f"{cell}: the resistor strings and the start-up row do not fit beside each other")
+    x_k = -rows.row_width(units_k) / 2
+    width = max([2 * max(-x_m, x_m + rows.row_width(units_m))]
+                + [rows.row_width(units) for units in [units_k, units_u] + units_p])
+    x_strings = -width / 2
+    if x_strings + sum(string_width) + 2 * STRING_GAP > x_k - rows.STRIP_END:
+        raise LayoutError(f"{cell}: the resistor strings and the reference row do not fit beside each other")
     trunk_x = {}
     for side, nets in ((-1, LEFT), (1, RIGHT)):
         for k, net in enumerate(nets):
@@ -156,18 +167,16 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
         y += rows.BUS_PITCH
     ports.y1 = y - rows.BUS_PITCH + WIRE
 
-    # Rows of nfets
+    # Rows of nfets; the reference row's buses also take the strings' ends
     row_m = rows.place_row(drawing, units_m, x_m, ports.y1 + rows.ROW_GAP, True,
                            ["avss", "rs", "pg", "ng" + DRAIN, "x"], ["ng", "x" + DRAIN], span)
-    row_k = rows.place_row(drawing, units_k, -rows.row_width(units_k) / 2, row_m.y1 + rows.ROW_GAP, True,
-                           ["avss", "rc", "vbn" + DRAIN, "rg" + DRAIN], ["vbn", "rg"], span)
+    row_k = rows.place_row(drawing, units_k, x_k, row_m.y1 + rows.ROW_GAP, True,
+                           ["avss", "rc", "vbn" + DRAIN, "rg" + DRAIN, "rs", "vcm"], ["vbn", "rg"], span)
 
-    # Resistor band: the strings on the left over buses of their ends, the start-up row on the right
-    y_band = row_k.y1 + rows.ROW_GAP
-    ends = ["avss", "rs", "rg", "vcm"]
-    band = rows.Row([], [], y_band, 0, {net: y_band + WIRE / 2 + i * rows.BUS_PITCH for i, net in enumerate(ends)})
-    x_res = band_left
-    y_res = max(band.buses.values()) + WIRE / 2 + rows.ROW_GAP
+    # Resistor strings left of the reference row, over its buses
+    ends = {"rs": "rs", "vcm": "vcm", "rg": "rg" + DRAIN, "avss": "avss"}
+    x_res = x_strings
+    y_res = max(row_k.buses[net] for net in ends.values()) + WIRE / 2 + rows.ROW_GAP
     top_res = y_res
     for bars in strings:
         placed = []
@@ -187,21 +196,17 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
             drawing.add("metal1", a[0], y0, b[2], y1, bars[i].b)
         for res, net in ((placed[0], bars[0].a), (placed[-1], bars[-1].b)):
             pad = res.pad(False)
-            xc = (pad[0] + pad[2]) / 2
-            drawing.add("metal1", pad[0], band.buses[net] - WIRE / 2, pad[2], pad[1] + WIRE, net)
-            via1(drawing, xc, band.buses[net], net)
-    band_span = (span[0], x_res + 1.0)
-    for net, y in band.buses.items():
-        drawing.add("metal2", band_span[0], y - WIRE / 2, band_span[1], y + WIRE / 2, net)
+            y_bus = row_k.buses[ends[net]]
+            drawing.add("metal1", pad[0], y_bus - WIRE / 2, pad[2], pad[1] + WIRE, net)
+            via1(drawing, (pad[0] + pad[2]) / 2, y_bus, net)
 
-    x_startup = width / 2 - startup_width
-    row_u = rows.place_row(drawing, units_u, x_startup, y_band, True, chain, ["avss"],
-                           (x_startup - 1.0, span[1]))
-    band.y1 = max(top_res, row_u.y1)
+    # Start-up pull-ups at the right, near the trunks of avdd and x
+    row_u = rows.place_row(drawing, units_u, width / 2 - rows.row_width(units_u), row_k.y1 + rows.ROW_GAP, True,
+                           chain, ["avss"], span)
 
     # Mirror rows
     row_p = []
-    y = band.y1 + rows.ROW_GAP
+    y = max(top_res, row_u.y1) + rows.ROW_GAP
     for units in units_p:
         row = rows.place_row(drawing, units, -rows.row_width(units) / 2, y, True,
                              ["avdd", "pg" + DRAIN, "ng", "vbn", "vcm"], ["pg"], span)
@@ -210,45 +215,43 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
 
     # Trunks: each joins every bus of its net, a diode's drain side included
     for net, x in trunk_x.items():
-        ys = [row.buses[key] for row in [ports, row_m, row_k, band, row_u] + row_p
+        ys = [row.buses[key] for row in [ports, row_m, row_k, row_u] + row_p
               for key in row.buses if base(key) == net]
         join(drawing, net, x, ys)
 
-    # Supply buses of the nfet rows reach the ring on both sides, the band's on the left and
-    # the start-up gates' on the right
-    for y in (ports.buses["avss"], row_m.buses["avss"], row_k.buses["avss"]):
+    # The avss buses reach the ring on both sides
+    for y in (ports.buses["avss"], row_m.buses["avss"], row_k.buses["avss"], row_u.buses["avss"]):
         drawing.add("metal2", -ring_mid - WIRE / 2, y - WIRE / 2, ring_mid + WIRE / 2, y + WIRE / 2, "avss")
         for x in (-ring_mid, ring_mid):
             via1(drawing, x, y, "avss")
-    for y, x, end in ((band.buses["avss"], -ring_mid, span[0]), (row_u.buses["avss"], ring_mid, span[1])):
-        reach = x + WIRE / 2 if x > 0 else x - WIRE / 2
-        drawing.add("metal2", reach, y - WIRE / 2, end, y + WIRE / 2, "avss")
-        via1(drawing, x, y, "avss")
 
     # Ring
     y_top = row_p[-1].y1 + rows.ROW_GAP + RING
     rows.tap_ring(drawing, -ring_out, 0.0, ring_out, y_top, "avss")
 
-    # Decoupling MIM over the nfet rows: bottom plate to the avss port, top plate to vcm
+    # Decoupling MIM over the nfet rows, its cap centred on the axis
     side = s.decap_side
+    y_avss, y_vcm = ports.buses["avss"], ports.buses["vcm"]
     x_mim = -(side / 2 + MIM_CAP)
-    y_mim = ports.buses["avss"] + 0.6
-    m3_right = x_mim + side + MIM_M3[0]
+    y_mim = y_avss + MIM_GAP
     drawing.instances.append(Instance("XC", CAP, x_mim, y_mim, dict(w=side, l=side)))
-    y_avss = ports.buses["avss"]
-    drawing.add("metal3", x_mim, y_avss - WIRE / 2 - 0.05, m3_right, y_mim + 0.1, "avss")
-    x = x_mim + 0.5
-    while x < m3_right - 0.4:
-        cut(drawing, "via2", VIA2, x, y_avss, "avss")
-        x += 1.0
-    x_pad = x_mim - MIM_M3_SPACE - 1.0
-    y_vcm = ports.buses["vcm"]
-    drawing.add("metal3", x_pad - 0.6, y_vcm - 0.3, x_pad + 0.6, y_vcm + 1.6, "vcm")
+
+    # Bottom plate: a met3 apron down over the avss port, with via2 along it
+    m3_right = x_mim + side + MIM_M3_RIGHT
+    drawing.add("metal3", x_mim, y_avss - VIA2 / 2 - 0.05, m3_right, y_mim + 0.1, "avss")
+    for k in range(int((m3_right - x_mim - CUT_PITCH) / CUT_PITCH) + 1):
+        cut(drawing, "via2", VIA2, x_mim + CUT_PITCH / 2 + k * CUT_PITCH, y_avss, "avss")
+
+    # Top plate: a met4 lead out to the left, down through a met3 pad to the vcm port
+    x_pad = x_mim - MIM_PAD_SPACE - MIM_PAD / 2
+    y_via3 = y_vcm + MIM_PAD - 0.1
+    drawing.add("metal3", x_pad - MIM_PAD / 2, y_vcm - VIA2 / 2 - 0.05, x_pad + MIM_PAD / 2, y_via3 + 0.5, "vcm")
     cut(drawing, "via2", VIA2, x_pad, y_vcm, "vcm")
-    cut(drawing, "via3", VIA3, x_pad, y_vcm + 1.1, "vcm")
-    y_lead = y_mim + 2.0
-    drawing.add("metal4", x_pad - 0.6, y_vcm + 0.7, x_pad + 0.6, y_lead + 0.5, "vcm")
-    drawing.add("metal4", x_pad - 0.6, y_lead - 0.5, x_mim + MIM_TOP + 0.3, y_lead + 0.5, "vcm")
+    cut(drawing, "via3", VIA3, x_pad, y_via3, "vcm")
+    y_lead = y_mim + 2 * MIM_LEAD
+    drawing.add("metal4", x_pad - MIM_PAD / 2, y_via3 - 0.4, x_pad + MIM_PAD / 2, y_lead + MIM_LEAD / 2, "vcm")
+    drawing.add("metal4", x_pad - MIM_PAD / 2, y_lead - MIM_LEAD / 2, x_mim + MIM_TOP + 0.3, y_lead + MIM_LEAD / 2,
+                "vcm")
 
     # Diodes' drain buses take their net's name back
     for rect in drawing.rects:
