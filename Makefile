@@ -12,12 +12,14 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 # Tables, prototype, sizing, ladder, bias, schematics, benches, layouts, the checking runs of rxlpf_gm,
-# the core AC runs, the common mode at rest, the supply gain predicted from mismatch and the noise budget
+# the core AC runs, the common mode at rest, the core and loop runs on the extracted cells into
+# doc/reports/rxlpf_extracted.txt, the supply gain predicted from mismatch and the noise budget
 rxlpf: $(VENV)/installed
 	$(PY) -m hodgmcsizer build $(SPEC)
 	$(PY) -m hodgmcsizer op $(SPEC)
 	$(PY) -m hodgmcsizer core $(SPEC)
 	$(PY) -m hodgmcsizer loops $(SPEC)
+	$(PY) -m hodgmcsizer extracted $(SPEC)
 	$(PY) -m hodgmcsizer rejection $(SPEC)
 	$(PY) -m hodgmcsizer budget $(SPEC)
 

@@ -517,3 +517,54 @@ harmonic there. Each is held 6 dB inside the row's -40 dBc, and the report
 prints both beside each node's window and the sizing stage's prediction. The
 figures are in ``doc/reports/rxlpf_crossings.txt`` and the trim study in
 ``doc/reports/rxlpf_trim.txt``.
+
+Runs on extracted cells
+-----------------------
+
+``python -m hodgmcsizer extracted specs/rxlpf.toml`` runs ``signoff extract``
+on every cell that its runs hold (``rxlpf_gm``, ``rxlpf_gmt``, the three load
+cells, ``rxlpf_replica``, ``rxlpf_bias`` and ``rxlpf_core``) and holds each
+extracted netlist to the ports of its schematic. It then runs each bench below
+at tt, ss and ff twice, once on the schematics and once with the extracted
+netlists in their place, and writes both beside each other into
+``doc/reports/rxlpf_extracted.txt``. ``rxlpf_caps`` stays schematic until its
+array is drawn. The stage fails with the names of the cells that have no
+layout in ``signoff/rxlpf.toml``. To run on the drawn cells alone, name them
+with ``--cells``, for example ``--cells rxlpf_gm,rxlpf_gmt``, and the report's
+second line then says which cells stayed schematic.
+
+The core's AC bench (``hodgmcsizer/benches/core_ac.py``) runs with the
+extracted ``rxlpf_core`` in place of its schematic and keeps its testbench bias
+reference. The report gives the cutoff with its shift in percent, the
+attenuation at 4.5 MHz and the supply current.
+
+Signoff extracts ``rxlpf_core`` flat, so the node bench of the core stage,
+which instantiates each node's cells apart, cannot run on it. The stage
+instead drives a differential current into each node of the whole core in turn
+with its inputs at ``vcm``, reads every node's voltage, and inverts the
+impedance matrix. The real part of each diagonal entry is the node's
+conductance with every other node held, which the report calls self. At nodes
+1 and 3 it also holds twice the Gm of the termination unit, so you should read
+a shift there against about 40 and 34 uS at tt, not against the loss. The node
+bench still runs on the schematic and on the extracted load cells, units and
+replica, and the report gives its loss beside self. On the schematic the two
+methods must agree within 1% at node 2, which no unit terminates, or the stage
+fails. At nodes 1 and 3 the report holds half of self less loss beside the Gm
+of ``rxlpf_gm`` and ``rxlpf_gmt`` in the ladder record.
+
+The loop bench is the committed ``benches/cmloop.sp``, with the extracted
+units, load cells, replica and bias cell and the schematic ``rxlpf_caps``. The
+report gives each node's phase margin and unity-gain frequency at codes 0 and
+7. A run fails when its output lacks a figure, when its log warns of a net
+that does not exist, or when a node's common mode lies more than 50 mV from
+``vcm``. Every deck runs ngspice on one thread, at most three at once, and the
+whole stage took 1 min 40 s on this machine with every cell extracted.
+
+Signoff extracts capacitance only, and the extracted devices carry the
+schematic's sizes, so the conductances at 1 kHz do not move. The run of
+``python -m hodgmcsizer extracted specs/rxlpf.toml`` on this revision, in
+``doc/reports/rxlpf_extracted.txt``, put the cutoff at tt from 1.5085 MHz on
+the schematic to 1.3870 MHz extracted (-8.05%), and at ss and ff by -7.40% and
+-8.79%. The loops keep at least 71.18 deg of phase margin (node 2 at code 0 at
+ff) and 883.6 kHz of unity-gain frequency (node 3 at code 7 at ss), with the
+unity-gain frequency down by up to 15.76% (node 1 at code 0 at ff).

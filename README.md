@@ -10,7 +10,7 @@ You need the machine's tools and the SKY130 PDK under `PDK_ROOT`. Two commands s
 
 | command | what it does |
 |---|---|
-| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: the gm/ID tables and passive spread, the ladder prototype, the sizing of `rxlpf_gm` with its report, the ladder with its loss report and lcapy check, the bias cell with its report, the schematics of the units, load cells, `rxlpf_replica`, `rxlpf_core`, `rxlpf_bias`, `rxlpf_caps` and `rxlpf`, the benches that signoff runs, the Magic layouts and GDS of `rxlpf_gm` and `rxlpf_gmt`, the unit's checking runs on the schematic and on the extracted netlist, the core's AC runs at tt, ss and ff with every node's conductance at every corner and crossing, the common mode at rest at every corner and crossing, the supply gain at DC that it predicts from mismatch at tt, and the noise budget at tt |
+| `make rxlpf` | makes a Python environment in `build/venv`, then builds rxlpf as far as it exists: the gm/ID tables and passive spread, the ladder prototype, the sizing of `rxlpf_gm` with its report, the ladder with its loss report and lcapy check, the bias cell with its report, the schematics of the units, load cells, `rxlpf_replica`, `rxlpf_core`, `rxlpf_bias`, `rxlpf_caps` and `rxlpf`, the benches that signoff runs, the Magic layouts and GDS of `rxlpf_gm` and `rxlpf_gmt`, the unit's checking runs on the schematic and on the extracted netlist, the core's AC runs at tt, ss and ff with every node's conductance at every corner and crossing, the common mode at rest at every corner and crossing, the core's AC and node conductances and the loop bench on the extracted cells at tt, ss and ff, the supply gain at DC that it predicts from mismatch at tt, and the noise budget at tt |
 | `make test` | runs `make rxlpf`, the pytest tests, and `signoff run signoff/rxlpf.toml` whole, then prints `signoff/pending`; it fails when pytest or signoff fails |
 
 `.ci/run` installs what the build uses and calls `make test`.
@@ -31,13 +31,14 @@ python3 -m hodgmcsizer layout specs/rxlpf.toml
 python3 -m hodgmcsizer op specs/rxlpf.toml
 python3 -m hodgmcsizer core specs/rxlpf.toml
 python3 -m hodgmcsizer loops specs/rxlpf.toml
+python3 -m hodgmcsizer extracted specs/rxlpf.toml
 python3 -m hodgmcsizer rejection specs/rxlpf.toml
 python3 -m hodgmcsizer budget specs/rxlpf.toml
 python3 -m hodgmcsizer crossings specs/rxlpf.toml
 python3 -m hodgmcsizer supplypath specs/rxlpf.toml
 ```
 
-`python3 -m hodgmcsizer build specs/rxlpf.toml` runs the stages from tables to layout in one call, as `make rxlpf` does. The benches stage writes `cmloop.sp`, `ac.sp`, `noise.sp`, `hd3.sp`, `psrr.sp`, `supply.sp`, `startup.sp` and `startup_forced.sp` into `build/rxlpf/`, and signoff runs the committed copies in `benches/`. A test fails when a pair differs, so copy a new bench over after a change. The bias stage writes `build/rxlpf/bias_report.txt`, whose committed copy is `doc/reports/rxlpf_bias.txt`. The loops stage appends the common mode at rest to the sizing report, and the rejection stage then appends the supply gain at DC that it predicts from the sensitivities and the mismatch of the matched devices at tt (see `doc/rxlpf_benches.rst`). The budget stage runs the noise bench at tt and every device's noise at the code it chose, and writes `build/rxlpf/noise_budget.txt`, whose committed copy is `doc/reports/rxlpf_noise.txt`.
+`python3 -m hodgmcsizer build specs/rxlpf.toml` runs the stages from tables to layout in one call, as `make rxlpf` does. The benches stage writes `cmloop.sp`, `ac.sp`, `noise.sp`, `hd3.sp`, `psrr.sp`, `supply.sp`, `startup.sp` and `startup_forced.sp` into `build/rxlpf/`, and signoff runs the committed copies in `benches/`. A test fails when a pair differs, so copy a new bench over after a change. The bias stage writes `build/rxlpf/bias_report.txt`, whose committed copy is `doc/reports/rxlpf_bias.txt`. The loops stage appends the common mode at rest to the sizing report, and the rejection stage then appends the supply gain at DC that it predicts from the sensitivities and the mismatch of the matched devices at tt (see `doc/rxlpf_benches.rst`). The extracted stage runs `signoff extract` on the units, the load cells, `rxlpf_replica`, `rxlpf_bias` and `rxlpf_core`, and then runs the core's AC, its node conductances and the loop bench at tt, ss and ff on the schematic and on the extracted netlists, into the committed `doc/reports/rxlpf_extracted.txt` (see `doc/rxlpf_benches.rst`). The budget stage runs the noise bench at tt and every device's noise at the code it chose, and writes `build/rxlpf/noise_budget.txt`, whose committed copy is `doc/reports/rxlpf_noise.txt`.
 
 The tables stage runs its ngspice decks in parallel, one thread each, and keeps each result with a key of its deck and model files, so a second run simulates nothing. `python3 scripts/bench_tables.py` times the whole set. `python3 -m hodgmcsizer firstcut specs/rxlpf.toml` prints the hand calculation that the tests hold the sizing stage to.
 
