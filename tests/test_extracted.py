@@ -306,3 +306,9 @@ def test_matrix_agrees_with_the_node_bench_at_tt(tmp_path, say):
     values = record["corners"]["tt"]
     assert (self_g[0] - loss[0]) / 2 == pytest.approx(values["gm"], rel=0.01)
     assert (self_g[2] - loss[2]) / 2 == pytest.approx(values["gmt"], rel=0.01)
+
+
+def test_a_signed_figure_never_reads_minus_zero():
+    assert extracted.signed(-0.0001, 6, 2) == " +0.00"
+    assert extracted.signed(-0.006, 6, 2) == " -0.01"
+    assert extracted.signed(3.14159, 7, 3) == " +3.142"
