@@ -312,3 +312,21 @@ def test_a_signed_figure_never_reads_minus_zero():
     assert extracted.signed(-0.0001, 6, 2) == " +0.00"
     assert extracted.signed(-0.006, 6, 2) == " -0.01"
     assert extracted.signed(3.14159, 7, 3) == " +3.142"
+
+
+# The command
+
+def test_the_stage_refuses_a_cell_it_does_not_hold(monkeypatch, capsys):
+    from hodgmcsizer import cli
+
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["extracted", "specs/rxlpf.toml", "--cells", "rxlpf_caps"]) == 1
+    assert "the runs hold no cell rxlpf_caps" in capsys.readouterr().err
+
+
+def test_cells_belong_to_the_extracted_stage_alone(monkeypatch):
+    from hodgmcsizer import cli
+
+    monkeypatch.chdir(ROOT)
+    with pytest.raises(SystemExit):
+        cli.main(["core", "specs/rxlpf.toml", "--cells", "rxlpf_gm"])

@@ -340,7 +340,8 @@ def describe(found, record, corner_names, cells, everything, command):
               "matrix, from a",
               "differential current into each node of the core in turn with the inputs at vcm, on the schematic "
               "core and on the",
-              f"core with its extracted cells. At node{'s' * (len(ends) > 1)} "
+              ("extracted core." if CORE in cells else "core with its extracted cells.") +
+              f" At node{'s' * (len(ends) > 1)} "
               f"{' and '.join(str(k) for k in ends)} self also holds twice the Gm of the termination unit.",
               f"{'corner':8} {'node':>4} {'loss':>7} {'loss':>7} {'shift':>6} {'self':>7} {'self':>7} {'shift':>7} "
               f"{'shift':>6}",
