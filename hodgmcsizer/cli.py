@@ -539,8 +539,9 @@ def cmd_extracted(design, named=None):
         raise CornerError(f"{limits_path(design)}: the corners {', '.join(extracted.CORNERS)} are not all listed")
     found = extracted.study(corner_list, record, sizes.load(out / "sizing.json"), out, cmloop.BENCH.read_text(),
                             netlists, out / "extracted")
+    rows = {row["name"]: row for row in spec.read_toml(Path(config), SpecError)["spec"]}
     text = extracted.describe(found, record, extracted.CORNERS, list(cells), extracted.held(record["order"]),
-                              command)
+                              command, (rows["cm_pm"]["min"], rows["cm_ugf"]["min"]))
     path = Path("doc/reports") / f"{design.name}_extracted.txt"
     path.write_text(text + "\n")
     print(text)

@@ -330,3 +330,18 @@ def test_cells_belong_to_the_extracted_stage_alone(monkeypatch):
     monkeypatch.chdir(ROOT)
     with pytest.raises(SystemExit):
         cli.main(["core", "specs/rxlpf.toml", "--cells", "rxlpf_gm"])
+
+
+def test_least_loop_figures_in_both_orders():
+    record = built()
+    for first, second in ((70.0, 65.0), (65.0, 70.0)):
+        found = fake_found(record)
+        found[("loop", "extracted", "tt")]["2_0"] = {"pm_deg": first, "ugf_hz": 900e3}
+        found[("loop", "extracted", "ff")]["3_7"] = {"pm_deg": second, "ugf_hz": 800e3}
+        least = extracted.least_loops(found, extracted.CORNERS, "extracted")
+        where = "node 3 code 7 at ff" if second < first else "node 2 code 0 at tt"
+        assert least["pm"] == (where, min(first, second))
+        assert least["ugf"] == ("node 3 code 7 at ff", 800e3)
+        text = extracted.describe(found, record, extracted.CORNERS, ["rxlpf_gm"], extracted.held(3), "cmd", (60, 750))
+        assert f"Least on the extracted: phase margin {min(first, second):.2f} deg ({where})" in text
+        assert "at least 60 deg and 750 kHz" in text
