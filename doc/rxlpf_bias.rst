@@ -521,11 +521,67 @@ differential current. Lengthening the steered loads lowers it, but their gate
 capacitance then sits on the loops' second pole, which R3-1 keeps out of the
 loop for the 60 deg row.
 
+Layout
+------
+
+``hodgmcsizer/cells/bias_layout.py`` places the cell from the sizes in
+``build/rxlpf/bias.json``, and ``python -m hodgmcsizer layout specs/rxlpf.toml``
+writes its Magic Tcl script and ``build/rxlpf/rxlpf_bias.gds`` beside those of
+the units. Every transistor and resistor comes from the kit's generators, one
+generator device for each schematic instance, and the decoupling capacitor
+``XC`` from ``sky130::sky130_fd_pr__cap_mim_m3_1``. The rows are built with
+``hodgmcsizer/layout/rows.py``.
+
+The cell keeps the port convention of the cells that the core and the top
+place. Its axis is x = 0 and its bottom edge y = 0. The ports ``vbn``,
+``vcm``, ``avdd`` and ``avss`` are met2 buses in that order just above the
+ring's bottom side, and each runs across the whole cell to the outer edges
+of the p+ tap ring. From the bottom up the cell holds these parts.
+
+* The multiplier row has the diode ``XM1`` and the ratioed ``XM2`` in common
+  centroid, with a dummy at each end. The start-up sense device ``XS`` and
+  the injector ``XI`` stand beyond the dummies.
+* The reference row has ``XB`` and the tail copies ``XK`` interdigitated as
+  K B K B K, with a dummy at each end and the replica's pair devices ``XQ``
+  beyond them. The two resistor strings stand to its left, and their ends
+  reach its met2 buses.
+* The start-up row holds the four pull-ups in series, at the right near the
+  trunks of ``avdd`` and ``x``.
+* Four mirror rows hold ``XP1`` to ``XP4``, two fingers of each in every row
+  and a dummy at each end. Each row is mirrored about the axis, and the order
+  of the four outputs in the half row turns by one place from row to row, so
+  that every output takes every place once and its centroid lies at the
+  block's centre.
+
+Met1 trunks beside the rows join each net's buses. ``vcm``, ``vbn``, ``rs``
+and ``rg`` run on the left, ``avdd``, ``pg``, ``ng`` and ``x`` on the right.
+A diode's drain bus and gate bus lie apart in its row and meet only at the
+trunk. Every avss bus reaches the tap ring with a via on both sides. The MIM
+lies over the two nfet rows with its cap centred on the axis. A met3 apron
+joins its bottom plate to the ``avss`` port through a row of via2, and a met4
+lead takes its top plate to the left, down through a met3 pad to the ``vcm``
+port. Nothing else in the cell uses met3 or met4.
+
+The benches read or force ``rs``, ``pg`` and ``ng`` inside the cell by name,
+so each carries a label on its met2 bus in the multiplier row that names the
+net and makes no port. ``vbn`` and ``vcm`` are ports.
+
+``signoff run signoff/rxlpf.toml --only drc,lvs,pex`` passes on the cell in
+the run of this revision. DRC finds no violation, LVS matches 76 devices and
+4 ports in the configured order (the 12 dummies are dropped), and the
+extraction gives 1299 fF of wiring capacitance. The cell measures 100.67 um
+by 91.38 um, 9199.2 um2. ``tests/test_bias_layout.py`` checks that the
+drawing holds every schematic device once, the common-centroid orders of the
+three matched rows, each port labelled once on a met2 bus that reaches both
+edges of the cell with nothing else on met2 there, the labels of the named
+nets, and the wire spacing. Its Magic run checks the port and name labels in
+the saved cell.
+
 What is not built
 -----------------
 
-The cell has no layout yet (``hodgmcsizer:layout:rxlpf_bias``), so its rows
-hold on the schematic. The reference current of the start-up bench is read as
-the multiplier's drop, a voltage that the extracted netlist keeps. The
-settling of ``vbn``, which carries the gates of every tail, is not a figure of
-the bench.
+The cell's layout passes DRC, LVS and extraction, but no bench has run on
+its extracted netlist yet, so its rows hold on the schematic. The reference
+current of the start-up bench is read as the multiplier's drop, a voltage
+that the extracted netlist keeps. The settling of ``vbn``, which carries the
+gates of every tail, is not a figure of the bench.

@@ -44,9 +44,12 @@ def base(net):
     return net.removesuffix(DRAIN)
 
 
-def mirrored_units(order, make):
-    """Units of a mirrored row from its order, each turned towards the row's centre"""
-    count = {}
+def mirrored_units(order, make, count=None):
+    """Units of a mirrored row from its order, each turned towards the row's centre
+
+    count holds the next index of each letter, so that rows that share it number on.
+    """
+    count = {} if count is None else count
     units = []
     for position, letter in enumerate(order):
         index = count.get(letter, 0)
@@ -118,16 +121,7 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
         raise LayoutError(f"{cell}: {s.mirror_fingers} mirror fingers do not fill mirrored rows")
     orders_p = rows.centroid_rows({letter: s.mirror_fingers for letter in groups}, count_p)
     count = {}
-    units_p = []
-    for order in orders_p:
-        line = []
-        for position, letter in enumerate(order):
-            index = count.get(letter, 0)
-            count[letter] = index + 1
-            unit = mirror(letter, index)
-            unit.drain_first = position >= len(order) / 2
-            line.append(unit)
-        units_p.append(line)
+    units_p = [mirrored_units(order, mirror, count) for order in orders_p]
 
     # Start-up pull-ups in series from avdd to x, gates at avss
     chain = ["avdd"] + [f"u{i + 1}" for i in range(s.pullup_count - 1)] + ["x"]
