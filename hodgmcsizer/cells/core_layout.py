@@ -166,8 +166,9 @@ def floorplan(instances, order):
 class Plan:
     """Geometry of one row: where its cells sit above the row's base, its channel tracks and extent"""
 
-    def __init__(self, row, drawings, by_name, track_order):
+    def __init__(self, row, drawings, by_name, track_order, partner):
         self.row = row
+        self.partner = partner
 
         def size(name):
             return outline(drawings[by_name[name][0]])
@@ -184,6 +185,8 @@ class Plan:
         center_height = y - CELL_GAP
         sides, y = [], 0.0
         for pair in row.sides:
+            if size(pair[0]) != size(pair[1]):
+                raise LayoutError(f"{CELL}: {pair[0]} and {pair[1]} differ in outline, so they cannot mirror each other")
             sides.append(y)
             y = snap(y + max(size(name)[1] for name in pair) + CELL_GAP)
         side_height = max(y - CELL_GAP, 0.0)
@@ -206,6 +209,7 @@ class Plan:
             self.present["left"] |= set(by_name[left][1].values())
             self.present["right"] |= set(by_name[right][1].values())
         used = self.present["left"] | self.present["right"]
+        used |= {partner[net] for net in used if net in partner}
         keys = []
         for net in track_order:
             key = track_order[net]
@@ -220,8 +224,11 @@ class Plan:
         self.half = self.side_x + self.side_half if row.sides else self.channel_out
 
     def track(self, side, net):
-        x = snap(self.channel_in + PITCH / 2 + self.slot[net] * PITCH)
-        return -x if side == "left" else x
+        """A node net's right track is its partner's left one, so that each side of a pair sees the
+        same neighbours on the far side as the other sees on the near side"""
+        if side == "left":
+            return -snap(self.channel_in + PITCH / 2 + self.slot[net] * PITCH)
+        return snap(self.channel_in + PITCH / 2 + self.slot[self.partner.get(net, net)] * PITCH)
 
 
 def clear_shift(center, sides, move_center, slack):
@@ -231,13 +238,14 @@ def clear_shift(center, sides, move_center, slack):
     for step in range(steps + 1):
         shift = step * GRID
         moved = [(net, y + (shift if move_center else 0.0)) for net, y in center]
-        if all(abs(y_a - (y_b + (0.0 if move_center else shift))) >= gap
+        if all(abs(y_a - (y_b + (0.0 if move_center else shift))) >= gap - 1e-9
                for side in SIDES for net_a, y_a in moved for net_b, y_b in sides[side] if net_a != net_b):
             return shift
     raise LayoutError(f"{CELL}: no offset up to {slack + SHIFT_SPAN:.2f} um keeps the buses of a row apart")
 
 
 def place(parts: CoreParts, kit_name="sky130", cell=CELL):
+    """The drawing of rxlpf_core, for the table of placers"""
     return layout(parts, kit_name, cell)[0]
 
 
@@ -272,18 +280,18 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     track_order = {net: net for net in node_nets + [net for net in ports if net not in node_nets] + [GATE_LINE]}
     track_order.update({amplifier_output(k): "cm" for k in range(1, order + 1)})
     rows = floorplan(instances, order)
-    plans = [Plan(row, drawings, by_name, track_order) for row in rows]
+    partner = {net: other for p, n in pairs(order) for net, other in ((p, n), (n, p))}
+    plans = [Plan(row, drawings, by_name, track_order, partner) for row in rows]
 
     # Jumps between rows on each side, then bridges across the centre where a net is still split
     jumps = [sorted({net for side in SIDES for net in upper.present[side] & lower.present[side]},
                     key=list(track_order).index) for upper, lower in zip(plans, plans[1:])]
     bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index))
     streets = [len(j) + len(b) for j, b in zip(jumps, bridges)]
-    port_nets = [net for net in ports]
 
     # Rows from the bottom up, above the street of the port stubs
-    y = snap(STREET_MARGIN + len(port_nets) * PITCH + STREET_MARGIN)
-    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(port_nets)}
+    y = snap(STREET_MARGIN + len(ports) * PITCH + STREET_MARGIN)
+    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(ports)}
     bases = [0.0] * len(plans)
     street_y = [0.0] * len(jumps)
     for index in reversed(range(len(plans))):
@@ -350,7 +358,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     # Ports: a met2 stub from the bottom row's track to the core's edge
     bottom = len(plans) - 1
     stubs = {}
-    for net in port_nets:
+    for net in ports:
         sides = ["right"] if net in [n for p, n in pairs(order)] else ["left"] if net in node_nets else list(SIDES)
         for side in sides:
             if net not in plans[bottom].present[side]:
@@ -378,7 +386,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
             trunks[lowest].y0 = snap(trunks[lowest].y0 - extra)
 
     # Labels: each port on its stub, each internal net on a via of its trunk
-    for net in port_nets:
+    for net in ports:
         drawing.label(net, stubs[net])
     for net in internal:
         index, side, _ = min(key for key in points if key[2] == net)
