@@ -513,9 +513,11 @@ rows fill only the middle of their band.
 What is not built
 -----------------
 
-The bias cell and the capacitor array have no layout yet, so the rows hold
-on the schematic and their extracted items are pending. The bench holds all
-four kinds of cell beside the transconductors, so
-sign-off gives the loop rows an extracted item only once every one of them is
-drawn. The bench runs on the extracted cells unchanged then, because it breaks
-each loop at two ports of the load cell.
+The capacitor array has no layout yet, so the rows hold on the schematic and
+their extracted items are pending. The bench holds all four kinds of cell
+beside the transconductors, so sign-off gives the loop rows an extracted item
+only once every one of them is drawn. The bench runs on the extracted cells
+unchanged then, because it breaks each loop at two ports of the load cell. The
+extracted stage already runs it on the extracted units, load cells, replica and
+bias cell with the schematic ``rxlpf_caps`` (see ``doc/rxlpf_benches.rst``,
+Runs on extracted cells).
