@@ -126,14 +126,18 @@ def test_labels_once_on_metal2(core):
         assert label.rect in drawing.rects
 
 
-def test_ports_reach_the_edge(core):
+def test_ports_cross_the_core(core):
+    """Each port is a met2 bus from the core's left edge to its right edge, as the cells' ports are"""
     netlist, drawing, cells = core
     edge = max(rect.x1 for rect in drawing.rects)
     for cell in cells.values():
         assert max(x for rect in cell.drawing.rects for x in cell.span(rect)) < edge
+    assert min(rect.x0 for rect in drawing.rects) == -edge
     for label in drawing.labels:
         if label.port:
-            assert max(abs(label.rect.x0), abs(label.rect.x1)) == pytest.approx(edge), label.name
+            assert (label.rect.x0, label.rect.x1) == (-edge, edge), label.name
+    crossing = [rect.net for rect in drawing.rects if rect.layer == "metal2" and rect.x1 - rect.x0 >= 2 * edge]
+    assert sorted(crossing) == sorted(PORTS)
 
 
 def test_wires_clear(core):
@@ -305,3 +309,37 @@ def test_magic_writes_the_core(tmp_path, say):
     assert sorted(indices, key=indices.get) == PORTS
     say(f"labels: {', '.join(name + (' (port)' if port else '') for name, port in labels.items())}")
     assert labels == {**dict.fromkeys(PORTS, True), **dict.fromkeys(INTERNAL, False)}
+
+
+@pytest.mark.parametrize("data", ["rxlpf_core", {"netlist": 3, "sizes": {}}, {"netlist": ""}])
+def test_refuses_garbled_parts(data):
+    with pytest.raises(LayoutError, match="netlist text"):
+        core_layout.parts_from_dict(data)
+
+
+def test_refuses_an_unknown_net():
+    netlist, cell_sizes = stand_in_netlist()
+    netlist = netlist.replace("xload2 n2p n2n vcm cm2 cm2", "xload2 n2p n2n vcm cm2 stray")
+    with pytest.MonkeyPatch.context() as patch:
+        for cell, (ports, width, height) in STAND_INS.items():
+            patch.setitem(magic.PLACERS, cell, (dict, stand_in(ports, width, height)))
+        with pytest.raises(LayoutError, match="stray"):
+            core_layout.place(core_layout.CoreParts(netlist, {**cell_sizes, **dict.fromkeys(STAND_INS)}))
+
+
+@pytest.mark.parametrize("flip, clash", [(False, False), (True, True)])
+def test_metal_of_a_cell_inside_a_cell(flip, clash):
+    drawing = Drawing("rxlpf_core")
+    drawing.add("metal2", 3.6, 0, 5.0, WIRE, "n1p")
+    inner = Drawing("inner")
+    inner.add("metal2", -1.0, 0, 0.5, WIRE, "a")
+    outer = Drawing("outer")
+    outer.uses.append(Use("xunit", "inner", -3.0, 0.0, True))
+    placed = core_layout.Placed(Use("xreplica", "outer", 0.0, 0.0, flip), outer, {})
+    if clash:
+        with pytest.raises(LayoutError, match="xreplica/xunit/a"):
+            core_layout.check_against(drawing, [placed], {"inner": inner})
+    else:
+        core_layout.check_against(drawing, [placed], {"inner": inner})
+    with pytest.raises(LayoutError, match="inner, whose drawing is not known"):
+        core_layout.check_against(drawing, [placed], {})

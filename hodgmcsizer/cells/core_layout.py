@@ -26,7 +26,8 @@ class CoreParts:
 
 
 def parts_from_dict(data, where=CELL):
-    if not isinstance(data, dict) or not isinstance(data.get("netlist"), str) or not isinstance(data.get("sizes"), dict):
+    if not isinstance(data, dict) or not isinstance(data.get("netlist"), str) \
+            or not isinstance(data.get("sizes"), dict):
         raise LayoutError(f"{where}: expected a table with the netlist text and the cells' sizes")
     return CoreParts(data["netlist"], dict(data["sizes"]))
 
@@ -186,7 +187,8 @@ class Plan:
         sides, y = [], 0.0
         for pair in row.sides:
             if size(pair[0]) != size(pair[1]):
-                raise LayoutError(f"{CELL}: {pair[0]} and {pair[1]} differ in outline, so they cannot mirror each other")
+                raise LayoutError(f"{CELL}: {pair[0]} and {pair[1]} differ in outline, so they cannot mirror "
+                                  f"each other")
             sides.append(y)
             y = snap(y + max(size(name)[1] for name in pair) + CELL_GAP)
         side_height = max(y - CELL_GAP, 0.0)
@@ -210,11 +212,14 @@ class Plan:
             self.present["right"] |= set(by_name[right][1].values())
         used = self.present["left"] | self.present["right"]
         used |= {partner[net] for net in used if net in partner}
+        # Tracks that both sides use come first, so that a node pair sees mirrored neighbours
         keys = []
         for net in track_order:
             key = track_order[net]
             if net in used and key not in keys:
                 keys.append(key)
+        both = {track_order[net] for net in self.present["left"]} & {track_order[net] for net in self.present["right"]}
+        keys.sort(key=lambda key: key not in both)
         self.slot = {net: keys.index(track_order[net]) for net in used}
         self.center_half = max(size(name)[0] for name in row.center)
         self.side_half = max((size(name)[0] for pair in row.sides for name in pair), default=0.0)
@@ -286,12 +291,13 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     # Jumps between rows on each side, then bridges across the centre where a net is still split
     jumps = [sorted({net for side in SIDES for net in upper.present[side] & lower.present[side]},
                     key=list(track_order).index) for upper, lower in zip(plans, plans[1:])]
-    bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index))
+    bottom = len(plans) - 1
+    bridges = split_nets(plans, jumps, sorted(used, key=list(track_order).index), {(bottom, net) for net in ports})
     streets = [len(j) + len(b) for j, b in zip(jumps, bridges)]
 
     # Rows from the bottom up, above the street of the port stubs
-    y = snap(STREET_MARGIN + len(ports) * PITCH + STREET_MARGIN)
-    port_y = {net: snap(STREET_MARGIN + PITCH / 2 + k * PITCH) for k, net in enumerate(ports)}
+    lines = port_lines(ports, order)
+    y = snap(STREET_MARGIN + len(lines) * PITCH + STREET_MARGIN)
     bases = [0.0] * len(plans)
     street_y = [0.0] * len(jumps)
     for index in reversed(range(len(plans))):
@@ -355,20 +361,20 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
             join(net, (row, "left"), (row, "right"), y)
             y = snap(y + PITCH)
 
-    # Ports: a met2 stub from the bottom row's track to the core's edge
-    bottom = len(plans) - 1
+    # Ports: a met2 bus across the whole core under the bottom row, on each side's trunk; a shield
+    # stops short of the edges, where only ports may reach
     stubs = {}
-    for net in ports:
-        sides = ["right"] if net in [n for p, n in pairs(order)] else ["left"] if net in node_nets else list(SIDES)
+    for k, (net, port) in enumerate(lines):
+        y = snap(STREET_MARGIN + PITCH / 2 + k * PITCH)
+        sides = [side for side in SIDES if net in plans[bottom].present[side]]
+        if not sides:
+            raise LayoutError(f"{cell}: port {net} has no track in the bottom row")
+        reach = edge if port else snap(edge - CHANNEL_MARGIN)
+        rect = drawing.add("metal2", -reach, y - WIRE / 2, reach, y + WIRE / 2, net)
+        if port:
+            stubs[net] = rect
         for side in sides:
-            if net not in plans[bottom].present[side]:
-                raise LayoutError(f"{cell}: port {net} has no track in the bottom row's {side} channel")
-            x = plans[bottom].track(side, net)
-            y = port_y[net]
-            sign = -1 if side == "left" else 1
-            stubs.setdefault(net, drawing.add("metal2", x - sign * WIRE / 2, y - WIRE / 2, sign * edge, y + WIRE / 2,
-                                              net))
-            via1(drawing, x, y, net)
+            via1(drawing, plans[bottom].track(side, net), y, net)
             points.setdefault((bottom, side, net), []).append(y)
 
     # Trunks, then the shorter net of each pair lengthened at its lowest end
@@ -401,12 +407,27 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
         cell.use.y = snap(cell.use.y - low)
 
     check_wires(drawing)
-    check_against(drawing, placed.values())
+    check_against(drawing, placed.values(), drawings)
     return drawing, placed
 
 
-def split_nets(plans, jumps, nets):
-    """Bridges (net, row) in each street that join what the centres and the jumps leave apart"""
+def port_lines(ports, order):
+    """Lines of the port street from the bottom up, as (net, is a port): each node pair between two
+    other lines, P below N, so that both sides of a pair have one neighbour of their own kind; avss
+    shields fill in where the other ports run short"""
+    node_pairs = pairs(order)
+    node_nets = {net for pair in node_pairs for net in pair}
+    others = [(net, True) for net in ports if net not in node_nets]
+    others += [("avss", False)] * max(0, len(node_pairs) + 1 - len(others))
+    lines = []
+    for k, (p, n) in enumerate(node_pairs):
+        lines += [others[k], (p, True), (n, True)]
+    return lines + others[len(node_pairs):]
+
+
+def split_nets(plans, jumps, nets, joined=()):
+    """Bridges (net, row) in each street that join what the centres, the jumps and the port buses,
+    given as (row, net) in joined, leave apart"""
     parent = {}
 
     def find(node):
@@ -418,7 +439,7 @@ def split_nets(plans, jumps, nets):
         for side in SIDES:
             for net in plan.present[side]:
                 find((index, side, net))
-        for net in plan.center_nets:
+        for net in plan.center_nets | {net for row, net in joined if row == index}:
             parent[find((index, "left", net))] = find((index, "right", net))
     for index, nets_jumped in enumerate(jumps):
         for net in nets_jumped:
@@ -448,8 +469,9 @@ def wire_length(drawing, net):
                if r.net == net and r.layer in ("metal1", "metal2"))
 
 
-def check_against(drawing, cells):
-    """Refuse core metal that comes closer than the spacing rule to a cell's metal of another net"""
+def check_against(drawing, cells, drawings=None):
+    """Refuse core metal that comes closer than the spacing rule to a cell's metal of another net,
+    the metal of the cells that a cell places itself included where their drawings are known"""
     bins = {}
     for rect in drawing.rects:
         if rect.layer not in ("metal1", "metal2"):
@@ -457,17 +479,28 @@ def check_against(drawing, cells):
         for key in bin_keys(rect):
             bins.setdefault(key, []).append(rect)
     for cell in cells:
-        for rect in cell.drawing.rects:
-            if rect.layer not in ("metal1", "metal2"):
-                continue
-            x0, x1 = cell.span(rect)
-            net = cell.nets.get(rect.net, f"{cell.use.name}/{rect.net}")
-            moved = Rect(rect.layer, x0, cell.use.y + rect.y0, x1, cell.use.y + rect.y1, net)
+        for moved in cell_metal(cell, drawings or {}):
             for key in bin_keys(moved):
                 for other in bins.get(key, ()):
-                    if other.layer == moved.layer and other.net != net and other.near(moved, SPACE - 1e-6):
+                    if other.layer == moved.layer and other.net != moved.net and other.near(moved, SPACE - 1e-6):
                         raise LayoutError(f"{drawing.cell}: {other.layer} of {other.net} comes within {SPACE} um "
-                                          f"of {net} in {cell.use.name} near ({moved.x0:.3f}, {moved.y0:.3f})")
+                                          f"of {moved.net} in {cell.use.name} near ({moved.x0:.3f}, {moved.y0:.3f})")
+
+
+def cell_metal(cell, drawings):
+    """A placed cell's met1 and met2 in core coordinates, named by core net or by path"""
+    for rect in cell.drawing.rects:
+        if rect.layer in ("metal1", "metal2"):
+            x0, x1 = cell.span(rect)
+            net = cell.nets.get(rect.net, f"{cell.use.name}/{rect.net}")
+            yield Rect(rect.layer, x0, cell.use.y + rect.y0, x1, cell.use.y + rect.y1, net)
+    for use in cell.drawing.uses:
+        if use.cell not in drawings:
+            raise LayoutError(f"{cell.use.name} places {use.cell}, whose drawing is not known")
+        x = cell.x(use.x)
+        inner = Placed(Use(f"{cell.use.name}/{use.name}", use.cell, x, cell.use.y + use.y, use.flip != cell.use.flip),
+                       drawings[use.cell], {})
+        yield from cell_metal(inner, drawings)
 
 
 def bin_keys(rect):
