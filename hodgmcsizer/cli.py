@@ -616,7 +616,7 @@ STAGES = {"tables": cmd_tables, "prototype": cmd_prototype, "sizing": cmd_sizing
           "benches": cmd_benches, "loops": cmd_loops, "rejection": cmd_rejection,
           "crossings": cmd_crossings, "budget": cmd_budget, "supplypath": cmd_supplypath,
           "extracted": cmd_extracted}
-BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout")
+BUILD = ("tables", "prototype", "sizing", "ladder", "bias", "netlist", "benches", "layout", "area")
 
 
 def main(argv=None):
