@@ -421,9 +421,15 @@ architecture.
        a rail, a common mode 49 and 51 mV from ``vcm``, a missing net (on
        the warning and as missing), a missing or garbled state line and a
        second solve, and every checked net to a net of the schematic. The
-       post steps and ``runs.run`` refuse the warning. The labels and the
-       test that removes one from a copy of the top wait for the top layout
-       (``hodgmcsizer:top``).
+       post steps and ``runs.run`` refuse the warning. The cells' part:
+       every use in the core's Magic Tcl carries its schematic instance's
+       name (``tests/test_core_layout.py``), ``vbp``, ``cm1`` to ``cm3``,
+       ``rs``, ``pg`` and ``ng`` carry labels (``tests/test_core_layout.py``,
+       ``tests/test_bias_layout.py``), and ``tests/test_net_names.py`` finds
+       every net that the benches name inside ``xcore`` and ``xbias`` in the
+       netlists that ``signoff extract`` writes of ``rxlpf_core`` and
+       ``rxlpf_bias``. The top cell's labels and the test that removes one
+       from a copy of the top wait for the top layout (``hodgmcsizer:top``).
    * - R5-2
      - The CI time budget cannot hold once every row runs on the extracted
        netlist.
@@ -463,9 +469,13 @@ architecture.
        26000 um2 drawn.
      - minor
      - Budget drawn area per cell, from the generators.
-     - Waits for the cell layouts (``hodgmcsizer:layout:*``). The bias
-       cell's mirror at l 8 um in 8 fingers a branch adds about 1900 um2 of
-       gate to it.
+     - The area stage prints every drawn cell's bounding box, its device
+       count and its generators' device boxes in the sizing report
+       (``doc/reports/rxlpf_sizing.txt``), checked by ``tests/test_area.py``
+       against a GDS of known boxes. The core and the bias cell take
+       113065 um2, of which the device boxes are 36660 um2, so the
+       transistors do not fit under the array of about 30000 um2 (see
+       ``doc/layout.rst``). The stretch row ``area`` stays pending.
    * - R5-6
      - The noise row of the budget still said 85 uVrms left.
      - The remainder subtracted rms values.
