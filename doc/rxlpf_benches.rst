@@ -558,13 +558,14 @@ report gives each node's phase margin and unity-gain frequency at codes 0 and
 7. A run fails when its output lacks a figure, when its log warns of a net
 that does not exist, or when a node's common mode lies more than 50 mV from
 ``vcm``. Every deck runs ngspice on one thread, at most three at once, and the
-whole stage took 1 min 40 s on this machine with every cell extracted.
+whole stage took from 1 min 33 s to 1 min 45 s on this machine with every cell
+extracted.
 
 Signoff extracts capacitance only, and the extracted devices carry the
 schematic's sizes, so the conductances at 1 kHz do not move. The run of
 ``python -m hodgmcsizer extracted specs/rxlpf.toml`` on this revision, in
 ``doc/reports/rxlpf_extracted.txt``, put the cutoff at tt from 1.5085 MHz on
-the schematic to 1.3870 MHz extracted (-8.05%), and at ss and ff by -7.40% and
--8.79%. The loops keep at least 71.18 deg of phase margin (node 2 at code 0 at
-ff) and 883.6 kHz of unity-gain frequency (node 3 at code 7 at ss), with the
-unity-gain frequency down by up to 15.76% (node 1 at code 0 at ff).
+the schematic to 1.3705 MHz extracted (-9.15%), and at ss and ff by -8.38% and
+-10.00%. The loops keep at least 71.31 deg of phase margin (node 2 at code 0 at
+ff) and 894.4 kHz of unity-gain frequency (node 3 at code 7 at ss), with the
+unity-gain frequency down by up to 13.00% (node 1 at code 0 at ff).
