@@ -522,16 +522,17 @@ Runs on extracted cells
 -----------------------
 
 ``python -m hodgmcsizer extracted specs/rxlpf.toml`` runs ``signoff extract``
-on every cell that its runs hold (``rxlpf_gm``, ``rxlpf_gmt``, the three load
+on every cell that its runs need (``rxlpf_gm``, ``rxlpf_gmt``, the three load
 cells, ``rxlpf_replica``, ``rxlpf_bias`` and ``rxlpf_core``) and holds each
 extracted netlist to the ports of its schematic. It then runs each bench below
 at tt, ss and ff twice, once on the schematics and once with the extracted
 netlists in their place, and writes both beside each other into
-``doc/reports/rxlpf_extracted.txt``. ``rxlpf_caps`` stays schematic until its
-array is drawn. The stage fails with the names of the cells that have no
-layout in ``signoff/rxlpf.toml``. To run on the drawn cells alone, name them
-with ``--cells``, for example ``--cells rxlpf_gm,rxlpf_gmt``, and the report's
-second line then says which cells stayed schematic.
+``doc/reports/rxlpf_extracted.txt``. ``rxlpf_caps`` stays schematic until
+``signoff/rxlpf.toml`` lists its layout, and the stage extracts it for the loop
+bench from then on. The stage fails with the names of the needed cells that
+have no layout in ``signoff/rxlpf.toml``. To run on the drawn cells alone, name
+them with ``--cells``, for example ``--cells rxlpf_gm,rxlpf_gmt``, and the
+report's second line then says which cells stayed schematic.
 
 The core's AC bench (``hodgmcsizer/benches/core_ac.py``) runs with the
 extracted ``rxlpf_core`` in place of its schematic and keeps its testbench bias
