@@ -397,9 +397,14 @@ pole shows at 46.4 degrees. The static error of the bench agrees with that of
 the closed ``rxlpf_core`` at tt to within 0.05 mV.
 
 The planted fault ``tests/faults/one_sense_tail.patch`` leaves each side of
-every amplifier one tail finger. In signoff's fault run at ss the lowest
-crossing fell to 287 kHz and node 1 sat 85 mV under ``vcm``, and that run
-expects row ``cm_ugf`` to fail.
+every amplifier one tail finger. It changes the load cells' sizes where the
+netlist and layout stages read them, so the schematics and the layouts keep
+agreeing, and its build runs both stages. The loop bench holds
+``rxlpf_caps``, which has no layout yet, so the fault is judged on the item
+``cm_ugf/schematic``, which signoff runs with the drawn cells extracted and
+the schematic array. In signoff's fault run (``signoff run
+signoff/rxlpf.toml --only faults``) the lowest crossing fell to 268.8 kHz at
+ss, against the row's 750 kHz.
 
 Common mode at rest
 -------------------
