@@ -246,8 +246,11 @@ rule of DR-3.
        (``tests/test_loads.py``), and ``rxlpf_core`` joins them through
        ``cm1`` to ``cm3`` (``tests/test_core.py``). ``benches/cmloop.sp``
        breaks each loop between these two ports by double injection
-       (``tests/test_loops.py``), so it will run unchanged on the extracted
-       cells once they are drawn.
+       (``tests/test_loops.py``). The extracted stage runs it unchanged on
+       the extracted units, load cells, replica and bias cell with the
+       schematic array at tt, ss and ff (``doc/reports/rxlpf_extracted.txt``,
+       ``tests/test_extracted.py``), and signoff's item ``cm_ugf/schematic``
+       runs it the same way.
    * - R3-4
      - The source swing is 25 mV, not 17 mV.
      - With gm R = 2 the sources follow half of the gate swing.
