@@ -474,11 +474,12 @@ def cmd_supplypath(design):
 
 def layout_cells(out):
     """Sizes of each cell that the layout stage draws, by cell, the core last"""
+    record = nodes.read(out / "ladder.json")
     cells = {"rxlpf_gm": sizes.load(out / "sizing.json"),
-             "rxlpf_gmt": unit_cell.gm_from_dict(nodes.read(out / "ladder.json")["rxlpf_gmt"], "rxlpf_gmt")}
-    cells.update({load.cell: load for load in core_cells.load_sizes(nodes.read(out / "ladder.json")).values()})
-    cells["rxlpf_replica"] = {"replica": nodes.read(out / "ladder.json")["replica"], "unit": vars(cells["rxlpf_gm"])}
-    netlist = "".join(path.read_text() for path in core_cells.netlists(nodes.read(out / "ladder.json"), out))
+             "rxlpf_gmt": unit_cell.gm_from_dict(record["rxlpf_gmt"], "rxlpf_gmt")}
+    cells.update({load.cell: load for load in core_cells.load_sizes(record).values()})
+    cells["rxlpf_replica"] = {"replica": record["replica"], "unit": vars(cells["rxlpf_gm"])}
+    netlist = "".join(path.read_text() for path in core_cells.netlists(record, out))
     core = core_layout.CoreParts(netlist, dict(cells))
     cells["rxlpf_bias"] = bias_cell.from_dict(sizes.read_json(out / "bias.json").get("sizes"), str(out / "bias.json"))
     cells["rxlpf_core"] = core

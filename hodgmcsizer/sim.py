@@ -43,19 +43,47 @@ def extract(config, cell, timeout=300):
     return netlist
 
 
-def subckt_instances(text, cell):
-    """The words of every instance line inside one subcircuit of a netlist, in netlist order"""
-    inside = False
+def netlist_lines(text):
+    """The words of every line of a netlist, continuation lines joined, comments and blank lines left out"""
+    lines = []
     for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
+        if line.startswith("+") and lines:
+            lines[-1].extend(line[1:].split())
             continue
+        words = line.split()
+        if words and not words[0].startswith("*"):
+            lines.append(words)
+    return lines
+
+
+def subckt_ports(text, cell):
+    """Ports of one subcircuit, which the netlist must define exactly once"""
+    found = [words[2:] for words in netlist_lines(text)
+             if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell]
+    if not found:
+        raise SimError(f"no subcircuit {cell} in the netlist: defined 0 times, expected once")
+    if len(found) > 1:
+        raise SimError(f"the netlist defines subcircuit {cell} {len(found)} times, expected once")
+    return [word.lower() for word in found[0] if "=" not in word]
+
+
+def subckt_elements(text, cell):
+    """The words of every element line inside one subcircuit of a netlist, in netlist order"""
+    inside = False
+    for words in netlist_lines(text):
         keyword = words[0].lower()
         if keyword == ".subckt":
             inside = len(words) > 1 and words[1].lower() == cell
         elif keyword == ".ends":
             inside = False
-        elif inside and keyword.startswith("x"):
+        elif inside:
+            yield words
+
+
+def subckt_instances(text, cell):
+    """The words of every instance line inside one subcircuit of a netlist, in netlist order"""
+    for words in subckt_elements(text, cell):
+        if words[0].lower().startswith("x"):
             yield words
 
 

@@ -152,8 +152,9 @@ def test_ports_on_met2_across_the_cell(drawing):
     right = max(rect.x1 for rect in drawing.rects)
     print(f"cell from x {left:.3f} to {right:.3f}")
     assert left == pytest.approx(-right)
-    assert [label.name for label in drawing.labels] == list(bias_layout.PORTS)
-    for label in drawing.labels:
+    ports = [label for label in drawing.labels if label.port]
+    assert [label.name for label in ports] == list(bias_layout.PORTS)
+    for label in ports:
         assert label.layer == "metal2" and label.rect.net == label.name
         assert label.rect.x0 == pytest.approx(left) and label.rect.x1 == pytest.approx(right)
 
@@ -164,7 +165,7 @@ def test_ports_on_met2_across_the_cell(drawing):
 
 
 def test_named_nets_labelled_on_their_metal(drawing):
-    names = {label.name: label for label in drawing.names}
+    names = {label.name: label for label in drawing.labels if not label.port}
     print(f"named nets: {', '.join(names)}")
     assert sorted(names) == sorted(bias_layout.NAMED)
     for name, label in names.items():
@@ -256,10 +257,10 @@ def test_centroid_rows_counts(count, rows_, ok):
             rows.centroid_rows(groups, rows_)
 
 
-def test_name_net_makes_no_port(tmp_path):
+def test_inner_label_makes_no_port(tmp_path):
     sketch = Drawing("names")
     rect = sketch.add("metal2", 0, 0, 1, 0.32, "rs")
-    sketch.name_net("rs", rect)
+    sketch.label("rs", rect, port=False)
     text = magic.tcl(sketch, tmp_path / "names.gds")
     assert "label rs c metal2" in text
     assert "port make" not in text

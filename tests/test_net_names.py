@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from hodgmcsizer.benches import netnames
+from hodgmcsizer import sim
 from hodgmcsizer.sim import SimError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -62,3 +63,12 @@ def test_bench_nets_in_the_extracted_cells():
     assert not problems, "\n".join(problems)
     top = sorted(net for use, net in paths if not use)
     print(f"nets of the top cell, which waits for its layout: {', '.join(top)}")
+
+
+def test_ports_of_a_subcircuit_read_once():
+    text = ".subckt rxlpf_core inp inn\n+ vcm avss\n.ends\n"
+    assert sim.subckt_ports(text, "rxlpf_core") == ["inp", "inn", "vcm", "avss"]
+    with pytest.raises(SimError, match="2 times"):
+        sim.subckt_ports(text + text, "rxlpf_core")
+    with pytest.raises(SimError, match="no subcircuit rxlpf_bias"):
+        sim.subckt_ports(text, "rxlpf_bias")

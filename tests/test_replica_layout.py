@@ -105,7 +105,7 @@ def test_nothing_else_on_met2_reaches_an_edge(drawing):
 
 def test_internal_net_r_labelled_once(drawing):
     labels = [label for label in drawing.labels if label.name == "r"]
-    assert len(labels) == 1 and labels[0].layer == "metal2" and labels[0].rect.net == "r"
+    assert len(labels) == 1 and labels[0].layer == "metal2" and labels[0].rect.net == "r" and not labels[0].port
 
 
 def test_wires_apart(drawing):

@@ -91,20 +91,11 @@ def choose(config, order, named=None):
 def subckt_ports(path, cell):
     """Ports of one subcircuit in a netlist file, continuation lines joined"""
     try:
-        text = Path(path).read_text()
+        return sim.subckt_ports(Path(path).read_text(), cell)
     except OSError as error:
         raise ExtractError(f"cannot read {path}: {error}") from error
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
-    found = [line.split()[2:] for line in lines
-             if len(line.split()) > 1 and line.split()[0].lower() == ".subckt" and line.split()[1].lower() == cell]
-    if len(found) != 1:
-        raise ExtractError(f"{path} defines subcircuit {cell} {len(found)} times, expected once")
-    return [word.lower() for word in found[0] if "=" not in word]
+    except sim.SimError as error:
+        raise ExtractError(f"{path}: {error}") from error
 
 
 def check_ports(extracted, schematic, cell):

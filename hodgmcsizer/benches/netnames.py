@@ -2,7 +2,7 @@
 
 import re
 
-from ..sim import SimError
+from ..sim import SimError, subckt_elements, subckt_ports
 
 # Instance of the top cell rxlpf in every bench, and the cell each of its uses places
 TOP = "xdut"
@@ -27,22 +27,8 @@ def bench_paths(texts):
 
 def subckt_nets(text, cell):
     """Ports and every net on an element line of one subcircuit of a netlist"""
-    nets, inside, seen = set(), False, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            if inside:
-                seen = True
-                nets.update(word.lower() for word in words[2:] if "=" not in word)
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside:
-            continue
+    nets = set(subckt_ports(text, cell))
+    for words in subckt_elements(text, cell):
         head = words[0][0].lower()
         nodes = [word for word in words[1:] if "=" not in word]
         if head == "x":
@@ -50,9 +36,7 @@ def subckt_nets(text, cell):
         elif head in "rcm":
             nets.update(word.lower() for word in nodes[:2 if head in "rc" else 4])
         else:
-            raise SimError(f"{cell}: cannot read the element line {line.strip()!r}")
-    if not seen:
-        raise SimError(f"no subcircuit {cell} in the netlist")
+            raise SimError(f"{cell}: cannot read the element line {' '.join(words)!r}")
     return nets
 
 

@@ -256,7 +256,7 @@ def place(sizes: BiasSizes, kit_name="sky130", cell="rxlpf_bias"):
         y = row_m.buses[net]
         rect = next(r for r in drawing.rects if r.layer == "metal2" and r.net == net
                     and abs(r.y0 - (y - WIRE / 2)) < 1e-6 and r.x1 - r.x0 > width)
-        drawing.name_net(net, rect)
+        drawing.label(net, rect, port=False)
 
     check_wires(drawing)
     return drawing

@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass, field
 
-from .. import kit, ladder
+from .. import kit, ladder, sim
 from ..layout.drawing import GRID, SPACE, WIRE, Drawing, LayoutError, Rect, Use, check_wires, snap, via1
-from ..sim import subckt_instances
 from .core import GATE_LINE, amplifier_output
 
 CELL = "rxlpf_core"
@@ -33,17 +32,16 @@ def parts_from_dict(data, where=CELL):
 
 
 def subckt_ports(text, cell):
-    for line in text.splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell:
-            return words[2:]
-    raise LayoutError(f"no subcircuit {cell} in the netlist")
+    try:
+        return sim.subckt_ports(text, cell)
+    except sim.SimError as error:
+        raise LayoutError(str(error)) from error
 
 
 def instances_of(netlist):
     """Name, cell and the core net of each local port, for every instance of rxlpf_core"""
     found = []
-    for words in subckt_instances(netlist, CELL):
+    for words in sim.subckt_instances(netlist, CELL):
         cell = words[-1].lower()
         ports = subckt_ports(netlist, cell)
         if len(ports) != len(words) - 2:
@@ -398,7 +396,7 @@ def layout(parts: CoreParts, kit_name="sky130", cell=CELL):
     for net in internal:
         index, side, _ = min(key for key in points if key[2] == net)
         x, y = plans[index].track(side, net), max(points[(index, side, net)])
-        drawing.label(net, drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net), False)
+        drawing.label(net, drawing.add("metal2", x - WIRE / 2, y - WIRE / 2, x + WIRE / 2, y + WIRE / 2, net), port=False)
 
     # Bottom edge at y = 0, where a lengthened trunk may have gone below the port stubs
     low = min([rect.y0 for rect in drawing.rects] + [cell.use.y for cell in placed.values()])

@@ -275,7 +275,7 @@ def place(sizes: ReplicaLayoutSizes, kit_name="sky130", cell="rxlpf_replica"):
     # Label the internal net r on the amplifier row's gate bus
     y = nfet_row.buses["r"]
     x = (group_span[0] + group_span[1]) / 2
-    drawing.label("r", drawing.add("metal2", x - 1.0, y - WIRE / 2, x + 1.0, y + WIRE / 2, "r"))
+    drawing.label("r", drawing.add("metal2", x - 1.0, y - WIRE / 2, x + 1.0, y + WIRE / 2, "r"), port=False)
 
     check_wires(drawing)
     return drawing

@@ -7,6 +7,9 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import kit
+from ..sim import subckt_instances
+from ..spec import SpecError, read_toml
 from .drawing import LayoutError
 
 BOXES = Path(__file__).with_name("gds_boxes.py")
@@ -62,8 +65,6 @@ def gds_boxes(gds, timeout=120):
 
 def picture(gds, png, width=900, timeout=120):
     """A PNG of the cell drawn by KLayout with the kit's layer colours"""
-    from .. import kit
-
     gds, png = Path(gds), Path(png)
     if not gds.is_file():
         raise LayoutError(f"no GDS at {gds}")
@@ -94,20 +95,9 @@ def device_kind(model):
 
 def schematic_devices(text, cell):
     """Own devices by kind, their gate area in um2 and the sub-cells placed, from a subcircuit"""
-    inside = False
     devices, uses, gate = {}, {}, 0.0
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = len(words) > 1 and words[1] == cell
-            continue
-        if words[0].lower() == ".ends":
-            inside = False
-            continue
-        if not inside or not words[0].lower().startswith("x"):
-            continue
+    for words in subckt_instances(text, cell):
+        line = " ".join(words)
         params = {key: value for key, _, value in (word.partition("=") for word in words if "=" in word)}
         nodes = [word for word in words[1:] if "=" not in word]
         if not nodes:
@@ -144,8 +134,6 @@ def cell_area(name, gds, schematic_text):
 
 def array_budget(spec_path):
     """The capacitor array's area in um2 that the [area] section of a specification budgets"""
-    from ..spec import SpecError, read_toml
-
     try:
         value = read_toml(spec_path).get("area", {}).get("array_um2")
     except (SpecError, AttributeError) as error:

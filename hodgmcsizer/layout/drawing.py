@@ -71,7 +71,6 @@ class Drawing:
     uses: list = field(default_factory=list)
     rects: list = field(default_factory=list)
     labels: list = field(default_factory=list)
-    names: list = field(default_factory=list)
 
     def add(self, layer, x0, y0, x1, y1, net):
         rect = Rect(layer, x0, y0, x1, y1, net)
@@ -80,10 +79,6 @@ class Drawing:
 
     def label(self, name, rect, port=True):
         self.labels.append(Label(name, rect.layer, rect, port))
-
-    def name_net(self, name, rect):
-        """A label that names an inner net for extraction and makes no port"""
-        self.names.append(Label(name, rect.layer, rect))
 
 
 # Drawn geometry of the kit's Magic generators, measured from their output with guard 0

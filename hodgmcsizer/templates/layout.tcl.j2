@@ -35,14 +35,6 @@ label {{ label.name }} c {{ label.layer }}
 port make {{ loop.index }}
 {% endif %}
 {% endfor %}
-{% if drawing.names %}
-
-# Inner nets named for the benches
-{% for label in drawing.names %}
-box {{ "%.3f" % label.rect.x0 }}um {{ "%.3f" % label.rect.y0 }}um {{ "%.3f" % label.rect.x1 }}um {{ "%.3f" % label.rect.y1 }}um
-label {{ label.name }} c {{ label.layer }}
-{% endfor %}
-{% endif %}
 
 select top cell
 expand
