@@ -4,7 +4,8 @@ import math
 from dataclasses import dataclass, fields
 
 from .. import kit
-from ..layout.drawing import GRID, MCON, MOS_COLUMN_HALF, WIRE, Drawing, Instance, Mos, Rect, Res, check_wires, via1
+from ..layout import rows
+from ..layout.drawing import GRID, MOS_COLUMN_HALF, WIRE, Drawing, Instance, Mos, Res, check_wires, via1
 from ..render import SUFFIXES, render
 
 NFET = "sky130_fd_pr__nfet_01v8_lvt"
@@ -211,21 +212,7 @@ def place(sizes: GmSizes, kit_name="sky130", cell="rxlpf_gm"):
         via1(drawing, x_end, y_bus["avss"], "avss")
 
     # Substrate tap ring
-    sides = [
-        (x_left, y_ring, x_right, y_ring + ring),
-        (x_left, y_top - ring, x_right, y_top),
-        (x_left, y_ring, x_left + ring, y_top),
-        (x_right - ring, y_ring, x_right, y_top),
-    ]
-    inset = (ring - MCON) / 2
-    li = (ring - 0.34) / 2
-    for x0, y0, x1, y1 in sides:
-        drawing.add("psd", x0, y0, x1, y1, "avss")
-        drawing.add("psc", x0 + inset, y0 + inset, x1 - inset, y1 - inset, "avss")
-        drawing.add("locali", x0 + li, y0 + li, x1 - li, y1 - li, "avss")
-        drawing.add("mcon", x0 + inset, y0 + inset, x1 - inset, y1 - inset, "avss")
-        drawing.add("metal1", x0 + 0.05, y0 + 0.05, x1 - 0.05, y1 - 0.05, "avss")
-    drawing.label("avss", Rect("metal1", x_left + 0.05, y_ring + 0.05, x_right - 0.05, y_ring + ring - 0.05))
+    drawing.label("avss", rows.tap_ring(drawing, x_left, y_ring, x_right, y_top, "avss", ring))
 
     drawing.labels.sort(key=lambda label: PORTS.index(label.name))
     check_wires(drawing)
